@@ -1,0 +1,5 @@
+import sys
+
+from andros.cli import main
+
+sys.exit(main())
