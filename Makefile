@@ -1,0 +1,36 @@
+PYTHON ?= python3
+DESIGN ?= design/quadgen.toml
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff,andros/tables/$(device)_$(corner).csv))
+GENERATED := $(TABLES) cells/gyrator.spice benches/gyrator.sp
+LAYOUTS := build/gds/gyrator.gds
+
+.PHONY: all tables size layouts test check-generated clean
+
+all: tables size layouts
+
+tables: $(TABLES)
+
+$(TABLES) &: andros/gmid.py
+	$(PYTHON) -m andros gmid
+
+size: cells/gyrator.spice
+
+cells/gyrator.spice benches/gyrator.sp &: $(DESIGN) $(TABLES) andros/gyrator.py andros/sizing.py andros/design.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
+	$(PYTHON) -m andros size $(DESIGN)
+
+layouts: $(LAYOUTS)
+
+build/gds/gyrator.gds: cells/gyrator.spice andros/layout.py
+	$(PYTHON) -m andros.layout cells/gyrator.spice $@
+
+test:
+	$(PYTHON) -m pytest -q
+
+# committed generated files must equal a fresh build
+check-generated:
+	git diff --exit-code --stat -- $(GENERATED)
+
+clean:
+	rm -rf build

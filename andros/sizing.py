@@ -1,0 +1,118 @@
+import json
+import os
+import tempfile
+from pathlib import Path
+
+import jinja2
+
+from andros import design as design_file
+from andros import gyrator
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def add_arguments(parser):
+    parser.add_argument("design", help="design file, e.g. design/quadgen.toml")
+    parser.add_argument("--cells", default="cells", help="folder for the cell netlists")
+    parser.add_argument("--benches", default="benches", help="folder for the ngspice decks")
+    parser.add_argument("--build", default="build/sizing", help="folder for the sizing report")
+
+
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def _write_all(outputs):
+    """Write every output only once all are rendered, each through a temporary file."""
+    staged = []
+    try:
+        for path, text in outputs.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            staged.append((temporary, path))
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    finally:
+        for temporary, _ in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+
+
+def render(design, result):
+    environment = _environment()
+    devices = result["devices"]
+    corners = {}
+    for corner, values in result["corners"].items():
+        bias = values["bias"]
+        corners[corner] = {
+            "ib_n": bias.i_tail / devices["MT"].m,
+            "ib_p": bias.i_out / devices["MPP"].m,
+            "vr": bias.vr,
+            "l_pred": values["prediction"]["l"],
+        }
+    context = {
+        "design_path": design["path"].as_posix(),
+        "devices": list(devices.values()),
+        "l_target": design["gyrator"]["l_target"],
+        "f0": design["f0"],
+        "vddf_drop": design["vddf_drop"],
+        "corners": corners,
+        "tail": devices["MT"],
+        "load": devices["MPP"],
+    }
+    return {
+        "netlist": environment.get_template("gyrator.spice.j2").render(context),
+        "bench": environment.get_template("gyrator.sp.j2").render(context),
+    }
+
+
+def report(design, result):
+    devices = result["devices"]
+    rows = {
+        "devices": {name: {"model": d.model, "w": d.w, "l": d.l, "m": d.m, "width": round(d.width, 3)}
+                    for name, d in devices.items()},
+        "corners": {},
+    }
+    for corner, values in result["corners"].items():
+        bias = values["bias"]
+        prediction = values["prediction"]
+        op = prediction["op"]
+        rows["corners"][corner] = {
+            "scale": round(bias.scale, 5),
+            "i_tail_ma": round(bias.i_tail * 1e3, 5),
+            "i_out_ma": round(bias.i_out * 1e3, 5),
+            "vr": round(bias.vr, 5),
+            "vddf": round(bias.vddf, 5),
+            "v_p": round(op["v_p"], 5),
+            "v_x": round(op["v_x"], 5),
+            "v_s": round(op["v_s"], 5),
+            "l_nh": round(prediction["l"] * 1e9, 4),
+            "q_f0": round(prediction["q"], 3),
+            "rez_min_ohm": round(prediction["rez_min"], 3),
+            "headroom_mv": {name: round(value * 1e3, 1) for name, value in values["headroom"]},
+        }
+    return rows
+
+
+def run(args):
+    design = design_file.load(args.design)
+    tables = gyrator.load_tables()
+    result = gyrator.size(design, tables)
+    texts = render(design, result)
+    summary = report(design, result)
+    _write_all({
+        Path(args.cells) / "gyrator.spice": texts["netlist"],
+        Path(args.benches) / "gyrator.sp": texts["bench"],
+        Path(args.build) / "gyrator.json": json.dumps(summary, indent=2) + "\n",
+    })
+    for corner, values in summary["corners"].items():
+        print(f"{corner}: L {values['l_nh']} nH, Q {values['q_f0']}, min Re Z {values['rez_min_ohm']} ohm, "
+              f"tail {values['i_tail_ma']} mA, output {values['i_out_ma']} mA, VR {values['vr']} V")
+    return 0

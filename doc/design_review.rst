@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+The plan of the quadrature generator was reviewed once before design work (findings D1 to D11) and read a second time for cases S1 to S3. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The I/Q phase at f0 is stationary in the common inductance scale, so an XOR of I and Q reads "above 90 degrees" at both ss and ff and drives one corner to the wrong end of the trim.
+     - high
+     - The detector compares the first NGD branch's inductor voltage with its input voltage, 90 degrees at resonance and monotonic in the scale.
+     - Not built yet. The detector cell, the 16-code run at tt, ss and ff and the cal bench are pending (``andros:cell:detector``, ``andros:calibration``).
+   * - D2
+     - Loop delay gives the gyrator a series resistance of about -omega^2 L tau, so Re Z can fall below zero and phase_f0 fails.
+     - high
+     - The gyrator has one internal pole (the pair's common source), its non-inverting path is the nfet pair alone, and the tool predicts Z(f) from a nodal model of every device and refuses Re Z <= 0 over the band.
+     - The gyrator bench on the extracted cell prints the smallest Re Z from f_low to f_high at tt, ss and ff, and the project's row ``gyrator_rez`` needs it above zero. ``tests/test_gyrator_rules.py::test_rez_just_below_zero_fails`` is the case just below zero. The Z(f) table for the engine is not built yet (``andros:sizing``).
+   * - D3
+     - With lossy gyrators one unknown cannot meet both phase and group delay at f0; at Q = 5 there is no root.
+     - high
+     - The engine solves phase and group delay jointly for A and the PGD reactance and refuses a target without a solution.
+     - Not built yet (``andros:engine``).
+   * - D4
+     - At R0 = 50 ohm the gyrator bias is below its port signal current, so the output device cuts off.
+     - high
+     - R0 of about 400 ohm, and the output device biased at 1.5 times the peak inductor current or more at every corner's bias.
+     - The sizing refuses a bias below 1.5 times the peak current at any corner, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``. The current row is not built yet (``quadgen:spec:current``).
+   * - D5
+     - A stacked grounded gyrator needs 1.88 V and does not bias on the filtered rail at ss.
+     - high
+     - Every stack of the gyrator holds one gate-source voltage and one saturation voltage (the pair's gate sits at the tail's saturation voltage plus one gate-source voltage). The gm/ID tables have drain and source-bulk axes, and the tool checks every saturation margin at ss with the rail filter's drop taken off.
+     - ``tests/test_gmid.py`` compares a table point with body bias with a direct ngspice operating point. ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. The gyrator bench prints the extracted cell's internal node voltages at ss.
+   * - D6
+     - The three-source check cannot see a flipped group-delay sign.
+     - medium
+     - Signed group delay compared at the band edges and for each cell alone, with networks built from the topology.
+     - Not built yet (``andros:fault:gd_sign``).
+   * - D7
+     - res_high_po cannot make legs of 50 to 60 ohm, and parallel short legs move by 30 % at the high corner.
+     - medium
+     - R0 of about 400 ohm, legs of about 200 ohm or more, a shorter leg refused.
+     - Not built yet (``andros:sizing``).
+   * - D8
+     - A faulted copy that reruns the code choice hides a halved transconductor.
+     - medium
+     - The typical code is committed in the design file and a faulted copy keeps it.
+     - Not built yet (``andros:fault:half_gm_ngd``, ``andros:fault:half_gm_pgd``).
+   * - D9
+     - Four linear bits are too coarse over the raw corner span of the inductance.
+     - high
+     - Constant-gm bias on res_high_po and ratioed steps.
+     - Not built yet (``andros:cell:trimdac``, ``andros:sizing``). The gyrator bench records the bias scale that each corner needs.
+   * - D10
+     - The CI run overruns 60 minutes.
+     - medium
+     - Calibration once in cal, agg at the predicted code, a short Monte Carlo form, and each bench's time recorded.
+     - The CI log prints the time of the build, the tests and the sign-off run. The block's benches are not built yet.
+   * - D11
+     - The I arm's own lag is an offset that no trim code removes.
+     - medium
+     - The shifter's phase target includes the I arm's phase at f0.
+     - Not built yet (``andros:engine``, ``quadgen:spec:phase_f0``).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - State
+   * - S1
+     - The phase is taken on rising edges only, so a duty-cycle error of the buffers (45 % gives edge spacings of 90, 72, 90 and 108 degrees) passes every phase row although the half-rate CDR samples on both edges.
+     - The typ and cal benches measure all four adjacent spacings of the I and Q edges. phase_min_deg and phase_max_deg are the least and greatest of them, and typ.phase_deg is the one furthest from 90 degrees.
+     - Not built yet. The rule stands in the pending rows of the phase figures.
+   * - S2
+     - With its source and load resistors inside the cell ``shifter``, an S-parameter run between R0 ports sees each termination twice, so even a lossless network gives at most -6.02 dB against the -6 dB row. An ideal through between the internal series R0 and shunt R0 gives |S21| = 0.4 (-7.96 dB) by hand calculation, so the case holds.
+     - The arms' source and load resistors are placed in ``quadgen``. The cell ``shifter`` holds only the two NGD branches and the CLC tee, and ``refarm`` only its attenuator.
+     - Not built yet. The rule stands in the pending rows of ``shifter``, ``refarm`` and the s21 and return-loss rows.
+   * - S3
+     - agg_dev_deg has no definition and the flip-flops' clock rate is not given, so a phase averaged over the window shows a 10 degree step of two cycles in 19 as about 1 degree.
+     - agg_dev_deg is the largest change of the cycle-by-cycle I/Q phase against the same run before the flip-flops start. The flip-flops run from a clock that is not synchronous with f0, and the window covers several toggle edges.
+     - Not built yet. The rule stands in the pending row of the aggressor bench.

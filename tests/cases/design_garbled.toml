@@ -1,0 +1,3 @@
+kit = "sky130"
+[conditions
+f0 = 1.9e9

@@ -1,0 +1,3 @@
+kit = "nokit"
+[conditions]
+f0 = 1.9e9

@@ -1,0 +1,38 @@
+# ANDROS
+
+ANDROS is a Python sizing tool that turns a phase target into a signed-off SKY130 block. Its first block, `quadgen`, makes 1.9 GHz quadrature clocks for a half-rate bang-bang CDR from a bandpass negative-group-delay phase shifter whose inductors are gyrator-C circuits. Only 1.8 V devices are used.
+
+The tool sweeps its own gm/ID tables in ngspice, sizes each cell from the design file `design/quadgen.toml`, writes the cell netlists (`cells/`), the ngspice benches (`benches/`) and the Magic Tcl that draws each layout, and hands the result to sign-off.
+
+## Set-up
+
+The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which the project needs and does not contain. Then, from the project's root:
+
+    python3 -m pip install -e ".[test]"
+    make          # tables, sizing, netlists and layouts from the design file
+    make test     # the tool's tests
+
+`.ci/run` does the same from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+
+## Status
+
+| cell | state |
+|---|---|
+| gyrator | sized, laid out, DRC, LVS and pex clean, bench on the extracted netlist at tt, ss and ff |
+| shifter, refarm, sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
+
+The gyrator's figures at tt are given in `doc/gyrator.rst` with the run that made them.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `andros/` | the tool, its templates and its gm/ID tables (generated) |
+| `design/` | the design file |
+| `cells/` | cell netlists written by the tool |
+| `benches/` | ngspice decks that sign-off runs |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design-review table (reStructuredText) |
+| `tests/` | tests, with inputs written here in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
+
+Built files go to `build/`, which is never committed.
