@@ -19,8 +19,10 @@ CORNERS = {"tt": 27, "ss": 100, "ff": -40}
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 WIDTH_UM = 5.0
+# diffusion beyond the gate of an unshared source or drain, as Magic's device generator draws it
+DIFFUSION_UM = 0.29
 LENGTHS_UM = (0.15, 0.2, 0.3, 0.5, 1.0)
-VDS = (0.2, 0.5, 0.9)
+VDS = (0.1, 0.2, 0.5, 0.9, 1.3, 1.8)
 VSB = (0.0, 0.2, 0.4)
 VGS = tuple(round(0.3 + 0.025 * step, 3) for step in range(53))
 VDS_STEP = 0.1
@@ -83,6 +85,8 @@ def sweep_deck(device, corner, length, library):
             return f"{name} {node} {reference} dc {value:g}"
         return f"{name} {reference} {node} dc {value:g}"
 
+    area = round(WIDTH_UM * DIFFUSION_UM, 6)
+    perimeter = round(2 * (WIDTH_UM + DIFFUSION_UM), 6)
     lines = [
         f"* gm/ID sweep of {model_name(device)}, corner {corner}, L = {length:g} um",
         f".lib {library} {corner}",
@@ -95,7 +99,8 @@ def sweep_deck(device, corner, length, library):
             source(f"vs{index}", f"s{index}", "0", vsb),
             source(f"vg{index}", f"g{index}", "gate", vsb),
             source(f"vd{index}", f"d{index}", "drain", vsb),
-            f"x{index} d{index} g{index} s{index} 0 {model_name(device)} l={length:g} w={WIDTH_UM:g} nf=1",
+            f"x{index} d{index} g{index} s{index} 0 {model_name(device)} l={length:g} w={WIDTH_UM:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
             ".save " + " ".join(_vector_names(device, index)),
         ]
     lines += [
@@ -260,7 +265,8 @@ def _header(device, corner, version):
         f"# corner: {corner}",
         f"# temperature: {CORNERS[corner]} C",
         f"# width: {_number(WIDTH_UM)} um",
-        "# geometry: one finger (nf = 1), the model card's default diffusion (ad = as = pd = ps = 0, nrd = nrs = 0.14/w)",
+        f"# geometry: one finger (nf = 1), unshared source and drain {_number(DIFFUSION_UM)} um long "
+        f"(ad = as = w * {_number(DIFFUSION_UM)}, pd = ps = 2 (w + {_number(DIFFUSION_UM)}))",
         "# junctions: cdb_w and csb_w hold only the gate-edge sidewall, so a layout's drain and source area must be added",
         "# units: id_w in A/um, caps in F/um, ft_hz in Hz, voltages in V, pfet voltages as magnitudes",
         f"# l_um: {' '.join(_number(value) for value in LENGTHS_UM)}",

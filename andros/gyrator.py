@@ -99,6 +99,16 @@ def operating_point(devices, tables, corner, bias):
     if v_s <= 0:
         raise SizingError(f"{corner}: the pair's source falls to {v_s:.3f} V, so the tail cannot conduct")
 
+    # source of the pair with the whole tail current in MB, as when the port is pulled low
+    v_latch = v_s
+    for _ in range(50):
+        vgs_b = nfet.vgs_at("id_w", bias.i_tail / mb.width, mb.l, v_x - v_latch, max(v_latch, 0.0))
+        v_next = bias.vr - vgs_b
+        if abs(v_next - v_latch) < 1e-6 or v_next <= 0:
+            v_latch = v_next
+            break
+        v_latch = 0.5 * (v_latch + v_next)
+
     points = {
         "MT": (nfet, mt, bias.i_tail, v_s, 0.0),
         "MA": (nfet, ma, i_half, bias.vddf - v_s, v_s),
@@ -120,7 +130,8 @@ def operating_point(devices, tables, corner, bias):
             "cgb": values["cgb_w"] * device.width, "cdb": values["cdb_w"] * device.width,
             "csb": values["csb_w"] * device.width,
         }
-    return {"corner": corner, "bias": bias, "v_p": v_p, "v_x": v_x, "v_s": v_s, "devices": small}
+    return {"corner": corner, "bias": bias, "v_p": v_p, "v_x": v_x, "v_s": v_s, "v_s_latch": v_latch,
+            "devices": small}
 
 
 def port_impedance(devices, op, frequencies):
@@ -216,6 +227,8 @@ def headroom(op, design_gyrator, design):
     sat = {name: vdsat(values["gm_id"], temp) for name, values in small.items()}
     checks = [
         ("tail saturated", op["v_s"] - sat["MT"] - margin),
+        # a tail in triode here lets the loop latch with the port low and X high
+        ("tail saturated with the whole tail current in MB", op["v_s_latch"] - sat["MT"]),
         ("output device saturated at the port's low peak", op["v_p"] - swing - sat["MC"] - margin),
         ("port load saturated at the port's high peak",
          bias.vddf - op["v_p"] - swing - sat["MPP"] - margin),

@@ -73,7 +73,7 @@ def test_lookup_interpolates_linearly(nfet):
 
 @pytest.mark.parametrize("axis, value", [
     ("vgs", 1.6001), ("vgs", 0.2999),
-    ("vds", 0.9001), ("vds", 0.1999),
+    ("vds", 1.8001), ("vds", 0.0999),
     ("vsb", -0.001), ("vsb", 0.4001),
 ])
 def test_lookup_outside_an_axis_fails(nfet, axis, value):
@@ -91,7 +91,7 @@ def test_length_not_in_table_fails(nfet, length):
 
 
 @pytest.mark.parametrize("axis, value", [
-    ("vgs", 1.6), ("vgs", 0.3), ("vds", 0.9), ("vds", 0.2),
+    ("vgs", 1.6), ("vgs", 0.3), ("vds", 1.8), ("vds", 0.1),
     ("vsb", 0.0), ("vsb", 0.4), ("l", 0.15), ("l", 1.0),
 ])
 def test_lookup_just_inside_passes(nfet, axis, value):

@@ -43,10 +43,11 @@ def test_rez_not_a_number_fails():
         gyrator.check_rez({"rez_min": math.nan}, "tt")
 
 
-def _op(v_s, vddf=1.52):
+def _op(v_s, vddf=1.52, v_latch=0.25):
     devices = {name: _small(gm_id=10.0) for name in ("MT", "MA", "MB", "MC", "MPX", "MPP")}
     bias = Bias(1.0, 2e-4, 6e-4, 0.9, vddf)
-    return {"corner": "ss", "bias": bias, "v_p": 0.9, "v_x": 0.8, "v_s": v_s, "devices": devices}
+    return {"corner": "ss", "bias": bias, "v_p": 0.9, "v_x": 0.8, "v_s": v_s, "v_s_latch": v_latch,
+            "devices": devices}
 
 
 def test_stack_just_over_headroom_fails():
@@ -57,6 +58,15 @@ def test_stack_just_over_headroom_fails():
 
 def test_stack_just_inside_headroom_passes():
     gyrator.check_headroom(_op(0.251), GYRATOR, DESIGN)
+
+
+def test_latch_just_past_saturation_fails():
+    with pytest.raises(SizingError, match="whole tail current in MB short by 1 mV"):
+        gyrator.check_headroom(_op(0.3, v_latch=0.199), GYRATOR, DESIGN)
+
+
+def test_latch_just_inside_saturation_passes():
+    gyrator.check_headroom(_op(0.3, v_latch=0.201), GYRATOR, DESIGN)
 
 
 def test_port_load_just_over_headroom_fails():
