@@ -15,6 +15,8 @@ CORNER_CONDITIONS = {
 }
 
 ROLES = ("out", "pair", "tail", "load")
+NFETS = ("nfet_01v8", "nfet_01v8_lvt")
+MODELS = {"out": NFETS, "pair": NFETS, "tail": NFETS, "load": ("pfet_01v8",)}
 
 
 class DesignError(AndrosError):
@@ -88,14 +90,16 @@ def load(path):
     devices = _section(gyrator, "devices", gwhere)
     design["gyrator"]["devices"] = {}
     for role in ROLES:
-        entry = devices.get(role)
-        if (not isinstance(entry, list) or len(entry) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in entry)):
-            raise DesignError(f"{gwhere} [devices]: '{role}' must be [length um, gm/ID]")
-        length, gm_id = (float(v) for v in entry)
-        if length <= 0 or gm_id <= 0:
-            raise DesignError(f"{gwhere} [devices]: '{role}' needs a positive length and gm/ID")
-        design["gyrator"]["devices"][role] = {"l": length, "gm_id": gm_id}
+        dwhere = f"{gwhere} [devices.{role}]"
+        entry = _section(devices, role, f"{gwhere} [devices]")
+        model = entry.get("model")
+        if model not in MODELS[role]:
+            raise DesignError(f"{dwhere}: model {model!r} is not one of {', '.join(MODELS[role])}")
+        design["gyrator"]["devices"][role] = {
+            "model": model,
+            "l": _number(entry, "l", dwhere, low=0),
+            "gm_id": _number(entry, "gm_id", dwhere, low=0),
+        }
 
     margins = _section(gyrator, "margins", gwhere)
     design["gyrator"]["vdsat_margin"] = _number(margins, "vdsat", f"{gwhere} [margins]", low=-1e-12)

@@ -14,7 +14,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from andros import AndrosError
 
 KIT = "sky130"
-DEVICES = {"nfet_01v8": 1.0, "pfet_01v8": -1.0}
+DEVICES = {"nfet_01v8": 1.0, "nfet_01v8_lvt": 1.0, "pfet_01v8": -1.0}
 CORNERS = {"tt": 27, "ss": 100, "ff": -40}
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -30,6 +30,7 @@ VDS_STEP = 0.1
 COLUMNS = (
     "l_um", "vds", "vsb", "vgs", "id_w", "gm_id", "gm_gds", "gmb_gm", "ft_hz",
     "cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w", "vth",
+    "qdg_w", "qdd_w", "qds_w", "qsg_w", "qsd_w", "qss_w",
 )
 AXES = ("l_um", "vds", "vsb", "vgs")
 UNITS = {"l_um": "um", "vds": "V", "vsb": "V", "vgs": "V"}
@@ -151,11 +152,16 @@ def _run_deck(simulator, folder, deck):
 # cgb come out negative). The overlap is added from @m[cgso], [cgdo] and [cgbo], and the stored
 # caps are -dQg/dV at the terminals after the same series resistance. cdb and csb are the
 # junction caps @m[capbd] and @m[capbs], because @m[cbd] and [cbs] are intrinsic transcaps.
+# The q columns are the drain and source rows of the whole capacitance matrix, dQ/dV with the
+# overlap and junction caps added and without the series-resistance correction. The drain row
+# differs from the gate column (cdg is not cgd) in saturation, and a nodal model that leaves
+# this out misses several picoseconds of delay in each transconductor.
 # For the pfet, ngspice already reports id, vgs, vds and vth as magnitudes.
 
 OP_VECTORS = (
     "id", "gm", "gds", "gmbs", "vth", "vgs", "vds",
     "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs",
+    "cdg", "cdd", "cds", "csg", "csd", "css",
 )
 
 
@@ -242,6 +248,12 @@ def extract(raw, device, length, folder):
             "cdb_w": op["capbd"] / WIDTH_UM,
             "csb_w": op["capbs"] / WIDTH_UM,
             "vth": op["vth"],
+            "qdg_w": (op["cdg"] - op["cgdo"]) / WIDTH_UM,
+            "qdd_w": (op["cdd"] + op["cgdo"] + op["capbd"]) / WIDTH_UM,
+            "qds_w": op["cds"] / WIDTH_UM,
+            "qsg_w": (op["csg"] - op["cgso"]) / WIDTH_UM,
+            "qsd_w": op["csd"] / WIDTH_UM,
+            "qss_w": (op["css"] + op["cgso"] + op["capbs"]) / WIDTH_UM,
         }
         for point in range(expected_points):
             vds_value = vds_axis[vds_index[point]]
@@ -267,7 +279,7 @@ def _header(device, corner, version):
         f"# width: {_number(WIDTH_UM)} um",
         f"# geometry: one finger (nf = 1), unshared source and drain {_number(DIFFUSION_UM)} um long "
         f"(ad = as = w * {_number(DIFFUSION_UM)}, pd = ps = 2 (w + {_number(DIFFUSION_UM)}))",
-        "# junctions: cdb_w and csb_w hold only the gate-edge sidewall, so a layout's drain and source area must be added",
+        "# junctions: cdb_w and csb_w are the junction caps of that geometry, and the q columns include them",
         "# units: id_w in A/um, caps in F/um, ft_hz in Hz, voltages in V, pfet voltages as magnitudes",
         f"# l_um: {' '.join(_number(value) for value in LENGTHS_UM)}",
         f"# vds: {' '.join(_number(value) for value in VDS)}",

@@ -8,6 +8,8 @@ from andros.design import CORNERS, CORNER_CONDITIONS
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 NODES = ("P", "X", "S")
+# bias nodes that become nodes of the model when their diode master is among the devices
+BIAS_NODES = (("NB", "MBN"), ("PB", "MBP"))
 LENGTH_GRID = 0.01
 
 
@@ -35,21 +37,26 @@ class Device:
 
 @dataclass(frozen=True)
 class Bias:
+    """A corner's bias: the aimed currents, the gate voltages that give them and the masters' currents."""
     scale: float
     i_tail: float
     i_out: float
     vr: float
     vddf: float
+    v_nb: float = 0.0
+    v_sg_pb: float = 0.0
+    ib_n: float = 0.0
+    ib_p: float = 0.0
 
 
 # device names, roles and terminals (d g s b)
 TOPOLOGY = (
-    ("MT", "nfet_01v8", "tail", ("S", "NB", "VSS", "VSS")),
-    ("MA", "nfet_01v8", "pair", ("VDD", "P", "S", "VSS")),
-    ("MB", "nfet_01v8", "pair", ("X", "VR", "S", "VSS")),
-    ("MC", "nfet_01v8", "out", ("P", "X", "VSS", "VSS")),
-    ("MPX", "pfet_01v8", "load", ("X", "PB", "VDD", "VDD")),
-    ("MPP", "pfet_01v8", "load", ("P", "PB", "VDD", "VDD")),
+    ("MT", "tail", ("S", "NB", "VSS", "VSS")),
+    ("MA", "pair", ("VDD", "P", "S", "VSS")),
+    ("MB", "pair", ("X", "VR", "S", "VSS")),
+    ("MC", "out", ("P", "X", "VSS", "VSS")),
+    ("MPX", "load", ("X", "PB", "VDD", "VDD")),
+    ("MPP", "load", ("P", "PB", "VDD", "VDD")),
 )
 
 
@@ -59,9 +66,8 @@ def vdsat(gm_id, temp):
     return max(2.0 / gm_id, 4.0 * thermal)
 
 
-def load_tables(corners=CORNERS):
-    return {corner: {model: gmid.load(model, corner) for model in ("nfet_01v8", "pfet_01v8")}
-            for corner in corners}
+def load_tables(models=("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"), corners=CORNERS):
+    return {corner: {model: gmid.load(model, corner) for model in models} for corner in corners}
 
 
 def _fingers(width, finger_max):
@@ -70,58 +76,76 @@ def _fingers(width, finger_max):
     return max(w, 0.42), m
 
 
-def make_devices(widths, lengths, finger_max):
+def make_devices(widths, roles, finger_max):
     devices = {}
-    for name, model, role, (d, g, s, b) in TOPOLOGY:
+    for name, role, (d, g, s, b) in TOPOLOGY:
         w, m = _fingers(widths[name], finger_max)
-        devices[name] = Device(name, model, role, round(w, 3), lengths[role], m, d, g, s, b)
+        devices[name] = Device(name, roles[role]["model"], role, round(w, 3), roles[role]["l"], m, d, g, s, b)
     return devices
 
 
-def operating_point(devices, tables, corner, bias):
-    """Node voltages and each device's small-signal values at a bias, from the tables."""
-    nfet = tables[corner]["nfet_01v8"]
-    pfet = tables[corner]["pfet_01v8"]
+def masters(devices):
+    """One-finger diode masters that set NB and PB, as the bench drives them."""
+    mt, mpp = devices["MT"], devices["MPP"]
+    return {
+        "MBN": Device("MBN", mt.model, mt.role, mt.w, mt.l, 1, "NB", "NB", "VSS", "VSS"),
+        "MBP": Device("MBP", mpp.model, mpp.role, mpp.w, mpp.l, 1, "PB", "PB", "VDD", "VDD"),
+    }
+
+
+def _current(table, device, vgs, vds, vsb):
+    return table.lookup("id_w", device.l, vds, vsb, vgs) * device.width
+
+
+def operating_point(devices, tables, corner, bias, iterations=200):
+    """DC state of the gyrator with its gates at the bias voltages, and each device's small-signal values.
+
+    The tail and both loads are current sources set by their gate voltages, so their currents follow
+    their own drain voltages. The loop settles P where the pair passes exactly the current of MPX.
+    """
+    every = dict(devices, **masters(devices))
+    table = {name: tables[corner][device.model] for name, device in every.items()}
     mt, ma, mb, mc, mpx, mpp = (devices[n] for n in ("MT", "MA", "MB", "MC", "MPX", "MPP"))
-    i_half = bias.i_tail / 2
-    v_p = bias.vr
+    vddf = bias.vddf
 
-    v_x = nfet.vgs_at("id_w", bias.i_out / mc.width, mc.l, v_p, 0.0)
-
-    # source of the pair, which sets its own body bias
-    v_s = 0.2
-    for _ in range(50):
-        vgs_a = nfet.vgs_at("id_w", i_half / ma.width, ma.l, bias.vddf - v_s, v_s)
-        v_next = bias.vr - vgs_a
-        if abs(v_next - v_s) < 1e-6:
+    v_p, v_s, v_x = bias.vr, 0.25, 0.8
+    for _ in range(iterations):
+        i_tail = _current(table["MT"], mt, bias.v_nb, v_s, 0.0)
+        i_px = _current(table["MPX"], mpx, bias.v_sg_pb, vddf - v_x, 0.0)
+        i_pp = _current(table["MPP"], mpp, bias.v_sg_pb, vddf - v_p, 0.0)
+        if i_tail <= i_px:
+            raise SizingError(
+                f"{corner}: the tail passes {i_tail * 1e3:.4g} mA, no more than the {i_px * 1e3:.4g} mA of "
+                "MPX, so the pair cannot balance and the loop latches")
+        x_next = table["MC"].vgs_at("id_w", i_pp / mc.width, mc.l, v_p, 0.0)
+        s_next = bias.vr - table["MB"].vgs_at("id_w", i_px / mb.width, mb.l, v_x - v_s, v_s)
+        p_next = s_next + table["MA"].vgs_at("id_w", (i_tail - i_px) / ma.width, ma.l, vddf - s_next, s_next)
+        step = max(abs(x_next - v_x), abs(s_next - v_s), abs(p_next - v_p))
+        v_x += 0.5 * (x_next - v_x)
+        v_s += 0.5 * (s_next - v_s)
+        v_p += 0.5 * (p_next - v_p)
+        if step < 1e-7:
             break
-        v_s = 0.5 * (v_s + v_next)
-    if v_s <= 0:
-        raise SizingError(f"{corner}: the pair's source falls to {v_s:.3f} V, so the tail cannot conduct")
-
-    # source of the pair with the whole tail current in MB, as when the port is pulled low
-    v_latch = v_s
-    for _ in range(50):
-        vgs_b = nfet.vgs_at("id_w", bias.i_tail / mb.width, mb.l, v_x - v_latch, max(v_latch, 0.0))
-        v_next = bias.vr - vgs_b
-        if abs(v_next - v_latch) < 1e-6 or v_next <= 0:
-            v_latch = v_next
-            break
-        v_latch = 0.5 * (v_latch + v_next)
+    else:
+        raise SizingError(f"{corner}: the DC state of the gyrator did not settle in {iterations} steps")
 
     points = {
-        "MT": (nfet, mt, bias.i_tail, v_s, 0.0),
-        "MA": (nfet, ma, i_half, bias.vddf - v_s, v_s),
-        "MB": (nfet, mb, i_half, v_x - v_s, v_s),
-        "MC": (nfet, mc, bias.i_out, v_p, 0.0),
-        "MPX": (pfet, mpx, i_half, bias.vddf - v_x, 0.0),
-        "MPP": (pfet, mpp, bias.i_out, bias.vddf - v_p, 0.0),
+        "MBN": (bias.ib_n, bias.v_nb, 0.0),
+        "MBP": (bias.ib_p, bias.v_sg_pb, 0.0),
+        "MT": (i_tail, v_s, 0.0),
+        "MA": (i_tail - i_px, vddf - v_s, v_s),
+        "MB": (i_px, v_x - v_s, v_s),
+        "MC": (i_pp, v_p, 0.0),
+        "MPX": (i_px, vddf - v_x, 0.0),
+        "MPP": (i_pp, vddf - v_p, 0.0),
     }
     small = {}
-    for name, (table, device, current, vds, vsb) in points.items():
-        vgs = table.vgs_at("id_w", current / device.width, device.l, vds, vsb)
-        values = {column: table.lookup(column, device.l, vds, vsb, vgs)
-                  for column in ("gm_id", "gm_gds", "gmb_gm", "cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w")}
+    for name, (current, vds, vsb) in points.items():
+        device = every[name]
+        vgs = table[name].vgs_at("id_w", current / device.width, device.l, vds, vsb)
+        values = {column: table[name].lookup(column, device.l, vds, vsb, vgs)
+                  for column in ("gm_id", "gm_gds", "gmb_gm", "cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w",
+                                 "qdg_w", "qdd_w", "qds_w", "qsg_w", "qsd_w", "qss_w")}
         gm = values["gm_id"] * current
         small[name] = {
             "id": current, "vgs": vgs, "vds": vds, "vsb": vsb, "gm_id": values["gm_id"],
@@ -129,19 +153,48 @@ def operating_point(devices, tables, corner, bias):
             "cgs": values["cgs_w"] * device.width, "cgd": values["cgd_w"] * device.width,
             "cgb": values["cgb_w"] * device.width, "cdb": values["cdb_w"] * device.width,
             "csb": values["csb_w"] * device.width,
+            **{key: values[f"{key}_w"] * device.width for key in ("qdg", "qdd", "qds", "qsg", "qsd", "qss")},
         }
-    return {"corner": corner, "bias": bias, "v_p": v_p, "v_x": v_x, "v_s": v_s, "v_s_latch": v_latch,
+    return {"corner": corner, "bias": bias, "v_p": v_p, "v_x": v_x, "v_s": v_s,
+            "latch_ratio": latch_ratio(devices, table, bias, i_px),
             "devices": small}
+
+
+def latch_ratio(devices, table, bias, i_px):
+    """Tail current with MA cut off, over the current of MPX.
+
+    With the port pulled low, MB takes the whole tail and its source falls until the tail, now near
+    triode, passes what MB does. X is pulled back down only while that current exceeds MPX's.
+    """
+    mt, mb = devices["MT"], devices["MB"]
+    v_x = bias.vddf - 0.1
+    vds_low = min(table["MT"].vds)
+
+    def excess(v_s):
+        sink = table["MB"].lookup("id_w", mb.l, v_x - v_s, v_s, bias.vr - v_s) * mb.width
+        return sink - _current(table["MT"], mt, bias.v_nb, v_s, 0.0)
+
+    low, high = vds_low, bias.vr - min(table["MB"].vgs)
+    if excess(low) < 0:
+        raise SizingError(f"the tail needs its drain below {vds_low} V with MA off, outside the tables")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return _current(table["MT"], mt, bias.v_nb, 0.5 * (low + high), 0.0) / i_px
 
 
 def port_impedance(devices, op, frequencies):
     """Port impedance of the gyrator from a nodal model of its small-signal devices."""
-    index = {node: k for k, node in enumerate(NODES)}
+    nodes = NODES + tuple(node for node, master in BIAS_NODES if master in devices)
+    index = {node: k for k, node in enumerate(nodes)}
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     impedance = np.empty(frequencies.shape, dtype=complex)
     for k, frequency in enumerate(frequencies):
         omega = 2 * math.pi * frequency
-        y = np.zeros((len(NODES), len(NODES)), dtype=complex)
+        y = np.zeros((len(nodes), len(nodes)), dtype=complex)
 
         def stamp(a, b, admittance):
             ia, ib = index.get(a), index.get(b)
@@ -170,13 +223,23 @@ def port_impedance(devices, op, frequencies):
             transconductance(d, s, g, s, values["gm"])
             transconductance(d, s, b, s, values["gmb"])
             stamp(d, s, values["gds"])
-            stamp(g, s, 1j * omega * values["cgs"])
-            stamp(g, d, 1j * omega * values["cgd"])
-            stamp(g, b, 1j * omega * values["cgb"])
-            stamp(d, b, 1j * omega * values["cdb"])
-            stamp(s, b, 1j * omega * values["csb"])
 
-        current = np.zeros(len(NODES), dtype=complex)
+            # whole capacitance matrix, dQ/dV; the drain and source rows are not the gate column
+            rows = {
+                g: {g: values["cgs"] + values["cgd"] + values["cgb"], d: -values["cgd"],
+                    s: -values["cgs"], b: -values["cgb"]},
+                d: {g: values["qdg"], d: values["qdd"], s: values["qds"]},
+                s: {g: values["qsg"], d: values["qsd"], s: values["qss"]},
+            }
+            for terminal in (d, s):
+                rows[terminal][b] = -sum(rows[terminal][other] for other in (g, d, s))
+            for row, entries in rows.items():
+                for column, capacitance in entries.items():
+                    i_row, i_column = index.get(row), index.get(column)
+                    if i_row is not None and i_column is not None:
+                        y[i_row, i_column] += 1j * omega * capacitance
+
+        current = np.zeros(len(nodes), dtype=complex)
         current[index["P"]] = 1.0
         impedance[k] = np.linalg.solve(y, current)[index["P"]]
     return impedance
@@ -188,9 +251,10 @@ def inductance(impedance, frequency):
 
 def predict(devices, tables, corner, bias, design):
     op = operating_point(devices, tables, corner, bias)
+    every = dict(devices, **masters(devices))
     band = np.linspace(design["f_low"], design["f_high"], 21)
-    z_band = port_impedance(devices, op, band)
-    z0 = port_impedance(devices, op, [design["f0"]])[0]
+    z_band = port_impedance(every, op, band)
+    z0 = port_impedance(every, op, [design["f0"]])[0]
     return {
         "op": op,
         "l": float(inductance(z0, design["f0"])),
@@ -227,8 +291,6 @@ def headroom(op, design_gyrator, design):
     sat = {name: vdsat(values["gm_id"], temp) for name, values in small.items()}
     checks = [
         ("tail saturated", op["v_s"] - sat["MT"] - margin),
-        # a tail in triode here lets the loop latch with the port low and X high
-        ("tail saturated with the whole tail current in MB", op["v_s_latch"] - sat["MT"]),
         ("output device saturated at the port's low peak", op["v_p"] - swing - sat["MC"] - margin),
         ("port load saturated at the port's high peak",
          bias.vddf - op["v_p"] - swing - sat["MPP"] - margin),
@@ -236,6 +298,13 @@ def headroom(op, design_gyrator, design):
         ("pair load saturated", bias.vddf - op["v_x"] - sat["MPX"] - margin),
     ]
     return [(name, value) for name, value in checks]
+
+
+def check_latch(op, least=1.2):
+    if not op["latch_ratio"] >= least:
+        raise SizingError(
+            f"{op['corner']}: with the port pulled low the tail passes {op['latch_ratio']:.3g} times the "
+            f"current of MPX, below {least}, so the gyrator can latch with P low and X high")
 
 
 def check_headroom(op, design_gyrator, design):
@@ -247,19 +316,19 @@ def check_headroom(op, design_gyrator, design):
 
 def _vr_for(devices, tables, corner, i_tail, design_gyrator, vddf):
     """Reference gate voltage that puts the pair's source at the tail's saturation voltage plus margin."""
-    nfet = tables[corner]["nfet_01v8"]
     mt, ma = devices["MT"], devices["MA"]
+    tail, pair = tables[corner][mt.model], tables[corner][ma.model]
     temp = CORNER_CONDITIONS[corner]["temp"]
     v_s = 0.2
     for _ in range(50):
-        vgs_t = nfet.vgs_at("id_w", i_tail / mt.width, mt.l, v_s, 0.0)
-        gm_id_t = nfet.lookup("gm_id", mt.l, v_s, 0.0, vgs_t)
+        vgs_t = tail.vgs_at("id_w", i_tail / mt.width, mt.l, v_s, 0.0)
+        gm_id_t = tail.lookup("gm_id", mt.l, v_s, 0.0, vgs_t)
         target = vdsat(gm_id_t, temp) + 2 * design_gyrator["vdsat_margin"]
         if abs(target - v_s) < 1e-6:
             break
         v_s = 0.5 * (v_s + target)
-    vgs_a = nfet.vgs_at("id_w", i_tail / 2 / ma.width, ma.l, vddf - v_s, v_s)
-    return v_s + vgs_a
+    vgs_a = pair.vgs_at("id_w", i_tail / 2 / ma.width, ma.l, vddf - v_s, v_s)
+    return v_s + vgs_a, v_s
 
 
 def vddf_at(corner, design):
@@ -267,11 +336,55 @@ def vddf_at(corner, design):
 
 
 def bias_at(devices, tables, corner, scale, nominal, design):
+    """Gate voltages that give the aimed currents, and the currents of one-finger diode masters."""
     vddf = vddf_at(corner, design)
     i_tail = nominal["i_tail"] * scale
     i_out = nominal["i_out"] * scale
-    vr = _vr_for(devices, tables, corner, i_tail, design["gyrator"], vddf)
-    return Bias(scale, i_tail, i_out, vr, vddf)
+    vr, v_s = _vr_for(devices, tables, corner, i_tail, design["gyrator"], vddf)
+    mt, mpp = devices["MT"], devices["MPP"]
+    tail, load = tables[corner][mt.model], tables[corner][mpp.model]
+    v_nb = tail.vgs_at("id_w", i_tail / mt.width, mt.l, v_s, 0.0)
+    v_sg_pb = load.vgs_at("id_w", i_out / mpp.width, mpp.l, vddf - vr, 0.0)
+    ib_n = tail.lookup("id_w", mt.l, v_nb, 0.0, v_nb) * mt.w
+    ib_p = load.lookup("id_w", mpp.l, v_sg_pb, 0.0, v_sg_pb) * mpp.w
+    return Bias(scale, i_tail, i_out, vr, vddf, v_nb, v_sg_pb, ib_n, ib_p)
+
+
+def _root_from_above(error, high, low, what):
+    """Root of error(x) reached by stepping down from high, where the error rises as x falls.
+
+    Below the port's self-resonance the inductance turns negative, so a bracket over the whole range
+    can hold two sign changes; the one nearest high is the working point.
+    """
+    # a start outside the tables (a device pushed out of saturation) steps down too
+    while True:
+        try:
+            e_high = error(high)
+            break
+        except gmid.TableRangeError as outside:
+            if high * 0.8 < low:
+                raise SizingError(f"{what}: every value from {low:.3g} to {high:.3g} leaves the tables "
+                                  f"({outside})") from None
+            high *= 0.8
+    x, e_x = high, e_high
+    while e_x < 0:
+        if x * 0.8 < low:
+            raise SizingError(f"{what}: no value from {low:.3g} to {high:.3g} reaches the target")
+        high, e_high = x, e_x
+        x *= 0.8
+        e_x = error(x)
+    if x == high:
+        raise SizingError(f"{what}: already above the target at {high:.3g}")
+    low_x, high_x = x, high
+    for _ in range(60):
+        middle = 0.5 * (low_x + high_x)
+        if error(middle) >= 0:
+            low_x = middle
+        else:
+            high_x = middle
+        if high_x - low_x < 1e-5 * middle:
+            break
+    return 0.5 * (low_x + high_x)
 
 
 def _solve_scale(devices, tables, corner, nominal, design, low=0.3, high=3.0):
@@ -282,84 +395,51 @@ def _solve_scale(devices, tables, corner, nominal, design, low=0.3, high=3.0):
         bias = bias_at(devices, tables, corner, scale, nominal, design)
         return predict(devices, tables, corner, bias, design)["l"] - target
 
-    e_low, e_high = error(low), error(high)
-    if e_low * e_high > 0:
-        raise SizingError(
-            f"{corner}: no bias between {low} and {high} times nominal gives {target * 1e9:.3g} nH")
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        e_middle = error(middle)
-        if e_low * e_middle <= 0:
-            high = middle
-        else:
-            low, e_low = middle, e_middle
-        if high - low < 1e-4:
-            break
-    return 0.5 * (low + high)
+    return _root_from_above(error, high, low, f"{corner} bias scale for {target * 1e9:.3g} nH")
 
 
 def _widths_for(tables, design, i_out, i_tail):
     """Device widths at their chosen gm/ID, from the typical tables."""
-    gyrator = design["gyrator"]
-    roles = gyrator["devices"]
-    nfet = tables["tt"]["nfet_01v8"]
-    pfet = tables["tt"]["pfet_01v8"]
+    roles = design["gyrator"]["devices"]
     vddf = vddf_at("tt", design)
     vds_n, vsb_pair = 0.9, 0.2
 
-    def density(table, role, vds, vsb):
+    def density(role, vds, vsb):
+        table = tables["tt"][roles[role]["model"]]
         return table.at_gm_id("id_w", roles[role]["gm_id"], roles[role]["l"], vds, vsb)
 
     return {
-        "MC": i_out / density(nfet, "out", vds_n, 0.0),
-        "MA": i_tail / 2 / density(nfet, "pair", vds_n, vsb_pair),
-        "MB": i_tail / 2 / density(nfet, "pair", vds_n, vsb_pair),
-        "MT": i_tail / density(nfet, "tail", vsb_pair, 0.0),
-        "MPP": i_out / density(pfet, "load", vddf - vds_n, 0.0),
-        "MPX": i_tail / 2 / density(pfet, "load", vddf - vds_n, 0.0),
+        "MC": i_out / density("out", vds_n, 0.0),
+        "MA": i_tail / 2 / density("pair", vds_n, vsb_pair),
+        "MB": i_tail / 2 / density("pair", vds_n, vsb_pair),
+        "MT": i_tail / density("tail", vsb_pair, 0.0),
+        "MPP": i_out / density("load", vddf - vds_n, 0.0),
+        "MPX": i_tail / 2 / density("load", vddf - vds_n, 0.0),
     }
 
 
 def size(design, tables):
     """Devices and per-corner bias of the gyrator that meet the design file's targets."""
     gyrator = design["gyrator"]
-    lengths = {role: values["l"] for role, values in gyrator["devices"].items()}
+    roles = gyrator["devices"]
     i_out = gyrator["out_ratio_aim"] * gyrator["i_peak"]
 
     for _ in range(6):
         # tail current that gives the target inductance at typical
         def l_error(i_tail):
             widths = _widths_for(tables, design, i_out, i_tail)
-            devices = make_devices(widths, lengths, 1e9)
+            devices = make_devices(widths, roles, 1e9)
             nominal = {"i_tail": i_tail, "i_out": i_out}
             bias = bias_at(devices, tables, "tt", 1.0, nominal, design)
             return predict(devices, tables, "tt", bias, design)["l"] - gyrator["l_target"]
 
-        low, high = 0.02 * i_out, 2.0 * i_out
-        e_low, e_high = l_error(low), l_error(high)
-        if e_low * e_high > 0:
-            raise SizingError(
-                f"tt: no tail current from {low * 1e3:.3g} to {high * 1e3:.3g} mA gives "
-                f"{gyrator['l_target'] * 1e9:.3g} nH with {i_out * 1e3:.3g} mA in the output device")
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            e_middle = l_error(middle)
-            if e_low * e_middle <= 0:
-                high = middle
-            else:
-                low, e_low = middle, e_middle
-            if high - low < 1e-3 * middle:
-                break
-        i_tail = 0.5 * (low + high)
+        i_tail = _root_from_above(l_error, 2.0 * i_out, 0.02 * i_out,
+                                  f"tt tail current for {gyrator['l_target'] * 1e9:.3g} nH")
 
         widths = _widths_for(tables, design, i_out, i_tail)
-        devices = make_devices(widths, lengths, gyrator["finger_max"])
+        devices = make_devices(widths, roles, gyrator["finger_max"])
         nominal = {"i_tail": i_tail, "i_out": i_out}
-        scales = {corner: (1.0 if corner == "tt" else None) for corner in CORNERS}
-        scales["tt"] = _solve_scale(devices, tables, "tt", nominal, design)
-        for corner in CORNERS:
-            if corner != "tt":
-                scales[corner] = _solve_scale(devices, tables, corner, nominal, design)
+        scales = {corner: _solve_scale(devices, tables, corner, nominal, design) for corner in CORNERS}
         least = scales[least_bias_corner(scales)]
         needed = gyrator["out_ratio_aim"] * gyrator["i_peak"] / least
         if i_out >= needed * 0.999:
@@ -381,6 +461,7 @@ def finish(devices, nominal, scales, tables, design):
         check_output_current(bias.i_out, gyrator["i_peak"], gyrator["out_ratio"], corner)
         check_rez(prediction, corner)
         check_headroom(prediction["op"], gyrator, design)
+        check_latch(prediction["op"])
         corners[corner] = {"bias": bias, "prediction": prediction,
                            "headroom": headroom(prediction["op"], gyrator, design)}
     return {"devices": devices, "nominal": nominal, "corners": corners}

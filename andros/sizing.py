@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from andros import design as design_file
-from andros import gyrator
+from andros import gmid, gyrator
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -52,8 +52,8 @@ def render(design, result):
     for corner, values in result["corners"].items():
         bias = values["bias"]
         corners[corner] = {
-            "ib_n": bias.i_tail / devices["MT"].m,
-            "ib_p": bias.i_out / devices["MPP"].m,
+            "ib_n": bias.ib_n,
+            "ib_p": bias.ib_p,
             "vr": bias.vr,
             "l_pred": values["prediction"]["l"],
         }
@@ -64,6 +64,7 @@ def render(design, result):
         "f0": design["f0"],
         "vddf_drop": design["vddf_drop"],
         "corners": corners,
+        "diffusion": gmid.DIFFUSION_UM,
         "tail": devices["MT"],
         "load": devices["MPP"],
     }
@@ -89,6 +90,11 @@ def report(design, result):
             "i_tail_ma": round(bias.i_tail * 1e3, 5),
             "i_out_ma": round(bias.i_out * 1e3, 5),
             "vr": round(bias.vr, 5),
+            "ib_n_ua": round(bias.ib_n * 1e6, 4),
+            "ib_p_ua": round(bias.ib_p * 1e6, 4),
+            "latch_ratio": round(op["latch_ratio"], 3),
+            "i_tail_dc_ma": round(op["devices"]["MT"]["id"] * 1e3, 5),
+            "i_out_dc_ma": round(op["devices"]["MC"]["id"] * 1e3, 5),
             "vddf": round(bias.vddf, 5),
             "v_p": round(op["v_p"], 5),
             "v_x": round(op["v_x"], 5),

@@ -11,13 +11,14 @@ GYRATOR = {"i_peak": 0.4e-3, "l_target": 25e-9, "vdsat_margin": 0.05}
 
 
 def _devices():
-    return {name: Device(name, model, role, 5.0, 0.3, 1, *terminals)
-            for name, model, role, terminals in gyrator.TOPOLOGY}
+    return {name: Device(name, "nfet_01v8", role, 5.0, 0.3, 1, *terminals)
+            for name, role, terminals in gyrator.TOPOLOGY}
 
 
 def _small(gm=0.0, gds=0.0, cgs=0.0, gm_id=10.0):
     return {"id": 1e-4, "gm_id": gm_id, "gm": gm, "gds": gds, "gmb": 0.0, "cgs": cgs,
-            "cgd": 0.0, "cgb": 0.0, "cdb": 0.0, "csb": 0.0}
+            "cgd": 0.0, "cgb": 0.0, "cdb": 0.0, "csb": 0.0,
+            "qdg": 0.0, "qdd": 0.0, "qds": 0.0, "qsg": 0.0, "qsd": 0.0, "qss": 0.0}
 
 
 def test_output_current_just_under_ratio_fails():
@@ -43,10 +44,10 @@ def test_rez_not_a_number_fails():
         gyrator.check_rez({"rez_min": math.nan}, "tt")
 
 
-def _op(v_s, vddf=1.52, v_latch=0.25):
+def _op(v_s, vddf=1.52):
     devices = {name: _small(gm_id=10.0) for name in ("MT", "MA", "MB", "MC", "MPX", "MPP")}
     bias = Bias(1.0, 2e-4, 6e-4, 0.9, vddf)
-    return {"corner": "ss", "bias": bias, "v_p": 0.9, "v_x": 0.8, "v_s": v_s, "v_s_latch": v_latch,
+    return {"corner": "ss", "bias": bias, "v_p": 0.9, "v_x": 0.8, "v_s": v_s, "latch_ratio": 2.0,
             "devices": devices}
 
 
@@ -60,13 +61,19 @@ def test_stack_just_inside_headroom_passes():
     gyrator.check_headroom(_op(0.251), GYRATOR, DESIGN)
 
 
-def test_latch_just_past_saturation_fails():
-    with pytest.raises(SizingError, match="whole tail current in MB short by 1 mV"):
-        gyrator.check_headroom(_op(0.3, v_latch=0.199), GYRATOR, DESIGN)
+def test_latch_ratio_just_under_fails():
+    op = dict(_op(0.3), latch_ratio=1.2 * (1 - 1e-6))
+    with pytest.raises(SizingError, match="can latch"):
+        gyrator.check_latch(op)
 
 
-def test_latch_just_inside_saturation_passes():
-    gyrator.check_headroom(_op(0.3, v_latch=0.201), GYRATOR, DESIGN)
+def test_latch_ratio_just_over_passes():
+    gyrator.check_latch(dict(_op(0.3), latch_ratio=1.2 * (1 + 1e-6)))
+
+
+def test_latch_ratio_not_a_number_fails():
+    with pytest.raises(SizingError, match="can latch"):
+        gyrator.check_latch(dict(_op(0.3), latch_ratio=math.nan))
 
 
 def test_port_load_just_over_headroom_fails():
