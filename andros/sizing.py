@@ -57,8 +57,13 @@ def render(design, result):
             "vr": bias.vr,
             "l_pred": values["prediction"]["l"],
         }
+    path = Path(design["path"]).resolve()
+    try:
+        path = path.relative_to(Path.cwd())
+    except ValueError:
+        pass
     context = {
-        "design_path": design["path"].as_posix(),
+        "design_path": path.as_posix(),
         "devices": list(devices.values()),
         "l_target": design["gyrator"]["l_target"],
         "f0": design["f0"],

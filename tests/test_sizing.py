@@ -1,0 +1,107 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from andros import cli, design, gyrator, sizing
+from andros.gyrator import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "quadgen.toml"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    return design.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return gyrator.load_tables()
+
+
+@pytest.fixture(scope="module")
+def sized(loaded, tables):
+    return gyrator.size(loaded, tables)
+
+
+def test_target_inductance_at_every_corner(sized, loaded):
+    for corner, values in sized["corners"].items():
+        assert values["prediction"]["l"] == pytest.approx(loaded["gyrator"]["l_target"], rel=1e-3), corner
+
+
+def test_output_device_ratio_at_every_corner(sized, loaded):
+    least = min(values["prediction"]["op"]["devices"]["MC"]["id"] for values in sized["corners"].values())
+    assert least >= loaded["gyrator"]["out_ratio"] * loaded["gyrator"]["i_peak"]
+
+
+def test_positive_resistance_and_no_latch(sized):
+    for corner, values in sized["corners"].items():
+        assert values["prediction"]["rez_min"] > 0, corner
+        assert values["prediction"]["op"]["latch_ratio"] >= 1.2, corner
+
+
+def test_committed_views_equal_a_fresh_render(sized, loaded):
+    texts = sizing.render(loaded, sized)
+    assert texts["netlist"] == (ROOT / "cells" / "gyrator.spice").read_text()
+    assert texts["bench"] == (ROOT / "benches" / "gyrator.sp").read_text()
+
+
+def _simulate(tmp_path, netlist, bench, corner="tt", vdd=1.8, temp=27):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    if not LIBRARY.is_file():
+        pytest.fail(f"model library {LIBRARY} not found")
+    lines = bench.splitlines()
+    deck = [lines[0], f".lib {LIBRARY} {corner}", f".temp {temp}",
+            f".param vdd={vdd} f0=1.9e9 f_low=1.85e9 f_high=1.95e9", netlist] + lines[1:]
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def test_prediction_against_ngspice_on_the_schematic(sized, loaded, tmp_path):
+    # second simulation: the same netlist and bias in ngspice, against the tool's nodal model
+    texts = sizing.render(loaded, sized)
+    figures = _simulate(tmp_path, texts["netlist"], texts["bench"])
+    prediction = sized["corners"]["tt"]["prediction"]
+    assert figures["l_nh"] == pytest.approx(prediction["l"] * 1e9, rel=0.05)
+    assert figures["rez_min_ohm"] == pytest.approx(prediction["rez_min"], rel=0.2)
+    assert figures["v_p"] == pytest.approx(prediction["op"]["v_p"], abs=0.02)
+    assert figures["v_x"] == pytest.approx(prediction["op"]["v_x"], abs=0.02)
+    assert figures["v_s"] == pytest.approx(prediction["op"]["v_s"], abs=0.02)
+
+
+def test_unreachable_inductance_is_refused(loaded, tables):
+    # 2.5 nH would need about ten times the transconductance product
+    low = dict(loaded, gyrator=dict(loaded["gyrator"], l_target=2.5e-9))
+    with pytest.raises(SizingError, match="2.5 nH"):
+        gyrator.size(low, tables)
+
+
+def test_missing_design_leaves_nothing(tmp_path, capsys):
+    code = cli.main(["size", str(tmp_path / "absent.toml"), "--cells", str(tmp_path / "cells"),
+                     "--benches", str(tmp_path / "benches"), "--build", str(tmp_path / "build")])
+    assert code == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_garbled_design_leaves_nothing(tmp_path, capsys):
+    code = cli.main(["size", str(ROOT / "tests/cases/design_garbled.toml"), "--cells", str(tmp_path / "cells"),
+                     "--benches", str(tmp_path / "benches"), "--build", str(tmp_path / "build")])
+    assert code == 2
+    assert "not valid TOML" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
