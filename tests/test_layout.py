@@ -1,0 +1,47 @@
+from pathlib import Path
+
+import pytest
+
+from andros import AndrosError
+from andros.layout import centroid_order, gyrator_tcl, read_devices
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture
+def devices():
+    return read_devices(ROOT / "cells" / "gyrator.spice")
+
+
+def test_schematic_is_read(devices):
+    assert sorted(devices) == ["MA", "MB", "MC", "MPP", "MPX", "MT"]
+    assert devices["MT"] == {"type": "nfet_01v8", "d": "S", "g": "NB", "s": "VSS", "b": "VSS",
+                             "w": 5.0, "l": 0.5, "m": 6}
+
+
+def test_script_places_every_device_and_labels_every_port(devices):
+    script = gyrator_tcl(devices, "build/gds/gyrator.gds")
+    for name in devices:
+        assert f" device {name} " in script
+    for port in ("P", "NB", "PB", "VR", "VDD", "VSS"):
+        assert f"gyrator::pin {port} " in script
+    assert "gds write {build/gds/gyrator.gds}" in script
+
+
+def test_pair_order_is_common_centroid():
+    for outer, inner in [(4, 4), (3, 4), (1, 2), (12, 3)]:
+        order = centroid_order("A", outer, "B", inner)
+        assert order == order[::-1]
+        assert sum(count for name, count in order if name == "A") == outer
+    assert centroid_order("A", 4, "B", 4) == [("A", 2), ("B", 4), ("A", 2)]
+
+
+@pytest.mark.parametrize("change", [
+    lambda device: device.update(type="nfet_g5v0d10v5"),
+    lambda device: device.update(m=0),
+    lambda device: device.pop("g"),
+])
+def test_malformed_device_is_refused(devices, change):
+    change(devices["MB"])
+    with pytest.raises(AndrosError, match="MB"):
+        gyrator_tcl(devices, "build/gds/gyrator.gds")
