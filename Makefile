@@ -3,10 +3,10 @@ DESIGN ?= design/quadgen.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES := $(foreach device,nfet_01v8 nfet_01v8_lvt pfet_01v8,$(foreach corner,tt ss ff,andros/tables/$(device)_$(corner).csv))
-GENERATED := $(TABLES) cells/gyrator.spice benches/gyrator.sp
+GENERATED := $(TABLES) cells/gyrator.spice benches/gyrator.sp cells/gyrator.wiring.toml
 LAYOUTS := build/gds/gyrator.gds
 
-.PHONY: all tables size layouts test check-generated clean
+.PHONY: all tables size layouts wiring test check-generated clean
 
 all: tables size layouts
 
@@ -17,13 +17,20 @@ $(TABLES) &: andros/gmid.py
 
 size: cells/gyrator.spice
 
-cells/gyrator.spice benches/gyrator.sp &: $(DESIGN) $(TABLES) andros/gyrator.py andros/sizing.py andros/design.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
+cells/gyrator.spice benches/gyrator.sp &: $(DESIGN) $(TABLES) cells/gyrator.wiring.toml andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
 	$(PYTHON) -m andros size $(DESIGN)
 
 layouts: $(LAYOUTS)
 
 build/gds/gyrator.gds: cells/gyrator.spice andros/layout.py
 	$(PYTHON) -m andros.layout cells/gyrator.spice $@
+
+# the sizing reads the committed wiring, so a settled design gives the same file back
+wiring: build/extracted/gyrator.spice
+	$(PYTHON) -m andros wiring $< --out cells/gyrator.wiring.toml
+
+build/extracted/gyrator.spice: build/gds/gyrator.gds cells/gyrator.spice
+	signoff extract signoff/quadgen.toml gyrator
 
 test:
 	$(PYTHON) -m pytest -q

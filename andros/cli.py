@@ -7,7 +7,8 @@ from andros import AndrosError
 # each module gives add_arguments(parser) and run(args)
 COMMANDS = {
     "gmid": ("andros.gmid", "sweep the gm/ID tables in ngspice, or compare them with the committed ones"),
-    "size": ("andros.sizing", "size the cells from the design file and write their netlists and layouts"),
+    "size": ("andros.sizing", "size the cells from the design file and write their netlists and benches"),
+    "wiring": ("andros.wiring", "write a cell's wiring capacitances from its extracted netlist"),
 }
 
 

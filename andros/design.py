@@ -101,6 +101,14 @@ def load(path):
             "gm_id": _number(entry, "gm_id", dwhere, low=0),
         }
 
+    # wiring capacitance of the laid-out cell, when there is one
+    if "wiring" in gyrator:
+        if not isinstance(gyrator["wiring"], str):
+            raise DesignError(f"{gwhere}: 'wiring' must be a path")
+        from andros import wiring
+        design["gyrator"]["wiring_path"] = gyrator["wiring"]
+        design["gyrator"]["wiring"] = wiring.load(path.parent.parent / gyrator["wiring"])
+
     margins = _section(gyrator, "margins", gwhere)
     design["gyrator"]["vdsat_margin"] = _number(margins, "vdsat", f"{gwhere} [margins]", low=-1e-12)
     return design

@@ -19,7 +19,8 @@ CORNERS = {"tt": 27, "ss": 100, "ff": -40}
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 WIDTH_UM = 5.0
-# diffusion beyond the gate of an unshared source or drain, as Magic's device generator draws it
+# diffusion beyond the gate of an unshared source or drain, as Magic's device generator draws it;
+# the sweep takes each finger's half of a strip shared with the next finger, as in a row of fingers
 DIFFUSION_UM = 0.29
 LENGTHS_UM = (0.15, 0.2, 0.3, 0.5, 1.0)
 VDS = (0.1, 0.2, 0.5, 0.9, 1.3, 1.8)
@@ -48,6 +49,11 @@ class TableError(AndrosError):
 
 class TableRangeError(AndrosError):
     """A table query outside the swept grid."""
+
+
+def shared_junction(width):
+    """Area and perimeter of one finger's source or drain in a row of fingers that share diffusions."""
+    return round(width * DIFFUSION_UM / 2, 6), round(width + DIFFUSION_UM, 6)
 
 
 def table_name(device, corner):
@@ -86,8 +92,7 @@ def sweep_deck(device, corner, length, library):
             return f"{name} {node} {reference} dc {value:g}"
         return f"{name} {reference} {node} dc {value:g}"
 
-    area = round(WIDTH_UM * DIFFUSION_UM, 6)
-    perimeter = round(2 * (WIDTH_UM + DIFFUSION_UM), 6)
+    area, perimeter = shared_junction(WIDTH_UM)
     lines = [
         f"* gm/ID sweep of {model_name(device)}, corner {corner}, L = {length:g} um",
         f".lib {library} {corner}",
@@ -277,8 +282,8 @@ def _header(device, corner, version):
         f"# corner: {corner}",
         f"# temperature: {CORNERS[corner]} C",
         f"# width: {_number(WIDTH_UM)} um",
-        f"# geometry: one finger (nf = 1), unshared source and drain {_number(DIFFUSION_UM)} um long "
-        f"(ad = as = w * {_number(DIFFUSION_UM)}, pd = ps = 2 (w + {_number(DIFFUSION_UM)}))",
+        f"# geometry: one finger (nf = 1) with half of a shared {_number(DIFFUSION_UM)} um strip on each side "
+        f"(ad = as = w * {_number(DIFFUSION_UM / 2)}, pd = ps = w + {_number(DIFFUSION_UM)})",
         "# junctions: cdb_w and csb_w are the junction caps of that geometry, and the q columns include them",
         "# units: id_w in A/um, caps in F/um, ft_hz in Hz, voltages in V, pfet voltages as magnitudes",
         f"# l_um: {' '.join(_number(value) for value in LENGTHS_UM)}",

@@ -10,7 +10,8 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 NODES = ("P", "X", "S")
 # bias nodes that become nodes of the model when their diode master is among the devices
 BIAS_NODES = (("NB", "MBN"), ("PB", "MBP"))
-LENGTH_GRID = 0.01
+# finger widths on a coarse grid, so that the wiring read back from the layout settles in one or two passes
+LENGTH_GRID = 0.05
 
 
 class SizingError(AndrosError):
@@ -186,8 +187,8 @@ def latch_ratio(devices, table, bias, i_px):
     return _current(table["MT"], mt, bias.v_nb, 0.5 * (low + high), 0.0) / i_px
 
 
-def port_impedance(devices, op, frequencies):
-    """Port impedance of the gyrator from a nodal model of its small-signal devices."""
+def port_impedance(devices, op, frequencies, wiring=None):
+    """Port impedance of the gyrator from a nodal model of its small-signal devices and its wiring."""
     nodes = NODES + tuple(node for node, master in BIAS_NODES if master in devices)
     index = {node: k for k, node in enumerate(nodes)}
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
@@ -239,6 +240,9 @@ def port_impedance(devices, op, frequencies):
                     if i_row is not None and i_column is not None:
                         y[i_row, i_column] += 1j * omega * capacitance
 
+        for (net_a, net_b), capacitance in (wiring or {}).items():
+            stamp(net_a, net_b, 1j * omega * capacitance)
+
         current = np.zeros(len(nodes), dtype=complex)
         current[index["P"]] = 1.0
         impedance[k] = np.linalg.solve(y, current)[index["P"]]
@@ -252,9 +256,10 @@ def inductance(impedance, frequency):
 def predict(devices, tables, corner, bias, design):
     op = operating_point(devices, tables, corner, bias)
     every = dict(devices, **masters(devices))
+    wiring = design["gyrator"].get("wiring")
     band = np.linspace(design["f_low"], design["f_high"], 21)
-    z_band = port_impedance(every, op, band)
-    z0 = port_impedance(every, op, [design["f0"]])[0]
+    z_band = port_impedance(every, op, band, wiring)
+    z0 = port_impedance(every, op, [design["f0"]], wiring)[0]
     return {
         "op": op,
         "l": float(inductance(z0, design["f0"])),
@@ -462,7 +467,10 @@ def finish(devices, nominal, scales, tables, design):
         check_rez(prediction, corner)
         check_headroom(prediction["op"], gyrator, design)
         check_latch(prediction["op"])
-        corners[corner] = {"bias": bias, "prediction": prediction,
+        # the same without the layout's wiring, for the record of what the wiring adds
+        bare = predict(devices, tables, corner, bias, dict(design, gyrator=dict(gyrator, wiring=None)))
+        check_rez(bare, f"{corner} without the layout's wiring")
+        corners[corner] = {"bias": bias, "prediction": prediction, "bare": bare,
                            "headroom": headroom(prediction["op"], gyrator, design)}
     return {"devices": devices, "nominal": nominal, "corners": corners}
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from andros import AndrosError
 
-MODELS = {"nfet_01v8": "n", "pfet_01v8": "p"}
+MODELS = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p"}
 TERMINALS = ("d", "g", "s", "b")
 DEVICES = {"MT": "n", "MA": "n", "MB": "n", "MC": "n", "MPX": "p", "MPP": "p"}
 # port, piece it is labelled on, class and use
@@ -98,7 +98,7 @@ proc gyrator::device {cell model kind w l nf} {
     set bbox [select bbox]
     select clear
     if {$kind eq "n"} {
-        set active ndiff,ndc,nfet
+        set active ndiff,ndc,nfet,nfetlvt
         set contact ndc
     } else {
         set active pdiff,pdc,pfet

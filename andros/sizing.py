@@ -56,6 +56,7 @@ def render(design, result):
             "ib_p": bias.ib_p,
             "vr": bias.vr,
             "l_pred": values["prediction"]["l"],
+            "l_bare": values["bare"]["l"],
         }
     path = Path(design["path"]).resolve()
     try:
@@ -105,6 +106,9 @@ def report(design, result):
             "v_x": round(op["v_x"], 5),
             "v_s": round(op["v_s"], 5),
             "l_nh": round(prediction["l"] * 1e9, 4),
+            "l_bare_nh": round(values["bare"]["l"] * 1e9, 4),
+            "q_bare": round(values["bare"]["q"], 3),
+            "rez_min_bare_ohm": round(values["bare"]["rez_min"], 3),
             "q_f0": round(prediction["q"], 3),
             "rez_min_ohm": round(prediction["rez_min"], 3),
             "headroom_mv": {name: round(value * 1e3, 1) for name, value in values["headroom"]},

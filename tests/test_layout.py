@@ -13,10 +13,16 @@ def devices():
     return read_devices(ROOT / "cells" / "gyrator.spice")
 
 
-def test_schematic_is_read(devices):
+def test_schematic_is_read():
+    devices = read_devices(ROOT / "tests" / "cases" / "gyrator_variant.spice")
     assert sorted(devices) == ["MA", "MB", "MC", "MPP", "MPX", "MT"]
     assert devices["MT"] == {"type": "nfet_01v8", "d": "S", "g": "NB", "s": "VSS", "b": "VSS",
-                             "w": 5.0, "l": 0.5, "m": 6}
+                             "w": 3.0, "l": 1.0, "m": 12}
+
+
+def test_committed_schematic_is_read(devices):
+    assert sorted(devices) == ["MA", "MB", "MC", "MPP", "MPX", "MT"]
+    assert devices["MA"]["type"] == "nfet_01v8_lvt"
 
 
 def test_script_places_every_device_and_labels_every_port(devices):

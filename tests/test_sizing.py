@@ -76,9 +76,15 @@ def test_prediction_against_ngspice_on_the_schematic(sized, loaded, tmp_path):
     # second simulation: the same netlist and bias in ngspice, against the tool's nodal model
     texts = sizing.render(loaded, sized)
     figures = _simulate(tmp_path, texts["netlist"], texts["bench"])
-    prediction = sized["corners"]["tt"]["prediction"]
+    # the schematic has no wiring, so it is held to the prediction without the layout's wiring
+    prediction = sized["corners"]["tt"]["bare"]
     assert figures["l_nh"] == pytest.approx(prediction["l"] * 1e9, rel=0.05)
-    assert figures["rez_min_ohm"] == pytest.approx(prediction["rez_min"], rel=0.2)
+    # Re Z is small beside omega L, so the whole impedance at f0 is compared
+    f0 = loaded["f0"]
+    z_model = gyrator.port_impedance(dict(sized["devices"], **gyrator.masters(sized["devices"])),
+                                     prediction["op"], [f0])[0]
+    z_sim = complex(figures["zre_f0"], figures["zim_f0"])
+    assert abs(z_sim - z_model) / abs(z_model) < 0.05
     assert figures["v_p"] == pytest.approx(prediction["op"]["v_p"], abs=0.02)
     assert figures["v_x"] == pytest.approx(prediction["op"]["v_x"], abs=0.02)
     assert figures["v_s"] == pytest.approx(prediction["op"]["v_s"], abs=0.02)
