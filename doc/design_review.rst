@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the quadrature generator was reviewed once before design work (findings D1 to D11) and read a second time for cases S1 to S3. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
+Findings D1 to D11 come from the design review of the plan of the quadrature generator, and cases S1 to S3 from a second reading of the plan and the specification. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -23,8 +23,8 @@ Findings of the first review
    * - D2
      - Loop delay gives the gyrator a series resistance of about -omega^2 L tau, so Re Z can fall below zero and phase_f0 fails.
      - high
-     - The gyrator has one internal pole (the pair's common source), its non-inverting path is the nfet pair alone, and the tool predicts Z(f) from a nodal model of every device and refuses Re Z <= 0 over the band.
-     - The gyrator bench on the extracted cell prints the smallest Re Z from f_low to f_high at tt, ss and ff, and the project's row ``gyrator_rez`` needs it above zero. ``tests/test_gyrator_rules.py::test_rez_just_below_zero_fails`` is the case just below zero. The Z(f) table for the engine is not built yet (``andros:sizing``).
+     - The gyrator has one internal pole (the pair's common source) and its non-inverting path is the nfet pair alone. The tool predicts Z(f) from a nodal model of every device with its whole capacitance matrix and the layout's wiring, and refuses Re Z <= 0 over the band at any corner, with or without the wiring.
+     - The gyrator bench on the extracted cell prints the least Re Z from f_low to f_high at tt, ss and ff, and the project's row ``gyrator_rez`` needs it above zero (29.2 ohm at ss is the least, in the run of ``doc/gyrator.rst``). ``tests/test_gyrator_rules.py::test_rez_just_below_zero_fails`` is the case just below zero. The Z(f) table for the engine is not built yet (``andros:sizing``).
    * - D3
      - With lossy gyrators one unknown cannot meet both phase and group delay at f0; at Q = 5 there is no root.
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - At R0 = 50 ohm the gyrator bias is below its port signal current, so the output device cuts off.
      - high
      - R0 of about 400 ohm, and the output device biased at 1.5 times the peak inductor current or more at every corner's bias.
-     - The sizing refuses a bias below 1.5 times the peak current at any corner, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``. The current row is not built yet (``quadgen:spec:current``).
+     - The sizing refuses an output current below 1.5 times the 0.40 mA peak at any corner's bias, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``, and ``tests/test_sizing.py`` checks the sized cell at every corner. The current row is not built yet (``quadgen:spec:current``), and one gyrator already takes 1.34 mA at ss (``doc/gyrator.rst``).
    * - D5
      - A stacked grounded gyrator needs 1.88 V and does not bias on the filtered rail at ss.
      - high
      - Every stack of the gyrator holds one gate-source voltage and one saturation voltage (the pair's gate sits at the tail's saturation voltage plus one gate-source voltage). The gm/ID tables have drain and source-bulk axes, and the tool checks every saturation margin at ss with the rail filter's drop taken off.
-     - ``tests/test_gmid.py`` compares a table point with body bias with a direct ngspice operating point. ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. The gyrator bench prints the extracted cell's internal node voltages at ss.
+     - ``tests/test_gmid.py::test_tables_match_direct_operating_point`` compares table points with body bias with direct ngspice operating points. ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. At ss the sizing leaves the port's pfet source 77 mV and the tail 40 mV beyond the 50 mV saturation margin, and the gyrator bench prints the extracted cell's node voltages (P at 0.901 V, S at 0.257 V at ss), within 3 mV of the tool's DC solution.
    * - D6
      - The three-source check cannot see a flipped group-delay sign.
      - medium

@@ -67,8 +67,109 @@ The tool sizes the cell from four targets in the design file: the inductance at 
 2. The tail current is solved so that the predicted inductance at f0 equals the target at typical, with the pair, the tail and MPX scaled with it at their own gm/ID.
 3. Widths are split into fingers of at most ``finger_max``.
 4. At each corner a common bias scale is solved that restores the inductance, as the trim will. Where the least of these scales leaves the output device below ``out_ratio_aim`` times the peak current, the output current is raised and the steps are repeated.
-5. At each corner's bias the tool refuses a design whose output current is below 1.5 times the peak, whose Re Z falls to zero or below anywhere in the band, whose stacks leave a device within the margin of its saturation voltage at the rail less the filter's drop, or whose tail, with the port pulled low and MB taking the whole tail, passes less than 1.2 times the current of MPX (in that state the loop can latch with P low and X high).
+5. At each corner's bias the tool refuses a design whose output current is below 1.5 times the peak, whose Re Z falls to zero or below anywhere in the band (with the layout's wiring and without it), whose stacks leave a device within the margin of its saturation voltage at the rail less the filter's drop, or whose tail, with the port pulled low and MB taking the whole tail, passes less than 1.2 times the current of MPX (in that state the loop can latch with P low and X high).
 
 The prediction solves the DC state of the cell from its gate voltages with the gm/ID tables, so the currents of the tail and the pfet sources follow their own drain voltages. It then forms a nodal model of every device from the tables, with each device's whole capacitance matrix. The drain and source rows of that matrix differ from the gate column in saturation, and a model with reciprocal capacitances alone predicted Re Z about 100 ohm too high in a first pass at typical, against ngspice on the same netlist. The diode masters that drive NB and PB are part of the model, because the pfet sources couple the port into PB through their gate-drain capacitance.
 
 The peak current of the tee inductor is taken from the lossless tee of the plan at R0 = 400 ohm with a 25 nH inductor, driven by vin_pk through R0: 0.40 mA. The NGD branches take some of the power in the real shifter, so the figure is an upper bound.
+
+Wiring
+------
+
+The layout adds about 50 fF of wiring capacitance to P and 20 fF to X, which raises the inductance at f0 by about half. The sizing therefore reads the wiring of the laid-out cell back from its extraction (``make wiring`` runs ``signoff extract`` and writes ``cells/gyrator.wiring.toml``, in steps of 0.5 fF) and sizes again with it. Widths are kept on a 0.05 um grid, so that the sizing and the layout settle on the same wiring within a few passes. CI rebuilds the wiring file from the layout it has just drawn and fails if it differs from the committed one.
+
+The cell must also keep Re Z above zero with its wiring left out, so that its margin does not rest on the couplings of one layout.
+
+Layout
+------
+
+The cell is drawn by ``andros/layout.py`` as Magic Tcl from Magic's sky130 device generators, in three rows on one vertical axis. Each row is enclosed by its own closed ring of substrate tap and has a one-finger dummy at each end, with all four terminals on its rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Row
+     - Contents
+   * - top
+     - MPP halves at both ends with MPX between them (common-centroid), in an n-well with its n-tap ring on VDD, inside the p-tap ring.
+   * - middle
+     - MA halves at both ends with MB between them (common-centroid).
+   * - bottom
+     - MT and MC side by side.
+
+Two metal2 tracks run over each row, one for the sources and one for the drains, and metal3 risers join the rows. X is one straight riser down the centre. Every port is labelled on metal in the top cell: P, NB, PB and VR on metal2, VDD on the n-tap ring and VSS on the bottom p-tap ring.
+
+Figures
+-------
+
+The tool's prediction comes from ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from the gyrator bench (``benches/gyrator.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cell, in the run of ``.ci/run`` on a clean clone of commit 29edf3d on 2026-12-20. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters and VR from a voltage source, all at the corner's bias, and injects an AC current into P.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bias scale against nominal
+     - 1.018
+     - 1.305
+     - 0.807
+   * - tail current, mA
+     - 0.231
+     - 0.296
+     - 0.182
+   * - output device current, mA
+     - 0.808
+     - 1.037
+     - 0.641
+   * - VR, V
+     - 0.856
+     - 0.912
+     - 0.817
+   * - predicted L at f0, nH
+     - 25.0
+     - 25.0
+     - 25.0
+   * - predicted Q at f0
+     - 6.3
+     - 6.8
+     - 5.1
+   * - predicted least Re Z in the band, ohm
+     - 41.7
+     - 38.4
+     - 51.4
+   * - predicted least Re Z without wiring, ohm
+     - 6.8
+     - 5.2
+     - 11.4
+   * - extracted L at f0, nH
+     - 26.14
+     - 25.34
+     - 26.07
+   * - extracted Q at f0
+     - 7.2
+     - 9.0
+     - 5.4
+   * - extracted least Re Z in the band, ohm
+     - 37.6
+     - 29.2
+     - 50.5
+   * - extracted L against the prediction, %
+     - 4.6
+     - 1.3
+     - 4.3
+   * - extracted L against the prediction without wiring, %
+     - 57.9
+     - 53.5
+     - 56.2
+   * - supply current of the cell, mA
+     - 1.04
+     - 1.34
+     - 0.82
+
+The project's row ``gyrator_l_error`` holds the extracted inductance at tt within 10 % of the prediction. On the schematic, without wiring, the nodal model and ngspice agree within 3 % on the inductance and within 2 ohm on the least Re Z at all three corners (``signoff sim signoff/quadgen.toml gyrator --schematic`` at commit 29edf3d; ``tests/test_sizing.py`` holds the typical point to 5 % of the impedance at f0), and what the prediction leaves out of the extracted cell is small: the outer diffusion strips of each row, the 0.5 fF rounding of the wiring and the wiring's resistance, which this extraction does not give. A bound of 10 % covers these and still fails a table or model error of a factor of two. The row ``gyrator_rez`` needs the least Re Z in the band above zero at every corner.
+
+The cell takes 1.04 mA at tt and 1.34 mA at ss, most of it in the output device, because that device must carry 1.5 times the 0.40 mA peak current at the ff bias, which is 0.81 times the typical one. Three such cells would take most of the block's 5 mA, so the sizing study of the whole shifter must revisit R0 and the trim span.

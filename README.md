@@ -12,7 +12,7 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
     make          # tables, sizing, netlists and layouts from the design file
     make test     # the tool's tests
 
-`.ci/run` does the same from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+`make wiring` extracts the laid-out gyrator with `signoff extract` and writes its wiring capacitances to `cells/gyrator.wiring.toml`, which the next sizing reads. `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Status
 
@@ -21,7 +21,7 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
 | gyrator | sized, laid out, DRC, LVS and pex clean, bench on the extracted netlist at tt, ss and ff |
 | shifter, refarm, sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
 
-The gyrator's figures at tt are given in `doc/gyrator.rst` with the run that made them.
+The gyrator is sized for 25 nH at 1.9 GHz. In the sign-off run of `.ci/run` on a clean clone of commit 29edf3d (2026-12-20), its extracted cell gave at tt 26.1 nH, a Q of 7.2 and a supply current of 1.04 mA, with the least Re Z from 1.85 to 1.95 GHz at 37.6 ohm. `doc/gyrator.rst` gives every corner.
 
 ## Layout of the repository
 
