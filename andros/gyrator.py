@@ -463,11 +463,12 @@ def finish(devices, nominal, scales, tables, design):
     for corner, scale in scales.items():
         bias = bias_at(devices, tables, corner, scale, nominal, design)
         prediction = predict(devices, tables, corner, bias, design)
-        check_output_current(bias.i_out, gyrator["i_peak"], gyrator["out_ratio"], corner)
+        check_output_current(prediction["op"]["devices"]["MC"]["id"], gyrator["i_peak"], gyrator["out_ratio"],
+                             corner)
         check_rez(prediction, corner)
         check_headroom(prediction["op"], gyrator, design)
         check_latch(prediction["op"])
-        # the same without the layout's wiring, for the record of what the wiring adds
+        # without the layout's wiring too, so that the margin does not rest on one layout's couplings
         bare = predict(devices, tables, corner, bias, dict(design, gyrator=dict(gyrator, wiring=None)))
         check_rez(bare, f"{corner} without the layout's wiring")
         corners[corner] = {"bias": bias, "prediction": prediction, "bare": bare,

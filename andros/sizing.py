@@ -86,6 +86,7 @@ def report(design, result):
         "devices": {name: {"model": d.model, "w": d.w, "l": d.l, "m": d.m, "width": round(d.width, 3)}
                     for name, d in devices.items()},
         "corners": {},
+        "worst_rez_corner": gyrator.worst_rez_corner(result["corners"]),
     }
     for corner, values in result["corners"].items():
         bias = values["bias"]
@@ -130,4 +131,5 @@ def run(args):
     for corner, values in summary["corners"].items():
         print(f"{corner}: L {values['l_nh']} nH, Q {values['q_f0']}, min Re Z {values['rez_min_ohm']} ohm, "
               f"tail {values['i_tail_ma']} mA, output {values['i_out_ma']} mA, VR {values['vr']} V")
+    print(f"least Re Z at {summary['worst_rez_corner']}")
     return 0

@@ -58,6 +58,8 @@ Ports
      - supply
      - The filtered rail VDDF and ground.
 
+The port's impedance depends on what drives NB and PB, because the pfet sources couple the port into PB through their gate-drain capacitance and the wiring, and the tail couples S into NB. The bench and the tool's model drive them from one-finger diode masters, so the bias cell of the block must drive them from an impedance no higher than these masters at f0, or the cell must be characterised again with it.
+
 Sizing
 ------
 
