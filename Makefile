@@ -1,6 +1,5 @@
 PYTHON ?= python3
 DESIGN ?= design/quadgen.toml
-MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES := $(foreach device,nfet_01v8 nfet_01v8_lvt pfet_01v8,$(foreach corner,tt ss ff,andros/tables/$(device)_$(corner).csv))
 GENERATED := $(TABLES) cells/gyrator.spice benches/gyrator.sp cells/gyrator.wiring.toml

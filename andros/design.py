@@ -1,8 +1,7 @@
 import math
-import tomllib
 from pathlib import Path
 
-from andros import AndrosError
+from andros import AndrosError, read_toml, wiring
 
 KITS = ("sky130",)
 CORNERS = ("tt", "ss", "ff")
@@ -46,12 +45,7 @@ def _section(table, key, where):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design file {path} does not exist")
-    try:
-        raw = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    raw = read_toml(path, "design file", DesignError)
     where = str(path)
 
     kit = raw.get("kit")
@@ -105,9 +99,7 @@ def load(path):
     if "wiring" in gyrator:
         if not isinstance(gyrator["wiring"], str):
             raise DesignError(f"{gwhere}: 'wiring' must be a path")
-        from andros import wiring
-        design["gyrator"]["wiring_path"] = gyrator["wiring"]
-        design["gyrator"]["wiring"] = wiring.load(path.parent.parent / gyrator["wiring"])
+        design["gyrator"]["wiring"] = wiring.load(path.parent / gyrator["wiring"])
 
     margins = _section(gyrator, "margins", gwhere)
     design["gyrator"]["vdsat_margin"] = _number(margins, "vdsat", f"{gwhere} [margins]", low=-1e-12)

@@ -279,7 +279,7 @@ def check_rez(prediction, corner):
 
 
 def check_output_current(i_out, i_peak, ratio, corner):
-    if i_out < ratio * i_peak:
+    if not i_out >= ratio * i_peak:
         raise SizingError(
             f"{corner}: the output device carries {i_out * 1e3:.4g} mA, below {ratio} times the "
             f"peak inductor current of {i_peak * 1e3:.4g} mA")
@@ -313,7 +313,7 @@ def check_latch(op, least=1.2):
 
 
 def check_headroom(op, design_gyrator, design):
-    failed = [(name, value) for name, value in headroom(op, design_gyrator, design) if value < 0]
+    failed = [(name, value) for name, value in headroom(op, design_gyrator, design) if not value >= 0]
     if failed:
         text = ", ".join(f"{name} short by {-value * 1e3:.0f} mV" for name, value in failed)
         raise SizingError(f"{op['corner']} at vddf = {op['bias'].vddf:.3f} V: {text}")

@@ -80,7 +80,7 @@ def render(design, result):
     }
 
 
-def report(design, result):
+def report(result):
     devices = result["devices"]
     rows = {
         "devices": {name: {"model": d.model, "w": d.w, "l": d.l, "m": d.m, "width": round(d.width, 3)}
@@ -122,7 +122,7 @@ def run(args):
     tables = gyrator.load_tables()
     result = gyrator.size(design, tables)
     texts = render(design, result)
-    summary = report(design, result)
+    summary = report(result)
     _write_all({
         Path(args.cells) / "gyrator.spice": texts["netlist"],
         Path(args.benches) / "gyrator.sp": texts["bench"],

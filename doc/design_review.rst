@@ -39,7 +39,7 @@ Findings of the first review
      - A stacked grounded gyrator needs 1.88 V and does not bias on the filtered rail at ss.
      - high
      - Every stack of the gyrator holds one gate-source voltage and one saturation voltage (the pair's gate sits at the tail's saturation voltage plus one gate-source voltage). The gm/ID tables have drain and source-bulk axes, and the tool checks every saturation margin at ss with the rail filter's drop taken off.
-     - ``tests/test_gmid.py::test_tables_match_direct_operating_point`` compares table points with body bias with direct ngspice operating points. ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. At ss the sizing leaves the port's pfet source 77 mV and the tail 40 mV beyond the 50 mV saturation margin, and the gyrator bench prints the extracted cell's node voltages (P at 0.901 V, S at 0.257 V at ss), within 3 mV of the tool's DC solution.
+     - ``tests/test_gmid.py::test_tables_match_direct_operating_point`` compares table points with body bias with direct ngspice operating points. ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. At ss, ``andros size`` on the committed design leaves the port's pfet source 77 mV and the tail 40 mV beyond the 50 mV saturation margin, and the gyrator bench on the extracted cell, in the run named in ``doc/gyrator.rst``, put P at 0.901 V and S at 0.257 V, within 3 mV of the tool's DC solution.
    * - D6
      - The three-source check cannot see a flipped group-delay sign.
      - medium

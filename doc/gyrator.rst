@@ -71,14 +71,14 @@ The tool sizes the cell from four targets in the design file: the inductance at 
 4. At each corner a common bias scale is solved that restores the inductance, as the trim will. Where the least of these scales leaves the output device below ``out_ratio_aim`` times the peak current, the output current is raised and the steps are repeated.
 5. At each corner's bias the tool refuses a design whose output current is below 1.5 times the peak, whose Re Z falls to zero or below anywhere in the band (with the layout's wiring and without it), whose stacks leave a device within the margin of its saturation voltage at the rail less the filter's drop, or whose tail, with the port pulled low and MB taking the whole tail, passes less than 1.2 times the current of MPX (in that state the loop can latch with P low and X high).
 
-The prediction solves the DC state of the cell from its gate voltages with the gm/ID tables, so the currents of the tail and the pfet sources follow their own drain voltages. It then forms a nodal model of every device from the tables, with each device's whole capacitance matrix. The drain and source rows of that matrix differ from the gate column in saturation, and a model with reciprocal capacitances alone predicted Re Z about 100 ohm too high in a first pass at typical, against ngspice on the same netlist. The diode masters that drive NB and PB are part of the model, because the pfet sources couple the port into PB through their gate-drain capacitance.
+The prediction solves the DC state of the cell from its gate voltages with the gm/ID tables, so the currents of the tail and the pfet sources follow their own drain voltages. It then forms a nodal model of every device from the tables, with each device's whole capacitance matrix. The drain and source rows of that matrix differ from the gate column in saturation, In this project's first sizing pass, a model with reciprocal capacitances alone put the least Re Z at typical at +14 ohm, where ngspice on the same netlist, with NB and PB decoupled, gave -94 ohm. The diode masters that drive NB and PB are part of the model, because the pfet sources couple the port into PB through their gate-drain capacitance.
 
-The peak current of the tee inductor is taken from the lossless tee of the plan at R0 = 400 ohm with a 25 nH inductor, driven by vin_pk through R0: 0.40 mA. The NGD branches take some of the power in the real shifter, so the figure is an upper bound.
+The peak current of the tee inductor, 0.40 mA, is that of the lossless tee of the plan at R0 = 400 ohm with a 25 nH inductor, driven by vin_pk through R0, computed with numpy for the design file. The NGD branches take some of the power in the real shifter, so the figure is an upper bound.
 
 Wiring
 ------
 
-The layout adds about 50 fF of wiring capacitance to P and 20 fF to X, which raises the inductance at f0 by about half. The sizing therefore reads the wiring of the laid-out cell back from its extraction (``make wiring`` runs ``signoff extract`` and writes ``cells/gyrator.wiring.toml``, in steps of 0.5 fF) and sizes again with it. Widths are kept on a 0.05 um grid, so that the sizing and the layout settle on the same wiring within a few passes. CI rebuilds the wiring file from the layout it has just drawn and fails if it differs from the committed one.
+The committed wiring file, extracted from the layout of commit 29edf3d, puts 50.5 fF of wiring capacitance on P and 21.5 fF on X, and with it the predicted inductance at f0 is about half again that of the cell without wiring (table below). The sizing therefore reads the wiring of the laid-out cell back from its extraction (``make wiring`` runs ``signoff extract`` and writes ``cells/gyrator.wiring.toml``, in steps of 0.5 fF) and sizes again with it. Widths are kept on a 0.05 um grid, so that the sizing and the layout settle on the same wiring within a few passes. CI rebuilds the wiring file from the layout it has just drawn and fails if it differs from the committed one.
 
 The cell must also keep Re Z above zero with its wiring left out, so that its margin does not rest on the couplings of one layout.
 

@@ -1,10 +1,10 @@
-import shutil
 from pathlib import Path
 
 import pytest
 
 from andros import design
 from andros.design import DesignError
+from andros.wiring import WiringError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -41,25 +41,24 @@ def _edited(tmp_path, old, new):
     return path
 
 
-def test_missing_field_fails(tmp_path):
-    path = _edited(tmp_path, "l_target = 25e-9\n", "")
-    with pytest.raises(DesignError, match="missing field 'l_target'"):
-        design.load(path)
+@pytest.mark.parametrize("old, new, words", [
+    ("l_target = 25e-9\n", "", "missing field 'l_target'"),
+    ("i_peak = 0.40e-3", 'i_peak = "0.4 mA"', "'i_peak' must be a number"),
+    ("f_low = 1.85e9", "f_low = 1.95e9", "f_low < f0 < f_high"),
+    ("out_ratio_aim = 1.6", "out_ratio_aim = 1.49", "out_ratio_aim"),
+    ('model = "nfet_01v8_lvt"', 'model = "pfet_01v8"', "model 'pfet_01v8' is not one of"),
+    ('wiring = "../cells/gyrator.wiring.toml"', "wiring = 3", "'wiring' must be a path"),
+])
+def test_bad_field_fails(tmp_path, old, new, words):
+    with pytest.raises(DesignError, match=words):
+        design.load(_edited(tmp_path, old, new))
 
 
-def test_text_for_number_fails(tmp_path):
-    path = _edited(tmp_path, "i_peak = 0.40e-3", 'i_peak = "0.4 mA"')
-    with pytest.raises(DesignError, match="'i_peak' must be a number"):
-        design.load(path)
+def test_missing_wiring_file_fails(tmp_path):
+    # the copy's wiring path points beside it, where there is none
+    with pytest.raises(WiringError, match="wiring file .* does not exist"):
+        design.load(_edited(tmp_path, "kit = ", "kit = "))
 
 
-def test_band_outside_f0_fails(tmp_path):
-    path = _edited(tmp_path, "f_low = 1.85e9", "f_low = 1.95e9")
-    with pytest.raises(DesignError, match="f_low < f0 < f_high"):
-        design.load(path)
-
-
-def test_aim_below_least_ratio_fails(tmp_path):
-    path = _edited(tmp_path, "out_ratio_aim = 1.6", "out_ratio_aim = 1.49")
-    with pytest.raises(DesignError, match="out_ratio_aim"):
-        design.load(path)
+def test_committed_design_reads_its_wiring():
+    assert design.load(DESIGN)["gyrator"]["wiring"][("P", "VDD")] > 0

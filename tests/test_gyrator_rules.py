@@ -30,6 +30,18 @@ def test_output_current_at_ratio_passes():
     gyrator.check_output_current(0.6e-3 * (1 + 1e-6), 0.4e-3, 1.5, "ff")
 
 
+def test_output_current_not_a_number_fails():
+    with pytest.raises(SizingError, match="below 1.5 times"):
+        gyrator.check_output_current(math.nan, 0.4e-3, 1.5, "ff")
+
+
+def test_headroom_not_a_number_fails():
+    op = _op(0.3)
+    op["v_p"] = math.nan
+    with pytest.raises(SizingError, match="port load saturated"):
+        gyrator.check_headroom(op, GYRATOR, DESIGN)
+
+
 def test_rez_just_below_zero_fails():
     with pytest.raises(SizingError, match="negative resistance"):
         gyrator.check_rez({"rez_min": -1e-3}, "ff")

@@ -97,17 +97,13 @@ def test_unreachable_inductance_is_refused(loaded, tables):
         gyrator.size(low, tables)
 
 
-def test_missing_design_leaves_nothing(tmp_path, capsys):
-    code = cli.main(["size", str(tmp_path / "absent.toml"), "--cells", str(tmp_path / "cells"),
+@pytest.mark.parametrize("design_path, words", [
+    ("absent.toml", "does not exist"),
+    (str(ROOT / "tests/cases/design_garbled.toml"), "not valid TOML"),
+])
+def test_bad_design_leaves_nothing(tmp_path, capsys, design_path, words):
+    code = cli.main(["size", str(tmp_path / design_path), "--cells", str(tmp_path / "cells"),
                      "--benches", str(tmp_path / "benches"), "--build", str(tmp_path / "build")])
     assert code == 2
-    assert "does not exist" in capsys.readouterr().err
-    assert list(tmp_path.iterdir()) == []
-
-
-def test_garbled_design_leaves_nothing(tmp_path, capsys):
-    code = cli.main(["size", str(ROOT / "tests/cases/design_garbled.toml"), "--cells", str(tmp_path / "cells"),
-                     "--benches", str(tmp_path / "benches"), "--build", str(tmp_path / "build")])
-    assert code == 2
-    assert "not valid TOML" in capsys.readouterr().err
-    assert list(tmp_path.iterdir()) == []
+    assert words in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == []
