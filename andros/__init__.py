@@ -3,6 +3,8 @@
 __version__ = "0.1.0"
 
 
+import os
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -20,3 +22,22 @@ def read_toml(path, what, error=AndrosError):
         return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise error(f"{what} {path} is not valid TOML: {problem}") from None
+
+
+def write_all(outputs):
+    """Write every output only once all are rendered, each through a temporary file."""
+    staged = []
+    try:
+        for path, text in outputs.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            staged.append((temporary, path))
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    finally:
+        for temporary, _ in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)

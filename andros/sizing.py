@@ -1,12 +1,10 @@
 import json
-import os
-import tempfile
 from pathlib import Path
 
 import jinja2
 
 from andros import design as design_file
-from andros import gmid, gyrator
+from andros import gmid, gyrator, write_all
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -24,25 +22,6 @@ def _environment():
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-
-
-def _write_all(outputs):
-    """Write every output only once all are rendered, each through a temporary file."""
-    staged = []
-    try:
-        for path, text in outputs.items():
-            path = Path(path)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            staged.append((temporary, path))
-        for temporary, path in staged:
-            os.replace(temporary, path)
-    finally:
-        for temporary, _ in staged:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
 
 
 def render(design, result):
@@ -118,12 +97,12 @@ def report(result):
 
 
 def run(args):
-    design = design_file.load(args.design)
+    design = design_file.load(args.design, needs=("gyrator",))
     tables = gyrator.load_tables()
     result = gyrator.size(design, tables)
     texts = render(design, result)
     summary = report(result)
-    _write_all({
+    write_all({
         Path(args.cells) / "gyrator.spice": texts["netlist"],
         Path(args.benches) / "gyrator.sp": texts["bench"],
         Path(args.build) / "gyrator.json": json.dumps(summary, indent=2) + "\n",
