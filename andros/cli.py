@@ -9,6 +9,8 @@ COMMANDS = {
     "gmid": ("andros.gmid", "sweep the gm/ID tables in ngspice, or compare them with the committed ones"),
     "size": ("andros.sizing", "size the cells from the design file and write their netlists and benches"),
     "wiring": ("andros.wiring", "write a cell's wiring capacitances from its extracted netlist"),
+    "synth": ("andros.synth", "synthesise the NGD phase shifter from the design file's targets"),
+    "threesource": ("andros.threesource", "compare the ideal shifter in sympy, scikit-rf and ngspice"),
 }
 
 

@@ -1,0 +1,206 @@
+import math
+
+import numpy as np
+import pytest
+
+from andros import engine
+from andros.engine import EngineError, InductorModel, Target
+
+F0 = 1.9e9
+W0 = 2 * math.pi * F0
+
+
+def paper(phi0=-90.0, r0=50.0, **fields):
+    values = {"phi0_deg": phi0, "f0": F0, "f_low": 1.85e9, "f_high": 1.95e9, "r0": r0}
+    values.update(fields)
+    return Target(**values)
+
+
+@pytest.fixture(scope="module")
+def pi():
+    return engine.synthesize(paper())
+
+
+@pytest.fixture(scope="module")
+def tee():
+    return engine.synthesize(paper(90.0))
+
+
+def test_first_numerical_pass_of_the_plan(pi, tee):
+    # the plan's estimates: -15.7 dB, -3.9 dB, 0.07 degrees (pi); -10.7 dB, -5.6 dB, 10.3 dB, 0.19 degrees (tee)
+    assert 20 * math.log10(pi.reflection) == pytest.approx(-15.7, abs=0.05)
+    assert pi.figures["s21_f0_db"] == pytest.approx(-3.9, abs=0.05)
+    assert pi.figures["phase_flatness_deg"] == pytest.approx(0.07, abs=0.005)
+    assert 20 * math.log10(tee.reflection) == pytest.approx(-10.7, abs=0.05)
+    assert tee.figures["s21_f0_db"] == pytest.approx(-5.6, abs=0.05)
+    assert tee.figures["rl_band_db"] == pytest.approx(10.3, abs=0.05)
+    assert tee.figures["phase_flatness_deg"] == pytest.approx(0.19, abs=0.005)
+
+
+def test_ideal_root_is_exact(pi, tee):
+    assert pi.figures["phase_f0_deg"] == pytest.approx(-90.0, abs=1e-9)
+    assert tee.figures["phase_f0_deg"] == pytest.approx(90.0, abs=1e-9)
+    for synthesis in (pi, tee):
+        assert synthesis.scale == 1.0
+        assert abs(synthesis.figures["gd_f0_s"]) < 1e-20
+
+
+def test_ngd_cell_delay_against_equation_63(pi):
+    # hand calculation: tau_n = -2 R0 L / (R (R0 + 2 R)), the NGD phase shifter paper, section V
+    r, l, r0 = pi.values["ngd_r"], pi.values["ngd_l"], 50.0
+    expected = -2 * r0 * l / (r * (r0 + 2 * r))
+    assert expected == pytest.approx(-59.23e-12, abs=0.01e-12)
+    assert pi.evaluate("ngd", [F0])["gd"][0] == pytest.approx(expected, rel=1e-9)
+    assert abs(pi.evaluate("ngd", [F0])["s21"][0]) == pytest.approx(2 * r / (r0 + 2 * r), rel=1e-12)
+
+
+def test_pgd_cell_delay_against_equation_55(pi):
+    # tau_p = 2 sqrt(1 - A^2) / omega0 for the pi cell alone at its closed-form values
+    expected = 2 * math.sqrt(1 - pi.reflection**2) / W0
+    assert pi.evaluate("pgd_pi", [F0])["gd"][0] == pytest.approx(expected, rel=1e-9)
+    assert abs(pi.evaluate("pgd_pi", [F0])["s11"][0]) == pytest.approx(pi.reflection, rel=1e-9)
+
+
+def ngd_band_by_hand(synthesis, r0=50.0):
+    # the branch's delay changes sign where its reactance is +/- sqrt(R (R0 + 2 R) / 2)
+    r, l, c = (synthesis.values[role] for role in ("ngd_r", "ngd_l", "ngd_c"))
+    x = math.sqrt(r * (r0 + 2 * r) / 2)
+    edges = []
+    for sign in (-1, 1):
+        omega = (sign * x + math.sqrt(x * x + 4 * l / c)) / (2 * l)
+        edges.append(omega / (2 * math.pi))
+    return edges
+
+
+def test_ngd_band_edges_against_hand_calculation(pi):
+    low, high = ngd_band_by_hand(pi)
+    assert low == pytest.approx(1.4761e9, rel=1e-4)
+    assert high == pytest.approx(2.4457e9, rel=1e-4)
+    for edge in (low, high):
+        below, above = pi.evaluate("ngd", [edge * (1 - 1e-4), edge * (1 + 1e-4)])["gd"]
+        assert below * above < 0
+
+
+def test_band_just_inside_the_ngd_band_holds(pi):
+    low, _ = ngd_band_by_hand(pi)
+    synthesis = engine.synthesize(paper(f_low=low * 1.001))
+    assert synthesis.figures["cells"]["ngd"]["gd_band_max_s"] < 0
+
+
+def test_band_just_past_the_ngd_band_fails(pi):
+    low, _ = ngd_band_by_hand(pi)
+    with pytest.raises(EngineError, match="wider than the network can hold: the NGD cell's group delay"):
+        engine.synthesize(paper(f_low=low * 0.999))
+
+
+def test_flatness_limit_just_past(pi):
+    flatness = pi.figures["phase_flatness_deg"]
+    engine.synthesize(paper(flatness_max_deg=flatness * 1.001))
+    with pytest.raises(EngineError, match="the phase moves by 0.067 degrees over it, against"):
+        engine.synthesize(paper(flatness_max_deg=flatness * 0.999))
+
+
+@pytest.mark.parametrize("q", [10.0, 5.0])
+def test_lossy_gyrators_need_the_joint_solve(q):
+    # with series loss alone the root of GD(f0) = 0 misses the phase, and the joint solve meets both
+    target = paper(90.0, r0=400.0, inductor=InductorModel(q_series=q))
+    roots = engine.gd_roots(target)
+    assert roots
+    phases = [math.degrees(np.angle(engine.model("tee").at_f0(a, 1.0, target)[0])) for a in roots]
+    assert min(abs(phase - 90.0) for phase in phases) > 1.0
+    synthesis = engine.synthesize(target)
+    assert synthesis.figures["phase_f0_deg"] == pytest.approx(90.0, abs=1e-6)
+    assert abs(synthesis.figures["gd_f0_s"]) < 1e-18
+    assert synthesis.scale != pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("model, words", [
+    (InductorModel(q_series=1.0), "no solution with this gyrator model: the group delay at f0 has no zero"),
+    (InductorModel(c_port=100e-15), "no solution with this gyrator model: the group delay at f0 has no zero"),
+    (InductorModel(tau=10e-12), "no solution with this gyrator model: its Re Z is negative"),
+])
+def test_lossy_model_without_solution_fails(model, words):
+    with pytest.raises(EngineError, match=words):
+        engine.synthesize(paper(90.0, r0=400.0, inductor=model))
+
+
+def delay_for_zero_resistance(q_series, frequency):
+    # Re Z = L (omega0 / Q cos(omega tau) - omega sin(omega tau)) is zero at tan(omega tau) = omega0 / (Q omega)
+    omega = 2 * math.pi * frequency
+    return math.atan(W0 / (q_series * omega)) / omega
+
+
+def test_loop_delay_just_below_negative_resistance_holds():
+    tau = delay_for_zero_resistance(7.2, 1.95e9)
+    assert tau == pytest.approx(10.98e-12, rel=1e-3)
+    engine.synthesize(paper(90.0, r0=400.0, inductor=InductorModel(q_series=7.2, tau=tau * 0.999)))
+
+
+def test_loop_delay_just_past_negative_resistance_fails():
+    tau = delay_for_zero_resistance(7.2, 1.95e9)
+    with pytest.raises(EngineError, match="Re Z is negative from 1.95 to 1.95 GHz"):
+        engine.synthesize(paper(90.0, r0=400.0, inductor=InductorModel(q_series=7.2, tau=tau * 1.001)))
+
+
+def test_phase_without_root_fails():
+    with pytest.raises(EngineError, match="phase target \\+10.000 degrees has no root"):
+        engine.synthesize(paper(10.0))
+
+
+def test_zero_phase_selects_no_form():
+    with pytest.raises(EngineError, match="phi0 = 0 selects no form"):
+        engine.synthesize(paper(0.0))
+
+
+def test_band_without_f0_fails():
+    with pytest.raises(EngineError, match="does not hold f0"):
+        engine.synthesize(paper(f_low=1.91e9))
+
+
+@pytest.mark.parametrize("offset", [-2.0, 1.5])
+def test_offset_of_the_i_arm_moves_the_target(offset):
+    synthesis = engine.synthesize(paper(90.0, r0=400.0, offset_deg=offset))
+    assert synthesis.figures["phase_f0_deg"] == pytest.approx(90.0 + offset, abs=1e-6)
+    assert abs(synthesis.figures["gd_f0_s"]) < 1e-18
+
+
+def test_impedance_level_scales_elements(tee):
+    # the ideal network is the same at any R0 once R and L scale with it and C against it
+    scaled = engine.synthesize(paper(90.0, r0=400.0))
+    assert scaled.reflection == pytest.approx(tee.reflection, rel=1e-9)
+    assert scaled.values["ngd_r"] == pytest.approx(8 * tee.values["ngd_r"], rel=1e-9)
+    assert scaled.values["pgd_l"] == pytest.approx(8 * tee.values["pgd_l"], rel=1e-9)
+    assert scaled.values["pgd_c"] == pytest.approx(tee.values["pgd_c"] / 8, rel=1e-9)
+
+
+def test_elements_carry_the_topology_names(pi, tee):
+    assert set(pi.elements) == {"RN", "CN", "LN", "CP", "LP"}
+    assert set(tee.elements) == {"RN", "CN", "LN", "CS", "LT"}
+    assert tee.elements["LT"] == tee.values["pgd_l"]
+
+
+def solution(s21_db, problem=None):
+    return (s21_db, "a", "x", "values", "figures", problem)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_sound_root_with_least_loss(order):
+    solutions = [solution(-6.0), solution(-4.0), solution(-3.0, "band too wide")][::order]
+    assert engine.choose(solutions)[0] == -4.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_reports_the_least_lossy_failure(order):
+    solutions = [solution(-6.0, "phase missed"), solution(-3.0, "band too wide")][::order]
+    with pytest.raises(EngineError, match="band too wide"):
+        engine.choose(solutions)
+
+
+def test_choose_without_roots_fails():
+    with pytest.raises(EngineError, match="no root"):
+        engine.choose([])
+
+
+def test_unknown_ladder_section_fails():
+    with pytest.raises(EngineError, match="neither series nor shunt"):
+        engine.abcd([("parallel", engine.omega)])
