@@ -29,7 +29,7 @@ Findings of the first review
      - With lossy gyrators one unknown cannot meet both phase and group delay at f0; at Q = 5 there is no root.
      - high
      - The engine solves phase and group delay jointly for A and the PGD reactance and refuses a target without a solution.
-     - Not built yet (``andros:engine``).
+     - ``tests/test_engine.py::test_lossy_gyrators_need_the_joint_solve`` at series Q = 10 and 5: the root of GD(f0) = 0 alone misses 90 degrees by more than 1 degree, and the joint solve meets 90 degrees with zero group delay. ``test_lossy_model_without_solution_fails`` refuses a model without a solution (series Q of 1, 100 fF port capacitance, negative Re Z), and ``test_loop_delay_just_past_negative_resistance_fails`` is the case just past the Re Z limit. With series loss the review's 92.07 degrees and its missing root at Q = 5 are not reproduced (``doc/engine.rst``).
    * - D4
      - At R0 = 50 ohm the gyrator bias is below its port signal current, so the output device cuts off.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - The three-source check cannot see a flipped group-delay sign.
      - medium
      - Signed group delay compared at the band edges and for each cell alone, with networks built from the topology.
-     - Not built yet (``andros:fault:gd_sign``).
+     - ``andros threesource`` builds the scikit-rf and ngspice networks from the topology description ``andros/templates/shifter_ideal.spice.j2``. The fault entries gd_sign and role_swap in ``signoff/quadgen.toml`` are both caught by it. ``tests/test_threesource.py::test_flipped_delay_sign_of_the_engine_fails`` shows that the signed delays alone catch the flipped sign, and ``test_three_sources_agree`` runs both forms.
    * - D7
      - res_high_po cannot make legs of 50 to 60 ohm, and parallel short legs move by 30 % at the high corner.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - The I arm's own lag is an offset that no trim code removes.
      - medium
      - The shifter's phase target includes the I arm's phase at f0.
-     - Not built yet (``andros:engine``, ``quadgen:spec:phase_f0``).
+     - The design file's ``offset_deg`` is added to phi0, and ``tests/test_engine.py::test_offset_of_the_i_arm_moves_the_target`` meets 88 and 91.5 degrees with zero group delay. The committed offset is 0 until the buffer's input capacitance is known, and the typ bench is not built (``quadgen:spec:phase_f0``).
 
 Cases of the second review
 --------------------------

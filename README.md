@@ -2,15 +2,17 @@
 
 ANDROS is a Python sizing tool that turns a phase target into a signed-off SKY130 block. Its first block, `quadgen`, makes 1.9 GHz quadrature clocks for a half-rate bang-bang CDR from a bandpass negative-group-delay phase shifter whose inductors are gyrator-C circuits. Only 1.8 V devices are used.
 
-The tool sweeps its own gm/ID tables in ngspice, sizes each cell from the design file `design/quadgen.toml`, writes the cell netlists (`cells/`), the ngspice benches (`benches/`) and the Magic Tcl that draws each layout, and hands the result to sign-off.
+The tool synthesises the shifter's network from its phase target in sympy, sweeps its own gm/ID tables in ngspice, sizes each cell from the design file `design/quadgen.toml`, writes the cell netlists (`cells/`), the ngspice benches (`benches/`) and the Magic Tcl that draws each layout, and hands the result to sign-off.
 
 ## Set-up
 
 The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which the project needs and does not contain. Then, from the project's root:
 
     python3 -m pip install -e ".[test]"
-    make          # tables, sizing, netlists and layouts from the design file
+    make          # tables, shifter synthesis, sizing, netlists and layouts from the design file
     make test     # the tool's tests
+
+`andros synth design/quadgen.toml` prints the shifter's element values, A, |S21|, return loss and flatness, and writes a Touchstone file, a plot of phase and group delay, the ideal netlist and a report to `build/synth/` (`doc/engine.rst`). `make threesource` compares the ideal shifter at the NGD phase shifter paper's targets in sympy, scikit-rf and ngspice, in both forms.
 
 `make wiring` extracts the laid-out gyrator with `signoff extract` and writes its wiring capacitances to `cells/gyrator.wiring.toml`, which the next sizing reads. `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
@@ -18,6 +20,7 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
 
 | cell | state |
 |---|---|
+| equation engine | synthesis with ideal elements and with a lossy gyrator model, three-source check in both forms, faults gd_sign and role_swap caught |
 | gyrator | sized, laid out, DRC, LVS and pex clean, bench on the extracted netlist at tt, ss and ff |
 | shifter, refarm, sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
 
