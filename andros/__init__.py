@@ -25,18 +25,28 @@ def read_toml(path, what, error=AndrosError):
 
 
 def write_all(outputs):
-    """Write every output only once all are rendered, each through a temporary file."""
+    """Write every output only once all are staged, each through a temporary file.
+
+    A target that exists and is not a plain file is refused before anything is replaced."""
+    targets = [Path(path) for path in outputs]
+    for path in targets:
+        if path.exists() and not path.is_file():
+            raise AndrosError(f"cannot write {path}: it exists and is not a file")
+    mask = os.umask(0)
+    os.umask(mask)
     staged = []
     try:
-        for path, text in outputs.items():
-            path = Path(path)
+        for path, text in zip(targets, outputs.values()):
             path.parent.mkdir(parents=True, exist_ok=True)
             handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
             with os.fdopen(handle, "w") as stream:
                 stream.write(text)
+            os.chmod(temporary, 0o666 & ~mask)
             staged.append((temporary, path))
         for temporary, path in staged:
             os.replace(temporary, path)
+    except OSError as problem:
+        raise AndrosError(f"cannot write the outputs: {problem}") from None
     finally:
         for temporary, _ in staged:
             if os.path.exists(temporary):

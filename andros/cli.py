@@ -28,3 +28,6 @@ def main(argv=None):
     except AndrosError as error:
         print(f"andros {args.command}: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"andros {args.command}: {error}", file=sys.stderr)
+        return 2

@@ -32,8 +32,14 @@ def _number(table, key, where, low=None, high=None):
     if key not in table:
         raise DesignError(f"{where}: missing field '{key}'")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: field '{key}' must be a number, not {value!r}")
+    try:
+        value = float(value)
+    except OverflowError:
+        raise DesignError(f"{where}: field '{key}' is too large for a number ({len(str(value))} digits)") from None
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: field '{key}' must be a finite number, not {value!r}")
     if low is not None and value <= low:
         raise DesignError(f"{where}: field '{key}' = {value} must be above {low}")
     if high is not None and value >= high:
@@ -111,8 +117,9 @@ def _shifter(raw, where):
     if parsed["phi0_deg"] == 0:
         raise DesignError(f"{swhere}: phi0_deg = 0 selects no form (negative gives the pi form, positive the tee)")
     parsed["offset_deg"] = _number(shifter, "offset_deg", swhere) if "offset_deg" in shifter else 0.0
-    if "flatness_max_deg" in shifter:
-        parsed["flatness_max_deg"] = _number(shifter, "flatness_max_deg", swhere, low=0)
+    for name in ("flatness_max_deg", "s21_min_db", "rl_min_db"):
+        if name in shifter:
+            parsed[name] = _number(shifter, name, swhere, low=0 if name == "flatness_max_deg" else None)
 
     # gyrator model of the synthesis; an absent field is lossless
     model = shifter.get("inductor", {})
@@ -133,8 +140,8 @@ def _shifter(raw, where):
     return parsed
 
 
-def load(path, needs=()):
-    """The design file as a dict; the sections in needs must be there, the others are read when present."""
+def load(path, needs=None):
+    """The design file as a dict; with needs, only those sections are read and each must be there."""
     path = Path(path)
     raw = read_toml(path, "design file", DesignError)
     where = str(path)
@@ -147,13 +154,14 @@ def load(path, needs=()):
 
     design = {"path": path, "kit": kit, "block": raw.get("block", "quadgen")}
     design.update(_conditions(raw, where))
-    for name in needs:
+    for name in needs or ():
         if name not in SECTIONS:
             raise DesignError(f"unknown design section '{name}'")
         if name not in raw:
             raise DesignError(f"{where}: missing section [{name}]")
-    if "gyrator" in raw:
+    wanted = [name for name in SECTIONS if name in raw] if needs is None else needs
+    if "gyrator" in wanted:
         design["gyrator"] = _gyrator(raw, path, design)
-    if "shifter" in raw:
+    if "shifter" in wanted:
         design["shifter"] = _shifter(raw, where)
     return design

@@ -9,12 +9,13 @@ from scipy.optimize import brentq
 
 from andros import AndrosError
 
-# reflection parameter A searched from -40 to -0.5 dB, PGD inductor scale from 0.2 to 5
+# reflection parameter A searched from -40 to -0.5 dB, PGD inductor scale from 0.1 to 10
 A_DB_GRID = np.arange(-40.0, -0.5 + 1e-9, 0.25)
-SCALE_GRID = np.geomspace(0.2, 5.0, 241)
+SCALE_GRID = np.geomspace(0.1, 10.0, 401)
 BAND_POINTS = 201
 PHASE_TOLERANCE_DEG = 1e-6
-GD_TOLERANCE_S = 1e-18
+# group delay at f0 times omega0
+GD_TOLERANCE = 1e-9
 
 
 class EngineError(AndrosError):
@@ -59,15 +60,34 @@ class Target:
     r0: float
     offset_deg: float = 0.0
     flatness_max_deg: float = math.inf
+    s21_min_db: float = -math.inf
+    rl_min_db: float = -math.inf
     inductor: InductorModel = InductorModel()
 
     @property
     def form(self):
+        if not -180 < self.phi0_deg < 180:
+            raise EngineError(f"phi0 = {self.phi0_deg:+g} degrees is outside -180 to +180 degrees")
         if self.phi0_deg < 0:
             return "pi"
         if self.phi0_deg > 0:
             return "tee"
         raise EngineError("phi0 = 0 selects no form (negative gives the pi form, positive the tee form)")
+
+    def check(self):
+        """Refuse a target whose phase leaves its form's half-plane, or a band without f0."""
+        form = self.form
+        if not self.f_low < self.f0 < self.f_high:
+            raise EngineError(f"band {self.f_low:g} to {self.f_high:g} Hz does not hold f0 = {self.f0:g} Hz")
+        inside = -180 < self.phase_deg < 0 if form == "pi" else 0 < self.phase_deg < 180
+        if not inside:
+            raise EngineError(f"phase target {self.phase_deg:+g} degrees (phi0 {self.phi0_deg:+g}, offset "
+                              f"{self.offset_deg:+g}) leaves the {form} form's range of "
+                              f"{'-180 to 0' if form == 'pi' else '0 to +180'} degrees")
+
+    @property
+    def elements_words(self):
+        return "ideal elements" if self.inductor.ideal else "this gyrator model"
 
     @property
     def phase_deg(self):
@@ -238,9 +258,11 @@ def gd_roots(target, x=1.0):
     _, delays = net.at_f0(grid, np.full_like(grid, x), target)
     roots = []
     for index in _crossings(delays):
-        a = brentq(lambda value: float(net.at_f0(value, x, target)[1]), grid[index], grid[index + 1],
-                   xtol=1e-15, rtol=1e-15)
-        roots.append(a)
+        try:
+            roots.append(brentq(lambda value: float(net.at_f0(value, x, target)[1]), grid[index], grid[index + 1],
+                                xtol=1e-15, rtol=1e-15))
+        except ValueError:
+            continue
     return roots
 
 
@@ -254,9 +276,18 @@ def _scale_for_phase(net, a, target):
     candidates = [i for i in _crossings(error) if abs(error[i] - error[i + 1]) < np.pi]
     if not candidates:
         return None
-    roots = [brentq(lambda value: float(_wrapped(np.angle(net.at_f0(a, value, target)[0])
-                                                 - math.radians(target.phase_deg))),
-                    scales[i], scales[i + 1], xtol=1e-14, rtol=1e-14) for i in candidates]
+    def error_at(value):
+        return float(_wrapped(np.angle(net.at_f0(a, value, target)[0]) - math.radians(target.phase_deg)))
+
+    # a bracket that holds a pole of the PGD cell gives no root
+    roots = []
+    for index in candidates:
+        try:
+            roots.append(brentq(error_at, scales[index], scales[index + 1], xtol=1e-14, rtol=1e-14))
+        except ValueError:
+            continue
+    if not roots:
+        return None
     return min(roots, key=lambda root: abs(math.log(root)))
 
 
@@ -266,7 +297,7 @@ def _joint_roots(target):
     scales = [_scale_for_phase(net, a, target) for a in grid]
     if all(x is None for x in scales):
         raise EngineError(
-            f"phase target {target.phase_deg:+.3f} degrees has no root: no PGD inductor between "
+            f"phase target {target.phase_deg:+.3f} degrees has no root with {target.elements_words}: no PGD inductor between "
             f"{SCALE_GRID[0]:g} and {SCALE_GRID[-1]:g} times its closed-form value reaches it at f0 "
             f"for any A from {A_DB_GRID[0]:g} to {A_DB_GRID[-1]:g} dB")
     delays = np.array([np.nan if x is None else float(net.at_f0(a, x, target)[1]) for a, x in zip(grid, scales)])
@@ -322,8 +353,16 @@ class Synthesis:
 
 def synthesize(target):
     """Element values that give the target phase with zero group delay at f0."""
-    if not target.f_low < target.f0 < target.f_high:
-        raise EngineError(f"band {target.f_low:g} to {target.f_high:g} Hz does not hold f0 = {target.f0:g} Hz")
+    target.check()
+    try:
+        with np.errstate(over="raise", invalid="ignore", divide="ignore"):
+            return _synthesize(target)
+    except (OverflowError, FloatingPointError) as problem:
+        raise EngineError(f"the targets overflow the engine's arithmetic (f0 = {target.f0:g} Hz, "
+                          f"R0 = {target.r0:g} ohm): {problem}") from None
+
+
+def _synthesize(target):
     net = model(target.form)
     band = np.linspace(target.f_low, target.f_high, BAND_POINTS)
     negative = band[inductor_resistance(target, band) < 0]
@@ -339,19 +378,20 @@ def synthesize(target):
         starts = _joint_roots(target)
         if not starts:
             raise EngineError(
-                f"no solution with this gyrator model: the group delay at f0 has no zero for any A from "
+                f"no solution with {target.elements_words}: the group delay at f0 has no zero for any A from "
                 f"{A_DB_GRID[0]:g} to {A_DB_GRID[-1]:g} dB with the PGD inductor set for "
                 f"{target.phase_deg:+.3f} degrees")
     else:
         starts = [(a, None) for a in gd_roots(target)]
         if not starts:
-            raise EngineError("the group delay at f0 has no zero for any A with ideal elements")
+            raise EngineError(f"no solution with ideal elements: the group delay at f0 has no zero for any A "
+                              f"from {A_DB_GRID[0]:g} to {A_DB_GRID[-1]:g} dB")
 
     solutions = []
     for start, x in starts:
         try:
             a, x = _polish(target, start, x)
-        except (ValueError, ZeroDivisionError) as problem:
+        except (ArithmeticError, ValueError, TypeError) as problem:
             solutions.append((-math.inf, start, x, None, None,
                               f"the root near A = {20 * math.log10(start):.2f} dB did not converge: {problem}"))
             continue
@@ -412,19 +452,24 @@ def _figures(target, values):
 def _problem(target, figures):
     """Why a solved network fails its target, or None."""
     error = (figures["phase_f0_deg"] - target.phase_deg + 180) % 360 - 180
-    if abs(error) > PHASE_TOLERANCE_DEG:
+    if not abs(error) <= PHASE_TOLERANCE_DEG:
         return (f"the solved network gives {figures['phase_f0_deg']:+.6f} degrees at f0 "
                 f"against the target {target.phase_deg:+.6f}")
-    if abs(figures["gd_f0_s"]) > GD_TOLERANCE_S:
+    if not abs(figures["gd_f0_s"]) * target.omega0 <= GD_TOLERANCE:
         return f"the solved network keeps {figures['gd_f0_s']:.3e} s of group delay at f0"
-    if figures["s21_f0_db"] >= 0:
+    if not figures["s21_f0_db"] < 0:
         return f"the solved network has gain ({figures['s21_f0_db']:+.2f} dB at f0)"
+    if not figures["s21_f0_db"] >= target.s21_min_db:
+        return f"|S21| at f0 is {figures['s21_f0_db']:.3f} dB, below the least {target.s21_min_db:g} dB"
+    if not figures["rl_band_db"] >= target.rl_min_db:
+        return (f"the return loss falls to {figures['rl_band_db']:.3f} dB in the band, below the least "
+                f"{target.rl_min_db:g} dB")
     positive = figures["cells"]["ngd"]["gd_band_positive_hz"]
     if positive:
         return (f"band {target.f_low / 1e9:.4g} to {target.f_high / 1e9:.4g} GHz is wider than the network can "
                 f"hold: the NGD cell's group delay is zero or positive from {min(positive) / 1e9:.4g} to "
                 f"{max(positive) / 1e9:.4g} GHz")
-    if figures["phase_flatness_deg"] > target.flatness_max_deg:
+    if not figures["phase_flatness_deg"] <= target.flatness_max_deg:
         return (f"band {target.f_low / 1e9:.4g} to {target.f_high / 1e9:.4g} GHz is wider than the network can "
                 f"hold: the phase moves by {figures['phase_flatness_deg']:.3f} degrees over it, against "
                 f"{target.flatness_max_deg:g}")

@@ -11,8 +11,9 @@ from andros import engine, plot, write_all
 
 TEMPLATES = Path(__file__).parent / "templates"
 
-# outputs span f0 +/- 25 % in 501 points
+# outputs span f0 +/- 25 %, or the band and 5 % of f0 beyond it, in 501 points
 SPAN = 0.25
+BEYOND = 0.05
 POINTS = 501
 UNITS = {"R": "ohm", "L": "H", "C": "F"}
 PREFIXES = ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""), (1e3, "k"))
@@ -28,7 +29,9 @@ def target(design):
     model = engine.InductorModel(**shifter["inductor"])
     return engine.Target(phi0_deg=shifter["phi0_deg"], offset_deg=shifter["offset_deg"], f0=design["f0"],
                          f_low=design["f_low"], f_high=design["f_high"], r0=design["r0"], inductor=model,
-                         flatness_max_deg=shifter.get("flatness_max_deg", math.inf))
+                         flatness_max_deg=shifter.get("flatness_max_deg", math.inf),
+                         s21_min_db=shifter.get("s21_min_db", -math.inf),
+                         rl_min_db=shifter.get("rl_min_db", -math.inf))
 
 
 def si(value, unit):
@@ -69,11 +72,14 @@ def netlist(synthesis, design_path):
                                      keep_trailing_newline=True)
     return environment.get_template("shifter_ideal.spice.j2").render(
         form=synthesis.form, phase_deg=synthesis.target.phase_deg, f0=synthesis.target.f0,
-        r0=synthesis.target.r0, design_path=_display_path(design_path), values=synthesis.elements)
+        r0=synthesis.target.r0, design_path=_display_path(design_path), values=synthesis.elements,
+        model=model_words(synthesis.target.inductor))
 
 
 def frequencies(target):
-    return np.linspace(target.f0 * (1 - SPAN), target.f0 * (1 + SPAN), POINTS)
+    low = min(target.f0 * (1 - SPAN), target.f_low - BEYOND * target.f0)
+    high = max(target.f0 * (1 + SPAN), target.f_high + BEYOND * target.f0)
+    return np.linspace(max(low, target.f0 * 1e-3), high, POINTS)
 
 
 def touchstone(synthesis, design_path):

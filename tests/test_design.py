@@ -62,3 +62,22 @@ def test_missing_wiring_file_fails(tmp_path):
 
 def test_committed_design_reads_its_wiring():
     assert design.load(DESIGN)["gyrator"]["wiring"][("P", "VDD")] > 0
+
+
+def test_huge_integer_fails(tmp_path):
+    with pytest.raises(DesignError, match="'f_high' is too large for a number \\(401 digits\\)"):
+        design.load(_edited(tmp_path, "f_high = 1.95e9", "f_high = 1" + "0" * 400))
+
+
+def test_needs_reads_only_the_named_sections(tmp_path):
+    # the copy has no wiring file beside it, which only the gyrator section reads
+    loaded = design.load(_edited(tmp_path, "kit = ", "kit = "), needs=("shifter",))
+    assert "gyrator" not in loaded
+    assert loaded["shifter"]["phi0_deg"] == 90.0
+
+
+def test_needed_section_missing_fails(tmp_path):
+    path = tmp_path / "quadgen.toml"
+    path.write_text(DESIGN.read_text().replace("[shifter", "[other"))
+    with pytest.raises(DesignError, match="missing section \\[shifter\\]"):
+        design.load(path, needs=("shifter",))

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from andros import engine
+from andros import engine, sources
 from andros.engine import EngineError, InductorModel, Target
 
 F0 = 1.9e9
@@ -100,22 +100,22 @@ def test_flatness_limit_just_past(pi):
         engine.synthesize(paper(flatness_max_deg=flatness * 0.999))
 
 
-@pytest.mark.parametrize("q", [10.0, 5.0])
-def test_lossy_gyrators_need_the_joint_solve(q):
+@pytest.mark.parametrize("q, gd_only_deg", [(10.0, 91.164), (5.0, 91.100)])
+def test_lossy_gyrators_need_the_joint_solve(q, gd_only_deg):
     # with series loss alone the root of GD(f0) = 0 misses the phase, and the joint solve meets both
     target = paper(90.0, r0=400.0, inductor=InductorModel(q_series=q))
     roots = engine.gd_roots(target)
-    assert roots
-    phases = [math.degrees(np.angle(engine.model("tee").at_f0(a, 1.0, target)[0])) for a in roots]
-    assert min(abs(phase - 90.0) for phase in phases) > 1.0
+    assert len(roots) == 1
+    phase = math.degrees(np.angle(engine.model("tee").at_f0(roots[0], 1.0, target)[0]))
+    assert phase == pytest.approx(gd_only_deg, abs=0.001)
     synthesis = engine.synthesize(target)
     assert synthesis.figures["phase_f0_deg"] == pytest.approx(90.0, abs=1e-6)
     assert abs(synthesis.figures["gd_f0_s"]) < 1e-18
-    assert synthesis.scale != pytest.approx(1.0, abs=0.01)
+    assert synthesis.scale == pytest.approx(1.022, abs=0.0005)
 
 
 @pytest.mark.parametrize("model, words", [
-    (InductorModel(q_series=1.0), "no solution with this gyrator model: the group delay at f0 has no zero"),
+    (InductorModel(q_series=0.7), "no solution with this gyrator model: the group delay at f0 has no zero"),
     (InductorModel(c_port=100e-15), "no solution with this gyrator model: the group delay at f0 has no zero"),
     (InductorModel(tau=10e-12), "no solution with this gyrator model: its Re Z is negative"),
 ])
@@ -204,3 +204,97 @@ def test_choose_without_roots_fails():
 def test_unknown_ladder_section_fails():
     with pytest.raises(EngineError, match="neither series nor shunt"):
         engine.abcd([("parallel", engine.omega)])
+
+
+def test_lossy_solve_against_a_second_simulation(tmp_path):
+    # series loss alone is a resistor beside each inductor, which scikit-rf and ngspice simulate as drawn
+    q = 10.0
+    synthesis = engine.synthesize(paper(90.0, r0=400.0, inductor=InductorModel(q_series=q)))
+    values = synthesis.elements
+    loss = {name: W0 * values[name] / q for name in ("LN", "LT")}
+    text = "\n".join([
+        "* tee shifter with series-loss inductors",
+        ".subckt ngd_branch a",
+        f"RN a n1 {values['RN'] + loss['LN']:.12e}",
+        f"CN n1 n2 {values['CN']:.12e}",
+        f"LN n2 0 {values['LN']:.12e}",
+        ".ends ngd_branch",
+        ".subckt shifter in out",
+        "XN1 in ngd_branch",
+        f"CS1 in m {values['CS']:.12e}",
+        f"LT m t {values['LT']:.12e}",
+        f"RT t 0 {loss['LT']:.12e}",
+        f"CS2 m out {values['CS']:.12e}",
+        "XN2 out ngd_branch",
+        ".ends shifter",
+    ]) + "\n"
+    frequencies = np.linspace(1.8e9, 2.0e9, 201)
+    ours = synthesis.evaluate("shifter", frequencies)
+    network = sources.skrf_network(text, "shifter", frequencies, 400.0)
+    spice = sources.ngspice_sweep(text, "shifter", 1.8e9, 2.0e9, 201, 400.0, tmp_path)
+    band = slice(50, 151)
+    for s21 in (network.s[:, 1, 0], spice["s21"]):
+        assert np.max(np.abs(np.degrees(np.angle(ours["s21"][band] / s21[band])))) < 1e-6
+        assert np.max(np.abs(np.abs(ours["s21"][band]) / np.abs(s21[band]) - 1)) < 1e-9
+    for s11 in (network.s[:, 0, 0], spice["s11"]):
+        assert np.max(np.abs(ours["s11"][band] - s11[band])) < 1e-9
+    for delay in (sources.skrf_group_delay(network), spice["gd"]):
+        assert np.max(np.abs(ours["gd"][band] - delay[band])) < 0.01e-12
+    assert spice["frequency"][100] == pytest.approx(F0)
+    assert np.degrees(np.angle(spice["s21"][100])) == pytest.approx(90.0, abs=1e-6)
+    assert abs(spice["gd"][100]) < 0.01e-12
+
+
+@pytest.mark.parametrize("fields, words", [
+    ({"phi0_deg": 270.0}, "phi0 = \\+270 degrees is outside -180 to \\+180 degrees"),
+    ({"phi0_deg": -90.0, "offset_deg": 180.0}, "leaves the pi form's range of -180 to 0 degrees"),
+    ({"phi0_deg": 90.0, "offset_deg": -95.0}, "leaves the tee form's range of 0 to \\+180 degrees"),
+])
+def test_phase_outside_its_form_fails(fields, words):
+    values = {"f0": F0, "f_low": 1.85e9, "f_high": 1.95e9, "r0": 50.0}
+    values.update(fields)
+    with pytest.raises(EngineError, match=words):
+        engine.synthesize(Target(**values))
+
+
+def test_insertion_loss_floor_just_past(tee):
+    s21 = tee.figures["s21_f0_db"]
+    engine.synthesize(paper(90.0, s21_min_db=s21 - 0.001))
+    with pytest.raises(EngineError, match="\\|S21\\| at f0 is -5.631 dB, below the least"):
+        engine.synthesize(paper(90.0, s21_min_db=s21 + 0.001))
+
+
+def test_return_loss_floor_just_past(tee):
+    loss = tee.figures["rl_band_db"]
+    engine.synthesize(paper(90.0, rl_min_db=loss - 0.001))
+    with pytest.raises(EngineError, match="the return loss falls to 10.251 dB in the band, below the least"):
+        engine.synthesize(paper(90.0, rl_min_db=loss + 0.001))
+
+
+def test_nan_figures_are_a_problem(tee):
+    figures = dict(tee.figures, phase_f0_deg=math.nan)
+    assert "degrees at f0" in engine._problem(tee.target, figures)
+    figures = dict(tee.figures, gd_f0_s=math.nan)
+    assert "group delay at f0" in engine._problem(tee.target, figures)
+
+
+def test_overflowing_targets_fail():
+    with pytest.raises(EngineError, match="overflow"):
+        engine.synthesize(paper(f0=1.9e300, f_low=1.85e300, f_high=1.95e300))
+
+
+def test_pole_of_the_pgd_cell_inside_a_bracket_is_no_crash():
+    # port capacitance turns the pi's series inductor into a tank whose pole falls inside the scale grid
+    target = paper(-90.0, r0=400.0, inductor=InductorModel(c_port=500e-15))
+    with pytest.raises(EngineError):
+        engine.synthesize(target)
+
+
+def test_lossy_root_that_only_the_loss_floors_refuse():
+    model = InductorModel(q_series=1.0)
+    synthesis = engine.synthesize(paper(90.0, r0=400.0, inductor=model))
+    assert synthesis.scale == pytest.approx(0.18, abs=0.005)
+    assert synthesis.figures["s21_f0_db"] == pytest.approx(-21.8, abs=0.05)
+    assert synthesis.figures["rl_band_db"] == pytest.approx(1.4, abs=0.05)
+    with pytest.raises(EngineError, match="below the least -12 dB"):
+        engine.synthesize(paper(90.0, r0=400.0, inductor=model, s21_min_db=-12.0))

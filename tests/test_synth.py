@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -105,3 +106,54 @@ def test_failed_target_keeps_earlier_outputs(tmp_path, capsys):
     assert synth(write(tmp_path, PAPER.replace("phi0_deg = 90.0", "phi0_deg = 10.0")), tmp_path) == 2
     assert {name: (tmp_path / name).read_bytes() for name in OUTPUTS} == before
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(OUTPUTS + ("design.toml",))
+
+
+def test_output_folder_that_is_a_file_fails(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.write_text("not a folder")
+    assert synth(CASES / "paper_tee.toml", out) == 2
+    assert "andros synth:" in capsys.readouterr().err
+    assert out.read_text() == "not a folder"
+
+
+def test_target_that_is_a_folder_replaces_nothing(tmp_path, capsys):
+    assert synth(CASES / "paper_tee.toml", tmp_path) == 0
+    before = {name: (tmp_path / name).read_bytes() for name in OUTPUTS if name != "shifter_ideal.spice"}
+    (tmp_path / "shifter_ideal.spice").unlink()
+    (tmp_path / "shifter_ideal.spice").mkdir()
+    assert synth(CASES / "paper_pi.toml", tmp_path) == 2
+    assert "shifter_ideal.spice: it exists and is not a file" in capsys.readouterr().err
+    assert {name: (tmp_path / name).read_bytes() for name in before} == before
+    assert not [path for path in tmp_path.iterdir() if path.name.startswith(".")]
+
+
+def test_outputs_follow_the_umask(tmp_path):
+    mask = os.umask(0o022)
+    try:
+        assert synth(CASES / "paper_tee.toml", tmp_path) == 0
+    finally:
+        os.umask(mask)
+    assert {(tmp_path / name).stat().st_mode & 0o777 for name in OUTPUTS} == {0o644}
+
+
+def test_synthesis_reads_only_the_shifter_section(tmp_path):
+    # a copy of the design away from its wiring file still synthesises
+    copy = tmp_path / "quadgen.toml"
+    copy.write_text(DESIGN.read_text())
+    assert synth(copy, tmp_path / "out") == 0
+
+
+def test_outputs_cover_a_wide_band(tmp_path):
+    path = write(tmp_path, PAPER.replace("f_low = 1.85e9", "f_low = 1.5e9").replace("f_high = 1.95e9",
+                                                                                     "f_high = 2.44e9"))
+    assert synth(path, tmp_path / "out") == 0
+    network = skrf.Network(str(tmp_path / "out" / "shifter.s2p"))
+    assert network.f[0] <= 1.5e9 - 0.05 * 1.9e9
+    assert network.f[-1] >= 2.44e9 + 0.05 * 1.9e9
+
+
+def test_lossy_netlist_says_what_its_values_were_solved_for(tmp_path):
+    assert synth(DESIGN, tmp_path) == 0
+    title = (tmp_path / "shifter_ideal.spice").read_text().splitlines()[0]
+    assert "ideal elements whose values were solved for +90 degrees" in title
+    assert "series Q 7.2" in title
