@@ -1,5 +1,4 @@
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +9,17 @@ from andros import engine, sources, synth
 
 PHASE_AGREEMENT_DEG = 0.1
 MAGNITUDE_AGREEMENT_DB = 0.01
-GD_ZERO_S = 0.01e-12
-GD_AGREEMENT_S = 0.05e-12
-STEPS_TO_F0 = 50
+S11_AGREEMENT = 1e-4
+CLOSED_FORM_AGREEMENT = 1e-6
+
+# group-delay limits as fractions of the period at f0 (0.01 ps and 0.05 ps at 1.9 GHz)
+GD_ZERO_PERIODS = 1.9e-5
+GD_AGREEMENT_PERIODS = 9.5e-5
+
+# sweep step of about f0 / 1900 (1 MHz at 1.9 GHz), with 10 steps beyond each band edge
+STEP_FRACTION = 1 / 1900
 MARGIN_STEPS = 10
+
 SOURCES = ("sympy", "scikit-rf", "ngspice")
 PAPER = {"pi": (-90.0, 0.4, -6.0, 1.0), "tee": (90.0, 0.4, -6.0, 1.0)}
 
@@ -29,14 +35,17 @@ def add_arguments(parser):
 
 def grid(target):
     """A uniform sweep with f_low, f0 and f_high on its points and a margin beyond the band."""
-    step = min(target.f0 - target.f_low, target.f_high - target.f0) / STEPS_TO_F0
+    shorter = min(target.f0 - target.f_low, target.f_high - target.f0)
+    step = shorter / math.ceil(shorter / (target.f0 * STEP_FRACTION))
     below = (target.f0 - target.f_low) / step
     above = (target.f_high - target.f0) / step
     if abs(below - round(below)) > 1e-6 or abs(above - round(above)) > 1e-6:
-        raise CheckError(f"f0 - f_low and f_high - f0 have no common step of at least 1/{STEPS_TO_F0} of the "
-                         f"shorter; the check needs f_low, f0 and f_high on one uniform sweep")
+        raise CheckError(f"f0 - f_low and f_high - f0 are not whole multiples of one step of about f0/1900 "
+                         f"({step:g} Hz); the check needs f_low, f0 and f_high on one uniform sweep")
     below, above = round(below), round(above)
     start = target.f_low - MARGIN_STEPS * step
+    if start <= 0:
+        raise CheckError(f"the sweep would start at {start:g} Hz; f_low must lie {MARGIN_STEPS} steps above zero")
     points = below + above + 2 * MARGIN_STEPS + 1
     frequencies = start + step * np.arange(points)
     marks = {"f_low": MARGIN_STEPS, "f0": MARGIN_STEPS + below, "f_high": MARGIN_STEPS + below + above}
@@ -50,7 +59,7 @@ def networks(form):
 
 
 def responses(synthesis, text, frequencies, folder):
-    """S21 and signed group delay of every network from each of the three sources."""
+    """S21, S11 and signed group delay of every network from each of the three sources."""
     found = {}
     target = synthesis.target
     for name, (engine_name, subckt) in networks(synthesis.form).items():
@@ -62,60 +71,89 @@ def responses(synthesis, text, frequencies, folder):
                                                                           rtol=1e-9, atol=0):
             raise CheckError(f"ngspice swept other frequencies than asked for the {name} network")
         found[name] = {
-            "sympy": (engine_side["s21"], engine_side["gd"]),
-            "scikit-rf": (network.s[:, 1, 0], sources.skrf_group_delay(network)),
-            "ngspice": (spice["s21"], spice["gd"]),
+            "sympy": {"s21": engine_side["s21"], "s11": engine_side["s11"], "gd": engine_side["gd"]},
+            "scikit-rf": {"s21": network.s[:, 1, 0], "s11": network.s[:, 0, 0],
+                          "gd": sources.skrf_group_delay(network)},
+            "ngspice": {"s21": spice["s21"], "s11": spice["s11"], "gd": spice["gd"]},
         }
     return found
 
 
 def worst(differences, frequencies):
     """The greatest absolute difference and the frequency where it is."""
-    differences = np.abs(np.asarray(differences, dtype=float))
+    differences = np.abs(np.asarray(differences))
     if differences.size == 0 or not np.all(np.isfinite(differences)):
         raise CheckError("a compared quantity is empty or not finite")
     index = int(np.argmax(differences))
     return float(differences[index]), float(frequencies[index])
 
 
-def compare(found, frequencies, marks, target):
+def closed_form(reflection, omega0, pgd):
+    """|S11|, |S21| and group delay at f0 of each cell alone from A, by the paper's section V.
+
+    The NGD branch follows from equations 60, 63, 66, 67 and 69, the PGD cell from 52, 53 and 55;
+    the tee's cell is the dual of the pi's and has the same magnitudes and delay at f0."""
+    a = reflection
+    figures = {"ngd": (a, 1 - a, -math.sqrt(1 + a) / (1 - a) ** 1.5 / (2 * omega0))}
+    if pgd:
+        figures["pgd"] = (a, math.sqrt(1 - a * a), 2 * math.sqrt(1 - a * a) / omega0)
+    return figures
+
+
+def compare(found, frequencies, marks, target, reference=None):
     """Every failed condition, as a line each; an empty list is a pass."""
     failures = []
     band = slice(marks["f_low"], marks["f_high"] + 1)
     in_band = frequencies[band]
+    indices = list(marks.values())
+    gd_zero = GD_ZERO_PERIODS / target.f0
+    gd_agreement = GD_AGREEMENT_PERIODS / target.f0
     for name, by_source in found.items():
         for first, second in ((0, 1), (0, 2), (1, 2)):
             a, b = SOURCES[first], SOURCES[second]
-            s21_a, gd_a = by_source[a]
-            s21_b, gd_b = by_source[b]
-            phase, where = worst(np.degrees(np.angle(s21_a[band] / s21_b[band])), in_band)
+            one, two = by_source[a], by_source[b]
+            phase, where = worst(np.degrees(np.angle(one["s21"][band] / two["s21"][band])), in_band)
             if phase > PHASE_AGREEMENT_DEG:
                 failures.append(f"{name}: {a} and {b} differ by {phase:.4f} degrees in phase at "
                                 f"{where / 1e9:.4f} GHz (limit {PHASE_AGREEMENT_DEG})")
-            magnitude, where = worst(20 * np.log10(np.abs(s21_a[band]) / np.abs(s21_b[band])), in_band)
+            magnitude, where = worst(20 * np.log10(np.abs(one["s21"][band]) / np.abs(two["s21"][band])), in_band)
             if magnitude > MAGNITUDE_AGREEMENT_DB:
                 failures.append(f"{name}: {a} and {b} differ by {magnitude:.4f} dB in |S21| at "
                                 f"{where / 1e9:.4f} GHz (limit {MAGNITUDE_AGREEMENT_DB})")
-            indices = list(marks.values())
-            delay, where = worst(gd_a[indices] - gd_b[indices], frequencies[indices])
-            if delay > GD_AGREEMENT_S:
-                failures.append(f"{name}: {a} and {b} differ by {delay * 1e12:.3f} ps in signed group delay at "
-                                f"{where / 1e9:.4f} GHz (limit {GD_AGREEMENT_S * 1e12:g} ps)")
+            reflection, where = worst(one["s11"][band] - two["s11"][band], in_band)
+            if reflection > S11_AGREEMENT:
+                failures.append(f"{name}: {a} and {b} differ by {reflection:.2e} in S11 at "
+                                f"{where / 1e9:.4f} GHz (limit {S11_AGREEMENT:g})")
+            delay, where = worst(one["gd"][indices] - two["gd"][indices], frequencies[indices])
+            if delay > gd_agreement:
+                failures.append(f"{name}: {a} and {b} differ by {delay * 1e12:.4f} ps in signed group delay at "
+                                f"{where / 1e9:.4f} GHz (limit {gd_agreement * 1e12:.4g} ps)")
 
         for source in SOURCES:
-            s21, gd = by_source[source]
-            at_f0 = gd[marks["f0"]]
+            s21, s11, gd = (by_source[source][key] for key in ("s21", "s11", "gd"))
+            centre = marks["f0"]
             if name == "shifter":
-                if not abs(at_f0) <= GD_ZERO_S:
-                    failures.append(f"shifter: {source} gives {at_f0 * 1e12:+.4f} ps of group delay at f0 "
-                                    f"(limit {GD_ZERO_S * 1e12:g} ps)")
-                error = (math.degrees(np.angle(s21[marks["f0"]])) - target.phase_deg + 180) % 360 - 180
+                if not abs(gd[centre]) <= gd_zero:
+                    failures.append(f"shifter: {source} gives {gd[centre] * 1e12:+.4f} ps of group delay at f0 "
+                                    f"(limit {gd_zero * 1e12:.4g} ps)")
+                error = (math.degrees(np.angle(s21[centre])) - target.phase_deg + 180) % 360 - 180
                 if not abs(error) <= PHASE_AGREEMENT_DEG:
                     failures.append(f"shifter: {source} misses the phase target by {error:+.4f} degrees at f0")
-            if name == "ngd" and not at_f0 < 0:
-                failures.append(f"ngd: {source} gives the NGD cell alone {at_f0 * 1e12:+.3f} ps at f0, not negative")
-            if name == "pgd" and not at_f0 > 0:
-                failures.append(f"pgd: {source} gives the PGD cell alone {at_f0 * 1e12:+.3f} ps at f0, not positive")
+            if name == "ngd" and not gd[centre] < 0:
+                failures.append(f"ngd: {source} gives the NGD cell alone {gd[centre] * 1e12:+.3f} ps at f0, "
+                                f"not negative")
+            if name == "pgd" and not gd[centre] > 0:
+                failures.append(f"pgd: {source} gives the PGD cell alone {gd[centre] * 1e12:+.3f} ps at f0, "
+                                f"not positive")
+            if reference and name in reference:
+                s11_hand, s21_hand, gd_hand = reference[name]
+                for what, value, hand in (("|S11|", abs(s11[centre]), s11_hand), ("|S21|", abs(s21[centre]), s21_hand)):
+                    if not abs(value - hand) <= CLOSED_FORM_AGREEMENT:
+                        failures.append(f"{name}: {source} gives {what} = {value:.7f} at f0 against "
+                                        f"{hand:.7f} from the paper's closed form")
+                if not abs(gd[centre] - gd_hand) <= gd_agreement:
+                    failures.append(f"{name}: {source} gives {gd[centre] * 1e12:+.4f} ps at f0 against "
+                                    f"{gd_hand * 1e12:+.4f} ps from the paper's closed form")
     return failures
 
 
@@ -126,12 +164,12 @@ def largest(found, frequencies, marks):
     phase = magnitude = delay = 0.0
     for by_source in found.values():
         for first, second in ((0, 1), (0, 2), (1, 2)):
-            s21_a, gd_a = by_source[SOURCES[first]]
-            s21_b, gd_b = by_source[SOURCES[second]]
-            phase = max(phase, worst(np.degrees(np.angle(s21_a[band] / s21_b[band])), frequencies[band])[0])
-            magnitude = max(magnitude, worst(20 * np.log10(np.abs(s21_a[band]) / np.abs(s21_b[band])),
+            one, two = by_source[SOURCES[first]], by_source[SOURCES[second]]
+            phase = max(phase, worst(np.degrees(np.angle(one["s21"][band] / two["s21"][band])),
+                                     frequencies[band])[0])
+            magnitude = max(magnitude, worst(20 * np.log10(np.abs(one["s21"][band]) / np.abs(two["s21"][band])),
                                              frequencies[band])[0])
-            delay = max(delay, worst(gd_a[indices] - gd_b[indices], frequencies[indices])[0])
+            delay = max(delay, worst(one["gd"][indices] - two["gd"][indices], frequencies[indices])[0])
     return (f"largest difference between two sources: {phase:.2e} degrees and {magnitude:.2e} dB over the band, "
             f"{delay * 1e12:.2e} ps of signed group delay at f_low, f0 and f_high")
 
@@ -141,8 +179,8 @@ def table(found, marks):
              f"{'GD f_low':>10} {'GD f0':>10} {'GD f_high':>10}"]
     for name, by_source in found.items():
         for source in SOURCES:
-            s21, gd = by_source[source]
-            centre = s21[marks["f0"]]
+            centre = by_source[source]["s21"][marks["f0"]]
+            gd = by_source[source]["gd"]
             lines.append(f"{name:<8} {source:<10} {math.degrees(np.angle(centre)):>+10.4f} "
                          f"{20 * math.log10(abs(centre)):>+9.4f} "
                          + " ".join(f"{gd[marks[key]] * 1e12:>+10.4f}" for key in ("f_low", "f0", "f_high")))
@@ -161,9 +199,12 @@ def check(design_path, folder):
     text = synth.netlist(synthesis, design_path)
     frequencies, marks = grid(target)
     found = responses(synthesis, text, frequencies, folder)
-    failures = compare(found, frequencies, marks, target)
+
+    # the PGD cell keeps the paper's closed form only at x = 1
+    reference = closed_form(synthesis.reflection, target.omega0, pgd=synthesis.scale == 1.0)
+    failures = compare(found, frequencies, marks, target, reference)
     phase, phase_tolerance, s21, s21_tolerance = PAPER[synthesis.form]
-    lines = synth.summary(synthesis)[:2] + table(found, marks) + [largest(found, frequencies, marks)] + [
+    lines = synth.summary(synthesis) + table(found, marks) + [largest(found, frequencies, marks)] + [
         f"the paper's figures, printed beside the result and not a pass condition: {phase:+g} +/- "
         f"{phase_tolerance:g} degrees and {s21:+g} +/- {s21_tolerance:g} dB (its pi form; the tee form "
         f"mirrors the phase); here {synthesis.figures['phase_f0_deg']:+.3f} degrees and "
@@ -173,19 +214,22 @@ def check(design_path, folder):
 
 
 def run(args):
-    failed = False
+    """Exit 1 when a comparison fails, 2 when a design could not be checked at all."""
+    status = 0
     for design_path in args.designs:
         print(f"== {design_path}")
         try:
             lines, failures = check(design_path, Path(args.build) / Path(design_path).stem)
-        except AndrosError as error:
-            lines, failures = [], [str(error)]
+        except (AndrosError, OSError) as error:
+            print(f"three-source check FAILED: {error}")
+            status = 2
+            continue
         for line in lines:
             print(line)
         for failure in failures:
             print(f"three-source check FAILED: {failure}")
-        failed = failed or bool(failures)
-    if failed:
-        return 1
-    print("three-source check passed")
-    return 0
+        if failures:
+            status = max(status, 1)
+    if status == 0:
+        print("three-source check passed")
+    return status

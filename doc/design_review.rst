@@ -29,7 +29,7 @@ Findings of the first review
      - With lossy gyrators one unknown cannot meet both phase and group delay at f0; at Q = 5 there is no root.
      - high
      - The engine solves phase and group delay jointly for A and the PGD reactance and refuses a target without a solution.
-     - ``tests/test_engine.py::test_lossy_gyrators_need_the_joint_solve`` at series Q = 10 and 5: the root of GD(f0) = 0 alone misses 90 degrees by more than 1 degree, and the joint solve meets 90 degrees with zero group delay. ``test_lossy_model_without_solution_fails`` refuses a model without a solution (series Q of 1, 100 fF port capacitance, negative Re Z), and ``test_loop_delay_just_past_negative_resistance_fails`` is the case just past the Re Z limit. With series loss the review's 92.07 degrees and its missing root at Q = 5 are not reproduced (``doc/engine.rst``).
+     - ``tests/test_engine.py::test_lossy_gyrators_need_the_joint_solve`` at series Q = 10 and 5: the root of GD(f0) = 0 alone misses 90 degrees by more than 1 degree, and the joint solve meets 90 degrees with zero group delay. ``test_lossy_model_without_solution_fails`` refuses a model without a solution (series Q of 0.7, 100 fF port capacitance, negative Re Z), and ``test_loop_delay_just_past_negative_resistance_fails`` is the case just past the Re Z limit. With series loss the review's 92.07 degrees and its missing root at Q = 5 are not reproduced (``doc/engine.rst``).
    * - D4
      - At R0 = 50 ohm the gyrator bias is below its port signal current, so the output device cuts off.
      - high
