@@ -52,7 +52,7 @@ def svg(x, panels, x_label, title, shade=None):
              f'<text x="{WIDTH / 2}" y="18" text-anchor="middle" font-size="13">{escape(title)}</text>']
     for number, (y_label, series) in enumerate(panels):
         top = MARGIN_TOP + number * (PANEL_HEIGHT + MARGIN_BOTTOM)
-        values = np.concatenate([np.asarray(y, dtype=float) for _, y in series])
+        values = np.concatenate([np.asarray(y, dtype=float) for _, y in series]) if series else np.empty(0)
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise PlotError(f"panel '{y_label}' has no values or a value that is not finite")
         if any(np.shape(y) != x.shape for _, y in series):
