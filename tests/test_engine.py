@@ -298,3 +298,23 @@ def test_lossy_root_that_only_the_loss_floors_refuse():
     assert synthesis.figures["rl_band_db"] == pytest.approx(1.4, abs=0.05)
     with pytest.raises(EngineError, match="below the least -12 dB"):
         engine.synthesize(paper(90.0, r0=400.0, inductor=model, s21_min_db=-12.0))
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("phase_f0_deg", 90.0 + 1.01e-6, "degrees at f0 against the target"),
+    ("gd_f0_s", 1.01e-9 / W0, "of group delay at f0"),
+    ("gd_f0_s", -1.01e-9 / W0, "of group delay at f0"),
+    ("s21_f0_db", 0.001, "has gain"),
+])
+def test_solved_network_just_past_each_limit_is_a_problem(tee, key, value, words):
+    assert words in engine._problem(tee.target, dict(tee.figures, **{key: value}))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("phase_f0_deg", 90.0 + 0.99e-6),
+    ("gd_f0_s", 0.99e-9 / W0),
+    ("gd_f0_s", -0.99e-9 / W0),
+    ("s21_f0_db", -0.001),
+])
+def test_solved_network_just_inside_each_limit_is_sound(tee, key, value):
+    assert engine._problem(tee.target, dict(tee.figures, **{key: value})) is None

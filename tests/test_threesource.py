@@ -221,3 +221,23 @@ def test_missing_design_fails(tmp_path, capsys):
 def test_every_listed_fault_patch_says_it_is_a_test_bug():
     for patch in sorted((ROOT / "tests" / "faults").glob("*.patch")):
         assert patch.read_text().startswith("deliberate test bug"), patch.name
+
+
+def test_positive_pgd_delay_is_required(checked):
+    f0 = checked["marks"]["f0"]
+    found = copy.deepcopy(checked["found"])
+    for source in threesource.SOURCES:
+        found["pgd"][source]["gd"][f0] = 0.0
+    failures = compare(checked, found)
+    assert sum("not positive" in failure for failure in failures) == 3
+
+
+def test_phase_target_at_f0_just_past_fails(checked):
+    f0 = checked["marks"]["f0"]
+    found = copy.deepcopy(checked["found"])
+    for turn, fails in ((0.099, False), (0.101, True)):
+        for source in threesource.SOURCES:
+            original = checked["found"]["shifter"][source]["s21"][f0]
+            found["shifter"][source]["s21"][f0] = original * np.exp(1j * np.radians(turn))
+        failures = compare(checked, found)
+        assert sum("misses the phase target by +0.1" in failure for failure in failures) == (3 if fails else 0)
