@@ -24,6 +24,8 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
 | gyrator | sized, laid out, DRC, LVS and pex clean, bench on the extracted netlist at tt, ss and ff |
 | shifter, refarm, sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
 
+The engine's figures in `doc/engine.rst` are those that `make threesource` and `andros synth design/quadgen.toml` printed in the run of `.ci/run` on a clean clone of commit 028e84e (2026-12-21). At the NGD phase shifter paper's targets the three sources agree within 1.5e-11 degrees and 0.001 ps, and the gd_sign and role_swap faults are both caught.
+
 The gyrator is sized for 25 nH at 1.9 GHz. In the sign-off run of `.ci/run` on a clean clone of commit 29edf3d (2026-12-20), its extracted cell gave at tt 26.1 nH, a Q of 7.2 and a supply current of 1.04 mA, with the least Re Z from 1.85 to 1.95 GHz at 37.6 ohm. `doc/gyrator.rst` gives every corner.
 
 ## Layout of the repository
