@@ -8,6 +8,10 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
 
 class AndrosError(Exception):
     """An input or result that the tool refuses, with the cause in the message."""
@@ -22,6 +26,21 @@ def read_toml(path, what, error=AndrosError):
         return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise error(f"{what} {path} is not valid TOML: {problem}") from None
+
+
+def templates():
+    """The jinja2 environment of the tool's templates, which fails on an undefined name."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def display_path(path):
+    """A path as written into generated files: relative to the working folder where it lies below it."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(Path.cwd()).as_posix()
+    except ValueError:
+        return path.as_posix()
 
 
 def write_all(outputs):

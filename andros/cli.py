@@ -25,9 +25,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except AndrosError as error:
-        print(f"andros {args.command}: {error}", file=sys.stderr)
-        return 2
-    except OSError as error:
+    except (AndrosError, OSError) as error:
         print(f"andros {args.command}: {error}", file=sys.stderr)
         return 2

@@ -44,7 +44,7 @@ def _number(table, key, where, low=None, high=None):
         raise DesignError(f"{where}: field '{key}' = {value} must be above {low}")
     if high is not None and value >= high:
         raise DesignError(f"{where}: field '{key}' = {value} must be below {high}")
-    return float(value)
+    return value
 
 
 def _section(table, key, where):

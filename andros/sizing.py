@@ -1,12 +1,8 @@
 import json
 from pathlib import Path
 
-import jinja2
-
 from andros import design as design_file
-from andros import gmid, gyrator, write_all
-
-TEMPLATES = Path(__file__).parent / "templates"
+from andros import display_path, gmid, gyrator, templates, write_all
 
 
 def add_arguments(parser):
@@ -16,16 +12,8 @@ def add_arguments(parser):
     parser.add_argument("--build", default="build/sizing", help="folder for the sizing report")
 
 
-def _environment():
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-
-
 def render(design, result):
-    environment = _environment()
+    environment = templates()
     devices = result["devices"]
     corners = {}
     for corner, values in result["corners"].items():
@@ -37,13 +25,8 @@ def render(design, result):
             "l_pred": values["prediction"]["l"],
             "l_bare": values["bare"]["l"],
         }
-    path = Path(design["path"]).resolve()
-    try:
-        path = path.relative_to(Path.cwd())
-    except ValueError:
-        pass
     context = {
-        "design_path": path.as_posix(),
+        "design_path": display_path(design["path"]),
         "devices": list(devices.values()),
         "l_target": design["gyrator"]["l_target"],
         "f0": design["f0"],

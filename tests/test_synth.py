@@ -78,6 +78,8 @@ PAPER = (CASES / "paper_tee.toml").read_text()
     (PAPER + "\n[shifter.inductor]\nq_series = 0\n", "'q_series' = 0 must be above 0"),
     (PAPER + "\n[shifter.inductor]\ntau = -1e-12\n", "'tau' = -1e-12 must be 0 or more"),
     (PAPER + "\n[shifter.inductor]\nq = 10\n", "unknown field 'q'"),
+    (PAPER.replace("phi0_deg = 90.0", "phi0_deg = 90.0\nflatness_max_deg = 0"), "'flatness_max_deg' = 0.0 must be above 0"),
+    (PAPER.replace("phi0_deg = 90.0", "phi0_deg = 90.0\ns21_min_db = \"-6\""), "'s21_min_db' must be a number"),
     (PAPER.replace("phi0_deg = 90.0", "phi0_deg = 90.0\ninductor = 7"), "'inductor' must be a table"),
     (PAPER.replace("phi0_deg = 90.0", "phi0_deg = 10.0"), "has no root"),
     ("kit = [", "not valid TOML"),
