@@ -1,11 +1,20 @@
 PYTHON ?= python3
 DESIGN ?= design/quadgen.toml
+JOBS ?= 4
 
+CELLS := gyrator_ngd gyrator_tee
 TABLES := $(foreach device,nfet_01v8 nfet_01v8_lvt pfet_01v8,$(foreach corner,tt ss ff,andros/tables/$(device)_$(corner).csv))
-GENERATED := $(TABLES) cells/gyrator.spice benches/gyrator.sp cells/gyrator.wiring.toml
-LAYOUTS := build/gds/gyrator.gds
+NETLISTS := $(CELLS:%=cells/%.spice)
+BENCHES := $(CELLS:%=benches/%.sp)
+WIRING := $(CELLS:%=cells/%.wiring.toml)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+ZTABLES := $(CELLS:%=andros/tables/%_z.csv)
+GENERATED := $(TABLES) $(NETLISTS) $(BENCHES) $(WIRING) $(ZTABLES) doc/sizing_tables.rst
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SIZING := andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/engine.py andros/amplitudes.py \
+	andros/synth.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
 
-.PHONY: all tables size synth threesource layouts wiring test check-generated clean
+.PHONY: all tables size synth threesource layouts wiring characterise study test check-generated clean
 
 all: tables size synth layouts
 
@@ -14,9 +23,9 @@ tables: $(TABLES)
 $(TABLES) &: andros/gmid.py
 	$(PYTHON) -m andros gmid
 
-size: cells/gyrator.spice
+size: $(NETLISTS)
 
-cells/gyrator.spice benches/gyrator.sp &: $(DESIGN) $(TABLES) cells/gyrator.wiring.toml andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
+$(NETLISTS) $(BENCHES) &: $(DESIGN) $(TABLES) $(WIRING) $(SIZING)
 	$(PYTHON) -m andros size $(DESIGN)
 
 synth: build/synth/shifter.s2p
@@ -30,15 +39,25 @@ threesource:
 
 layouts: $(LAYOUTS)
 
-build/gds/gyrator.gds: cells/gyrator.spice andros/layout.py
-	$(PYTHON) -m andros.layout cells/gyrator.spice $@
+build/gds/%.gds: cells/%.spice andros/layout.py
+	$(PYTHON) -m andros.layout $< $@
 
-# the sizing reads the committed wiring, so a settled design gives the same file back
-wiring: build/extracted/gyrator.spice
-	$(PYTHON) -m andros wiring $< --out cells/gyrator.wiring.toml
+# the sizing reads the committed wiring, so a settled design gives the same files back
+wiring: $(EXTRACTED)
+	for cell in $(CELLS); do \
+		$(PYTHON) -m andros wiring build/extracted/$$cell.spice --cell $$cell --out cells/$$cell.wiring.toml || exit 1; \
+	done
 
-build/extracted/gyrator.spice: build/gds/gyrator.gds cells/gyrator.spice
-	signoff extract signoff/quadgen.toml gyrator
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/quadgen.toml $*
+
+# describing-function and AC tables of the extracted cells, one ngspice run a job
+characterise: $(EXTRACTED)
+	$(PYTHON) -m andros characterise $(DESIGN) --jobs $(JOBS)
+
+# trim, calibration decision, budgets and the two arms at vin_pk, from the committed tables
+study: $(EXTRACTED)
+	$(PYTHON) -m andros study $(DESIGN) --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q

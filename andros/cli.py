@@ -9,6 +9,8 @@ COMMANDS = {
     "gmid": ("andros.gmid", "sweep the gm/ID tables in ngspice, or compare them with the committed ones"),
     "size": ("andros.sizing", "size the cells from the design file and write their netlists and benches"),
     "wiring": ("andros.wiring", "write a cell's wiring capacitances from its extracted netlist"),
+    "characterise": ("andros.characterise", "run the extracted gyrator cells in ngspice and write their impedance tables"),
+    "study": ("andros.study", "choose the trim, check the calibration and the budgets, and run the two arms"),
     "synth": ("andros.synth", "synthesise the NGD phase shifter from the design file's targets"),
     "threesource": ("andros.threesource", "compare the ideal shifter in sympy, scikit-rf and ngspice"),
 }

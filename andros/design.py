@@ -20,6 +20,10 @@ MODELS = {"out": NFETS, "pair": NFETS, "tail": NFETS, "load": ("pfet_01v8",)}
 
 SECTIONS = ("gyrator", "shifter")
 
+# gyrator cells by their place in the tee, each named gyrator_<role>
+GYRATOR_ROLES = ("ngd", "tee")
+GYRATOR_PORTS = ("ngd_in", "tee", "ngd_out")
+
 # fields of the shifter's gyrator model, and whether zero is allowed
 INDUCTOR_FIELDS = {"q_series": False, "q_parallel": False, "c_port": True, "tau": True}
 
@@ -65,7 +69,69 @@ def _conditions(raw, where):
         design["vin_pk"] = _number(conditions, "vin_pk", cwhere, low=0)
     if "vddf_drop" in conditions:
         design["vddf_drop"] = _number(conditions, "vddf_drop", cwhere, low=-1e-12, high=0.5)
+    design["c_load"] = _number(conditions, "c_load", cwhere, low=-1e-30) if "c_load" in conditions else 0.0
     return design
+
+
+def _devices(devices, where, partial=False):
+    parsed = {}
+    for role in ROLES:
+        if partial and role not in devices:
+            continue
+        dwhere = f"{where} [devices.{role}]"
+        entry = _section(devices, role, f"{where} [devices]")
+        model = entry.get("model")
+        if model not in MODELS[role]:
+            raise DesignError(f"{dwhere}: model {model!r} is not one of {', '.join(MODELS[role])}")
+        parsed[role] = {
+            "model": model,
+            "l": _number(entry, "l", dwhere, low=0),
+            "gm_id": _number(entry, "gm_id", dwhere, low=0),
+        }
+    unknown = sorted(set(devices) - set(ROLES))
+    if unknown:
+        raise DesignError(f"{where} [devices]: unknown device role '{unknown[0]}' (known: {', '.join(ROLES)})")
+    return parsed
+
+
+def _wiring(table, path, where):
+    if not isinstance(table["wiring"], str):
+        raise DesignError(f"{where}: 'wiring' must be a path")
+    return wiring.load(path.parent / table["wiring"])
+
+
+def _roles(gyrator, path, gwhere, shared):
+    roles = _section(gyrator, "roles", gwhere)
+    if not roles:
+        raise DesignError(f"{gwhere} [roles]: no gyrator role")
+    parsed, taken = {}, {}
+    for name, entry in roles.items():
+        rwhere = f"{gwhere} [roles.{name}]"
+        if name not in GYRATOR_ROLES:
+            raise DesignError(f"{rwhere}: unknown role (known: {', '.join(GYRATOR_ROLES)})")
+        if not isinstance(entry, dict):
+            raise DesignError(f"{rwhere}: must be a table")
+        ports = entry.get("ports")
+        if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
+            raise DesignError(f"{rwhere}: 'ports' must be a list of port names ({', '.join(GYRATOR_PORTS)})")
+        for port in ports:
+            if port not in GYRATOR_PORTS:
+                raise DesignError(f"{rwhere}: unknown port '{port}' (known: {', '.join(GYRATOR_PORTS)})")
+            if port in taken:
+                raise DesignError(f"{rwhere}: port '{port}' is already the role {taken[port]}'s")
+            taken[port] = name
+        role = {"cell": f"gyrator_{name}", "ports": tuple(ports),
+                "out_ratio_aim": _number(entry, "out_ratio_aim", rwhere, low=0) if "out_ratio_aim" in entry
+                else shared["out_ratio_aim"],
+                "devices": dict(shared["devices"])}
+        if role["out_ratio_aim"] < shared["out_ratio"]:
+            raise DesignError(f"{rwhere}: out_ratio_aim must not be below out_ratio")
+        if "devices" in entry:
+            role["devices"].update(_devices(_section(entry, "devices", rwhere), rwhere, partial=True))
+        if "wiring" in entry:
+            role["wiring"] = _wiring(entry, path, rwhere)
+        parsed[name] = role
+    return parsed
 
 
 def _gyrator(raw, path, design):
@@ -76,8 +142,6 @@ def _gyrator(raw, path, design):
     gyrator = _section(raw, "gyrator", where)
     gwhere = f"{where} [gyrator]"
     parsed = {
-        "l_target": _number(gyrator, "l_target", gwhere, low=0),
-        "i_peak": _number(gyrator, "i_peak", gwhere, low=0),
         "out_ratio": _number(gyrator, "out_ratio", gwhere, low=0),
         "out_ratio_aim": _number(gyrator, "out_ratio_aim", gwhere, low=0),
         "finger_max": _number(gyrator, "finger_max", gwhere, low=0.42),
@@ -85,25 +149,16 @@ def _gyrator(raw, path, design):
     if parsed["out_ratio_aim"] < parsed["out_ratio"]:
         raise DesignError(f"{gwhere}: out_ratio_aim must not be below out_ratio")
 
-    devices = _section(gyrator, "devices", gwhere)
-    parsed["devices"] = {}
-    for role in ROLES:
-        dwhere = f"{gwhere} [devices.{role}]"
-        entry = _section(devices, role, f"{gwhere} [devices]")
-        model = entry.get("model")
-        if model not in MODELS[role]:
-            raise DesignError(f"{dwhere}: model {model!r} is not one of {', '.join(MODELS[role])}")
-        parsed["devices"][role] = {
-            "model": model,
-            "l": _number(entry, "l", dwhere, low=0),
-            "gm_id": _number(entry, "gm_id", dwhere, low=0),
-        }
+    parsed["devices"] = _devices(_section(gyrator, "devices", gwhere), gwhere)
 
-    # wiring capacitance of the laid-out cell, when there is one
+    # one cell sized from the file's own targets, or one cell a role with targets from the shifter
+    if "roles" in gyrator:
+        parsed["roles"] = _roles(gyrator, path, gwhere, parsed)
+    else:
+        parsed["l_target"] = _number(gyrator, "l_target", gwhere, low=0)
+        parsed["i_peak"] = _number(gyrator, "i_peak", gwhere, low=0)
     if "wiring" in gyrator:
-        if not isinstance(gyrator["wiring"], str):
-            raise DesignError(f"{gwhere}: 'wiring' must be a path")
-        parsed["wiring"] = wiring.load(path.parent / gyrator["wiring"])
+        parsed["wiring"] = _wiring(gyrator, path, gwhere)
 
     margins = _section(gyrator, "margins", gwhere)
     parsed["vdsat_margin"] = _number(margins, "vdsat", f"{gwhere} [margins]", low=-1e-12)
@@ -117,6 +172,8 @@ def _shifter(raw, where):
     if parsed["phi0_deg"] == 0:
         raise DesignError(f"{swhere}: phi0_deg = 0 selects no form (negative gives the pi form, positive the tee)")
     parsed["offset_deg"] = _number(shifter, "offset_deg", swhere) if "offset_deg" in shifter else 0.0
+    # input divider common to both arms
+    parsed["drive"] = _number(shifter, "drive", swhere, low=0, high=1 + 1e-12) if "drive" in shifter else 1.0
     for name in ("flatness_max_deg", "s21_min_db", "rl_min_db"):
         if name in shifter:
             parsed[name] = _number(shifter, name, swhere, low=0 if name == "flatness_max_deg" else None)

@@ -175,7 +175,8 @@ def latch_ratio(devices, table, bias, i_px):
         sink = table["MB"].lookup("id_w", mb.l, v_x - v_s, v_s, bias.vr - v_s) * mb.width
         return sink - _current(table["MT"], mt, bias.v_nb, v_s, 0.0)
 
-    low, high = vds_low, bias.vr - min(table["MB"].vgs)
+    # the bracket stays inside the tables' source-bulk range, which holds the working root
+    low, high = vds_low, min(bias.vr - min(table["MB"].vgs), max(table["MB"].vsb), max(table["MT"].vds))
     if excess(low) < 0:
         raise SizingError(f"the tail needs its drain below {vds_low} V with MA off, outside the tables")
     for _ in range(60):
@@ -292,7 +293,7 @@ def headroom(op, design_gyrator, design):
     small = op["devices"]
     bias = op["bias"]
     margin = design_gyrator["vdsat_margin"]
-    swing = design_gyrator["i_peak"] * design_gyrator["l_target"] * 2 * math.pi * design["f0"]
+    swing = design_gyrator.get("v_peak") or design_gyrator["i_peak"] * design_gyrator["l_target"] * 2 * math.pi * design["f0"]
     sat = {name: vdsat(values["gm_id"], temp) for name, values in small.items()}
     checks = [
         ("tail saturated", op["v_s"] - sat["MT"] - margin),
@@ -392,13 +393,18 @@ def _root_from_above(error, high, low, what):
     return 0.5 * (low_x + high_x)
 
 
+def _above(inductance, target):
+    """Inductance over the target; a port past its self-resonance counts as too large."""
+    return inductance - target if inductance > 0 else math.inf
+
+
 def _solve_scale(devices, tables, corner, nominal, design, low=0.3, high=3.0):
     """Bias scale at which the predicted inductance at f0 equals the target."""
     target = design["gyrator"]["l_target"]
 
     def error(scale):
         bias = bias_at(devices, tables, corner, scale, nominal, design)
-        return predict(devices, tables, corner, bias, design)["l"] - target
+        return _above(predict(devices, tables, corner, bias, design)["l"], target)
 
     return _root_from_above(error, high, low, f"{corner} bias scale for {target * 1e9:.3g} nH")
 
@@ -436,9 +442,9 @@ def size(design, tables):
             devices = make_devices(widths, roles, 1e9)
             nominal = {"i_tail": i_tail, "i_out": i_out}
             bias = bias_at(devices, tables, "tt", 1.0, nominal, design)
-            return predict(devices, tables, "tt", bias, design)["l"] - gyrator["l_target"]
+            return _above(predict(devices, tables, "tt", bias, design)["l"], gyrator["l_target"])
 
-        i_tail = _root_from_above(l_error, 2.0 * i_out, 0.02 * i_out,
+        i_tail = _root_from_above(l_error, 8.0 * i_out, 0.02 * i_out,
                                   f"tt tail current for {gyrator['l_target'] * 1e9:.3g} nH")
 
         widths = _widths_for(tables, design, i_out, i_tail)

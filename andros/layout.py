@@ -269,7 +269,8 @@ proc gyrator::stack {names channels} {
         }
         incr index
     }
-    load gyrator
+    variable top
+    load $top
     snap internal
     foreach name $names {
         draw_row $name
@@ -836,11 +837,11 @@ def centroid_order(outer, outer_count, inner, inner_count):
     return merged
 
 
-def _cell_name(device, fingers):
+def _cell_name(top, device, fingers):
     kind = device["type"].split("_")[0]
     width = f"{device['w']:.3f}".replace(".", "p")
     length = f"{device['l']:.3f}".replace(".", "p")
-    return f"gyrator_{kind}_w{width}_l{length}_nf{fingers}"
+    return f"{top}_{kind}_w{width}_l{length}_nf{fingers}"
 
 
 def _tcl_path(path):
@@ -850,14 +851,16 @@ def _tcl_path(path):
     return "{" + text + "}"
 
 
-def gyrator_tcl(devices, gds_path):
-    """Return a Magic Tcl script that draws the gyrator cell and writes its GDS."""
+def gyrator_tcl(devices, gds_path, top="gyrator"):
+    """Return a Magic Tcl script that draws a gyrator cell named top and writes its GDS."""
+    if not NET_NAME.match(top):
+        raise AndrosError(f"{top!r} cannot name a cell")
     nets = check_devices(devices)
     cells = {}
 
     def cell(name, fingers):
         device = devices[name]
-        key = _cell_name(device, fingers)
+        key = _cell_name(top, device, fingers)
         cells[key] = (device["type"], MODELS[device["type"]], device["w"], device["l"], fingers)
         return key
 
@@ -884,7 +887,7 @@ def gyrator_tcl(devices, gds_path):
         f"gyrator::row load p {nets['VDD']} {{{items(load)}}} {nets['PB']} {nets['PB']}",
     ]
 
-    lines = [LIBRARY.strip("\n"), "", "if {[catch {", "gyrator::setup"]
+    lines = [LIBRARY.strip("\n"), "", f"set gyrator::top {top}", "", "if {[catch {", "gyrator::setup"]
     for key, (model, kind, width, length, fingers) in cells.items():
         lines.append(f"gyrator::device {key} sky130_fd_pr__{model} {kind} {width:.3f} {length:.3f} {fingers}")
     lines += rows
@@ -991,11 +994,11 @@ def read_devices(path, cell="gyrator"):
     return devices
 
 
-def build(spice_path, gds_path, script_path):
-    devices = read_devices(spice_path)
+def build(spice_path, gds_path, script_path, cell="gyrator"):
+    devices = read_devices(spice_path, cell)
     gds_path = Path(gds_path).resolve()
     script_path = Path(script_path).resolve()
-    script = gyrator_tcl(devices, gds_path)
+    script = gyrator_tcl(devices, gds_path, cell)
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -1034,10 +1037,11 @@ def build(spice_path, gds_path, script_path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python3 -m andros.layout SCHEMATIC GDS", file=sys.stderr)
+        print("usage: python3 -m andros.layout SCHEMATIC GDS (the cell is named after the GDS file)", file=sys.stderr)
         return 2
+    cell = Path(argv[1]).stem
     try:
-        gds_path = build(argv[0], argv[1], Path("build") / "gyrator.tcl")
+        gds_path = build(argv[0], argv[1], Path("build") / f"{cell}.tcl", cell)
     except AndrosError as error:
         print(f"andros.layout: {error}", file=sys.stderr)
         return 1

@@ -33,21 +33,33 @@ def test_wrong_kit_fails():
         design.load(CASES / "design_nokit.toml")
 
 
-def _edited(tmp_path, old, new):
+def _edited(tmp_path, old, new, wiring=True):
     text = DESIGN.read_text()
     assert old in text
-    path = tmp_path / "quadgen.toml"
+    path = tmp_path / "design" / "quadgen.toml"
+    path.parent.mkdir()
     path.write_text(text.replace(old, new))
+    if wiring:
+        (tmp_path / "cells").mkdir()
+        for source in (ROOT / "cells").glob("*.wiring.toml"):
+            (tmp_path / "cells" / source.name).write_text(source.read_text())
     return path
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("l_target = 25e-9\n", "", "missing field 'l_target'"),
-    ("i_peak = 0.40e-3", 'i_peak = "0.4 mA"', "'i_peak' must be a number"),
+    ("[gyrator.roles.tee]\n", "[gyrator.roles.tee]\nout_ratio_aim = 1.49\n", "out_ratio_aim"),
+    ("out_ratio = 1.5", 'out_ratio = "1.5"', "'out_ratio' must be a number"),
     ("f_low = 1.85e9", "f_low = 1.95e9", "f_low < f0 < f_high"),
-    ("out_ratio_aim = 1.6", "out_ratio_aim = 1.49", "out_ratio_aim"),
+    ("out_ratio_aim = 13.75", "out_ratio_aim = 1.49", "out_ratio_aim"),
     ('model = "nfet_01v8_lvt"', 'model = "pfet_01v8"', "model 'pfet_01v8' is not one of"),
-    ('wiring = "../cells/gyrator.wiring.toml"', "wiring = 3", "'wiring' must be a path"),
+    ('wiring = "../cells/gyrator_tee.wiring.toml"', "wiring = 3", "'wiring' must be a path"),
+    ('ports = ["tee"]', 'ports = ["ngd_in"]', "port 'ngd_in' is already the role ngd's"),
+    ('ports = ["tee"]', 'ports = ["tie"]', "unknown port 'tie'"),
+    ('ports = ["tee"]', "ports = []", "'ports' must be a list"),
+    ("[gyrator.roles.tee]", "[gyrator.roles.pgd]", "unknown role"),
+    ("drive = 0.16", "drive = 1.5", "'drive' = 1.5 must be below"),
+    ("drive = 0.16", "drive = 0", "'drive' = 0.0 must be above 0"),
+    ("vin_pk = 0.2", "vin_pk = 0.2\nc_load = -1e-15", "'c_load'"),
 ])
 def test_bad_field_fails(tmp_path, old, new, words):
     with pytest.raises(DesignError, match=words):
@@ -57,11 +69,14 @@ def test_bad_field_fails(tmp_path, old, new, words):
 def test_missing_wiring_file_fails(tmp_path):
     # the copy's wiring path points beside it, where there is none
     with pytest.raises(WiringError, match="wiring file .* does not exist"):
-        design.load(_edited(tmp_path, "kit = ", "kit = "))
+        design.load(_edited(tmp_path, "kit = ", "kit = ", wiring=False))
 
 
 def test_committed_design_reads_its_wiring():
-    assert design.load(DESIGN)["gyrator"]["wiring"][("P", "VDD")] > 0
+    roles = design.load(DESIGN)["gyrator"]["roles"]
+    assert roles["ngd"]["wiring"][("P", "VDD")] > 0
+    assert roles["tee"]["cell"] == "gyrator_tee"
+    assert roles["ngd"]["ports"] == ("ngd_in", "ngd_out")
 
 
 def test_huge_integer_fails(tmp_path):
@@ -71,7 +86,7 @@ def test_huge_integer_fails(tmp_path):
 
 def test_needs_reads_only_the_named_sections(tmp_path):
     # the copy has no wiring file beside it, which only the gyrator section reads
-    loaded = design.load(_edited(tmp_path, "kit = ", "kit = "), needs=("shifter",))
+    loaded = design.load(_edited(tmp_path, "kit = ", "kit = ", wiring=False), needs=("shifter",))
     assert "gyrator" not in loaded
     assert loaded["shifter"]["phi0_deg"] == 90.0
 

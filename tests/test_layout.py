@@ -8,9 +8,14 @@ from andros.layout import centroid_order, gyrator_tcl, read_devices
 ROOT = Path(__file__).resolve().parents[1]
 
 
+@pytest.fixture(params=["gyrator_ngd", "gyrator_tee"])
+def cell(request):
+    return request.param
+
+
 @pytest.fixture
-def devices():
-    return read_devices(ROOT / "cells" / "gyrator.spice")
+def devices(cell):
+    return read_devices(ROOT / "cells" / f"{cell}.spice", cell)
 
 
 def test_schematic_is_read():
@@ -25,13 +30,25 @@ def test_committed_schematic_is_read(devices):
     assert devices["MA"]["type"] == "nfet_01v8_lvt"
 
 
-def test_script_places_every_device_and_labels_every_port(devices):
-    script = gyrator_tcl(devices, "build/gds/gyrator.gds")
+def test_script_places_every_device_and_labels_every_port(devices, cell):
+    script = gyrator_tcl(devices, f"build/gds/{cell}.gds", cell)
     for name in devices:
         assert f" device {name} " in script
     for port in ("P", "NB", "PB", "VR", "VDD", "VSS"):
         assert f"gyrator::pin {port} " in script
-    assert "gds write {build/gds/gyrator.gds}" in script
+    assert f"gds write {{build/gds/{cell}.gds}}" in script
+    assert f"set gyrator::top {cell}" in script
+
+
+def test_cell_name_must_be_a_name(devices):
+    with pytest.raises(AndrosError, match="cannot name a cell"):
+        gyrator_tcl(devices, "build/gds/x.gds", "gyrator ngd")
+
+
+def test_other_subcircuit_is_not_read(cell):
+    other = "gyrator_tee" if cell == "gyrator_ngd" else "gyrator_ngd"
+    with pytest.raises(AndrosError, match=f"no transistors found in subcircuit {other}"):
+        read_devices(ROOT / "cells" / f"{cell}.spice", other)
 
 
 def test_pair_order_is_common_centroid():

@@ -39,7 +39,7 @@ def test_cell_without_wiring_fails():
 
 
 def test_committed_file_loads():
-    caps = wiring.load(ROOT / "cells" / "gyrator.wiring.toml")
+    caps = wiring.load(ROOT / "cells" / "gyrator_tee.wiring.toml")
     assert caps[("P", "VDD")] > 0
 
 

@@ -1,0 +1,156 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from andros import amplitudes, engine, study
+from andros.study import StudyError
+
+F0 = 1.9e9
+IDEAL_TEE = engine.Target(phi0_deg=90.0, f0=F0, f_low=1.85e9, f_high=1.95e9, r0=400.0)
+
+
+def test_trim_covers_every_corner_one_code_inside_the_ends():
+    needed = {"tt": 1.0, "ss": 1.3, "ff": 0.8}
+    scales, ratio = study.trim_steps(needed)
+    assert len(scales) == 16
+    assert ratio == pytest.approx((1.3 / 0.8) ** (1 / 13))
+    assert study.nearest_code(scales, 0.8) == 1
+    assert study.nearest_code(scales, 1.3) == 14
+    assert scales[0] < 0.8 and scales[-1] > 1.3
+
+
+@pytest.mark.parametrize("needed, words", [
+    ({"tt": 1.0, "ss": 1.0, "ff": 1.0}, "no span"),
+    ({"tt": 1.0, "ss": -1.0, "ff": 0.8}, "not all positive"),
+    ({"tt": 1.0, "ss": math.nan, "ff": 0.8}, "not all positive"),
+    ({}, "not all positive"),
+])
+def test_trim_refuses_bad_needs(needed, words):
+    with pytest.raises(StudyError, match=words):
+        study.trim_steps(needed)
+
+
+def test_nearest_code_in_both_orders_and_on_a_tie():
+    assert study.nearest_code([1.0, 2.0, 4.0], 1.9) == 1
+    assert study.nearest_code([4.0, 2.0, 1.0], 1.9) == 1
+    # 2 * sqrt(2) is as far from 2 as from 4 in ratio, and the lower code wins
+    assert study.nearest_code([1.0, 2.0, 4.0], 2 * math.sqrt(2)) == 1
+
+
+def test_least_margin_in_both_orders():
+    assert study.least_margin({"tt": 0.2, "ss": 0.05, "ff": 0.1}) == "ss"
+    assert study.least_margin({"ff": 0.1, "ss": 0.05, "tt": 0.2}) == "ss"
+    with pytest.raises(StudyError, match="not a number"):
+        study.least_margin({"tt": 0.2, "ss": math.nan})
+    with pytest.raises(StudyError, match="no corner"):
+        study.least_margin({})
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1, 2, 3], True), ([3, 2, 1], True), ([1, 2, 2], False), ([1, 3, 2], False),
+])
+def test_monotonic(values, expected):
+    assert study.monotonic(values) is expected
+
+
+def test_reference_arm_is_matched_with_the_asked_loss():
+    # hand calculation of the tee attenuator between R0 ports
+    r0, loss = 400.0, 0.4
+    series, shunt = study.reference_arm(r0, loss)
+    behind = shunt * (series + r0) / (shunt + series + r0)
+    assert series + behind == pytest.approx(r0)
+    v_middle = behind / (series + behind)
+    assert v_middle * r0 / (series + r0) == pytest.approx(loss)
+    for bad in (0.0, 1.0, 1.2):
+        with pytest.raises(StudyError, match="0 < |S21| < 1"):
+            study.reference_arm(r0, bad)
+
+
+def test_interpolation_in_scale_refuses_extrapolation():
+    scales = np.array([0.5, 1.0, 2.0])
+    values = np.array([10.0, 20.0, 40.0])
+    assert study.interpolate_scale(scales, values, 1.0, "x") == pytest.approx(20.0)
+    assert study.interpolate_scale(scales, values, math.sqrt(2), "x") == pytest.approx(30.0)
+    with pytest.raises(StudyError, match="outside the characterised"):
+        study.interpolate_scale(scales, values, 2.1, "x")
+
+
+def _rows(inductance_at, c_port=0.0, scales=(0.5, 1.0, 2.0), corners=("tt",)):
+    rows = []
+    for corner in corners:
+        for scale in scales:
+            for f in np.linspace(1.7e9, 2.1e9, 5):
+                omega = 2 * math.pi * f
+                core = inductance_at(scale)
+                x = omega * core / (1 - omega ** 2 * core * c_port)
+                rows.append({"corner": corner, "scale": scale, "kind": "ac", "f_hz": f, "drive": 0.0, "v1_mv": 0.0,
+                             "z_re_ohm": 30.0, "z_im_ohm": x, "l_nh": 0.0, "h2_pct": 0.0, "h3_pct": 0.0,
+                             "idd_ma": scale})
+    return rows
+
+
+def test_needed_scale_falls_through_the_target():
+    rows = _rows(lambda scale: 40e-9 / scale ** 2)
+    assert study.needed_scale(rows, "tt", 40e-9, F0, "cell") == pytest.approx(1.0, rel=1e-9)
+    # between the grid points the crossing is interpolated in log scale
+    assert 1.0 < study.needed_scale(rows, "tt", 25e-9, F0, "cell") < 2.0
+    with pytest.raises(StudyError, match="never falls through 5 nH"):
+        study.needed_scale(rows, "tt", 5e-9, F0, "cell")
+
+
+def test_port_capacitance_and_core_inductance_from_dispersion():
+    # hand calculation: 1/L_eff = 1/L0 - omega^2 C is linear in omega^2
+    rows = _rows(lambda scale: 30e-9, c_port=60e-15)
+    c_port, core = study.port_capacitance(rows, "tt", 1.0, "cell")
+    assert c_port == pytest.approx(60e-15, rel=1e-6)
+    assert core == pytest.approx(30e-9, rel=1e-6)
+    resonance = amplitudes.self_resonance(core, c_port)
+    assert resonance == pytest.approx(1 / (2 * math.pi * math.sqrt(30e-9 * 60e-15)))
+
+
+def test_port_past_its_resonance_is_refused():
+    rows = _rows(lambda scale: 300e-9, c_port=60e-15)
+    with pytest.raises(StudyError, match="past its self-resonance"):
+        study.port_capacitance(rows, "tt", 1.0, "cell")
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    return engine.synthesize(IDEAL_TEE)
+
+
+def _ideal_ports(scale_ngd=1.0, scale_tee=1.0):
+    def port(k):
+        return lambda name, inductance, f: 2j * math.pi * f * inductance * k
+    return {"ngd_in": port(scale_ngd), "ngd_out": port(scale_ngd), "tee": port(scale_tee)}
+
+
+def test_arm_response_agrees_with_the_engine(ideal):
+    # second route: the nodal solve against the engine's ABCD cascade
+    for f in (1.85e9, F0, 1.95e9):
+        s21, _ = study.arm_response(ideal, _ideal_ports(), f)
+        assert s21 == pytest.approx(ideal.evaluate("shifter", [f])["s21"][0], rel=1e-9)
+
+
+def test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error(ideal):
+    _, at = study.arm_response(ideal, _ideal_ports(), F0)
+    assert math.degrees(np.angle(at)) == pytest.approx(90.0, abs=1e-9)
+    # inductors too small: the inductor voltage leads the input by more than 90 degrees
+    _, small = study.arm_response(ideal, _ideal_ports(0.95, 0.95), F0)
+    _, large = study.arm_response(ideal, _ideal_ports(1.05, 1.05), F0)
+    assert math.degrees(np.angle(small)) > 90.0 > math.degrees(np.angle(large))
+
+
+def test_describing_ratio_needs_its_drive():
+    rows = [{"corner": "tt", "scale": 1.0, "kind": "df", "f_hz": F0, "drive": 0.1, "v1_mv": 1.0, "z_re_ohm": 30.0,
+             "z_im_ohm": 250.0, "l_nh": 0.0, "h2_pct": 0.0, "h3_pct": 0.0, "idd_ma": 1.0}]
+    with pytest.raises(StudyError, match="bracket drive 1.0"):
+        study.describing_ratio(rows, "tt", 1.0, F0, 1.0, "cell")
+    rows.append(dict(rows[0], drive=1.0, z_im_ohm=260.0))
+    assert study.describing_ratio(rows, "tt", 1.0, F0, 1.0, "cell") == pytest.approx(complex(30, 260) / complex(30, 250))
+    # a port at a smaller amplitude takes the ratio between the measured drives
+    assert study.describing_ratio(rows, "tt", 1.0, F0, 0.55, "cell") == pytest.approx(complex(30, 255) / complex(30, 250))
+    with pytest.raises(StudyError, match="bracket drive 1.5"):
+        study.describing_ratio(rows, "tt", 1.0, F0, 1.5, "cell")
