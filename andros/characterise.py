@@ -132,23 +132,28 @@ def measure(job, folder):
     return rows
 
 
-def simulate(job, folder):
+def run_deck(text, folder, error=AndrosError, timeout=RUN_TIMEOUT):
+    """Run one deck in an emptied folder of its own, single-threaded; its log is run.log."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck(job))
+    (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(gmid.SPICEINIT)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
-        raise CharacterisationError("ngspice is not on the PATH") from None
+        raise error("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{folder}: ngspice did not finish within {RUN_TIMEOUT} s") from None
+        raise error(f"{folder}: ngspice did not finish within {timeout} s") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise CharacterisationError(f"{folder}: ngspice exited with {result.returncode} (see run.log)")
+        raise error(f"{folder}: ngspice exited with {result.returncode} (see run.log)")
+
+
+def simulate(job, folder):
+    run_deck(deck(job), folder, CharacterisationError)
     return measure(job, folder)
 
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings D1 to D11 come from the design review of the plan of the quadrature generator, and cases S1 to S3 from a second reading of the plan and the specification. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
+Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, and D13 to D17 from a review of the changed plan. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -19,12 +19,12 @@ Findings of the first review
      - The I/Q phase at f0 is stationary in the common inductance scale, so an XOR of I and Q reads "above 90 degrees" at both ss and ff and drives one corner to the wrong end of the trim.
      - high
      - The detector compares the first NGD branch's inductor voltage with its input voltage, 90 degrees at resonance and monotonic in the scale.
-     - Not built yet. The detector cell, the 16-code run at tt, ss and ff and the cal bench are pending (``andros:cell:detector``, ``andros:calibration``).
+     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With gyrator Q of 5 to 8 the decision is 78.7 to 81.8 degrees at the needed scale, not 90, so the study sets the threshold to 80.26 degrees, which picks the code nearest the needed scale at every corner. ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell and the cal bench are pending (``andros:cell:detector``, ``andros:calibration``).
    * - D2
      - Loop delay gives the gyrator a series resistance of about -omega^2 L tau, so Re Z can fall below zero and phase_f0 fails.
      - high
      - The gyrator has one internal pole (the pair's common source) and its non-inverting path is the nfet pair alone. The tool predicts Z(f) from a nodal model of every device with its whole capacitance matrix and the layout's wiring, and refuses Re Z <= 0 over the band at any corner, with or without the wiring.
-     - The gyrator bench on the extracted cell prints the least Re Z from f_low to f_high at tt, ss and ff, and the project's row ``gyrator_rez`` needs it above zero (29.2 ohm at ss is the least, in the run of ``doc/gyrator.rst``). ``tests/test_gyrator_rules.py::test_rez_just_below_zero_fails`` is the case just below zero. The Z(f) table for the engine is not built yet (``andros:sizing``).
+     - Each gyrator cell's bench on the extracted cell prints the least Re Z from f_low to f_high at tt, ss and ff, and the rows ``gyrator_ngd_rez`` and ``gyrator_tee_rez`` need it above zero (the run of ``.ci/run`` named in ``doc/sizing.rst``). ``tests/test_gyrator_rules.py::test_rez_just_below_zero_fails`` is the case just below zero. The characterised Z(f) tables of both cells (``andros/tables/gyrator_*_z.csv``) are what the study evaluates the network with.
    * - D3
      - With lossy gyrators one unknown cannot meet both phase and group delay at f0; at Q = 5 there is no root.
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - At R0 = 50 ohm the gyrator bias is below its port signal current, so the output device cuts off.
      - high
      - R0 of about 400 ohm, and the output device biased at 1.5 times the peak inductor current or more at every corner's bias.
-     - The sizing refuses an output current below 1.5 times the 0.40 mA peak at any corner's bias, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``, and ``tests/test_sizing.py`` checks the sized cell at every corner. The current row is not built yet (``quadgen:spec:current``), and one gyrator already takes 1.34 mA at ss (``doc/gyrator.rst``).
+     - The sizing refuses an output current below 1.5 times the peak at any corner's bias, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``, and ``tests/test_sizing.py`` checks both cells at every corner. The study's budget table gives 2.97 mA for the three gyrators at ss against the 3.0 mA line (the run of ``.ci/run`` named in ``doc/sizing.rst``). The current row is not built yet (``quadgen:spec:current``).
    * - D5
      - A stacked grounded gyrator needs 1.88 V and does not bias on the filtered rail at ss.
      - high
      - Every stack of the gyrator holds one gate-source voltage and one saturation voltage (the pair's gate sits at the tail's saturation voltage plus one gate-source voltage). The gm/ID tables have drain and source-bulk axes, and the tool checks every saturation margin at ss with the rail filter's drop taken off.
-     - ``tests/test_gmid.py::test_tables_match_direct_operating_point`` compares table points with body bias with direct ngspice operating points. ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. At ss, ``andros size`` on the committed design leaves the port's pfet source 77 mV and the tail 40 mV beyond the 50 mV saturation margin, and the gyrator bench on the extracted cell, in the run named in ``doc/gyrator.rst``, put P at 0.901 V and S at 0.257 V, within 3 mV of the tool's DC solution.
+     - ``tests/test_gmid.py::test_tables_match_direct_operating_point`` compares table points with body bias with direct ngspice operating points, and ``tests/test_gyrator_rules.py::test_stack_just_over_headroom_fails`` is the stack just over the ss headroom. At ss the least margin of either cell beyond the 50 mV saturation margin is 40 mV, in the tail (``andros size``, ``doc/sizing.rst``).
    * - D6
      - The three-source check cannot see a flipped group-delay sign.
      - medium
@@ -49,7 +49,7 @@ Findings of the first review
      - res_high_po cannot make legs of 50 to 60 ohm, and parallel short legs move by 30 % at the high corner.
      - medium
      - R0 of about 400 ohm, legs of about 200 ohm or more, a shorter leg refused.
-     - Not built yet (``andros:sizing``).
+     - ``andros/passives.py`` maps the shifter's resistors to res_high_po legs and refuses a leg under 200 ohm (``tests/test_passives.py``, a leg just below and just above). The corner values come from the kit's own parameters, held to an ngspice run in ``tests/fixtures/passives_ngspice.txt``. The study's table of passives gives each element at the kit's high and low corners (the run of ``.ci/run`` named in ``doc/sizing.rst``).
    * - D8
      - A faulted copy that reruns the code choice hides a halved transconductor.
      - medium
@@ -59,7 +59,7 @@ Findings of the first review
      - Four linear bits are too coarse over the raw corner span of the inductance.
      - high
      - Constant-gm bias on res_high_po and ratioed steps.
-     - Not built yet (``andros:cell:trimdac``, ``andros:sizing``). The gyrator bench records the bias scale that each corner needs.
+     - The study sets 16 ratioed steps of 3.93 % in bias over the characterised span of 0.831 to 1.371, one code inside each end, and gives the worst residual (+3.2 % on the NGD inductors and +3.6 % on the tee at tt) with the phase and imbalance it leaves (88.72 to 90.07 degrees over the band, at most 0.64 dB) (the run of ``.ci/run`` named in ``doc/sizing.rst``). The trim cell and the cal bench are pending (``andros:cell:trimdac``, ``quadgen:spec:phase_band_*``).
    * - D10
      - The CI run overruns 60 minutes.
      - medium
@@ -70,6 +70,49 @@ Findings of the first review
      - medium
      - The shifter's phase target includes the I arm's phase at f0.
      - The design file's ``offset_deg`` is added to phi0, and ``tests/test_engine.py::test_offset_of_the_i_arm_moves_the_target`` meets 88 and 91.5 degrees with zero group delay. The committed offset is 0 until the buffer's input capacitance is known, and the typ bench is not built (``quadgen:spec:phase_f0``).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D12
+     - The first extracted gyrator compresses at the clock's own amplitude: its port phase moved from 47.0 degrees in AC to 29.3 degrees at 0.136 V, so the three inductors compress unequally.
+     - high
+     - The engine reports each port's amplitude, the cells are characterised by their describing function in their own branch, and the drive is set so that each inductance stays within 1 % at its predicted amplitude.
+     - The rows ``gyrator_ngd_lin`` and ``gyrator_tee_lin`` give 0.54 % and 0.39 % at ff, the worst corner, and the characterisation tables give the change at every corner and drive ({RUN}). ``tests/test_amplitudes.py`` holds an NGD amplitude to a hand calculation, and ``tests/test_characterise.py`` holds the describing function to the AC impedance at the smallest drive.
+   * - D13
+     - A self-biased inverter buffer fed two exact quadrature sines gave 87.7/92.3 degrees at tt and 84.7/95.3 at ff, so phase_f0 fails with a perfect shifter.
+     - high
+     - A duty-cycle correction loop in each buffer and the phase at the midpoint of each output's own swing.
+     - Not built yet (``andros:cell:sibuf``). The buffers now see 6.3 and 6.6 mV at tt, not 52 mV, because of the lower drive (``doc/sizing.rst``).
+   * - D14
+     - The single output device makes second harmonic at 1.5 times its peak current, and strong inversion alone would not fit the current line.
+     - high
+     - Chosen in the sizing study: the drive is lowered by a divider common to both arms, and each cell keeps the output current that its inductance needs, 13.75 times its peak current. A complementary output stage was tried in the nodal model and left the NGD port past its self-resonance.
+     - The characterisation in each cell's own branch gives 0.6 to 2.2 % second harmonic at the port at the drive from f_low to f_high, and the two-arm run gives 1.1 to 2.1 % on qa ({RUN}).
+   * - D15
+     - A harmonic limit at the port through 400 ohm is the wrong place, and the second harmonic alone moves the Q edges in opposite directions.
+     - medium
+     - Each cell is characterised in its own branch, and the four-edge phase of the two arms at 50 % duty is held within 0.3 degree of the AC phase.
+     - The study's two-arm run with the extracted gyrators gives differences of +0.001, -0.007 and -0.052 degree at tt, ss and ff ({RUN}). ``tests/test_waveform.py`` shows that a second harmonic alone leaves the 50 % crossings on the fundamental's and that a third harmonic shifts both edges.
+   * - D16
+     - The current was budgeted at ss, but class-A buffers draw most at ff.
+     - high
+     - Every line of the budget is held at its own worst corner.
+     - The study's budget table takes the gyrators at their worst corner, ss, from the characterised supply currents at each corner's code, and marks the other lines as the plan's estimates ({RUN}).
+   * - D17
+     - Ripple moves the four-edge phase through the buffers' self-bias, and the filter alone would fill the area.
+     - medium
+     - The buffers' correction loop tracks the rail, and the filter is sized from the buffers' measured ripple sensitivity.
+     - Not built yet (``andros:cell:sibuf``, ``andros:cell:railfilt``, ``quadgen:spec:ripple``).
 
 Cases of the second review
 --------------------------
@@ -87,7 +130,7 @@ Cases of the second review
      - The typ and cal benches measure all four adjacent spacings of the I and Q edges. phase_min_deg and phase_max_deg are the least and greatest of them, and typ.phase_deg is the one furthest from 90 degrees.
      - Not built yet. The rule stands in the pending rows of the phase figures.
    * - S2
-     - With its source and load resistors inside the cell ``shifter``, an S-parameter run between R0 ports sees each termination twice, so even a lossless network gives at most -6.02 dB against the -6 dB row. An ideal through between the internal series R0 and shunt R0 gives |S21| = 0.4 (-7.96 dB) by hand calculation, so the case holds.
+     - With its source and load resistors inside the cell ``shifter``, an S-parameter run between R0 ports sees each termination twice, so even a lossless network gives at most -6.02 dB against the -6 dB row. An ideal through between the internal series R0 and shunt R0 gives \|S21\| = 0.4 (-7.96 dB) by hand calculation, so the case holds.
      - The arms' source and load resistors are placed in ``quadgen``. The cell ``shifter`` holds only the two NGD branches and the CLC tee, and ``refarm`` only its attenuator.
      - Not built yet. The rule stands in the pending rows of ``shifter``, ``refarm`` and the s21 and return-loss rows.
    * - S3

@@ -90,7 +90,7 @@ The edges of the NGD cell's band have a closed form. The branch's delay changes 
 Outputs
 -------
 
-``andros synth DESIGN --out FOLDER`` prints the element values, A, the PGD scale x, |S21| and the return loss at f0, the worst return loss over the band, the flatness of phase and |S21| over the band, and the group delay of the shifter and of each cell alone at f_low, f0 and f_high. It writes these files, all generated and not committed.
+``andros synth DESIGN --out FOLDER`` prints the element values, A, the PGD scale x, \|S21\| and the return loss at f0, the worst return loss over the band, the flatness of phase and \|S21\| over the band, and the group delay of the shifter and of each cell alone at f_low, f0 and f_high. It writes these files, all generated and not committed.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ Outputs
    * - shifter.s2p
      - Touchstone file of the shifter as synthesised, with the gyrator model where one is given, from 0.75 f0 to 1.25 f0 between R0 ports
    * - shifter.svg
-     - phase and group delay of S21, and |S21|, against frequency, with the group delay of each cell alone and the band shaded
+     - phase and group delay of S21, and \|S21\|, against frequency, with the group delay of each cell alone and the band shaded
    * - shifter_ideal.spice
      - the topology description with the synthesised values and ideal elements
    * - synth.json
@@ -114,7 +114,7 @@ Three-source check
 
 ``andros threesource`` (and ``make threesource``) synthesises a design with ideal elements and evaluates the whole shifter, the NGD branch alone and the PGD cell alone in three ways. The first is the engine's sympy expressions. The second is a scikit-rf ABCD cascade and the third an ngspice AC run between R0 ports. Both are built by ``andros/sources.py`` from the topology description ``andros/templates/shifter_ideal.spice.j2`` and the element values in it, never from the engine's ladder, so a role swapped in the engine shows as a disagreement (design review D6). ngspice computes its own group delay (-deriv(cph(v(out)))/(2 pi)), and scikit-rf uses its own ``group_delay``, so the engine's analytic derivative is compared with two numerical ones. On a uniform sweep both reduce to the same central difference.
 
-The element values are the engine's, so an error in them is shared by all three sources. The check therefore also holds each cell alone at f0 to the paper's closed form in A, coded apart from the engine: the NGD branch to |S11| = A, |S21| = 1 - A and a group delay of -sqrt(1 + A)/(2 omega0 (1 - A)^1.5) (equations 60, 63, 66, 67 and 69), and the PGD cell, where x = 1, to |S11| = A, |S21| = sqrt(1 - A^2) and 2 sqrt(1 - A^2)/omega0 (equations 52, 53 and 55). The tee's PGD cell is the dual of the pi's and has the same figures at f0.
+The element values are the engine's, so an error in them is shared by all three sources. The check therefore also holds each cell alone at f0 to the paper's closed form in A, coded apart from the engine: the NGD branch to \|S11\| = A, \|S21\| = 1 - A and a group delay of -sqrt(1 + A)/(2 omega0 (1 - A)^1.5) (equations 60, 63, 66, 67 and 69), and the PGD cell, where x = 1, to \|S11\| = A, \|S21\| = sqrt(1 - A^2) and 2 sqrt(1 - A^2)/omega0 (equations 52, 53 and 55). The tee's PGD cell is the dual of the pi's and has the same figures at f0.
 
 The sweep step is the largest that divides both f0 - f_low and f_high - f0 and is no coarser than about f0/1900 (1 MHz at 1.9 GHz), with 10 steps beyond each band edge, so that f_low, f0 and f_high are sweep points with central differences. A band whose two halves have no such common step is refused. The check takes ideal elements only, so the lossy synthesis is compared with ngspice and scikit-rf by ``tests/test_engine.py::test_lossy_solve_against_a_second_simulation``, which draws each series loss as a resistor.
 
@@ -188,14 +188,14 @@ The targets are the paper's (f0 = 1.9 GHz, band 1.85 to 1.95 GHz, R0 = 50 ohm) i
      - 1.4e-11 degree, 0.00076 ps
      - 1.1e-11 degree, 0.00086 ps
 
-The figures reproduce the plan's first numerical pass. The NGD branch's -59.23 ps equals -2 R0 L/(R (R0 + 2R)) (equation 63), and the PGD cell's +165.24 ps equals 2 sqrt(1 - A^2)/omega0 (equation 55), both to 1e-9 in ``tests/test_engine.py``. The pi form's |S21| of -3.93 dB is above the paper's -6 +/- 1 dB. The copy of the paper lacks sections VI and VII, so the source of that difference (the layout's losses, or another choice of A) cannot be read from it.
+The figures reproduce the plan's first numerical pass. The NGD branch's -59.23 ps equals -2 R0 L/(R (R0 + 2R)) (equation 63), and the PGD cell's +165.24 ps equals 2 sqrt(1 - A^2)/omega0 (equation 55), both to 1e-9 in ``tests/test_engine.py``. The pi form's \|S21\| of -3.93 dB is above the paper's -6 +/- 1 dB. The copy of the paper lacks sections VI and VII, so the source of that difference (the layout's losses, or another choice of A) cannot be read from it.
 
 Gyrator loss
 ------------
 
-With series loss in every inductor, the root of GD(f0) = 0 alone leaves the tee at 91.164 degrees for Q = 10 and 91.100 degrees for Q = 5, and the joint solve meets 90 degrees with zero group delay at both, by scaling the tee inductor by 1.022. ``tests/test_engine.py::test_lossy_gyrators_need_the_joint_solve`` holds these figures. Design review D3 found 92.07 degrees at Q = 10 and no root at Q = 5 with its own loss model, which is not stated, so its figures are not reproduced here. In this model the joint solve fails at a series Q of 0.7, at 100 fF of port capacitance on every inductor at R0 = 400 ohm, and at any loop delay that turns Re Z negative (10.98 ps at a series Q of 7.2, the limit at 1.95 GHz). At a series Q of 1 a root exists with x = 0.18, |S21| = -21.8 dB and 1.4 dB of return loss, which only s21_min_db and rl_min_db refuse (``test_lossy_root_that_only_the_loss_floors_refuse``).
+With series loss in every inductor, the root of GD(f0) = 0 alone leaves the tee at 91.164 degrees for Q = 10 and 91.100 degrees for Q = 5, and the joint solve meets 90 degrees with zero group delay at both, by scaling the tee inductor by 1.022. ``tests/test_engine.py::test_lossy_gyrators_need_the_joint_solve`` holds these figures. Design review D3 found 92.07 degrees at Q = 10 and no root at Q = 5 with its own loss model, which is not stated, so its figures are not reproduced here. In this model the joint solve fails at a series Q of 0.7, at 100 fF of port capacitance on every inductor at R0 = 400 ohm, and at any loop delay that turns Re Z negative (10.98 ps at a series Q of 7.2, the limit at 1.95 GHz). At a series Q of 1 a root exists with x = 0.18, \|S21\| = -21.8 dB and 1.4 dB of return loss, which only s21_min_db and rl_min_db refuse (``test_lossy_root_that_only_the_loss_floors_refuse``).
 
 Block design
 ------------
 
-``design/quadgen.toml`` asks for the tee at +90 degrees, R0 = 400 ohm and a flatness of at most 1 degree, with the extracted gyrator's Q of 7.2 at tt as series loss. ``andros synth design/quadgen.toml``, which ``make`` ran in the same CI run, gives A = -7.89 dB, x = 1.025, RN = 296.2 ohm, CN = 177.6 fF, LN = 39.52 nH, CS = 321.1 fF and LT = 22.40 nH, with |S21| = -8.04 dB and a return loss of 8.08 dB worst over the band. With that loss the shifter misses the stretch rows s21 (-6 dB) and return_loss (10 dB), which are measured on the laid-out shifter and stay pending. The offset is 0 until the buffer's input capacitance, which sets the I arm's phase, is known. The gyrator cell is still sized for the 25 nH of the lossless tee.
+``design/quadgen.toml`` asks for the tee at +90 degrees, R0 = 400 ohm and a flatness of at most 1 degree, with the extracted gyrator's Q of 7.2 at tt as series loss. ``andros synth design/quadgen.toml``, which ``make`` ran in the same CI run, gives A = -7.89 dB, x = 1.025, RN = 296.2 ohm, CN = 177.6 fF, LN = 39.52 nH, CS = 321.1 fF and LT = 22.40 nH, with \|S21\| = -8.04 dB and a return loss of 8.08 dB worst over the band. With that loss the shifter misses the stretch rows s21 (-6 dB) and return_loss (10 dB), which are measured on the laid-out shifter and stay pending. The offset is 0 until the buffer's input capacitance, which sets the I arm's phase, is known. The gyrator cells are sized for these LN and LT (``doc/gyrator.rst``).

@@ -1,7 +1,7 @@
 Gyrator-C inductor
 ==================
 
-The cell ``gyrator`` is a grounded active inductor. Every inductor of the shifter is one of these cells, sized by ``andros size`` from the design file ``design/quadgen.toml``.
+Every inductor of the shifter is a grounded gyrator-C active inductor drawn by one generator in two sizes: ``gyrator_ngd`` for the two NGD branches and ``gyrator_tee`` for the tee. ``andros size`` sizes each from the design file ``design/quadgen.toml`` for the inductance, peak current and amplitude that the synthesised tee puts on its ports, and ``doc/sizing.rst`` gives the study that chose the drive, the trim and the budget.
 
 Circuit
 -------
@@ -63,29 +63,27 @@ The port's impedance depends on what drives NB and PB, because the pfet sources 
 Sizing
 ------
 
-The tool sizes the cell from four targets in the design file: the inductance at f0, the peak inductor current, the least ratio of the output device's current to that peak (1.5) and the rail filter's drop. Each device role has a length and the gm/ID at which it is sized at typical. The steps are:
+The tool sizes each cell from its role's targets and the design file's rules. The inductance is the synthesised tee's element at the role's ports (39.52 nH for the NGD branches, 22.40 nH for the tee), and the peak current and voltage are the larger of the role's ports at vin_pk times the drive. Each device role has a length and the gm/ID at which it is sized at typical. The steps are:
 
 1. MC is sized for ``out_ratio_aim`` times the peak current at its gm/ID, and MPP for the same current.
-2. The tail current is solved so that the predicted inductance at f0 equals the target at typical, with the pair, the tail and MPX scaled with it at their own gm/ID.
+2. The tail current is solved so that the predicted inductance at f0 equals the target at typical, with the pair, the tail and MPX scaled with it at their own gm/ID. A port past its self-resonance counts as an inductance above the target, so the solve stays on the inductive side.
 3. Widths are split into fingers of at most ``finger_max``.
 4. At each corner a common bias scale is solved that restores the inductance, as the trim will. Where the least of these scales leaves the output device below ``out_ratio_aim`` times the peak current, the output current is raised and the steps are repeated.
-5. At each corner's bias the tool refuses a design whose output current is below 1.5 times the peak, whose Re Z falls to zero or below anywhere in the band (with the layout's wiring and without it), whose stacks leave a device within the margin of its saturation voltage at the rail less the filter's drop, or whose tail, with the port pulled low and MB taking the whole tail, passes less than 1.2 times the current of MPX (in that state the loop can latch with P low and X high).
+5. At each corner's bias the tool refuses a design whose output current is below 1.5 times the peak, whose Re Z falls to zero or below anywhere in the band (with the layout's wiring and without it), whose stacks leave a device within the margin of its saturation voltage at the rail less the filter's drop and the port's peak swing, or whose tail, with the port pulled low and MB taking the whole tail, passes less than 1.2 times the current of MPX (in that state the loop can latch with P low and X high).
 
-The prediction solves the DC state of the cell from its gate voltages with the gm/ID tables, so the currents of the tail and the pfet sources follow their own drain voltages. It then forms a nodal model of every device from the tables, with each device's whole capacitance matrix. The drain and source rows of that matrix differ from the gate column in saturation, In this project's first sizing pass, a model with reciprocal capacitances alone put the least Re Z at typical at +14 ohm, where ngspice on the same netlist, with NB and PB decoupled, gave -94 ohm. The diode masters that drive NB and PB are part of the model, because the pfet sources couple the port into PB through their gate-drain capacitance.
-
-The peak current of the tee inductor, 0.40 mA, is that of the lossless tee of the plan at R0 = 400 ohm with a 25 nH inductor, driven by vin_pk through R0, computed with numpy for the design file. The NGD branches take some of the power in the real shifter, so the figure is an upper bound.
+The prediction solves the DC state of the cell from its gate voltages with the gm/ID tables, so the currents of the tail and the pfet sources follow their own drain voltages. It then forms a nodal model of every device from the tables, with each device's whole capacitance matrix. The drain and source rows of that matrix differ from the gate column in saturation. In this project's first sizing pass, a model with reciprocal capacitances alone put the least Re Z at typical at +14 ohm, where ngspice on the same netlist, with NB and PB decoupled, gave -94 ohm. The diode masters that drive NB and PB are part of the model, because the pfet sources couple the port into PB through their gate-drain capacitance.
 
 Wiring
 ------
 
-The committed wiring file, extracted from the layout of commit 29edf3d, puts 50.5 fF of wiring capacitance on P and 21.5 fF on X, and with it the predicted inductance at f0 is about half again that of the cell without wiring (table below). The sizing therefore reads the wiring of the laid-out cell back from its extraction (``make wiring`` runs ``signoff extract`` and writes ``cells/gyrator.wiring.toml``, in steps of 0.5 fF) and sizes again with it. Widths are kept on a 0.05 um grid, so that the sizing and the layout settle on the same wiring within a few passes. CI rebuilds the wiring file from the layout it has just drawn and fails if it differs from the committed one.
+The sizing reads each cell's wiring back from its own extraction (``make wiring`` runs ``signoff extract`` and writes ``cells/gyrator_ngd.wiring.toml`` and ``cells/gyrator_tee.wiring.toml``, in steps of 0.5 fF) and sizes again with it. Widths are kept on a 0.05 um grid and fingers to at most 4.5 um, so that the sizing and the layout settle on the same wiring. At 5 um the NGD cell's tail changed finger count on every pass and the two wiring files alternated. CI rebuilds the wiring files from the layouts it has just drawn and fails if they differ from the committed ones.
 
-The cell must also keep Re Z above zero with its wiring left out, so that its margin does not rest on the couplings of one layout.
+Each cell must also keep Re Z above zero with its wiring left out, so that its margin does not rest on the couplings of one layout.
 
 Layout
 ------
 
-The cell is drawn by ``andros/layout.py`` as Magic Tcl from Magic's sky130 device generators, in three rows on one vertical axis. Each row is enclosed by its own closed ring of substrate tap and has a one-finger dummy at each end, with all four terminals on its rail.
+Each cell is drawn by ``andros/layout.py`` as Magic Tcl, under its own name, from Magic's sky130 device generators, in three rows on one vertical axis. Each row is enclosed by its own closed ring of substrate tap and has a one-finger dummy at each end, with all four terminals on its rail.
 
 .. list-table::
    :header-rows: 1
@@ -105,73 +103,155 @@ Two metal2 tracks run over each row, one for the sources and one for the drains,
 Figures
 -------
 
-The tool's prediction comes from ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from the gyrator bench (``benches/gyrator.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cell, in the run of ``.ci/run`` on a clean clone of commit 29edf3d on 2026-12-20. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters and VR from a voltage source, all at the corner's bias, and injects an AC current into P.
+The tool's prediction comes from ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells, in the run of ``.ci/run`` on a clean clone of commit 4580076 on 2026-12-21. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
 
-.. list-table::
+.. list-table:: ``gyrator_ngd``
    :header-rows: 1
-   :widths: 34 11 11 11
+   :widths: 46 11 11 11
 
    * - Figure
      - tt
      - ss
      - ff
    * - bias scale against nominal
-     - 1.018
-     - 1.305
-     - 0.807
+     - 1.026
+     - 1.335
+     - 0.803
    * - tail current, mA
-     - 0.231
-     - 0.296
-     - 0.182
+     - 0.143
+     - 0.186
+     - 0.112
    * - output device current, mA
-     - 0.808
-     - 1.037
-     - 0.641
+     - 0.484
+     - 0.630
+     - 0.379
    * - VR, V
-     - 0.856
-     - 0.912
-     - 0.817
+     - 0.886
+     - 0.952
+     - 0.841
    * - predicted L at f0, nH
-     - 25.0
-     - 25.0
-     - 25.0
+     - 39.52
+     - 39.52
+     - 39.52
    * - predicted Q at f0
-     - 6.3
-     - 6.8
-     - 5.1
-   * - predicted least Re Z in the band, ohm
-     - 41.7
-     - 38.4
-     - 51.4
-   * - predicted least Re Z without wiring, ohm
-     - 6.8
-     - 5.2
-     - 11.4
-   * - extracted L at f0, nH
-     - 26.14
-     - 25.34
-     - 26.07
-   * - extracted Q at f0
-     - 7.2
-     - 9.0
      - 5.4
+     - 5.5
+     - 4.7
+   * - predicted least Re Z in the band, ohm
+     - 77.1
+     - 76.0
+     - 89.7
+   * - predicted least Re Z without wiring, ohm
+     - 25.1
+     - 24.2
+     - 32.0
+   * - extracted L at f0, nH
+     - 42.29
+     - 41.37
+     - 42.16
+   * - extracted Q at f0
+     - 6.0
+     - 6.7
+     - 4.8
    * - extracted least Re Z in the band, ohm
-     - 37.6
-     - 29.2
-     - 50.5
+     - 73.6
+     - 64.0
+     - 93.2
    * - extracted L against the prediction, %
-     - 4.6
-     - 1.3
-     - 4.3
-   * - extracted L against the prediction without wiring, %
-     - 57.9
-     - 53.5
-     - 56.2
+     - 7.0
+     - 4.7
+     - 6.7
+   * - port amplitude in its branch at vin_pk times the drive, mV
+     - 13.7
+     - 13.6
+     - 13.3
+   * - inductance change at that amplitude, %
+     - 0.39
+     - 0.25
+     - 0.54
+   * - start-up, port against its operating point, %
+     - 4.6e-05
+     - 3.2e-05
+     - 2.4e-05
    * - supply current of the cell, mA
-     - 1.04
-     - 1.34
+     - 0.63
      - 0.82
+     - 0.49
 
-The project's row ``gyrator_l_error`` holds the extracted inductance at tt within 10 % of the prediction. On the schematic, without wiring, the nodal model and ngspice agree within 3 % on the inductance and within 2 ohm on the least Re Z at all three corners (``signoff sim signoff/quadgen.toml gyrator --schematic`` at commit 29edf3d; ``tests/test_sizing.py`` holds the typical point to 5 % of the impedance at f0), and what the prediction leaves out of the extracted cell is small: the outer diffusion strips of each row, the 0.5 fF rounding of the wiring and the wiring's resistance, which this extraction does not give. A bound of 10 % covers these and still fails a table or model error of a factor of two. The row ``gyrator_rez`` needs the least Re Z in the band above zero at every corner.
+.. list-table:: ``gyrator_tee``
+   :header-rows: 1
+   :widths: 46 11 11 11
 
-The cell takes 1.04 mA at tt and 1.34 mA at ss, most of it in the output device, because that device must carry 1.5 times the 0.40 mA peak current at the ff bias, which is 0.81 times the typical one. Three such cells would take most of the block's 5 mA, so the sizing study of the whole shifter must revisit R0 and the trim span.
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bias scale against nominal
+     - 1.033
+     - 1.344
+     - 0.810
+   * - tail current, mA
+     - 0.263
+     - 0.341
+     - 0.206
+   * - output device current, mA
+     - 0.700
+     - 0.910
+     - 0.548
+   * - VR, V
+     - 0.887
+     - 0.953
+     - 0.842
+   * - predicted L at f0, nH
+     - 22.40
+     - 22.40
+     - 22.40
+   * - predicted Q at f0
+     - 7.8
+     - 7.7
+     - 6.6
+   * - predicted least Re Z in the band, ohm
+     - 30.7
+     - 31.1
+     - 36.2
+   * - predicted least Re Z without wiring, ohm
+     - 6.6
+     - 6.9
+     - 9.6
+   * - extracted L at f0, nH
+     - 23.74
+     - 23.16
+     - 23.83
+   * - extracted Q at f0
+     - 9.0
+     - 9.7
+     - 7.1
+   * - extracted least Re Z in the band, ohm
+     - 28.1
+     - 25.4
+     - 36.0
+   * - extracted L against the prediction, %
+     - 6.0
+     - 3.4
+     - 6.4
+   * - port amplitude in its branch at vin_pk times the drive, mV
+     - 10.9
+     - 11.0
+     - 10.6
+   * - inductance change at that amplitude, %
+     - 0.27
+     - 0.17
+     - 0.39
+   * - start-up, port against its operating point, %
+     - 3.4e-05
+     - 5.3e-05
+     - 4.8e-05
+   * - supply current of the cell, mA
+     - 0.96
+     - 1.26
+     - 0.75
+
+
+The rows ``gyrator_ngd_l_error`` and ``gyrator_tee_l_error`` hold the extracted inductance at tt within 10 % of the prediction, and the NGD cell is 7.0 % high. The prediction leaves out the outer diffusion strips of each row, the 0.5 fF rounding of the wiring and the wiring's resistance, which this extraction does not give. A bound of 10 % covers these and still fails a table or model error of a factor of two. ``tests/test_sizing.py`` holds the nodal model to ngspice on the schematic of the tee cell, within 5 % of the impedance at f0. The rows ``gyrator_*_rez`` need the least Re Z in the band above zero, ``gyrator_*_lin`` the inductance change within 1 % and ``gyrator_*_startup`` the settled port within 5 % of its operating point, at every corner.
+
+Most of each cell's current is in the output device, which carries the current that the inductance needs in gm2 rather than a multiple of the signal. The sizing study (``doc/sizing.rst``) gives the three cells 2.97 mA at ss at the trim's code.

@@ -144,3 +144,25 @@ def test_nodal_model_against_hand_formula():
 def test_vdsat_floor():
     assert gyrator.vdsat(5.0, 27.0) == pytest.approx(0.4)
     assert gyrator.vdsat(30.0, 27.0) == pytest.approx(4 * 8.617333e-5 * 300.15)
+
+
+def test_port_past_resonance_counts_as_too_large():
+    assert gyrator._above(45e-9, 40e-9) == pytest.approx(5e-9)
+    assert gyrator._above(-5e-9, 40e-9) == math.inf
+    assert gyrator._above(0.0, 40e-9) == math.inf
+
+
+def test_latch_ratio_with_the_bracket_past_the_tables():
+    # at ss the reference gate sits so high that the old bracket reached past the tables' 0.4 V source-bulk edge
+    from andros import design, sizing
+    loaded = design.load(gyrator.__file__.replace("andros/gyrator.py", "design/quadgen.toml"))
+    tables = gyrator.load_tables()
+    _, _, sized = sizing.size_roles(loaded, tables)
+    entry = sized["ngd"]
+    bias = entry["result"]["corners"]["ss"]["bias"]
+    table = {name: tables["ss"][device.model] for name, device in entry["result"]["devices"].items()}
+    assert bias.vr - min(table["MB"].vgs) > max(table["MB"].vsb)
+    i_px = entry["result"]["corners"]["ss"]["prediction"]["op"]["devices"]["MPX"]["id"]
+    ratio = gyrator.latch_ratio(entry["result"]["devices"], table, bias, i_px)
+    assert ratio == pytest.approx(entry["result"]["corners"]["ss"]["prediction"]["op"]["latch_ratio"])
+    assert ratio >= 1.2

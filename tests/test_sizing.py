@@ -166,3 +166,23 @@ def test_bench_describing_function_reads_a_known_inductor(tmp_path):
     match = re.search(r"^l_small\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
     assert match, result.stdout[-2000:]
     assert float(match.group(1)) == pytest.approx(22e-9, rel=2e-3)
+
+
+def test_bench_inductors_carry_every_loss_of_the_model():
+    import dataclasses
+    from andros import engine
+    target = engine.Target(phi0_deg=90.0, f0=1.9e9, f_low=1.85e9, f_high=1.95e9, r0=400.0,
+                           inductor=engine.InductorModel(q_series=7.2, q_parallel=20.0, c_port=50e-15))
+    synthesis = engine.synthesize(target)
+    lines = sizing.network(synthesis, "tee")
+    omega0 = 2 * 3.141592653589793 * 1.9e9
+    ln = float(synthesis.values["ngd_l"])
+    assert f"RN1s b1 b1_N1 {omega0 * ln / 7.2:.6e}" in lines
+    assert f"RN1p b1 0 {omega0 * ln * 20.0:.6e}" in lines
+    assert "CN1p b1 0 5.000000e-14" in lines
+    assert not any(line.startswith("LT ") for line in lines)
+    assert any(line.startswith("CS1 n1 ps ") for line in lines)
+    delayed = dataclasses.replace(synthesis, target=dataclasses.replace(
+        target, inductor=engine.InductorModel(q_series=7.2, tau=1e-12)))
+    with pytest.raises(sizing.RoleError, match="loop delay"):
+        sizing.network(delayed, "tee")

@@ -154,3 +154,31 @@ def test_describing_ratio_needs_its_drive():
     assert study.describing_ratio(rows, "tt", 1.0, F0, 0.55, "cell") == pytest.approx(complex(30, 255) / complex(30, 250))
     with pytest.raises(StudyError, match="bracket drive 1.5"):
         study.describing_ratio(rows, "tt", 1.0, F0, 1.5, "cell")
+
+
+def _df_rows(changes):
+    """Transient rows at three scales, with the inductance at the predicted drive changed by changes[corner] %."""
+    rows = []
+    for corner, change in changes.items():
+        for scale in (0.9, 1.0, 1.1):
+            for drive, factor in ((0.1, 1.0), (1.0, 1 + change / 100)):
+                rows.append({"corner": corner, "scale": scale, "kind": "df", "f_hz": F0, "drive": drive,
+                             "v1_mv": 13.0 * drive, "z_re_ohm": 30.0, "z_im_ohm": 250.0 * factor,
+                             "l_nh": 20.94 * factor, "h2_pct": 1.0, "h3_pct": 0.01, "idd_ma": 1.0})
+    return rows
+
+
+def test_linearity_just_inside_and_just_past_the_bound():
+    found = study.linearity(_df_rows({"tt": 0.5, "ss": 0.99, "ff": -0.2}), "cell")
+    assert max(abs(row["change_pct"]) for row in found) == pytest.approx(0.99)
+    with pytest.raises(StudyError, match="ss at 1.9 GHz: the inductance changes by \\+1.010 %"):
+        study.linearity(_df_rows({"tt": 0.5, "ss": 1.01, "ff": -0.2}), "cell")
+    # the worst corner is found whichever order the corners come in, and a fall counts as well as a rise
+    with pytest.raises(StudyError, match="ff at 1.9 GHz: the inductance changes by -1.020 %"):
+        study.linearity(_df_rows({"ff": -1.02, "tt": 0.5, "ss": 0.9}), "cell")
+
+
+def test_linearity_needs_the_predicted_drive():
+    rows = [row for row in _df_rows({"tt": 0.5, "ss": 0.5, "ff": 0.5}) if row["drive"] != 1.0]
+    with pytest.raises(StudyError, match="no transient at the predicted drive"):
+        study.linearity(rows, "cell")

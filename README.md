@@ -2,7 +2,7 @@
 
 ANDROS is a Python sizing tool that turns a phase target into a signed-off SKY130 block. Its first block, `quadgen`, makes 1.9 GHz quadrature clocks for a half-rate bang-bang CDR from a bandpass negative-group-delay phase shifter whose inductors are gyrator-C circuits. Only 1.8 V devices are used.
 
-The tool synthesises the shifter's network from its phase target in sympy, sweeps its own gm/ID tables in ngspice, sizes each cell from the design file `design/quadgen.toml`, writes the cell netlists (`cells/`), the ngspice benches (`benches/`) and the Magic Tcl that draws each layout, and hands the result to sign-off.
+The tool synthesises the shifter's network from its phase target in sympy, sweeps its own gm/ID tables in ngspice, sizes each cell from the design file `design/quadgen.toml` for the amplitude that it will carry, writes the cell netlists (`cells/`), the ngspice benches (`benches/`) and the Magic Tcl that draws each layout, characterises the extracted cells in ngspice, and hands the result to sign-off.
 
 ## Set-up
 
@@ -14,19 +14,20 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
 
 `andros synth design/quadgen.toml` prints the shifter's element values, A, |S21|, return loss and flatness, and writes a Touchstone file, a plot of phase and group delay, the ideal netlist and a report to `build/synth/` (`doc/engine.rst`). `make threesource` compares the ideal shifter at the NGD phase shifter paper's targets in sympy, scikit-rf and ngspice, in both forms.
 
-`make wiring` extracts the laid-out gyrator with `signoff extract` and writes its wiring capacitances to `cells/gyrator.wiring.toml`, which the next sizing reads. `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+`make wiring` extracts the laid-out gyrator cells with `signoff extract` and writes their wiring capacitances to `cells/gyrator_*.wiring.toml`, which the next sizing reads. `make characterise` runs the extracted cells in ngspice (AC and describing-function transients at tt, ss and ff) and writes `andros/tables/gyrator_*_z.csv`, and `make study` chooses the trim, checks the calibration decision and the budgets, runs the two arms at vin_pk and writes `doc/sizing_tables.rst` (`doc/sizing.rst`). `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Status
 
 | cell | state |
 |---|---|
 | equation engine | synthesis with ideal elements and with a lossy gyrator model, three-source check in both forms, faults gd_sign and role_swap caught |
-| gyrator | sized, laid out, DRC, LVS and pex clean, bench on the extracted netlist at tt, ss and ff |
+| gyrator_ngd, gyrator_tee | sized for their ports' amplitudes, laid out, DRC, LVS and pex clean, characterised, benches with inductance change and start-up rows met at tt, ss and ff |
+| sizing study | impedance level, drive, trim steps, detector threshold, current budget and the two arms at vin_pk with the extracted gyrators |
 | shifter, refarm, sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
 
 The engine's figures in `doc/engine.rst` are those that `make threesource` and `andros synth design/quadgen.toml` printed in the run of `.ci/run` on a clean clone of commit 028e84e (2026-12-21). At the NGD phase shifter paper's targets the three sources agree within 1.5e-11 degrees and 0.001 ps, and the gd_sign and role_swap faults are both caught.
 
-The gyrator is sized for 25 nH at 1.9 GHz. In the sign-off run of `.ci/run` on a clean clone of commit 29edf3d (2026-12-20), its extracted cell gave at tt 26.1 nH, a Q of 7.2 and a supply current of 1.04 mA, with the least Re Z from 1.85 to 1.95 GHz at 37.6 ohm. `doc/gyrator.rst` gives every corner.
+The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 4580076 (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude and the three gyrators draw 2.97 mA at ss, and the two arms at vin_pk with the extracted gyrators kept the four-edge phase within 0.06 degree of the AC phase. `doc/gyrator.rst` and `doc/sizing.rst` give every corner.
 
 ## Layout of the repository
 
