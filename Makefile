@@ -14,9 +14,16 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SIZING := andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/engine.py andros/amplitudes.py \
 	andros/synth.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
 
-.PHONY: all tables size synth threesource layouts wiring characterise study test check-generated clean
+.PHONY: all install tables size synth threesource layouts wiring characterise study test check-generated clean
 
-all: tables size synth layouts
+all: install tables size synth layouts
+
+# the tool and its test dependencies, installed once per change of pyproject.toml
+install: build/.installed
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	mkdir -p build && touch $@
 
 tables: $(TABLES)
 
@@ -59,7 +66,7 @@ characterise: $(EXTRACTED)
 study: $(EXTRACTED)
 	$(PYTHON) -m andros study $(DESIGN) --jobs $(JOBS)
 
-test:
+test: install
 	$(PYTHON) -m pytest -q
 
 # committed generated files must equal a fresh build

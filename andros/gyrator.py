@@ -372,10 +372,11 @@ def _root_from_above(error, high, low, what):
                 raise SizingError(f"{what}: every value from {low:.3g} to {high:.3g} leaves the tables "
                                   f"({outside})") from None
             high *= 0.8
+    start = high
     x, e_x = high, e_high
     while e_x < 0:
         if x * 0.8 < low:
-            raise SizingError(f"{what}: no value from {low:.3g} to {high:.3g} reaches the target")
+            raise SizingError(f"{what}: no value from {low:.3g} to {start:.3g} reaches the target")
         high, e_high = x, e_x
         x *= 0.8
         e_x = error(x)

@@ -142,6 +142,17 @@ def port_capacitance(rows, corner, scale, cell):
 
 # trim
 
+def limit_drive(drives, changes, limit_pct=LINEARITY_PCT):
+    """The drive at which the inductance change first reaches the limit, linear between the measured drives, or
+    the largest drive measured when it never does."""
+    for (low, change_low), (high, change_high) in zip(zip(drives, changes), zip(drives[1:], changes[1:])):
+        if change_low < limit_pct <= change_high:
+            return low + (high - low) * (limit_pct - change_low) / (change_high - change_low)
+    if changes[0] >= limit_pct:
+        return drives[0]
+    return drives[-1]
+
+
 def linearity(rows, cell, limit_pct=LINEARITY_PCT):
     """Describing-function inductance at the predicted drive against the smallest drive, at each corner's own scale
     (the middle scale of its transients) and each frequency; refused past the limit."""
@@ -158,9 +169,11 @@ def linearity(rows, cell, limit_pct=LINEARITY_PCT):
                 raise StudyError(f"{cell} {corner}: no transient at the predicted drive and at a smaller one, "
                                  f"{frequency:g} Hz")
             small, drive = at[min(at)], at[1.0]
+            drives = sorted(at)
+            changes = [abs(at[key]["l_nh"] / small["l_nh"] - 1) * 100 for key in drives]
             found.append({"cell": cell, "corner": corner, "f_hz": frequency, "v1_mv": drive["v1_mv"],
                           "change_pct": (drive["l_nh"] / small["l_nh"] - 1) * 100, "h2_pct": drive["h2_pct"],
-                          "h3_pct": drive["h3_pct"]})
+                          "h3_pct": drive["h3_pct"], "limit_drive": limit_drive(drives, changes, limit_pct)})
     worst = max(found, key=lambda row: abs(row["change_pct"]))
     if not abs(worst["change_pct"]) <= limit_pct:
         raise StudyError(f"{cell} {worst['corner']} at {worst['f_hz'] / 1e9:.4g} GHz: the inductance changes by "
@@ -418,10 +431,11 @@ def render(study, design_path):
                         [[cell, _f(row["mv"], 1), row["corner"], row["stack"], _f(row["ss_mv"], 1)]
                          for cell, row in study["headroom"].items()]))
     parts.append(_table("Inductance change at each port's predicted amplitude, at each corner's own scale",
-                        ["cell", "corner", "frequency, GHz", "port, mV", "change, %", "h2, %", "h3, %"],
+                        ["cell", "corner", "frequency, GHz", "port, mV", "change, %", "h2, %", "h3, %",
+                         "drive at 1 %, times the design's"],
                         [[row["cell"], row["corner"], _f(row["f_hz"] / 1e9, 3), _f(row["v1_mv"], 1),
-                          _f(row["change_pct"], 3), _f(row["h2_pct"], 2), _f(row["h3_pct"], 3)]
-                         for row in study["linearity"]]))
+                          _f(row["change_pct"], 3), _f(row["h2_pct"], 2), _f(row["h3_pct"], 3),
+                          _f(row["limit_drive"], 2)] for row in study["linearity"]]))
     parts.append(_table("Two arms at vin_pk, extracted gyrators, each corner's code",
                         ["corner", "AC phase, deg", "four-edge phase, deg", "difference, deg", "least spacing, deg",
                          "greatest spacing, deg", "h2 at ia/qa, %", "h3 at ia/qa, %", "ia/qa, mV"],
@@ -564,6 +578,10 @@ def run(args):
         print(f"{corner}: calibrated code {values['code']} (nearest to the needed scale {values['nearest']}), "
               f"scale {values['scale']:.4f}, L error ngd "
               f"{values['l_error_pct']['ngd']:+.2f} %, tee {values['l_error_pct']['tee']:+.2f} %")
+    least = min(study["linearity"], key=lambda row: row["limit_drive"])
+    print(f"inductance change reaches 1 % first in {least['cell']} at {least['corner']}, {least['f_hz'] / 1e9:.4g} GHz, "
+          f"at {least['limit_drive']:.3f} times the design's drive ({least['limit_drive'] * design['shifter']['drive']:.3f} "
+          f"of vin_pk)")
     print(f"detector threshold {threshold:.2f} degrees")
     for corner in CORNERS:
         print(f"{corner}: decision monotonic {study['decision_monotonic'][corner]}")

@@ -88,3 +88,16 @@ def test_committed_tables_cover_every_corner_drive_and_frequency(cell):
         ac_scales = {row["scale"] for row in rows if row["corner"] == corner and row["kind"] == "ac"}
         assert {row["scale"] for row in df} <= ac_scales
         assert len(ac_scales) >= len(characterise.GRID)
+
+
+def test_plan_needs_the_extracted_cells(tmp_path):
+    from andros import design, gyrator
+    loaded = design.load(ROOT / "design" / "quadgen.toml")
+    with pytest.raises(CharacterisationError, match="gyrator_ngd.spice does not exist"):
+        characterise.plan(loaded, gyrator.load_tables(), tmp_path)
+
+
+def test_command_refuses_no_jobs(capsys):
+    from andros import cli
+    assert cli.main(["characterise", str(ROOT / "design" / "quadgen.toml"), "--jobs", "0"]) == 2
+    assert "--jobs must be 1 or more" in capsys.readouterr().err

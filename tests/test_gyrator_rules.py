@@ -166,3 +166,8 @@ def test_latch_ratio_with_the_bracket_past_the_tables():
     ratio = gyrator.latch_ratio(entry["result"]["devices"], table, bias, i_px)
     assert ratio == pytest.approx(entry["result"]["corners"]["ss"]["prediction"]["op"]["latch_ratio"])
     assert ratio >= 1.2
+
+
+def test_root_search_names_the_bracket_it_searched():
+    with pytest.raises(SizingError, match="no value from 0.3 to 3 reaches the target"):
+        gyrator._root_from_above(lambda x: -1.0, 3.0, 0.3, "scale")

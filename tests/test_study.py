@@ -182,3 +182,24 @@ def test_linearity_needs_the_predicted_drive():
     rows = [row for row in _df_rows({"tt": 0.5, "ss": 0.5, "ff": 0.5}) if row["drive"] != 1.0]
     with pytest.raises(StudyError, match="no transient at the predicted drive"):
         study.linearity(rows, "cell")
+
+
+def test_limit_drive_between_measured_drives():
+    assert study.limit_drive([0.5, 1.0, 1.5], [0.2, 0.6, 1.4]) == pytest.approx(1.25)
+    # never reached, the largest drive measured stands as a lower bound; reached at once, the smallest
+    assert study.limit_drive([0.5, 1.0, 1.5], [0.2, 0.4, 0.8]) == 1.5
+    assert study.limit_drive([0.5, 1.0, 1.5], [1.2, 1.4, 1.8]) == 0.5
+
+
+def test_command_refuses_missing_tables_and_writes_nothing(tmp_path, capsys):
+    from pathlib import Path
+    from andros import cli
+    design = Path(__file__).resolve().parents[1] / "design" / "quadgen.toml"
+    out = tmp_path / "tables.rst"
+    code = cli.main(["study", str(design), "--tables", str(tmp_path / "none"), "--out", str(out),
+                     "--runs", str(tmp_path / "runs")])
+    assert code == 2
+    assert "impedance table" in capsys.readouterr().err
+    assert not out.exists()
+    assert cli.main(["study", str(design), "--jobs", "0"]) == 2
+    assert "--jobs must be 1 or more" in capsys.readouterr().err

@@ -8,8 +8,7 @@ The tool synthesises the shifter's network from its phase target in sympy, sweep
 
 The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which the project needs and does not contain. Then, from the project's root:
 
-    python3 -m pip install -e ".[test]"
-    make          # tables, shifter synthesis, sizing, netlists and layouts from the design file
+    make          # installs the tool, then tables, shifter synthesis, sizing, netlists and layouts
     make test     # the tool's tests
 
 `andros synth design/quadgen.toml` prints the shifter's element values, A, |S21|, return loss and flatness, and writes a Touchstone file, a plot of phase and group delay, the ideal netlist and a report to `build/synth/` (`doc/engine.rst`). `make threesource` compares the ideal shifter at the NGD phase shifter paper's targets in sympy, scikit-rf and ngspice, in both forms.
