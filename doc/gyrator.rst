@@ -103,7 +103,7 @@ Two metal2 tracks run over each row, one for the sources and one for the drains,
 Figures
 -------
 
-The tool's prediction comes from ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells, in the run of ``.ci/run`` on a clean clone of commit 4580076 on 2026-12-21. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
+The tool's prediction comes from ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells, in the run of ``.ci/run`` on a clean clone of commit f4aabb5 on 2026-12-21. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
 
 .. list-table:: ``gyrator_ngd``
    :header-rows: 1

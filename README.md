@@ -26,7 +26,7 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
 
 The engine's figures in `doc/engine.rst` are those that `make threesource` and `andros synth design/quadgen.toml` printed in the run of `.ci/run` on a clean clone of commit 028e84e (2026-12-21). At the NGD phase shifter paper's targets the three sources agree within 1.5e-11 degrees and 0.001 ps, and the gd_sign and role_swap faults are both caught.
 
-The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 4580076 (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude and the three gyrators draw 2.97 mA at ss, and the two arms at vin_pk with the extracted gyrators kept the four-edge phase within 0.06 degree of the AC phase. `doc/gyrator.rst` and `doc/sizing.rst` give every corner.
+The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit f4aabb5 (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude and the three gyrators draw 2.97 mA at ss, and the two arms at vin_pk with the extracted gyrators kept the four-edge phase within 0.06 degree of the AC phase. `doc/gyrator.rst` and `doc/sizing.rst` give every corner.
 
 ## Layout of the repository
 
