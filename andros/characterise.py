@@ -107,7 +107,13 @@ def _idd(log, folder, index):
     for line in log.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == key and words[1] == "=":
-            return float(words[2])
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise CharacterisationError(f"{folder}: {key} = {words[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise CharacterisationError(f"{folder}: {key} is {value}")
+            return value
     raise CharacterisationError(f"{folder}: ngspice printed no {key}")
 
 

@@ -109,8 +109,7 @@ def describing_ratio(rows, corner, scale, frequency, drive, cell):
                       / at[drives[0]])
     if len(scales) == 1:
         return ratios[0]
-    return complex(interpolate_scale(np.array(scales), np.array(ratios), min(max(scale, scales[0]), scales[-1]),
-                                     f"{cell} {corner} describing function"))
+    return complex(interpolate_scale(np.array(scales), np.array(ratios), scale, f"{cell} {corner} describing function"))
 
 
 def needed_scale(rows, corner, target, f0, cell):
@@ -187,9 +186,9 @@ def trim_steps(needed, codes=CODES, end_codes=END_CODES):
     if not values or not all(value > 0 and math.isfinite(value) for value in values):
         raise StudyError(f"needed scales {needed} are not all positive numbers")
     low, high = min(values), max(values)
-    ratio = (high / low) ** (1 / (codes - 1 - 2 * end_codes)) if high > low else 1.0
-    if ratio == 1.0:
+    if not high > low:
         raise StudyError("every corner needs the same scale, so the trim has no span to cover")
+    ratio = (high / low) ** (1 / (codes - 1 - 2 * end_codes))
     first = low / ratio ** end_codes
     return [first * ratio ** code for code in range(codes)], ratio
 

@@ -101,3 +101,16 @@ def test_command_refuses_no_jobs(capsys):
     from andros import cli
     assert cli.main(["characterise", str(ROOT / "design" / "quadgen.toml"), "--jobs", "0"]) == 2
     assert "--jobs must be 1 or more" in capsys.readouterr().err
+
+
+def test_run_without_its_supply_current_fails(tmp_path):
+    job = {"corner": "tt", "points": [{"scale": 1.0, "runs": []}, {"scale": 1.1, "runs": []}]}
+    (tmp_path / "run.log").write_text("idd_ma_1 = 1.0\n")
+    with pytest.raises(CharacterisationError, match="printed no idd_ma_0"):
+        characterise.measure(job, tmp_path)
+    (tmp_path / "run.log").write_text("idd_ma_0 = garbled\n")
+    with pytest.raises(CharacterisationError, match="idd_ma_0 = 'garbled' is not a number"):
+        characterise.measure(job, tmp_path)
+    (tmp_path / "run.log").write_text("idd_ma_0 = nan\n")
+    with pytest.raises(CharacterisationError, match="idd_ma_0 is nan"):
+        characterise.measure(job, tmp_path)

@@ -203,3 +203,24 @@ def test_command_refuses_missing_tables_and_writes_nothing(tmp_path, capsys):
     assert not out.exists()
     assert cli.main(["study", str(design), "--jobs", "0"]) == 2
     assert "--jobs must be 1 or more" in capsys.readouterr().err
+
+
+def test_ac_grid_must_be_complete():
+    rows = _rows(lambda scale: 40e-9 / scale ** 2)
+    with pytest.raises(StudyError, match="not complete in scale and frequency"):
+        study.needed_scale(rows[1:], "tt", 40e-9, F0, "cell")
+    single = [row for row in rows if row["scale"] == 1.0]
+    with pytest.raises(StudyError, match="holds 1 scale, at least 2 are needed"):
+        study.needed_scale(single, "tt", 40e-9, F0, "cell")
+
+
+def test_describing_ratio_refuses_a_scale_outside_its_transients():
+    rows = []
+    for scale in (0.9, 1.1):
+        for drive, imag in ((0.1, 250.0), (1.0, 260.0)):
+            rows.append({"corner": "tt", "scale": scale, "kind": "df", "f_hz": F0, "drive": drive, "v1_mv": 1.0,
+                         "z_re_ohm": 30.0, "z_im_ohm": imag, "l_nh": 0.0, "h2_pct": 0.0, "h3_pct": 0.0,
+                         "idd_ma": 1.0})
+    assert study.describing_ratio(rows, "tt", 1.0, F0, 1.0, "cell") == pytest.approx(complex(30, 260) / complex(30, 250))
+    with pytest.raises(StudyError, match="outside the characterised"):
+        study.describing_ratio(rows, "tt", 1.2, F0, 1.0, "cell")
