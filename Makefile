@@ -2,17 +2,20 @@ PYTHON ?= python3
 DESIGN ?= design/quadgen.toml
 JOBS ?= 4
 
-CELLS := gyrator_ngd gyrator_tee
+GYRATORS := gyrator_ngd gyrator_tee
+CELLS := $(GYRATORS) shifter refarm
 TABLES := $(foreach device,nfet_01v8 nfet_01v8_lvt pfet_01v8,$(foreach corner,tt ss ff,andros/tables/$(device)_$(corner).csv))
 NETLISTS := $(CELLS:%=cells/%.spice)
-BENCHES := $(CELLS:%=benches/%.sp)
-WIRING := $(CELLS:%=cells/%.wiring.toml)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-ZTABLES := $(CELLS:%=andros/tables/%_z.csv)
+BENCHES := $(GYRATORS:%=benches/%.sp)
+WIRING := $(GYRATORS:%=cells/%.wiring.toml)
+EXTRACTED := $(GYRATORS:%=build/extracted/%.spice)
+ZTABLES := $(GYRATORS:%=andros/tables/%_z.csv)
 GENERATED := $(TABLES) $(NETLISTS) $(BENCHES) $(WIRING) $(ZTABLES) doc/sizing_tables.rst
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SIZING := andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/engine.py andros/amplitudes.py \
-	andros/synth.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2
+	andros/synth.py andros/shifter.py andros/passives.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2 \
+	andros/templates/shifter.spice.j2 andros/templates/refarm.spice.j2
+DRAWING := andros/layout/__init__.py andros/layout/library.py
 
 .PHONY: all install tables size synth threesource layouts wiring characterise study test check-generated clean
 
@@ -46,12 +49,19 @@ threesource:
 
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: cells/%.spice andros/layout.py
+build/gds/gyrator_%.gds: cells/gyrator_%.spice $(DRAWING) andros/layout/gyrator.py
+	$(PYTHON) -m andros.layout $< $@
+
+# the shifter places the gyrators' own layouts
+build/gds/shifter.gds: cells/shifter.spice $(DRAWING) andros/layout/shifter.py $(GYRATORS:%=build/gds/%.gds)
+	$(PYTHON) -m andros.layout $< $@
+
+build/gds/refarm.gds: cells/refarm.spice $(DRAWING) andros/layout/refarm.py
 	$(PYTHON) -m andros.layout $< $@
 
 # the sizing reads the committed wiring, so a settled design gives the same files back
 wiring: $(EXTRACTED)
-	for cell in $(CELLS); do \
+	for cell in $(GYRATORS); do \
 		$(PYTHON) -m andros wiring build/extracted/$$cell.spice --cell $$cell --out cells/$$cell.wiring.toml || exit 1; \
 	done
 

@@ -18,7 +18,7 @@ NFETS = ("nfet_01v8", "nfet_01v8_lvt")
 MODELS = {"out": NFETS, "pair": NFETS, "tail": NFETS, "load": ("pfet_01v8",)}
 
 
-SECTIONS = ("gyrator", "shifter")
+SECTIONS = ("gyrator", "shifter", "refarm")
 
 # gyrator cells by their place in the tee, each named gyrator_<role>
 GYRATOR_ROLES = ("ngd", "tee")
@@ -197,6 +197,16 @@ def _shifter(raw, where):
     return parsed
 
 
+def _refarm(raw, where):
+    refarm = _section(raw, "refarm", where)
+    rwhere = f"{where} [refarm]"
+    unknown = sorted(set(refarm) - {"s21_db"})
+    if unknown:
+        raise DesignError(f"{rwhere}: unknown field '{unknown[0]}' (known: s21_db)")
+    # a matched attenuator has loss, and none past 40 dB is a reference for the shifter
+    return {"s21_db": _number(refarm, "s21_db", rwhere, low=-40, high=0)}
+
+
 def load(path, needs=None):
     """The design file as a dict; with needs, only those sections are read and each must be there."""
     path = Path(path)
@@ -221,4 +231,6 @@ def load(path, needs=None):
         design["gyrator"] = _gyrator(raw, path, design)
     if "shifter" in wanted:
         design["shifter"] = _shifter(raw, where)
+    if "refarm" in wanted:
+        design["refarm"] = _refarm(raw, where)
     return design

@@ -83,7 +83,7 @@ Each cell must also keep Re Z above zero with its wiring left out, so that its m
 Layout
 ------
 
-Each cell is drawn by ``andros/layout.py`` as Magic Tcl, under its own name, from Magic's sky130 device generators, in three rows on one vertical axis. Each row is enclosed by its own closed ring of substrate tap and has a one-finger dummy at each end, with all four terminals on its rail.
+Each cell is drawn by ``andros/layout/gyrator.py`` as Magic Tcl, under its own name, from Magic's sky130 device generators, in three rows on one vertical axis. Each row is enclosed by its own closed ring of substrate tap and has a one-finger dummy at each end, with all four terminals on its rail.
 
 .. list-table::
    :header-rows: 1

@@ -35,9 +35,9 @@ def test_script_places_every_device_and_labels_every_port(devices, cell):
     for name in devices:
         assert f" device {name} " in script
     for port in ("P", "NB", "PB", "VR", "VDD", "VSS"):
-        assert f"gyrator::pin {port} " in script
+        assert f"layout::pin {port} " in script
     assert f"gds write {{build/gds/{cell}.gds}}" in script
-    assert f"set gyrator::top {cell}" in script
+    assert f"set layout::top {cell}" in script
 
 
 def test_cell_name_must_be_a_name(devices):

@@ -1,39 +1,22 @@
 import os
 import re
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
 from andros import AndrosError
 
-MODELS = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p"}
-TERMINALS = ("d", "g", "s", "b")
-DEVICES = {"MT": "n", "MA": "n", "MB": "n", "MC": "n", "MPX": "p", "MPP": "p"}
-# port, piece it is labelled on, class and use
-PINS = (
-    ("P", "pair tg", "inout", "signal"),
-    ("NB", "tail bg", "input", "signal"),
-    ("PB", "load tg", "input", "signal"),
-    ("VR", "pair bg", "input", "signal"),
-    ("VDD", "load ring", "inout", "power"),
-    ("VSS", "tail ring", "inout", "ground"),
-)
-
-# two metal2 tracks must fit over the fingers, hence the narrowest width
-MIN_WIDTH = 1.0
-MIN_LENGTH = 0.15
 # the kit's generator centres every finger on its origin, so a width or
 # length must halve onto the 5 nm grid
 GRID = 0.01
 
 NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
-# geometry engine, run inside Magic
+# rows, rings and routing, run inside Magic
 # Every coordinate is in Magic's internal units (5 nm) and is taken from the
 # cells that the kit's generators draw.
 LIBRARY = r"""
-namespace eval gyrator {
+namespace eval layout {
     variable cells [dict create]
     variable rows [dict create]
     variable pieces [dict create]
@@ -43,11 +26,11 @@ namespace eval gyrator {
     variable far 1000000
 }
 
-proc gyrator::um {value} {
+proc layout::um {value} {
     return [expr {int(round($value / [cif scale out]))}]
 }
 
-proc gyrator::setup {} {
+proc layout::setup {} {
     variable rule
     snap internal
     foreach {name value} {
@@ -60,18 +43,18 @@ proc gyrator::setup {} {
     }
 }
 
-proc gyrator::rect {layer x1 y1 x2 y2} {
+proc layout::rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
-proc gyrator::square {layer x y size} {
+proc layout::square {layer x y size} {
     set half [expr {$size / 2}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x - $half + $size}] [expr {$y - $half + $size}]
 }
 
-proc gyrator::measure {types x1 y1 x2 y2} {
+proc layout::measure {types x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     select clear
     select area $types
@@ -81,7 +64,7 @@ proc gyrator::measure {types x1 y1 x2 y2} {
 }
 
 # device cells
-proc gyrator::device {cell model kind w l nf} {
+proc layout::device {cell model kind w l nf} {
     variable cells
     variable far
     load $cell
@@ -130,7 +113,7 @@ proc gyrator::device {cell model kind w l nf} {
         bottom_lo [lindex $bottom_pad 1] bottom_hi [lindex $bottom_pad 3]]
 }
 
-proc gyrator::stripes {item} {
+proc layout::stripes {item} {
     variable cells
     set cell [dict get $cells [dict get $item cell]]
     set result {}
@@ -141,7 +124,7 @@ proc gyrator::stripes {item} {
     return $result
 }
 
-proc gyrator::gates {item} {
+proc layout::gates {item} {
     set edges [stripes $item]
     set result {}
     foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
@@ -151,24 +134,24 @@ proc gyrator::gates {item} {
 }
 
 # rows
-proc gyrator::row {name kind rail items top_net bottom_net} {
+proc layout::row {name kind rail items top_net bottom_net} {
     variable rows
     dict set rows $name [dict create kind $kind rail $rail items $items \
         top_net $top_net bottom_net $bottom_net]
 }
 
-proc gyrator::grow {box amount} {
+proc layout::grow {box amount} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] \
         [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
 }
 
-proc gyrator::shift {box dy} {
+proc layout::shift {box dy} {
     lassign $box x1 y1 x2 y2
     return [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
 }
 
-proc gyrator::place_row {name} {
+proc layout::place_row {name} {
     variable rows
     variable cells
     variable rule
@@ -245,7 +228,7 @@ proc gyrator::place_row {name} {
 }
 
 # rows stacked from the bottom, with hub lines in the gaps between them
-proc gyrator::stack {names channels} {
+proc layout::stack {names channels} {
     variable rows
     variable rule
     set y 0
@@ -280,7 +263,7 @@ proc gyrator::stack {names channels} {
     }
 }
 
-proc gyrator::ring {box kind} {
+proc layout::ring {box kind} {
     variable rule
     set width [dict get $rule ring]
     set cut [dict get $rule cut]
@@ -310,7 +293,7 @@ proc gyrator::ring {box kind} {
     }
 }
 
-proc gyrator::sides {box width} {
+proc layout::sides {box width} {
     lassign $box x1 y1 x2 y2
     return [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
@@ -319,7 +302,7 @@ proc gyrator::sides {box width} {
         [list [expr {$x2 - $width}] $y1 $x2 $y2]]
 }
 
-proc gyrator::draw_row {name} {
+proc layout::draw_row {name} {
     variable rows
     variable cells
     variable rule
@@ -451,7 +434,7 @@ proc gyrator::draw_row {name} {
 # A device narrower than its row neighbours reaches the common bar through
 # one strap for each gate. A solid plate would count as wide metal1, with a
 # larger spacing to the stripes below.
-proc gyrator::bar {item x1 x2 y1 y2 y3 y4} {
+proc layout::bar {item x1 x2 y1 y2 y3 y4} {
     variable rule
     set width [dict get $rule via1]
     if {$y3 - $y2 < [dict get $rule bar]} {
@@ -466,7 +449,7 @@ proc gyrator::bar {item x1 x2 y1 y2 y3 y4} {
 }
 
 # ground straps between the outer rings of neighbouring rows
-proc gyrator::strap {lower upper} {
+proc layout::strap {lower upper} {
     variable rows
     variable rule
     set ring [dict get $rule ring]
@@ -482,7 +465,7 @@ proc gyrator::strap {lower upper} {
 
 # horizontal metal2 pieces
 # lo and hi bound the drawn extent, and "-" or "+" leaves that side open.
-proc gyrator::new_piece {row level net y {lo -} {hi +} {home_lo ""} {home_hi ""}} {
+proc layout::new_piece {row level net y {lo -} {hi +} {home_lo ""} {home_hi ""}} {
     variable pieces
     set id "$row.$level.[dict size $pieces]"
     dict set pieces $id [dict create row $row level $level net $net y $y \
@@ -490,7 +473,7 @@ proc gyrator::new_piece {row level net y {lo -} {hi +} {home_lo ""} {home_hi ""}
     return $id
 }
 
-proc gyrator::anchor {id x size} {
+proc layout::anchor {id x size} {
     variable pieces
     set half [expr {$size / 2}]
     set anchors [dict get $pieces $id anchors]
@@ -498,7 +481,7 @@ proc gyrator::anchor {id x size} {
     dict set pieces $id anchors $anchors
 }
 
-proc gyrator::find {net row level} {
+proc layout::find {net row level} {
     variable pieces
     set result {}
     dict for {id piece} $pieces {
@@ -510,14 +493,14 @@ proc gyrator::find {net row level} {
     return $result
 }
 
-proc gyrator::home {piece} {
+proc layout::home {piece} {
     if {[dict get $piece home_lo] ne ""} {
         return [list [dict get $piece home_lo] [dict get $piece home_hi]]
     }
     return [extent $piece]
 }
 
-proc gyrator::extent {piece} {
+proc layout::extent {piece} {
     set lo ""
     set hi ""
     foreach span [dict get $piece anchors] {
@@ -529,7 +512,7 @@ proc gyrator::extent {piece} {
 }
 
 # vertical metal3 risers between pieces of one net
-proc gyrator::link {net from to {mode ""}} {
+proc layout::link {net from to {mode ""}} {
     variable pieces
     set targets [find $net {*}$to]
     set sources [find $net {*}$from]
@@ -544,7 +527,7 @@ proc gyrator::link {net from to {mode ""}} {
     }
 }
 
-proc gyrator::riser {net source target mode} {
+proc layout::riser {net source target mode} {
     variable pieces
     variable risers
     variable rule
@@ -623,7 +606,7 @@ proc gyrator::riser {net source target mode} {
 # Risers of one net that meet end to end at one line may sit side by side.
 # They are joined across at that line, so no gap too narrow for metal3 is
 # left between them.
-proc gyrator::bridge {net x y1 y2} {
+proc layout::bridge {net x y1 y2} {
     variable risers
     variable bridges
     variable rule
@@ -639,7 +622,7 @@ proc gyrator::bridge {net x y1 y2} {
     }
 }
 
-proc gyrator::free {net x y1 y2} {
+proc layout::free {net x y1 y2} {
     variable risers
     variable rule
     set half [expr {[dict get $rule riser] / 2}]
@@ -656,7 +639,7 @@ proc gyrator::free {net x y1 y2} {
     return 1
 }
 
-proc gyrator::finish {} {
+proc layout::finish {} {
     variable pieces
     variable risers
     variable bridges
@@ -704,7 +687,7 @@ proc gyrator::finish {} {
     }
 }
 
-proc gyrator::pin {name where class use} {
+proc layout::pin {name where class use} {
     variable pieces
     variable rows
     variable rule
@@ -732,212 +715,22 @@ proc gyrator::pin {name where class use} {
 """
 
 
-def _number(value, device, key):
+def number(value, device, key):
     try:
         return float(value)
     except (TypeError, ValueError):
         raise AndrosError(f"device {device}: {key} = {value!r} is not a number") from None
 
 
-def _on_grid(value):
+def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def check_devices(devices):
-    """Check the device table and return the nets of the gyrator by role."""
-    if not isinstance(devices, dict):
-        raise AndrosError("the device table must be a dict keyed by device name")
-    for name in devices:
-        if name not in DEVICES:
-            raise AndrosError(f"device {name} is not part of the gyrator cell")
-    for name, kind in DEVICES.items():
-        if name not in devices:
-            raise AndrosError(f"device {name} is missing from the device table")
-        device = devices[name]
-        model = device.get("type")
-        if model not in MODELS:
-            raise AndrosError(f"device {name}: unknown type {model!r}")
-        if MODELS[model] != kind:
-            raise AndrosError(f"device {name}: type {model} does not fit its row, which needs a {kind}fet")
-        for terminal in TERMINALS:
-            net = device.get(terminal)
-            if not net:
-                raise AndrosError(f"device {name}: terminal {terminal} is missing")
-            if not NET_NAME.match(str(net)):
-                raise AndrosError(f"device {name}: net name {net!r} cannot be used as a label")
-        width = _number(device.get("w"), name, "w")
-        length = _number(device.get("l"), name, "l")
-        fingers = device.get("m")
-        if not isinstance(fingers, int) or isinstance(fingers, bool):
-            raise AndrosError(f"device {name}: m = {fingers!r} is not a whole number")
-        if width < MIN_WIDTH:
-            raise AndrosError(f"device {name}: w = {width} um is below the {MIN_WIDTH} um that the layout needs")
-        if length < MIN_LENGTH:
-            raise AndrosError(f"device {name}: l = {length} um is below the kit's {MIN_LENGTH} um")
-        if fingers < 1:
-            raise AndrosError(f"device {name}: m = {fingers}, but it needs at least one finger")
-        if not (_on_grid(width) and _on_grid(length)):
-            raise AndrosError(f"device {name}: w and l must be multiples of {GRID} um")
-
-    nets = {
-        "P": devices["MA"]["g"],
-        "X": devices["MB"]["d"],
-        "S": devices["MA"]["s"],
-        "NB": devices["MT"]["g"],
-        "PB": devices["MPX"]["g"],
-        "VR": devices["MB"]["g"],
-        "VDD": devices["MA"]["d"],
-        "VSS": devices["MT"]["s"],
-    }
-    expected = {
-        "MT": {"d": "S", "g": "NB", "s": "VSS", "b": "VSS"},
-        "MA": {"d": "VDD", "g": "P", "s": "S", "b": "VSS"},
-        "MB": {"d": "X", "g": "VR", "s": "S", "b": "VSS"},
-        "MC": {"d": "P", "g": "X", "s": "VSS", "b": "VSS"},
-        "MPX": {"d": "X", "g": "PB", "s": "VDD", "b": "VDD"},
-        "MPP": {"d": "P", "g": "PB", "s": "VDD", "b": "VDD"},
-    }
-    for name, roles in expected.items():
-        for terminal, role in roles.items():
-            if devices[name][terminal] != nets[role]:
-                raise AndrosError(
-                    f"device {name}: terminal {terminal} is on {devices[name][terminal]}, "
-                    f"but the gyrator needs it on {nets[role]} ({role})"
-                )
-    if len(set(nets.values())) != len(nets):
-        raise AndrosError("the gyrator nets P X S NB PB VR VDD VSS must all be different")
-    return nets
-
-
-def centroid_order(outer, outer_count, inner, inner_count):
-    """Segments (device, fingers) of a one-row common-centroid pair.
-
-    The outer device takes both ends and the inner one the middle. When both
-    counts are odd no row is exactly common-centroid, and the inner device
-    then has one finger more to the right of the outer device's centre finger.
-    """
-    if outer_count % 2 == 0:
-        order = [(outer, outer_count // 2), (inner, inner_count), (outer, outer_count // 2)]
-    elif inner_count % 2 == 0:
-        side = outer_count // 2
-        order = [(outer, side), (inner, inner_count // 2), (outer, 1),
-                 (inner, inner_count // 2), (outer, side)]
-    else:
-        side = outer_count // 2
-        middle = inner_count // 2
-        order = [(outer, side), (inner, middle), (outer, 1), (inner, middle + 1), (outer, side)]
-    merged = []
-    for name, fingers in order:
-        if fingers == 0:
-            continue
-        if merged and merged[-1][0] == name:
-            merged[-1] = (name, merged[-1][1] + fingers)
-        else:
-            merged.append((name, fingers))
-    return merged
-
-
-def _cell_name(top, device, fingers):
-    kind = device["type"].split("_")[0]
-    width = f"{device['w']:.3f}".replace(".", "p")
-    length = f"{device['l']:.3f}".replace(".", "p")
-    return f"{top}_{kind}_w{width}_l{length}_nf{fingers}"
-
-
-def _tcl_path(path):
+def tcl_path(path):
     text = str(path)
     if any(character in text for character in "{}\\"):
         raise AndrosError(f"the path {text} cannot be passed to Magic")
     return "{" + text + "}"
-
-
-def gyrator_tcl(devices, gds_path, top="gyrator"):
-    """Return a Magic Tcl script that draws a gyrator cell named top and writes its GDS."""
-    if not NET_NAME.match(top):
-        raise AndrosError(f"{top!r} cannot name a cell")
-    nets = check_devices(devices)
-    cells = {}
-
-    def cell(name, fingers):
-        device = devices[name]
-        key = _cell_name(top, device, fingers)
-        cells[key] = (device["type"], MODELS[device["type"]], device["w"], device["l"], fingers)
-        return key
-
-    def segment(name, fingers):
-        device = devices[name]
-        return (f"{{cell {cell(name, fingers)} device {name} "
-                f"d {device['d']} g {device['g']} s {device['s']}}}")
-
-    def dummy(name):
-        return f"{{cell {cell(name, 1)} dummy 1}}"
-
-    def items(order):
-        entries = [dummy(order[0][0])]
-        entries += [segment(name, fingers) for name, fingers in order]
-        entries.append(dummy(order[-1][0]))
-        return " ".join(entries)
-
-    tail = [("MT", devices["MT"]["m"]), ("MC", devices["MC"]["m"])]
-    pair = centroid_order("MA", devices["MA"]["m"], "MB", devices["MB"]["m"])
-    load = centroid_order("MPP", devices["MPP"]["m"], "MPX", devices["MPX"]["m"])
-    rows = [
-        f"gyrator::row tail n {nets['VSS']} {{{items(tail)}}} {nets['X']} {nets['NB']}",
-        f"gyrator::row pair n {nets['VSS']} {{{items(pair)}}} {nets['P']} {nets['VR']}",
-        f"gyrator::row load p {nets['VDD']} {{{items(load)}}} {nets['PB']} {nets['PB']}",
-    ]
-
-    lines = [LIBRARY.strip("\n"), "", f"set gyrator::top {top}", "", "if {[catch {", "gyrator::setup"]
-    for key, (model, kind, width, length, fingers) in cells.items():
-        lines.append(f"gyrator::device {key} sky130_fd_pr__{model} {kind} {width:.3f} {length:.3f} {fingers}")
-    lines += rows
-    # a pair with an odd outer count has an outer piece at the centre of its
-    # row, right in the path of the other row's centre risers, so its net
-    # turns through a line of the upper channel
-    upper = [nets["X"]]
-    links = [
-        f"gyrator::link {nets['X']} {{pair ut}} {{upper hub}}",
-        f"gyrator::link {nets['X']} {{load ut}} {{upper hub}}",
-    ]
-    turns = []
-    if devices["MPP"]["m"] % 2:
-        upper.append(nets["P"])
-        links.append(f"gyrator::link {nets['P']} {{load ut}} {{upper hub}}")
-        turns.append(f"gyrator::link {nets['P']} {{pair tg}} {{upper hub}} merge")
-    else:
-        links.append(f"gyrator::link {nets['P']} {{load ut}} {{pair tg}}")
-    if devices["MA"]["m"] % 2:
-        upper.insert(0, nets["VDD"])
-        links.append(f"gyrator::link {nets['VDD']} {{pair ut}} {{upper hub}}")
-        turns.append(f"gyrator::link {nets['VDD']} {{load lt}} {{upper hub}} merge")
-    else:
-        links.append(f"gyrator::link {nets['VDD']} {{pair ut}} {{load lt}}")
-    links += turns
-    links += [
-        f"gyrator::link {nets['X']} {{tail tg}} {{upper hub}} merge",
-        f"gyrator::link {nets['S']} {{tail ut}} {{pair lt}}",
-        f"gyrator::link {nets['P']} {{tail ut}} {{pair tg}}",
-    ]
-    lines += [
-        f"gyrator::stack {{tail pair load}} {{{{lower {{}}}} {{upper {{{' '.join(upper)}}}}}}}",
-        "",
-        "# narrow pieces first, so that their risers keep the middle of their own devices",
-    ]
-    lines += links
-    lines += ["gyrator::finish", ""]
-    lines += [f"gyrator::pin {nets[port]} {{{where}}} {kind} {use}" for port, where, kind, use in PINS]
-    lines += [
-        "",
-        "select top cell",
-        f"gds write {_tcl_path(gds_path)}",
-        "} message]} {",
-        '    puts stderr "gyrator layout failed: $message"',
-        "    exit 1",
-        "}",
-        "quit -noprompt",
-        "",
-    ]
-    return "\n".join(lines)
 
 
 def read_devices(path, cell="gyrator"):
@@ -983,8 +776,8 @@ def read_devices(path, cell="gyrator"):
         for key in ("w", "l"):
             if key not in parameters:
                 raise AndrosError(f"{path}: device {name} has no {key.upper()}")
-            device[key] = _number(parameters[key], name, key)
-        fingers = _number(parameters.get("m", "1"), name, "m")
+            device[key] = number(parameters[key], name, key)
+        fingers = number(parameters.get("m", "1"), name, "m")
         if fingers != int(fingers):
             raise AndrosError(f"{path}: device {name} has m = {parameters['m']}, not a whole number")
         device["m"] = int(fingers)
@@ -994,12 +787,10 @@ def read_devices(path, cell="gyrator"):
     return devices
 
 
-def build(spice_path, gds_path, script_path, cell="gyrator"):
-    devices = read_devices(spice_path, cell)
+def run_magic(script, gds_path, script_path, what):
+    """Write a Magic Tcl script, run it in batch mode and return the GDS that it wrote."""
     gds_path = Path(gds_path).resolve()
     script_path = Path(script_path).resolve()
-    script = gyrator_tcl(devices, gds_path, cell)
-
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise AndrosError("PDK_ROOT is not set, so Magic's sky130A setup cannot be found")
@@ -1022,32 +813,13 @@ def build(spice_path, gds_path, script_path, cell="gyrator"):
         except FileNotFoundError:
             raise AndrosError("magic is not on the PATH") from None
         except subprocess.TimeoutExpired:
-            raise AndrosError("magic did not finish the gyrator layout within 600 s") from None
+            raise AndrosError(f"magic did not finish the {what} layout within 600 s") from None
     log = result.stdout + result.stderr
     script_path.with_suffix(".log").write_text(log)
     if result.returncode != 0:
-        lines = [line for line in log.splitlines() if "gyrator layout failed" in line or "Error" in line]
+        lines = [line for line in log.splitlines() if f"{what} layout failed" in line or "Error" in line]
         detail = lines[-1] if lines else f"exit status {result.returncode}"
         raise AndrosError(f"magic failed on {script_path}: {detail}")
     if not gds_path.is_file() or gds_path.stat().st_size == 0:
         raise AndrosError(f"magic ran but did not write {gds_path} (its log is {script_path.with_suffix('.log')})")
     return gds_path
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m andros.layout SCHEMATIC GDS (the cell is named after the GDS file)", file=sys.stderr)
-        return 2
-    cell = Path(argv[1]).stem
-    try:
-        gds_path = build(argv[0], argv[1], Path("build") / f"{cell}.tcl", cell)
-    except AndrosError as error:
-        print(f"andros.layout: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {gds_path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,5 @@
+import sys
+
+from andros.layout import main
+
+sys.exit(main())
