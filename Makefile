@@ -10,14 +10,19 @@ BENCHES := $(GYRATORS:%=benches/%.sp)
 WIRING := $(GYRATORS:%=cells/%.wiring.toml)
 EXTRACTED := $(GYRATORS:%=build/extracted/%.spice)
 ZTABLES := $(GYRATORS:%=andros/tables/%_z.csv)
-GENERATED := $(TABLES) $(NETLISTS) $(BENCHES) $(WIRING) $(ZTABLES) doc/sizing_tables.rst
+STUDIED := doc/sizing_tables.rst benches/sp.sp benches/arms.sp
+GENERATED := $(TABLES) $(NETLISTS) $(BENCHES) $(WIRING) $(ZTABLES) $(STUDIED)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SIZING := andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/engine.py andros/amplitudes.py \
 	andros/synth.py andros/shifter.py andros/passives.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2 \
 	andros/templates/shifter.spice.j2 andros/templates/refarm.spice.j2
 DRAWING := andros/layout/__init__.py andros/layout/library.py
 
-.PHONY: all install tables size synth threesource layouts wiring characterise study test check-generated clean
+# the layouts that hold gyrators, for the guard-ring and dummy check
+GUARDED := $(GYRATORS:%=build/gds/%.gds) build/gds/shifter.gds
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: all install tables size synth threesource layouts wiring characterise study layoutcheck test check-generated clean
 
 all: install tables size synth layouts
 
@@ -72,11 +77,16 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 characterise: $(EXTRACTED)
 	$(PYTHON) -m andros characterise $(DESIGN) --jobs $(JOBS)
 
-# trim, calibration decision, budgets and the two arms at vin_pk, from the committed tables
+# trim, calibration decision, budgets, the two arms at vin_pk and the sp and arms benches, from the committed tables
 study: $(EXTRACTED)
 	$(PYTHON) -m andros study $(DESIGN) --jobs $(JOBS)
 
-test: install
+# guard rings and end dummies of every gyrator pair, in KLayout's Python
+layoutcheck: $(GUARDED)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layoutcheck: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) andros/layoutcheck.py $(GUARDED)
+
+test: install layoutcheck
 	$(PYTHON) -m pytest -q
 
 # committed generated files must equal a fresh build

@@ -68,6 +68,9 @@ SECTIONS = {
     "hh": ("tt", "high", "high"),
     "hl": ("tt", "high", "low"),
     "lh": ("tt", "low", "high"),
+    # the locked ss and ff corners, whose resistors and capacitors sit at their high and low corners
+    "sshh": ("ss", "high", "high"),
+    "ffll": ("ff", "low", "low"),
 }
 
 # reported corners as library section and temperature
@@ -78,6 +81,8 @@ CORNERS = {
     "ff": ("ff", CORNER_CONDITIONS["ff"]["temp"]),
     "high": ("hh", NOMINAL_TEMPERATURE),
     "low": ("ll", NOMINAL_TEMPERATURE),
+    "ss_locked": ("sshh", CORNER_CONDITIONS["ss"]["temp"]),
+    "ff_locked": ("ffll", CORNER_CONDITIONS["ff"]["temp"]),
 }
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from andros import AndrosError, amplitudes, characterise, display_path, engine, gmid, gyrator, passives, sizing
+from andros import AndrosError, amplitudes, benches, characterise, display_path, engine, gmid, gyrator, passives
+from andros import shifter, sizing
 from andros import templates, waveform, write_all
 from andros import design as design_file
 from andros.design import CORNER_CONDITIONS, CORNERS
@@ -16,13 +17,15 @@ END_CODES = 1
 # instances of each role's cell in the shifter
 INSTANCES = {"ngd": 2, "tee": 1}
 # the plan's current lines other than the gyrators, mA, at their own worst corner; estimates until built
-OTHER_LINES = (("two buffers with duty-cycle correction", 1.0), ("detector", 0.2), ("bias and trim", 0.3),
-               ("margin", 0.5))
+BUFFER_LINE = "two buffers with duty-cycle correction"
+OTHER_LINES = ((BUFFER_LINE, 1.0), ("detector", 0.2), ("bias and trim", 0.3), ("margin", 0.5))
 CURRENT_LIMIT_MA = 5.0
 # largest change of a gyrator's inductance at its predicted amplitude, %
 LINEARITY_PCT = 1.0
 GYRATOR_LINE_MA = 3.0
 # the two-arm transient: settling, then whole periods of the window
+# kit corner of the passives at each locked corner (passives.CORNERS)
+LOCKED_PASSIVES = {"tt": "tt", "ss": "ss_locked", "ff": "ff_locked"}
 ARMS_SETTLE = 10e-9
 ARMS_WINDOW = 20e-9
 ARMS_STEP = 2e-12
@@ -39,6 +42,7 @@ def add_arguments(parser):
     parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted cell netlists")
     parser.add_argument("--runs", default="build/study", help="folder for the two-arm ngspice runs")
     parser.add_argument("--out", default="doc/sizing_tables.rst", help="generated tables for doc/sizing.rst")
+    parser.add_argument("--benches", default="benches", help="folder for the block benches sp.sp and arms.sp")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
 
 
@@ -212,23 +216,47 @@ def least_margin(values):
 
 # shifter with characterised ports
 
-def arm_response(synthesis, ports, frequency, c_load=0.0):
-    """S21 of the Q arm between R0 ports and the first NGD branch's inductor voltage over its input voltage."""
+def arm_response(synthesis, ports, frequency, c_load=0.0, values=None):
+    """S21 of the Q arm between R0 ports and the first NGD branch's inductor voltage over its input voltage.
+
+    values replaces the synthesis's passives role by role, and R0 under the key r0."""
     elements = {role: float(value) for role, value in synthesis.values.items() if role in engine.ROLE_SYMBOLS}
+    values = dict(values or {})
+    r0 = values.pop("r0", synthesis.target.r0)
+    elements.update(values)
 
     def inductor(port, inductance, f):
         return ports[port](port, inductance, f)
 
-    y, index = amplitudes._admittance_matrix(elements, synthesis.target.r0, c_load, frequency, inductor)
+    y, index = amplitudes._admittance_matrix(elements, r0, c_load, frequency, inductor)
     current = np.zeros(len(amplitudes.NODES), dtype=complex)
-    current[index["n1"]] = 1.0 / synthesis.target.r0
+    current[index["n1"]] = 1.0 / r0
     v = np.linalg.solve(y, current)
     return 2 * v[index["n3"]], v[index["b1"]] / v[index["n1"]]
 
 
-def residuals(synthesis, tables, roles, corner, scale, f_points, drive=None, reference=None, levels=None):
+def passives_at(mapped, corner):
+    """The shifter's passives and R0 on the kit's devices at a locked corner, as arm_response takes them.
+
+    R0 is on res_high_po in the block too, so it follows the resistor corner with RN."""
+    key = LOCKED_PASSIVES[corner]
+    try:
+        return {"ngd_r": mapped["RN"]["corners"][key], "ngd_c": mapped["CN"]["corners"][key],
+                "pgd_c": mapped["CS"]["corners"][key], "r0": mapped["R0"]["corners"][key]}
+    except KeyError as missing:
+        raise StudyError(f"no mapped passive value for {missing} at {corner}") from None
+
+
+def table_ports(tables, roles, corner, scale):
+    """Every port of the tee as its role's characterised cell, small-signal, at one corner and scale."""
+    return {key: TablePort(tables[role["cell"]], corner, scale, role["cell"])
+            for role in roles.values() for key in role["ports"]}
+
+
+def residuals(synthesis, tables, roles, corner, scale, f_points, drive=None, reference=None, levels=None,
+              values=None):
     """Phase, loss and decision of the Q arm with the characterised ports; with a drive, each port at its own
-    amplitude, as that drive's fraction of its role's loudest port."""
+    amplitude, as that drive's fraction of its role's loudest port. values replaces the passives and R0."""
     ports = {}
     for name, role in roles.items():
         loudest = max(levels.ports[key].v_pk for key in role["ports"]) if drive is not None else None
@@ -237,7 +265,7 @@ def residuals(synthesis, tables, roles, corner, scale, f_points, drive=None, ref
             ports[key] = TablePort(tables[role["cell"]], corner, scale, role["cell"], own)
     out = {}
     for frequency in f_points:
-        s21, decision = arm_response(synthesis, ports, frequency)
+        s21, decision = arm_response(synthesis, ports, frequency, values=values)
         out[frequency] = {"phase_deg": math.degrees(np.angle(s21)), "s21_db": 20 * math.log10(abs(s21)),
                           "decision_deg": math.degrees(np.angle(decision))}
     if reference is not None:
@@ -281,11 +309,11 @@ def reference_arm(r0, loss):
     return r0 * (1 - loss) / (1 + loss), 2 * r0 * loss / (1 - loss ** 2)
 
 
-def arms_jobs(design, synthesis, sized, codes, extracted, loss, library):
+def arms_jobs(design, synthesis, sized, codes, extracted, loss, library, kit):
+    """Two-arm runs at each corner's code, with the kit's passives and R0 at that corner."""
     jobs = []
     f0 = design["f0"]
     periods = math.floor(ARMS_WINDOW * f0)
-    series, shunt = reference_arm(design["r0"], loss)
     for corner in CORNERS:
         scale = codes[corner]["scale"]
         cells = []
@@ -299,13 +327,14 @@ def arms_jobs(design, synthesis, sized, codes, extracted, loss, library):
             cells.append({"role": name, "cell": entry["target"]["cell"], "bias": bias, "netlist": netlist.resolve(),
                           "ports": design["gyrator"]["roles"][name]["ports"], "tail": result["devices"]["MT"],
                           "load": result["devices"]["MPP"]})
-        values = synthesis.values
+        values = kit[corner]
+        series, shunt = reference_arm(values["r0"], loss)
         jobs.append({
             "name": f"arms_{corner}", "corner": corner, "library": library, "temp": CORNER_CONDITIONS[corner]["temp"],
-            "vddf": CORNER_CONDITIONS[corner]["vdd"] - design["vddf_drop"], "cells": cells, "r0": design["r0"],
+            "vddf": CORNER_CONDITIONS[corner]["vdd"] - design["vddf_drop"], "cells": cells, "r0": values["r0"],
             "source": design["vin_pk"] * design["shifter"]["drive"], "f0": f0, "f_low": design["f_low"],
-            "f_high": design["f_high"], "c_load": design["c_load"], "rn": float(values["ngd_r"]),
-            "cn": float(values["ngd_c"]), "cs": float(values["pgd_c"]), "series": series, "shunt": shunt,
+            "f_high": design["f_high"], "c_load": design["c_load"], "rn": values["ngd_r"],
+            "cn": values["ngd_c"], "cs": values["pgd_c"], "series": series, "shunt": shunt,
             "start": ARMS_SETTLE, "stop": ARMS_SETTLE + periods / f0 + ARMS_STEP, "periods": periods,
             "step": ARMS_STEP,
         })
@@ -443,6 +472,11 @@ def render(study, design_path):
                           _f(row["greatest_deg"], 2), f"{row['h2_pct']['ia']:.2f} / {row['h2_pct']['qa']:.2f}",
                           f"{row['h3_pct']['ia']:.3f} / {row['h3_pct']['qa']:.3f}",
                           f"{row['v1_mv']['ia']:.1f} / {row['v1_mv']['qa']:.1f}"] for row in study["arms"]]))
+    parts.append(_table("Shifter S21 at f0 from the characterised gyrators at each corner's code",
+                        ["corner", "synthesis passives, dB", "deg", "kit passives at the corner, dB", "deg"],
+                        [[corner, _f(row["synthesis"]["s21_db"], 2), _f(row["synthesis"]["s21_deg"], 2),
+                          _f(row["kit"]["s21_db"], 2), _f(row["kit"]["s21_deg"], 2)]
+                         for corner, row in study["prediction"].items()]))
     parts.append(_table("Passive elements on the kit's devices", ["element", "target", "device", "geometry, um",
                         "tt", "high", "low"],
                         [[name, row["target"], row["device"], row["geometry"], row["tt"], row["high"], row["low"]]
@@ -453,7 +487,7 @@ def render(study, design_path):
 def run(args):
     if args.jobs < 1:
         raise StudyError("--jobs must be 1 or more")
-    design = design_file.load(args.design, needs=("gyrator", "shifter"))
+    design = design_file.load(args.design, needs=("gyrator", "shifter", "refarm"))
     tables = gyrator.load_tables()
     synthesis, levels, sized = sizing.size_roles(design, tables)
     roles = design["gyrator"]["roles"]
@@ -464,18 +498,29 @@ def run(args):
     study = {"amplitudes": amplitudes.table(levels)}
     study["linearity"] = [row for cell, table in rows.items() for row in linearity(table, cell)]
 
-    # trim: the calibration sets the common code from the first NGD branch
-    needed = {corner: {name: needed_scale(rows[entry["target"]["cell"]], corner, entry["target"]["l_target"], f0,
+    # passives of the shifter, its terminations and the reference arm on the kit's devices
+    shunt, series = shifter.attenuator(design["r0"], design["refarm"]["s21_db"])
+    mapped = passives.map_elements({"RN": float(synthesis.values["ngd_r"]), "CN": float(synthesis.values["ngd_c"]),
+                                    "CS": float(synthesis.values["pgd_c"]), "R0": design["r0"], "RP": shunt,
+                                    "RS": series})
+    kit = {corner: passives_at(mapped, corner) for corner in CORNERS}
+
+    # trim: each inductor must resonate with its own MIM as drawn, so the target follows the capacitor corner
+    capacitor = {"ngd": "ngd_c", "tee": "pgd_c"}
+    targets = {corner: {name: entry["target"]["l_target"] * float(synthesis.values[capacitor[name]])
+                        / kit[corner][capacitor[name]] for name, entry in sized.items()} for corner in CORNERS}
+    needed = {corner: {name: needed_scale(rows[entry["target"]["cell"]], corner, targets[corner][name], f0,
                                           entry["target"]["cell"]) for name, entry in sized.items()}
               for corner in CORNERS}
     scales, ratio = trim_steps({corner: needed[corner]["ngd"] for corner in CORNERS})
     study["trim"] = {"first": scales[0], "ratio": ratio, "scales": scales}
 
     # calibration: the decision over every code, and the threshold that it has at each corner's needed scale
-    study["decision"] = {corner: [residuals(synthesis, rows, roles, corner, scale, [f0])[f0]["decision_deg"]
+    study["decision"] = {corner: [residuals(synthesis, rows, roles, corner, scale, [f0],
+                                            values=kit[corner])[f0]["decision_deg"]
                                   for scale in scales] for corner in CORNERS}
-    at_needed = {corner: residuals(synthesis, rows, roles, corner, needed[corner]["ngd"], [f0])[f0]["decision_deg"]
-                 for corner in CORNERS}
+    at_needed = {corner: residuals(synthesis, rows, roles, corner, needed[corner]["ngd"], [f0],
+                                   values=kit[corner])[f0]["decision_deg"] for corner in CORNERS}
     threshold = decision_threshold(at_needed)
     study["threshold"] = {"deg": threshold, "at_needed_deg": at_needed}
     study["decision_monotonic"] = {corner: monotonic(values) for corner, values in study["decision"].items()}
@@ -487,18 +532,21 @@ def run(args):
             cell = entry["target"]["cell"]
             port = TablePort(rows[cell], corner, scales[code], cell)
             inductance = port("", 0.0, f0).imag / (2 * math.pi * f0)
-            errors[name] = (inductance / entry["target"]["l_target"] - 1) * 100
+            errors[name] = (inductance / targets[corner][name] - 1) * 100
         codes[corner] = {"needed": needed[corner], "nearest": nearest_code(scales, needed[corner]["ngd"]),
-                         "code": code, "scale": scales[code], "l_error_pct": errors}
+                         "code": code, "scale": scales[code], "l_error_pct": errors,
+                         "l_target_nh": {name: value * 1e9 for name, value in targets[corner].items()}}
     study["codes"] = codes
 
-    # residuals at the calibrated codes, against the nominal loss of the synthesis that the reference arm matches
-    nominal = synthesis.figures["s21_f0_db"]
+    # residuals at the calibrated codes, against the loss that the reference arm is drawn for
+    nominal = design["refarm"]["s21_db"]
     points = {"f_low": design["f_low"], "f0": f0, "f_high": design["f_high"]}
     study["residuals"] = {}
     for corner in CORNERS:
-        small = residuals(synthesis, rows, roles, corner, codes[corner]["scale"], points.values(), None, nominal)
-        large = residuals(synthesis, rows, roles, corner, codes[corner]["scale"], [f0], 1.0, nominal, levels)
+        small = residuals(synthesis, rows, roles, corner, codes[corner]["scale"], points.values(), None, nominal,
+                          values=kit[corner])
+        large = residuals(synthesis, rows, roles, corner, codes[corner]["scale"], [f0], 1.0, nominal, levels,
+                          values=kit[corner])
         study["residuals"][corner] = {
             "small": {key: small[value] for key, value in points.items()},
             "small_imbalance_db": max((v["imbalance_db"] for v in small.values()), key=abs),
@@ -532,8 +580,15 @@ def run(args):
     worst = max(gyrators, key=lambda corner: gyrators[corner])
     study["budget"] = [{"line": "three gyrators", "corners": gyrators, "ma": gyrators[worst], "corner": worst,
                         "source": "characterised at each corner's code"}]
-    study["budget"] += [{"line": line, "corners": {}, "ma": value, "corner": "its own worst",
-                         "source": "the plan's estimate"} for line, value in OTHER_LINES]
+    # the gyrators' excess over their line comes out of the buffers' line, never out of the margin
+    excess = max(gyrators[worst] - GYRATOR_LINE_MA, 0.0)
+    for line, value in OTHER_LINES:
+        source = "the plan's estimate"
+        if line == BUFFER_LINE and excess > 0:
+            value -= excess
+            source = f"the plan's estimate less the gyrators' {excess:.2f} mA over their {GYRATOR_LINE_MA:g} mA"
+        study["budget"].append({"line": line, "corners": {}, "ma": value, "corner": "its own worst",
+                                "source": source})
     study["budget"].append({"line": "total", "corners": {}, "ma": sum(row["ma"] for row in study["budget"]),
                             "corner": "", "source": f"limit {CURRENT_LIMIT_MA:g} mA"})
 
@@ -547,9 +602,7 @@ def run(args):
         study["headroom"][entry["target"]["cell"]] = {"corner": least, "mv": margins[least] * 1e3, "stack": where,
                                                        "ss_mv": margins["ss"] * 1e3}
 
-    # passives of the shifter and its terminations
-    mapped = passives.map_elements({"RN": float(synthesis.values["ngd_r"]), "CN": float(synthesis.values["ngd_c"]),
-                                    "CS": float(synthesis.values["pgd_c"]), "R0": design["r0"]})
+    # passives as mapped
     study["passives"] = {}
     for name, row in mapped.items():
         unit = "ohm" if name.startswith("R") else "fF"
@@ -561,9 +614,21 @@ def run(args):
             **{key: f"{row['corners'][key] * factor:.1f}" for key in ("tt", "high", "low")},
         }
 
+    # the shifter's S21 at f0 between ideal R0 ports, as the sp bench measures it, from the characterised gyrators
+    # with the synthesis's passives and with the kit's at the locked corner
+    study["prediction"] = {}
+    for corner in CORNERS:
+        ports = table_ports(rows, roles, corner, codes[corner]["scale"])
+        drawn = {key: value for key, value in kit[corner].items() if key != "r0"}
+        study["prediction"][corner] = {}
+        for label, values in (("synthesis", None), ("kit", drawn)):
+            s21, _ = arm_response(synthesis, ports, f0, 0.0, values)
+            study["prediction"][corner][label] = {"s21_db": 20 * math.log10(abs(s21)),
+                                                  "s21_deg": math.degrees(np.angle(s21))}
+
     # two arms at vin_pk with the extracted gyrators
     loss = 10 ** (nominal / 20)
-    jobs = arms_jobs(design, synthesis, sized, codes, args.extracted, loss, gmid.library_path())
+    jobs = arms_jobs(design, synthesis, sized, codes, args.extracted, loss, gmid.library_path(), kit)
     folders = [Path(args.runs) / job["name"] for job in jobs]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         study["arms"] = list(pool.map(simulate_arms, jobs, folders))
@@ -571,7 +636,10 @@ def run(args):
     text = render(study, display_path(design["path"]))
     report = json.dumps(study, indent=2, default=lambda value: [value.real, value.imag]
                         if isinstance(value, complex) else str(value)) + "\n"
-    write_all({Path(args.out): text, Path(args.runs) / "study.json": report})
+    outputs = {Path(args.out): text, Path(args.runs) / "study.json": report}
+    for name, deck in benches.render(design, sized, codes, tables).items():
+        outputs[Path(args.benches) / f"{name}.sp"] = deck
+    write_all(outputs)
     print(f"trim: first scale {scales[0]:.4f}, ratio {ratio:.4f} a code")
     for corner, values in codes.items():
         print(f"{corner}: calibrated code {values['code']} (nearest to the needed scale {values['nearest']}), "

@@ -96,3 +96,21 @@ def test_needed_section_missing_fails(tmp_path):
     path.write_text(DESIGN.read_text().replace("[shifter", "[other"))
     with pytest.raises(DesignError, match="missing section \\[shifter\\]"):
         design.load(path, needs=("shifter",))
+
+
+@pytest.mark.parametrize("new, words", [
+    ("s21_db = 0.0", "must be below 0"),
+    ("s21_db = -40.0", "must be above -40"),
+    ("s21_db = \"-7.63\"", "must be a number"),
+    ("loss_db = -7.63", "unknown field 'loss_db'"),
+])
+def test_reference_arm_loss_is_checked(tmp_path, new, words):
+    path = _edited(tmp_path, "s21_db = -7.63", new)
+    with pytest.raises(DesignError, match=words):
+        design.load(path, needs=("refarm",))
+
+
+def test_reference_arm_section_is_needed_by_the_sizing(tmp_path):
+    path = _edited(tmp_path, "[refarm]\ns21_db = -7.63", "")
+    with pytest.raises(DesignError, match=r"missing section \[refarm\]"):
+        design.load(path, needs=("gyrator", "shifter", "refarm"))
