@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, and D13 to D17 from a review of the changed plan. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
+Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, D13 to D17 from a review of the changed plan, and D18 from the study of the shifter's passives at the locked corners. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - The I/Q phase at f0 is stationary in the common inductance scale, so an XOR of I and Q reads "above 90 degrees" at both ss and ff and drives one corner to the wrong end of the trim.
      - high
      - The detector compares the first NGD branch's inductor voltage with its input voltage, 90 degrees at resonance and monotonic in the scale.
-     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With gyrator Q of 5 to 8 the decision is 78.7 to 81.8 degrees at the needed scale, not 90, so the study sets the threshold to 80.26 degrees, which picks the code nearest the needed scale at every corner. ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell and the cal bench are pending (``andros:cell:detector``, ``andros:calibration``).
+     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With gyrator Q of 5 to 8 and the kit's passives at each corner the decision is 77.1 to 82.4 degrees at the needed scale, not 90, so the study sets the threshold to 79.77 degrees, which picks the code nearest the needed scale at every corner. ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell and the cal bench are pending (``andros:cell:detector``, ``andros:calibration``).
    * - D2
      - Loop delay gives the gyrator a series resistance of about -omega^2 L tau, so Re Z can fall below zero and phase_f0 fails.
      - high
@@ -34,7 +34,7 @@ Findings of the first review
      - At R0 = 50 ohm the gyrator bias is below its port signal current, so the output device cuts off.
      - high
      - R0 of about 400 ohm, and the output device biased at 1.5 times the peak inductor current or more at every corner's bias.
-     - The sizing refuses an output current below 1.5 times the peak at any corner's bias, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``, and ``tests/test_sizing.py`` checks both cells at every corner. The study's budget table gives 2.97 mA for the three gyrators at ss against the 3.0 mA line (the run of ``.ci/run`` named in ``doc/sizing.rst``). The current row is not built yet (``quadgen:spec:current``).
+     - The sizing refuses an output current below 1.5 times the peak at any corner's bias, with ``tests/test_gyrator_rules.py::test_output_current_just_under_ratio_fails``, and ``tests/test_sizing.py`` checks both cells at every corner. The study's budget table gives 3.19 mA for the three gyrators at ss, 0.19 mA over the 3.0 mA line, which the buffers' line gives up (the run of ``.ci/run`` named in ``doc/sizing.rst``). The current row is not built yet (``quadgen:spec:current``).
    * - D5
      - A stacked grounded gyrator needs 1.88 V and does not bias on the filtered rail at ss.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - Four linear bits are too coarse over the raw corner span of the inductance.
      - high
      - Constant-gm bias on res_high_po and ratioed steps.
-     - The study sets 16 ratioed steps of 3.93 % in bias over the characterised span of 0.831 to 1.371, one code inside each end, and gives the worst residual (+3.2 % on the NGD inductors and +3.6 % on the tee at tt) with the phase and imbalance it leaves (88.72 to 90.07 degrees over the band, at most 0.64 dB) (the run of ``.ci/run`` named in ``doc/sizing.rst``). The trim cell and the cal bench are pending (``andros:cell:trimdac``, ``quadgen:spec:phase_band_*``).
+     - The study sets 16 ratioed steps of 5.00 % in bias over the characterised span of 0.779 to 1.469, which includes the MIM's corner (D18), one code inside each end, and gives the worst residual (+3.7 % on the NGD inductors and +4.1 % on the tee at tt) with the phase and imbalance it leaves (87.19 to 91.38 degrees over the band, at most 0.42 dB) (the run of ``.ci/run`` named in ``doc/sizing.rst``). The trim cell and the cal bench are pending (``andros:cell:trimdac``, ``quadgen:spec:phase_band_*``).
    * - D10
      - The CI run overruns 60 minutes.
      - medium
@@ -87,32 +87,37 @@ Later findings
      - The first extracted gyrator compresses at the clock's own amplitude: its port phase moved from 47.0 degrees in AC to 29.3 degrees at 0.136 V, so the three inductors compress unequally.
      - high
      - The engine reports each port's amplitude, the cells are characterised by their describing function in their own branch, and the drive is set so that each inductance stays within 1 % at its predicted amplitude.
-     - The rows ``gyrator_ngd_lin`` and ``gyrator_tee_lin`` give 0.54 % and 0.39 % at ff, the worst corner, and the characterisation tables give the change at every corner and drive ({RUN}). ``tests/test_amplitudes.py`` holds an NGD amplitude to a hand calculation, and ``tests/test_characterise.py`` holds the describing function to the AC impedance at the smallest drive.
+     - The rows ``gyrator_ngd_lin`` and ``gyrator_tee_lin`` give 0.54 % and 0.39 % at ff, the worst corner, and the characterisation tables give the change at every corner and drive (the run of ``.ci/run`` named in ``doc/sizing.rst``). ``tests/test_amplitudes.py`` holds an NGD amplitude to a hand calculation, and ``tests/test_characterise.py`` holds the describing function to the AC impedance at the smallest drive.
    * - D13
      - A self-biased inverter buffer fed two exact quadrature sines gave 87.7/92.3 degrees at tt and 84.7/95.3 at ff, so phase_f0 fails with a perfect shifter.
      - high
      - A duty-cycle correction loop in each buffer and the phase at the midpoint of each output's own swing.
-     - Not built yet (``andros:cell:sibuf``). The buffers now see 6.3 and 6.6 mV at tt, not 52 mV, because of the lower drive (``doc/sizing.rst``).
+     - Not built yet (``andros:cell:sibuf``). The buffers now see 6.6 and 6.4 to 6.7 mV, not 52 mV, because of the lower drive (``doc/sizing.rst``).
    * - D14
      - The single output device makes second harmonic at 1.5 times its peak current, and strong inversion alone would not fit the current line.
      - high
      - Chosen in the sizing study: the drive is lowered by a divider common to both arms, and each cell keeps the output current that its inductance needs, 13.75 times its peak current. A complementary output stage was tried in the nodal model and left the NGD port past its self-resonance.
-     - The characterisation in each cell's own branch gives 0.6 to 2.2 % second harmonic at the port at the drive from f_low to f_high, and the two-arm run gives 1.1 to 2.1 % on qa ({RUN}).
+     - The characterisation in each cell's own branch gives 0.6 to 2.2 % second harmonic at the port at the drive from f_low to f_high, and the two-arm run gives 1.1 to 2.0 % on qa (the run of ``.ci/run`` named in ``doc/sizing.rst``).
    * - D15
      - A harmonic limit at the port through 400 ohm is the wrong place, and the second harmonic alone moves the Q edges in opposite directions.
      - medium
      - Each cell is characterised in its own branch, and the four-edge phase of the two arms at 50 % duty is held within 0.3 degree of the AC phase.
-     - The study's two-arm run with the extracted gyrators gives differences of +0.001, -0.007 and -0.052 degree at tt, ss and ff ({RUN}). ``tests/test_waveform.py`` shows that a second harmonic alone leaves the 50 % crossings on the fundamental's and that a third harmonic shifts both edges.
+     - The study's two-arm run with the extracted gyrators gives differences of +0.003, -0.046 and +0.157 degree at tt, ss and ff (the run of ``.ci/run`` named in ``doc/sizing.rst``). ``tests/test_waveform.py`` shows that a second harmonic alone leaves the 50 % crossings on the fundamental's and that a third harmonic shifts both edges.
    * - D16
      - The current was budgeted at ss, but class-A buffers draw most at ff.
      - high
      - Every line of the budget is held at its own worst corner.
-     - The study's budget table takes the gyrators at their worst corner, ss, from the characterised supply currents at each corner's code, and marks the other lines as the plan's estimates ({RUN}).
+     - The study's budget table takes the gyrators at their worst corner, ss, from the characterised supply currents at each corner's code, and marks the other lines as the plan's estimates (the run of ``.ci/run`` named in ``doc/sizing.rst``).
    * - D17
      - Ripple moves the four-edge phase through the buffers' self-bias, and the filter alone would fill the area.
      - medium
      - The buffers' correction loop tracks the rail, and the filter is sized from the buffers' measured ripple sensitivity.
      - Not built yet (``andros:cell:sibuf``, ``andros:cell:railfilt``, ``quadgen:spec:ripple``).
+   * - D18
+     - A trim span set from the inductance alone (scales 0.80 to 1.43) leaves out the MIM's corner. At the locked ss corner the MIM is 13.8 % high, the detector's decision stays below its threshold at code 15, and the Q arm reads 86.75 degrees at f_high against the 87-degree band row of the arms.
+     - high
+     - Each inductor's target at a corner is the synthesised inductance times the synthesised capacitance over the kit's capacitance there, so the span covers 0.779 to 1.469 in steps of 5.00 %. The gyrators then draw 3.19 mA at ss, and the 0.19 mA over their line comes out of the buffers' line.
+     - The study's trim and budget tables with the kit's passives at each locked corner (``doc/sizing.rst``), ``tests/test_study.py::test_passives_at_the_locked_corners``, and the arms bench at ss on the extracted shifter and reference arm (``doc/shifter.rst``).
 
 Cases of the second review
 --------------------------

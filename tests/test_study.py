@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from andros import amplitudes, engine, study
+from andros import amplitudes, engine, passives, study
 from andros.study import StudyError
 
 F0 = 1.9e9
@@ -224,3 +224,28 @@ def test_describing_ratio_refuses_a_scale_outside_its_transients():
     assert study.describing_ratio(rows, "tt", 1.0, F0, 1.0, "cell") == pytest.approx(complex(30, 260) / complex(30, 250))
     with pytest.raises(StudyError, match="outside the characterised"):
         study.describing_ratio(rows, "tt", 1.2, F0, 1.0, "cell")
+
+
+def test_scaling_every_impedance_together_leaves_the_response(ideal):
+    # resistors and R0 up by k, capacitors down by k and inductors up by k: the same network at k times the level
+    k = 1.2
+    values = {"ngd_r": float(ideal.values["ngd_r"]) * k, "ngd_c": float(ideal.values["ngd_c"]) / k,
+              "pgd_c": float(ideal.values["pgd_c"]) / k, "r0": ideal.target.r0 * k}
+    for f in (1.85e9, F0, 1.95e9):
+        s21, decision = study.arm_response(ideal, _ideal_ports(k, k), f, values=values)
+        base, at = study.arm_response(ideal, _ideal_ports(), f)
+        assert s21 == pytest.approx(base, rel=1e-9) and decision == pytest.approx(at, rel=1e-9)
+    # R0 alone moves it
+    s21, _ = study.arm_response(ideal, _ideal_ports(), F0, values={"r0": ideal.target.r0 * k})
+    assert abs(s21 - study.arm_response(ideal, _ideal_ports(), F0)[0]) > 1e-3
+
+
+def test_passives_at_the_locked_corners():
+    mapped = passives.map_elements({"RN": 296.2, "CN": 177.6e-15, "CS": 321.1e-15, "R0": 400.0})
+    tt, ss, ff = (study.passives_at(mapped, corner) for corner in ("tt", "ss", "ff"))
+    # the locked ss corner is the high resistors and capacitors at 100 C, ff the low ones at -40 C
+    assert ss["r0"] == pytest.approx(470.5, abs=0.5) and ff["r0"] == pytest.approx(334.5, abs=0.5)
+    assert ss["ngd_c"] / tt["ngd_c"] == pytest.approx(1.138, abs=0.002)
+    assert ff["pgd_c"] < tt["pgd_c"] < ss["pgd_c"]
+    with pytest.raises(StudyError, match="no mapped passive value for 'CS'"):
+        study.passives_at({key: value for key, value in mapped.items() if key != "CS"}, "tt")

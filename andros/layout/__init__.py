@@ -2,12 +2,12 @@ import sys
 from pathlib import Path
 
 from andros import AndrosError
-from andros.layout import gyrator
+from andros.layout import gyrator, refarm, shifter
 from andros.layout.gyrator import centroid_order, gyrator_tcl
 from andros.layout.library import read_devices
 
 # each cell's own drawing, by the start of its name
-BUILDERS = (("gyrator", gyrator.build),)
+BUILDERS = (("gyrator", gyrator.build), ("refarm", refarm.build), ("shifter", shifter.build))
 
 
 def builder(cell):

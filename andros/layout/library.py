@@ -1,16 +1,19 @@
+import math
 import os
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
-from andros import AndrosError
+from andros import AndrosError, passives
 
 # the kit's generator centres every finger on its origin, so a width or
 # length must halve onto the 5 nm grid
 GRID = 0.01
 
 NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+RESISTOR_MODELS = {model: width for width, model in passives.RESISTOR_WIDTHS.items()}
 
 # rows, rings and routing, run inside Magic
 # Every coordinate is in Magic's internal units (5 nm) and is taken from the
@@ -714,6 +717,326 @@ proc layout::pin {name where class use} {
 }
 """
 
+# Cells assembled from placed cells, kit passives and wiring, run inside
+# Magic after LIBRARY. A placed cell keeps its own coordinates, and a box
+# of it is carried to the top cell through its origin and orientation.
+ASSEMBLY = r"""
+namespace eval layout {
+    variable instances [dict create]
+}
+
+# Neighbouring MIMs keep their bottom plates mim_space apart, because capm.2b
+# asks 1.2 um between the plates and capm.11 keeps a capm 1.34 um from the
+# other plate's metal3, which the 0.2 um plate margin brings to 1.14 um.
+proc layout::setup_assembly {} {
+    variable rule
+    foreach {name value} {
+        via3 0.32 via3_end 0.19 surround 0.1 wire 0.4 pin 0.5 space 1.0 mim_space 1.4
+    } {
+        dict set rule $name [um $value]
+    }
+}
+
+# a cell read from its own GDS, which Magic writes back unchanged
+proc layout::read_cell {cell path ports} {
+    variable cells
+    gds readonly true
+    gds read $path
+    if {[cellname list exists $cell] eq 0} {
+        error "$path holds no cell $cell"
+    }
+    load $cell
+    snap internal
+    select top cell
+    set bbox [select bbox]
+    select clear
+    set found [dict create]
+    foreach port $ports {
+        set layer [goto $port]
+        if {$layer eq ""} {
+            error "cell $cell has no label $port"
+        }
+        dict set found $port [dict create layer $layer box [box values]]
+    }
+    dict set cells $cell [dict create bbox $bbox ports $found]
+}
+
+# kit resistor with metal1 on every side of its guard ring
+# The ring's contact strips are kept to 80 % of each side, since full strips
+# meet at the corners closer than mcon.2 allows.
+proc layout::resistor {cell model w l} {
+    variable cells
+    variable far
+    load $cell
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] [list \
+        w $w l $l m 1 nx 1 guard 1 viagl 80 viagr 80 viagt 80 viagb 80]]
+    snap internal
+    select top cell
+    set bbox [select bbox]
+    select clear
+    lassign [measure xpc -$far -$far $far $far] x1 y1 x2 y2
+    set metal m1,mcon,via1
+    dict set cells $cell [dict create bbox $bbox \
+        top [measure $metal $x1 1 $x2 $y2] \
+        bottom [measure $metal $x1 $y1 $x2 -1] \
+        sides [list \
+            [measure $metal -$far -$far [expr {$x1 - 1}] $far] \
+            [measure $metal [expr {$x2 + 1}] -$far $far $far] \
+            [measure $metal $x1 [expr {$y2 + 1}] $x2 $far] \
+            [measure $metal $x1 -$far $x2 [expr {$y1 - 1}]]]]
+}
+
+# kit MIM capacitor: top plate on metal4 over the capm, bottom plate on metal3
+proc layout::mim {cell model w l} {
+    variable cells
+    variable far
+    load $cell
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] [list \
+        w $w l $l nx 1 ny 1]]
+    snap internal
+    select top cell
+    set bbox [select bbox]
+    select clear
+    set cap [measure mimcap,mimcc -$far -$far $far $far]
+    dict set cells $cell [dict create bbox $bbox \
+        top [measure m4,mimcc {*}$cap] \
+        bottom [measure m3,via3 -$far -$far $far $far]]
+}
+
+# placed cells
+proc layout::put {name cell x y {orientation 0}} {
+    variable instances
+    box values $x $y $x $y
+    if {$orientation eq "0"} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell $orientation child 0 0 parent $x $y
+    }
+    identify $name
+    select clear
+    dict set instances $name [dict create cell $cell x $x y $y orientation $orientation]
+}
+
+proc layout::turn {orientation x y} {
+    switch -- $orientation {
+        0 {return [list $x $y]}
+        h {return [list [expr {-$x}] $y]}
+        v {return [list $x [expr {-$y}]]}
+        90 {return [list $y [expr {-$x}]]}
+        270 {return [list [expr {-$y}] $x]}
+        90h {return [list [expr {-$y}] [expr {-$x}]]}
+    }
+    error "orientation $orientation is not handled"
+}
+
+proc layout::at {name box} {
+    variable instances
+    set instance [dict get $instances $name]
+    lassign $box x1 y1 x2 y2
+    lassign [turn [dict get $instance orientation] $x1 $y1] u1 v1
+    lassign [turn [dict get $instance orientation] $x2 $y2] u2 v2
+    set x [dict get $instance x]
+    set y [dict get $instance y]
+    return [list [expr {$x + min($u1, $u2)}] [expr {$y + min($v1, $v2)}] \
+        [expr {$x + max($u1, $u2)}] [expr {$y + max($v1, $v2)}]]
+}
+
+# a box mirrored about the centre line x = 0
+proc layout::flip {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+}
+
+# a stored box of a placed cell, in the top cell's coordinates
+proc layout::part {name args} {
+    variable cells
+    variable instances
+    return [at $name [dict get $cells [dict get $instances $name cell] {*}$args]]
+}
+
+# an origin that puts a cell's box edge at a given place
+proc layout::origin {cell key orientation side value} {
+    variable cells
+    lassign [dict get $cells $cell $key] x1 y1 x2 y2
+    lassign [turn $orientation $x1 $y1] u1 v1
+    lassign [turn $orientation $x2 $y2] u2 v2
+    switch -- $side {
+        left {return [expr {$value - min($u1, $u2)}]}
+        right {return [expr {$value - max($u1, $u2)}]}
+        bottom {return [expr {$value - min($v1, $v2)}]}
+        top {return [expr {$value - max($v1, $v2)}]}
+        centre {return [expr {$value - ($u1 + $u2) / 2}]}
+    }
+    error "side $side is not handled"
+}
+
+# the side of a placed resistor's guard ring that faces where
+proc layout::side {name where} {
+    variable cells
+    variable instances
+    set best ""
+    foreach box [dict get $cells [dict get $instances $name cell] sides] {
+        lassign [at $name $box] x1 y1 x2 y2
+        switch -- $where {
+            left {set key [expr {$x1 + $x2}]}
+            right {set key [expr {-($x1 + $x2)}]}
+            bottom {set key [expr {$y1 + $y2}]}
+            top {set key [expr {-($y1 + $y2)}]}
+            default {error "side $where is not handled"}
+        }
+        if {$best eq "" || $key < [lindex $best 0]} {
+            set best [list $key [list $x1 $y1 $x2 $y2]]
+        }
+    }
+    return [lindex $best 1]
+}
+
+# probes, which see the paint of every cell below the edit cell once it is expanded
+proc layout::present {types x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    select clear
+    select area $types
+    set found [llength [lindex [what -list] 0]]
+    select clear
+    return [expr {$found > 0}]
+}
+
+proc layout::walk {types x y dx dy} {
+    variable far
+    set count 0
+    while {[present $types $x $y [expr {$x + 1}] [expr {$y + 1}]]} {
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+        if {[incr count] > $far} {
+            error "paint of $types runs on without end"
+        }
+    }
+    return [list [expr {$x - $dx}] [expr {$y - $dy}]]
+}
+
+# via2 landings on a port's metal2 piece, each as its x and the top of its metal3 riser
+proc layout::landings {cell port} {
+    variable cells
+    load $cell
+    snap internal
+    lassign [dict get $cells $cell ports $port box] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    set piece m2,via1,via2
+    set riser m3,via2,via3
+    set lo [lindex [walk $piece $x $y -2 0] 0]
+    set hi [lindex [walk $piece $x $y 2 0] 0]
+    set result {}
+    set start ""
+    for {set x $lo} {$x <= $hi + 2} {incr x 2} {
+        set hit [expr {$x <= $hi && [present via2 $x $y [expr {$x + 1}] [expr {$y + 1}]]}]
+        if {$hit && $start eq ""} {
+            set start $x
+        } elseif {!$hit && $start ne ""} {
+            set centre [expr {($start + $x - 2) / 2}]
+            lappend result [list $centre [lindex [walk $riser $centre $y 0 2] 1]]
+            set start ""
+        }
+    }
+    if {![llength $result]} {
+        error "port $port of $cell has no via2 on its piece"
+    }
+    return $result
+}
+
+# metal3 from a port's metal2 piece of a placed cell down to level bottom, on
+# the first free column from the given end of the piece (low, high or centre,
+# in the cell's own coordinates), so mirrored cells get mirrored columns
+proc layout::column {name port bottom order} {
+    variable cells
+    variable instances
+    variable rule
+    set cell [dict get $instances $name cell]
+    lassign [dict get $cells $cell ports $port box] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    set half [expr {[dict get $rule riser] / 2}]
+    set reach [expr {$half + [dict get $rule riser_space]}]
+    set edge [expr {[dict get $rule via2] / 2 + [dict get $rule margin]}]
+    set lo [expr {$x1 + $edge}]
+    set hi [expr {$x2 - $edge}]
+    set step [dict get $rule step]
+    set candidates {}
+    switch -- $order {
+        low {
+            for {set x $lo} {$x <= $hi} {incr x $step} {lappend candidates $x}
+        }
+        high {
+            for {set x $hi} {$x >= $lo} {incr x -$step} {lappend candidates $x}
+        }
+        centre {
+            set middle [expr {($lo + $hi) / 2}]
+            for {set k 0} {$middle - $k * $step >= $lo} {incr k} {
+                lappend candidates [expr {$middle - $k * $step}]
+                if {$k > 0 && $middle + $k * $step <= $hi} {
+                    lappend candidates [expr {$middle + $k * $step}]
+                }
+            }
+        }
+        default {error "column order $order is not handled"}
+    }
+    foreach x $candidates {
+        lassign [at $name [list $x $y $x $y]] column level
+        if {[present m3,via2,via3 [expr {$column - $reach}] [expr {$bottom - $reach}] \
+                [expr {$column + $reach}] [expr {$level + $reach}]]} continue
+        square via2 $column $level [dict get $rule via2]
+        rect m3 [expr {$column - $half}] $bottom [expr {$column + $half}] [expr {$level + $half}]
+        return [list [expr {$column - $half}] $bottom [expr {$column + $half}] \
+            [expr {$bottom + [dict get $rule pin]}]]
+    }
+    error "no free metal3 column from port $port of $name down to the cell edge"
+}
+
+# contacts from metal level "from" up to level "to" over box, each metal grown
+# by the surround, since a contact alone does not enclose a stacked one
+# Magic centres the cuts in a contact and rounds an odd remainder to one side,
+# so the box is trimmed to an even size at its edge away from the centre line,
+# which keeps the cuts of mirrored contacts mirrored too.
+proc layout::vias {box from to} {
+    variable rule
+    lassign $box x1 y1 x2 y2
+    if {($x2 - $x1) % 2} {
+        if {abs($x1) > abs($x2)} {incr x1} else {incr x2 -1}
+    }
+    if {($y2 - $y1) % 2} {incr y2 -1}
+    set box [list $x1 $y1 $x2 $y2]
+    set grown [grow $box [dict get $rule surround]]
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level {*}$grown
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level {*}$box
+    }
+}
+
+# a metal4 line from a riser's top, through a via3, to a plate above it
+# The cut sits 0.09 um inside the riser's end, so that metal3 encloses it by
+# that much at both ends, as via3.5 wants where the riser is narrow at the sides.
+proc layout::lift {x top plate} {
+    variable rule
+    set half [expr {[dict get $rule wire] / 2}]
+    set y [expr {$top - [dict get $rule via3_end]}]
+    square via3 $x $y [dict get $rule via3]
+    set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] \
+        [expr {[lindex $plate 1] + [dict get $rule wire]}]]
+    rect m4 {*}$box
+    return $box
+}
+
+# a labelled port on a box of metal
+proc layout::mark {name layer box class use} {
+    box values {*}$box
+    label $name c $layer
+    port make
+    port class $class
+    port use $use
+}
+"""
+
 
 def number(value, device, key):
     try:
@@ -733,9 +1056,8 @@ def tcl_path(path):
     return "{" + text + "}"
 
 
-def read_devices(path, cell="gyrator"):
-    """Read the transistors of one subcircuit of a SPICE netlist."""
-    text = Path(path).read_text()
+def statements(text):
+    """Lines of a SPICE netlist with continuations joined and $ comments dropped."""
     joined = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
@@ -743,10 +1065,14 @@ def read_devices(path, cell="gyrator"):
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
 
+
+def read_devices(path, cell="gyrator"):
+    """Read the transistors of one subcircuit of a SPICE netlist."""
     devices = {}
     inside = False
-    for line in joined:
+    for line in statements(Path(path).read_text()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -785,6 +1111,177 @@ def read_devices(path, cell="gyrator"):
     if not devices:
         raise AndrosError(f"{path}: no transistors found in subcircuit {cell}")
     return devices
+
+
+def read_subcircuit(path, cell):
+    """Ports and elements of one subcircuit: kit devices and placed cells, each an X line.
+
+    A kit device is keyed by its name without the X, as the transistors of read_devices are,
+    and a placed cell by its full instance name."""
+    path = Path(path)
+    if not path.is_file():
+        raise AndrosError(f"the netlist {path} does not exist")
+    ports = None
+    elements = {}
+    inside = False
+    for line in statements(path.read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                if ports is not None:
+                    raise AndrosError(f"{path}: subcircuit {cell} is defined twice")
+                ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword[0] != "x":
+            raise AndrosError(f"{path}: element {words[0]} of {cell} is not a kit device or a cell, "
+                              f"so it cannot be drawn")
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 2:
+            raise AndrosError(f"{path}: element {words[0]} has no nodes")
+        model = positional[-1]
+        name = words[0]
+        if model.lower().startswith("sky130_fd_pr__"):
+            model = model.lower()
+            name = name[1:]
+        if name in elements:
+            raise AndrosError(f"{path}: element {name} appears twice in {cell}")
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = value
+        elements[name] = {"model": model, "nodes": positional[:-1], "parameters": parameters}
+    if ports is None:
+        raise AndrosError(f"{path}: no subcircuit {cell}")
+    return ports, elements
+
+
+def check_elements(path, ports, elements, expected, port_roles):
+    """Check a cell's elements against the drawing and return its nets by role.
+
+    expected maps each element to its kind ("resistor", "mim" or the name of a placed cell)
+    and the roles of its nodes in order. port_roles gives the order of the subcircuit's ports."""
+    for name in elements:
+        if name not in expected:
+            raise AndrosError(f"{path}: element {name} is not part of the drawing")
+    nets = {}
+    for name, (kind, roles) in expected.items():
+        if name not in elements:
+            raise AndrosError(f"{path}: element {name} is missing, and the drawing needs it")
+        element = elements[name]
+        model = element["model"]
+        if kind == "resistor":
+            known = model in RESISTOR_MODELS
+        elif kind == "mim":
+            known = model == passives.MIM_DEVICE
+        else:
+            known = model == kind
+        if not known:
+            wanted = {"resistor": "a res_high_po of fixed width", "mim": passives.MIM_DEVICE}.get(kind, kind)
+            raise AndrosError(f"{path}: element {name} is a {model}, an unknown device here, where the drawing "
+                              f"needs {wanted}")
+        if len(element["nodes"]) != len(roles):
+            raise AndrosError(f"{path}: element {name} has {len(element['nodes'])} nodes, not {len(roles)}")
+        for node, role in zip(element["nodes"], roles):
+            if not NET_NAME.match(node):
+                raise AndrosError(f"{path}: element {name}: net name {node!r} cannot be used as a label")
+            if nets.setdefault(role, node) != node:
+                raise AndrosError(f"{path}: element {name} has {node} where the drawing needs {nets[role]} ({role})")
+    if len(set(nets.values())) != len(nets):
+        raise AndrosError(f"{path}: the nets {' '.join(nets)} must all be different")
+    wanted = [nets[role] for role in port_roles]
+    if list(ports) != wanted:
+        raise AndrosError(f"{path}: the ports are {' '.join(ports)}, but the drawing needs {' '.join(wanted)}")
+    return nets
+
+
+def size(path, name, element, key):
+    """One size of a kit device in um, refused unless the generator can draw it."""
+    text = element["parameters"].get(key)
+    if text is None:
+        raise AndrosError(f"{path}: element {name} has no {key.upper()}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise AndrosError(f"{path}: element {name}: {key.upper()} = {text!r} is not a number in um") from None
+    if not math.isfinite(value) or value <= 0:
+        raise AndrosError(f"{path}: element {name}: {key.upper()} = {text} is not a positive size")
+    # The generators centre a device on its origin, so Magic draws a size of an
+    # odd number of 5 nm steps one step longer (3.945 um as 3.95 um), which LVS
+    # takes within its tolerance.
+    if abs(value / passives.GRID - round(value / passives.GRID)) > 1e-6:
+        raise AndrosError(f"{path}: element {name}: {key.upper()} = {text} um is off the {passives.GRID} um grid")
+    return round(value, 3)
+
+
+def single(path, name, element):
+    for key in ("m", "mult"):
+        count = element["parameters"].get(key, "1")
+        try:
+            whole = float(count) == 1
+        except ValueError:
+            whole = False
+        if not whole:
+            raise AndrosError(f"{path}: element {name} has {key} = {count}, but one device is drawn")
+
+
+def resistor_size(path, name, element):
+    """Width and length of a res_high_po leg."""
+    single(path, name, element)
+    width = RESISTOR_MODELS[element["model"]]
+    if "w" in element["parameters"] and size(path, name, element, "w") != width:
+        raise AndrosError(f"{path}: element {name}: W = {element['parameters']['w']} differs from the "
+                          f"{width} um of {element['model']}")
+    length = size(path, name, element, "l")
+    if length < passives.LENGTH_MIN:
+        raise AndrosError(f"{path}: element {name}: L = {length} um is below the generator's {passives.LENGTH_MIN} um")
+    return width, length
+
+
+def mim_size(path, name, element):
+    """Width and length of a MIM capacitor."""
+    single(path, name, element)
+    sides = []
+    for key in ("w", "l"):
+        value = size(path, name, element, key)
+        if not passives.MIM_SIDE_MIN <= value <= passives.MIM_SIDE_MAX:
+            raise AndrosError(f"{path}: element {name}: {key.upper()} = {value} um is outside the generator's "
+                              f"{passives.MIM_SIDE_MIN} to {passives.MIM_SIDE_MAX} um")
+        sides.append(value)
+    return tuple(sides)
+
+
+def size_name(value):
+    return f"{value:.3f}".replace(".", "p")
+
+
+def assembly_script(top, procs, body, gds_path, what):
+    """A Magic Tcl script that defines the cell's own procs, runs body and writes the top cell's GDS."""
+    if not NET_NAME.match(top):
+        raise AndrosError(f"{top!r} cannot name a cell")
+    return "\n".join([
+        LIBRARY.strip("\n"), "", ASSEMBLY.strip("\n"), "", procs.strip("\n"), "",
+        f"set layout::top {top}", "", "if {[catch {", "layout::setup", "layout::setup_assembly",
+        *body,
+        "",
+        "select top cell",
+        f"gds write {tcl_path(gds_path)}",
+        "} message]} {",
+        f'    puts stderr "{what} layout failed: $message"',
+        "    exit 1",
+        "}",
+        "quit -noprompt",
+        "",
+    ])
 
 
 def run_magic(script, gds_path, script_path, what):
