@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from andros import AndrosError, display_path, gyrator, shifter, templates, waveform
+from andros import AndrosError, display_path, gyrator, passives, shifter, templates, waveform
 from andros.design import CORNER_CONDITIONS
 
 CORNERS = ("tt", "ss", "ff")
@@ -59,6 +59,18 @@ def context(design, sized, codes, tables):
     }
 
 
+def feed(r0, drive):
+    """res_high_po legs of one arm's divider (open-circuit ratio drive, Thevenin R0) and of its load R0."""
+    if not 0 < drive < 1:
+        raise BenchError(f"the arms' divider needs 0 < drive < 1, not {drive}")
+    legs = {"series": r0 / drive, "shunt": r0 / (1 - drive), "load": r0}
+    try:
+        return {name: dict(passives.resistor(value)["geometry"], device=passives.resistor(value)["device"])
+                for name, value in legs.items()}
+    except passives.PassivesError as problem:
+        raise BenchError(f"the arms' divider or load: {problem}") from None
+
+
 def render(design, sized, codes, tables):
     """The sp and arms decks, keyed by bench name."""
     shared = context(design, sized, codes, tables)
@@ -67,7 +79,7 @@ def render(design, sized, codes, tables):
     return {
         "sp": environment.get_template("sp.sp.j2").render(shared, points=SP_POINTS),
         "arms": environment.get_template("arms_bench.sp.j2").render(
-            shared, start=ARMS_SETTLE, stop=ARMS_SETTLE + periods / design["f0"] + ARMS_STEP, step=ARMS_STEP),
+            shared, feed=feed(design["r0"], design["shifter"]["drive"]), start=ARMS_SETTLE, stop=ARMS_SETTLE + periods / design["f0"] + ARMS_STEP, step=ARMS_STEP),
     }
 
 

@@ -200,11 +200,14 @@ def _shifter(raw, where):
 def _refarm(raw, where):
     refarm = _section(raw, "refarm", where)
     rwhere = f"{where} [refarm]"
-    unknown = sorted(set(refarm) - {"s21_db"})
+    unknown = sorted(set(refarm) - {"s21_db", "width"})
     if unknown:
-        raise DesignError(f"{rwhere}: unknown field '{unknown[0]}' (known: s21_db)")
+        raise DesignError(f"{rwhere}: unknown field '{unknown[0]}' (known: s21_db, width)")
     # a matched attenuator has loss, and none past 40 dB is a reference for the shifter
-    return {"s21_db": _number(refarm, "s21_db", rwhere, low=-40, high=0)}
+    parsed = {"s21_db": _number(refarm, "s21_db", rwhere, low=-40, high=0)}
+    if "width" in refarm:
+        parsed["width"] = _number(refarm, "width", rwhere, low=0)
+    return parsed
 
 
 def load(path, needs=None):

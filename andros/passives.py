@@ -4,8 +4,8 @@ import numbers
 from andros import AndrosError
 from andros.design import CORNER_CONDITIONS
 
-# layout grid, um
-GRID = 0.005
+# layout grid, um; the kit's generators centre a device on its origin, so each side must halve onto 5 nm
+GRID = 0.01
 # largest distance of a mapped value from its target
 TOLERANCE = 0.005
 

@@ -28,8 +28,8 @@ def attenuator(r0, s21_db):
     return r0 * (1 + loss) / (1 - loss), r0 * (1 - loss ** 2) / (2 * loss)
 
 
-def _resistor(name, value, ends):
-    mapped = passives.resistor(value)
+def _resistor(name, value, ends, width=None):
+    mapped = passives.resistor(value, width)
     geometry = mapped["geometry"]
     return {"name": name, "ends": ends, "device": mapped["device"], "l": geometry["l"], "w": geometry["w"],
             "value": mapped["value"], "target": value}
@@ -63,11 +63,12 @@ def shifter_elements(synthesis):
         raise CellError(f"shifter: {problem}") from None
 
 
-def refarm_elements(r0, s21_db):
+def refarm_elements(r0, s21_db, width=None):
+    """The attenuator's res_high_po legs, of one fixed width (the kit's widest by default)."""
     shunt, series = attenuator(r0, s21_db)
     try:
-        return {"resistors": [_resistor("RP1", shunt, ("IN", "VSS")), _resistor("RS", series, ("IN", "OUT")),
-                              _resistor("RP2", shunt, ("OUT", "VSS"))],
+        return {"resistors": [_resistor("RP1", shunt, ("IN", "VSS"), width), _resistor("RS", series, ("IN", "OUT"), width),
+                              _resistor("RP2", shunt, ("OUT", "VSS"), width)],
                 "shunt": shunt, "series": series}
     except passives.PassivesError as problem:
         raise CellError(f"refarm: {problem}") from None
@@ -89,10 +90,10 @@ def gyrators(design):
 def render(design, synthesis):
     """Netlists of the shifter and of the reference arm."""
     environment = templates()
-    s21_db = design["refarm"]["s21_db"] if "refarm" in design else synthesis.figures["s21_f0_db"]
+    reference = design.get("refarm", {"s21_db": synthesis.figures["s21_f0_db"]})
     context = {"design_path": display_path(design["path"]), "r0": design["r0"], "f0": design["f0"],
-               "s21_db": s21_db}
-    refarm = refarm_elements(design["r0"], s21_db)
+               "s21_db": reference["s21_db"]}
+    refarm = refarm_elements(design["r0"], reference["s21_db"], reference.get("width"))
     return {
         "shifter": environment.get_template("shifter.spice.j2").render(
             context, ports=SHIFTER_PORTS, gyrators=gyrators(design), **shifter_elements(synthesis)),

@@ -499,10 +499,11 @@ def run(args):
     study["linearity"] = [row for cell, table in rows.items() for row in linearity(table, cell)]
 
     # passives of the shifter, its terminations and the reference arm on the kit's devices
-    shunt, series = shifter.attenuator(design["r0"], design["refarm"]["s21_db"])
     mapped = passives.map_elements({"RN": float(synthesis.values["ngd_r"]), "CN": float(synthesis.values["ngd_c"]),
-                                    "CS": float(synthesis.values["pgd_c"]), "R0": design["r0"], "RP": shunt,
-                                    "RS": series})
+                                    "CS": float(synthesis.values["pgd_c"]), "R0": design["r0"]})
+    reference = shifter.refarm_elements(design["r0"], design["refarm"]["s21_db"], design["refarm"].get("width"))
+    for name, leg in (("RP", reference["resistors"][0]), ("RS", reference["resistors"][1])):
+        mapped[name] = passives.resistor(leg["target"], leg["w"])
     kit = {corner: passives_at(mapped, corner) for corner in CORNERS}
 
     # trim: each inductor must resonate with its own MIM as drawn, so the target follows the capacitor corner

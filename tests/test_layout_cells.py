@@ -11,11 +11,16 @@ SHIFTER_PORTS = ("IN", "OUT", "L1", "NB1", "PB1", "VR1", "NBT", "PBT", "VRT", "N
 
 
 def test_refarm_script_names_ports_and_legs():
-    script = refarm.refarm_tcl(ROOT / "cells" / "refarm.spice", "build/gds/refarm.gds")
+    script = refarm.refarm_tcl(CASES / "layout_refarm.spice", "build/gds/refarm.gds")
     for leg in ("RP1", "RS", "RP2"):
         assert f"put {leg} " in script
-    assert "layout::draw_refarm refarm_res_w5p730_l15p815 refarm_res_w5p730_l5p750 IN OUT VSS" in script
+    assert "layout::draw_refarm refarm_res_w5p730_l15p810 refarm_res_w5p730_l5p750 IN OUT VSS" in script
     assert "gds write {build/gds/refarm.gds}" in script
+
+
+def test_committed_refarm_is_drawn_at_its_own_width():
+    script = refarm.refarm_tcl(ROOT / "cells" / "refarm.spice", "build/gds/refarm.gds")
+    assert "layout::resistor refarm_res_w2p850_l7p250 sky130_fd_pr__res_high_po_2p85 2.850 7.250" in script
 
 
 def test_shifter_script_names_ports_elements_and_gyrators():
@@ -25,8 +30,8 @@ def test_shifter_script_names_ports_elements_and_gyrators():
     assert "{" + " ".join(f"{port} {port}" for port in SHIFTER_PORTS) + "}" in script
     assert "layout::read_cell gyrator_ngd {build/gds/gyrator_ngd.gds} {P NB PB VR VDD VSS}" in script
     assert "layout::read_cell gyrator_tee {build/gds/gyrator_tee.gds}" in script
-    assert "layout::mim shifter_mim_w9p270_l9p275 sky130_fd_pr__cap_mim_m3_1 9.270 9.275" in script
-    assert "layout::resistor shifter_res_w5p730_l3p945 sky130_fd_pr__res_high_po_5p73 5.730 3.945" in script
+    assert "layout::mim shifter_mim_w9p270_l9p270 sky130_fd_pr__cap_mim_m3_1 9.270 9.270" in script
+    assert "layout::resistor shifter_res_w5p730_l3p940 sky130_fd_pr__res_high_po_5p73 5.730 3.940" in script
 
 
 def test_builders_are_registered():
@@ -52,17 +57,17 @@ def test_shifter_without_gyrator_layouts_writes_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("side, accepted", [("2.000", True), ("1.995", False), ("30.000", True), ("30.005", False)])
+@pytest.mark.parametrize("side, accepted", [("2.000", True), ("1.990", False), ("30.000", True), ("30.010", False)])
 def test_mim_side_limits(side, accepted):
-    element = {"model": "sky130_fd_pr__cap_mim_m3_1", "nodes": ["T", "IN"], "parameters": {"w": side, "l": "9.275"}}
+    element = {"model": "sky130_fd_pr__cap_mim_m3_1", "nodes": ["T", "IN"], "parameters": {"w": side, "l": "9.280"}}
     if accepted:
-        assert library.mim_size("case", "CS1", element) == (float(side), 9.275)
+        assert library.mim_size("case", "CS1", element) == (float(side), 9.28)
     else:
         with pytest.raises(AndrosError, match="outside the generator"):
             library.mim_size("case", "CS1", element)
 
 
-@pytest.mark.parametrize("length, message", [("0.495", "below the generator"), ("3.9451", "off the 0.005 um grid"),
+@pytest.mark.parametrize("length, message", [("0.490", "below the generator"), ("3.9451", "off the 0.01 um grid"),
                                              ("nan", "not a positive size")])
 def test_resistor_length_is_refused(length, message):
     element = {"model": "sky130_fd_pr__res_high_po_5p73", "nodes": ["IN", "A1", "VSS"], "parameters": {"l": length}}

@@ -10,7 +10,7 @@ from andros.passives import PassivesError
 FIXTURE = Path(__file__).parent / "fixtures" / "passives_ngspice.txt"
 PRINTED = re.compile(r"^(r_5p73|r_0p35|c_mim) = ([-+0-9.eE]+)$")
 # geometry of the fixture's deck
-DECK = {"r_5p73": (5.73, 5.775), "r_0p35": (0.35, 1.04), "c_mim": (9.275, 9.27)}
+DECK = {"r_5p73": (5.73, 5.78), "r_0p35": (0.35, 1.04), "c_mim": (9.27, 9.28)}
 
 
 def read_fixture(path):
@@ -41,7 +41,7 @@ def on_grid(length):
     return abs(length / passives.GRID - round(length / passives.GRID)) < 1e-6
 
 
-@pytest.mark.parametrize("value, length", [(400.0, 5.775), (296.0, 3.94)])
+@pytest.mark.parametrize("value, length", [(400.0, 5.78), (296.0, 3.94)])
 def test_shifter_resistors_take_one_wide_leg(value, length):
     result = passives.resistor(value)
     assert result["device"] == "sky130_fd_pr__res_high_po_5p73"
@@ -132,7 +132,7 @@ def test_resistor_corner_signs():
     assert corners["ss"] > corners["tt"] > corners["ff"]
 
     # the ss section alone widens the poly, so the leg falls, and the ss temperature more than undoes it
-    assert passives.resistance(5.73, 5.775, "ss") < corners["tt"] < passives.resistance(5.73, 5.775, "ff")
+    assert passives.resistance(5.73, 5.78, "ss") < corners["tt"] < passives.resistance(5.73, 5.78, "ff")
 
 
 def test_capacitor_corner_signs():
@@ -160,7 +160,7 @@ def test_mapped_corners_meet_ngspice():
     runs = read_fixture(FIXTURE)
     resistor = passives.resistor(400.0)
     capacitor = passives.capacitor(177.6e-15)
-    assert (resistor["geometry"]["l"], capacitor["geometry"]["w"], capacitor["geometry"]["l"]) == (5.775, 9.275, 9.27)
+    assert (resistor["geometry"]["l"], capacitor["geometry"]["w"], capacitor["geometry"]["l"]) == (5.78, 9.27, 9.28)
     for corner, run in passives.CORNERS.items():
         assert run in runs, f"the fixture has no ngspice run at {run}"
         assert resistor["corners"][corner] == pytest.approx(runs[run]["r_5p73"], rel=1e-5), corner

@@ -80,3 +80,10 @@ def test_missing_gyrator_role_is_refused(design_and_synthesis):
     broken = dict(design, gyrator=dict(design["gyrator"], roles=roles))
     with pytest.raises(CellError, match="no gyrator role holds the tee's port"):
         shifter.gyrators(broken)
+
+
+def test_refarm_legs_take_the_asked_width():
+    elements = shifter.refarm_elements(400.0, -7.63, 2.85)
+    assert {leg["device"] for leg in elements["resistors"]} == {"sky130_fd_pr__res_high_po_2p85"}
+    with pytest.raises(CellError, match="not one of the fixed widths"):
+        shifter.refarm_elements(400.0, -7.63, 3.0)
