@@ -82,6 +82,10 @@ def run(args):
     caps = read_extracted(args.extracted, args.cell)
     text = render(caps, Path(args.extracted).as_posix())
     out = Path(args.out)
+    # an unchanged file keeps its time, so that make does not size and draw the cells again
+    if out.is_file() and out.read_text() == text:
+        print(f"{out} is unchanged")
+        return 0
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")

@@ -117,3 +117,11 @@ def test_post_script_needs_its_folder_and_parameters(tmp_path, monkeypatch, caps
     assert benches.main(["arms"]) == 0
     printed = capsys.readouterr().out
     assert "ac_f0_deg = 90" in printed and "edge_tran_deg = " in printed
+
+
+@pytest.mark.parametrize("phases", [(89.0, 90.0, 91.5), (91.5, 90.0, 89.0)])
+def test_band_least_and_greatest_in_either_order(tmp_path, phases):
+    quadrature(tmp_path, phases=phases)
+    write_tran(tmp_path, 90.0)
+    figures = benches.arms_figures(tmp_path, F0, F_LOW, F_HIGH)
+    assert (figures["ac_min_deg"], figures["ac_max_deg"]) == (pytest.approx(89.0), pytest.approx(91.5))

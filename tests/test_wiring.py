@@ -1,3 +1,5 @@
+import argparse
+import os
 from pathlib import Path
 
 import pytest
@@ -54,3 +56,16 @@ def test_garbled_wiring_file_fails(tmp_path, text, words):
     path.write_text(text)
     with pytest.raises(WiringError, match=words):
         wiring.load(path)
+
+
+def test_unchanged_file_keeps_its_time(tmp_path, capsys):
+    out = tmp_path / "gyrator.wiring.toml"
+    args = argparse.Namespace(extracted=str(CASES / "extracted_small.spice"), cell="gyrator", out=str(out))
+    assert wiring.run(args) == 0
+    os.utime(out, (1000, 1000))
+    assert wiring.run(args) == 0
+    assert out.stat().st_mtime == 1000
+    assert "is unchanged" in capsys.readouterr().out
+    out.write_text(out.read_text() + "# edited\n")
+    assert wiring.run(args) == 0
+    assert "# edited" not in out.read_text()
