@@ -65,10 +65,10 @@ def feed(r0, drive):
         raise BenchError(f"the arms' divider needs 0 < drive < 1, not {drive}")
     legs = {"series": r0 / drive, "shunt": r0 / (1 - drive), "load": r0}
     try:
-        return {name: dict(passives.resistor(value)["geometry"], device=passives.resistor(value)["device"])
-                for name, value in legs.items()}
+        mapped = {name: passives.resistor(value) for name, value in legs.items()}
     except passives.PassivesError as problem:
         raise BenchError(f"the arms' divider or load: {problem}") from None
+    return {name: dict(leg["geometry"], device=leg["device"]) for name, leg in mapped.items()}
 
 
 def render(design, sized, codes, tables):

@@ -87,7 +87,7 @@ Later findings
      - The first extracted gyrator compresses at the clock's own amplitude: its port phase moved from 47.0 degrees in AC to 29.3 degrees at 0.136 V, so the three inductors compress unequally.
      - high
      - The engine reports each port's amplitude, the cells are characterised by their describing function in their own branch, and the drive is set so that each inductance stays within 1 % at its predicted amplitude.
-     - The rows ``gyrator_ngd_lin`` and ``gyrator_tee_lin`` give 0.54 % and 0.39 % at ff, the worst corner, and the characterisation tables give the change at every corner and drive (the run of ``.ci/run`` named in ``doc/sizing.rst``). ``tests/test_amplitudes.py`` holds an NGD amplitude to a hand calculation, and ``tests/test_characterise.py`` holds the describing function to the AC impedance at the smallest drive.
+     - The rows ``gyrator_ngd_lin`` and ``gyrator_tee_lin`` give 0.54 % and 0.39 % at ff, the worst corner, and the characterisation tables give the change at every corner and drive (the run of ``.ci/run`` named in ``doc/sizing.rst``). ``tests/test_amplitudes.py`` holds an NGD amplitude to a hand calculation, and ``tests/test_characterise.py`` holds the describing function to the AC impedance at the smallest drive. The arms bench on the extracted shifter and reference arm at vin_pk keeps the transient's fundamental within 0.13 degree of AC at every corner, and the rows ``arms_tran`` and ``arms_edges`` hold it (``doc/shifter.rst``, the run of ``.ci/run`` on a clean clone of commit 56366cc).
    * - D13
      - A self-biased inverter buffer fed two exact quadrature sines gave 87.7/92.3 degrees at tt and 84.7/95.3 at ff, so phase_f0 fails with a perfect shifter.
      - high
@@ -137,7 +137,7 @@ Cases of the second review
    * - S2
      - With its source and load resistors inside the cell ``shifter``, an S-parameter run between R0 ports sees each termination twice, so even a lossless network gives at most -6.02 dB against the -6 dB row. An ideal through between the internal series R0 and shunt R0 gives \|S21\| = 0.4 (-7.96 dB) by hand calculation, so the case holds.
      - The arms' source and load resistors are placed in ``quadgen``. The cell ``shifter`` holds only the two NGD branches and the CLC tee, and ``refarm`` only its attenuator.
-     - Not built yet. The rule stands in the pending rows of ``shifter``, ``refarm`` and the s21 and return-loss rows.
+     - Built. Both cells are drawn without terminations, and the sp bench measures the extracted shifter between ideal R0 ports at tt, ss and ff: -6.85 to -8.26 dB and 7.03 to 9.01 dB of return loss, both stretch rows missed for the gyrators' loss, not for the terminations (``doc/shifter.rst``, the run of ``.ci/run`` on a clean clone of commit 56366cc). The arms bench terminates both arms as ``quadgen`` will.
    * - S3
      - agg_dev_deg has no definition and the flip-flops' clock rate is not given, so a phase averaged over the window shows a 10 degree step of two cycles in 19 as about 1 degree.
      - agg_dev_deg is the largest change of the cycle-by-cycle I/Q phase against the same run before the flip-flops start. The flip-flops run from a clock that is not synchronous with f0, and the window covers several toggle edges.

@@ -254,4 +254,4 @@ The tool's prediction comes from ``andros size`` on the committed design file, w
 
 The rows ``gyrator_ngd_l_error`` and ``gyrator_tee_l_error`` hold the extracted inductance at tt within 10 % of the prediction, and the NGD cell is 7.0 % high. The prediction leaves out the outer diffusion strips of each row, the 0.5 fF rounding of the wiring and the wiring's resistance, which this extraction does not give. A bound of 10 % covers these and still fails a table or model error of a factor of two. ``tests/test_sizing.py`` holds the nodal model to ngspice on the schematic of the tee cell, within 5 % of the impedance at f0. The rows ``gyrator_*_rez`` need the least Re Z in the band above zero, ``gyrator_*_lin`` the inductance change within 1 % and ``gyrator_*_startup`` the settled port within 5 % of its operating point, at every corner.
 
-Most of each cell's current is in the output device, which carries the current that the inductance needs in gm2 rather than a multiple of the signal. The sizing study (``doc/sizing.rst``) gives the three cells 3.19 mA at ss at the trim's code.
+Most of each cell's current is in the output device, which carries the current that the inductance needs in gm2 rather than a multiple of the signal. The sizing study (``doc/sizing.rst``) gives the three cells 3.19 mA at ss at the trim's code, in the run of ``.ci/run`` on a clean clone of commit 56366cc.

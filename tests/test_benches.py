@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from andros import AndrosError, benches
+from andros import AndrosError, benches, passives
 
 F0, F_LOW, F_HIGH = 1.9e9, 1.85e9, 1.95e9
 
@@ -125,3 +125,19 @@ def test_band_least_and_greatest_in_either_order(tmp_path, phases):
     write_tran(tmp_path, 90.0)
     figures = benches.arms_figures(tmp_path, F0, F_LOW, F_HIGH)
     assert (figures["ac_min_deg"], figures["ac_max_deg"]) == (pytest.approx(89.0), pytest.approx(91.5))
+
+
+def test_feed_is_r0_behind_the_drive():
+    legs = benches.feed(400.0, 0.16)
+    # 2500 ohm over 476 ohm: Thevenin 400 ohm and an open-circuit ratio of 0.16, each leg within the mapping's 0.5 %
+    assert legs["series"]["device"] == "sky130_fd_pr__res_high_po_5p73"
+    series = passives.resistance(legs["series"]["w"], legs["series"]["l"])
+    shunt = passives.resistance(legs["shunt"]["w"], legs["shunt"]["l"])
+    assert series * shunt / (series + shunt) == pytest.approx(400.0, rel=0.005)
+    assert shunt / (series + shunt) == pytest.approx(0.16, rel=0.005)
+
+
+@pytest.mark.parametrize("drive", [0.0, 1.0, -0.2])
+def test_feed_refuses_a_drive_outside_zero_to_one(drive):
+    with pytest.raises(AndrosError, match="0 < drive < 1"):
+        benches.feed(400.0, drive)

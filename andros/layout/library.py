@@ -1215,9 +1215,8 @@ def size(path, name, element, key):
         raise AndrosError(f"{path}: element {name}: {key.upper()} = {text!r} is not a number in um") from None
     if not math.isfinite(value) or value <= 0:
         raise AndrosError(f"{path}: element {name}: {key.upper()} = {text} is not a positive size")
-    # The generators centre a device on its origin, so Magic draws a size of an
-    # odd number of 5 nm steps one step longer (3.945 um as 3.95 um), which LVS
-    # takes within its tolerance.
+    # The generators centre a device on its origin, so a size of an odd number
+    # of 5 nm steps would be drawn one step longer than the netlist's.
     if abs(value / passives.GRID - round(value / passives.GRID)) > 1e-6:
         raise AndrosError(f"{path}: element {name}: {key.upper()} = {text} um is off the {passives.GRID} um grid")
     return round(value, 3)

@@ -6,14 +6,14 @@ The tool synthesises the shifter's network from its phase target in sympy, sweep
 
 ## Set-up
 
-The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which the project needs and does not contain. Then, from the project's root:
+The machine needs ngspice 45, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which the project needs and does not contain. Then, from the project's root:
 
     make          # installs the tool, then tables, shifter synthesis, sizing, netlists and layouts
-    make test     # the tool's tests
+    make test     # the guard-ring and dummy check of the layouts, then the tool's tests
 
 `andros synth design/quadgen.toml` prints the shifter's element values, A, |S21|, return loss and flatness, and writes a Touchstone file, a plot of phase and group delay, the ideal netlist and a report to `build/synth/` (`doc/engine.rst`). `make threesource` compares the ideal shifter at the NGD phase shifter paper's targets in sympy, scikit-rf and ngspice, in both forms.
 
-`make wiring` extracts the laid-out gyrator cells with `signoff extract` and writes their wiring capacitances to `cells/gyrator_*.wiring.toml`, which the next sizing reads. `make characterise` runs the extracted cells in ngspice (AC and describing-function transients at tt, ss and ff) and writes `andros/tables/gyrator_*_z.csv`, and `make study` chooses the trim, checks the calibration decision and the budgets, runs the two arms at vin_pk and writes `doc/sizing_tables.rst` (`doc/sizing.rst`). `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+`make wiring` extracts the laid-out gyrator cells with `signoff extract` and writes their wiring capacitances to `cells/gyrator_*.wiring.toml`, which the next sizing reads. `make characterise` runs the extracted cells in ngspice (AC and describing-function transients at tt, ss and ff) and writes `andros/tables/gyrator_*_z.csv`, and `make study` chooses the trim, checks the calibration decision and the budgets, runs the two arms at vin_pk and writes `doc/sizing_tables.rst` (`doc/sizing.rst`) and the decks of the sp and arms benches. `make layoutcheck` checks the guard rings and end dummies of every layout that holds gyrators with `andros/layoutcheck.py` in KLayout's Python. `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Status
 
@@ -21,12 +21,13 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK
 |---|---|
 | equation engine | synthesis with ideal elements and with a lossy gyrator model, three-source check in both forms, faults gd_sign and role_swap caught |
 | gyrator_ngd, gyrator_tee | sized for their ports' amplitudes, laid out, DRC, LVS and pex clean, characterised, benches with inductance change and start-up rows met at tt, ss and ff |
-| sizing study | impedance level, drive, trim steps, detector threshold, current budget and the two arms at vin_pk with the extracted gyrators |
-| shifter, refarm, sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
+| sizing study | impedance level, drive, trim steps with the passives' corners, detector threshold, current budget and the two arms at vin_pk with the extracted gyrators |
+| shifter, refarm | laid out, DRC, LVS and pex clean, guard rings and dummies checked, sp bench printed (its stretch rows missed), arms rows met at tt, ss and ff |
+| sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
 
 The engine's figures in `doc/engine.rst` are those that `make threesource` and `andros synth design/quadgen.toml` printed in the run of `.ci/run` on a clean clone of commit 028e84e (2026-12-21). At the NGD phase shifter paper's targets the three sources agree within 1.5e-11 degrees and 0.001 ps, and the gd_sign and role_swap faults are both caught.
 
-The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit f4aabb5 (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude and the three gyrators draw 2.97 mA at ss, and the two arms at vin_pk with the extracted gyrators kept the four-edge phase within 0.06 degree of the AC phase. `doc/gyrator.rst` and `doc/sizing.rst` give every corner.
+The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 56366cc (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude, and the trim, which now covers the MIM's corners, sets the three gyrators at 3.19 mA at ss. In the same run the two arms on the extracted shifter and reference arm gave 90.33 degrees at f0 at tt and 88.49 to 91.44 degrees over the band at tt, ss and ff, with the four-edge phase within 0.011 degree of the transient's fundamental. The shifter's |S21| between R0 ports is -6.85 to -8.26 dB and its return loss 7.0 to 9.0 dB, so the stretch rows s21 and return_loss are missed. `doc/gyrator.rst`, `doc/sizing.rst` and `doc/shifter.rst` give every corner.
 
 ## Layout of the repository
 
