@@ -2,9 +2,11 @@ import math
 
 from andros import AndrosError, display_path, passives, templates
 
-# gyrator instances of the shifter, by the port of the tee that each one is
+# gyrator instances of the shifter, by the port of the tee that each one is, and the node each one sits on
 INSTANCES = {"ngd_in": "1", "tee": "T", "ngd_out": "3"}
-SHIFTER_PORTS = ("IN", "OUT", "L1", "NB1", "PB1", "VR1", "NBT", "PBT", "VRT", "NB3", "PB3", "VR3", "VDD", "VSS")
+NODES = {"ngd_in": "L1", "tee": "T", "ngd_out": "L3"}
+SHIFTER_PORTS = ("IN", "OUT", "L1", *(f"{name}{suffix}" for suffix in INSTANCES.values() for name in ("NB", "PB", "VR")),
+                 "VDD", "VSS")
 REFARM_PORTS = ("IN", "OUT", "VSS")
 
 
@@ -67,11 +69,11 @@ def refarm_elements(r0, s21_db, width=None):
     """The attenuator's res_high_po legs, of one fixed width (the kit's widest by default)."""
     shunt, series = attenuator(r0, s21_db)
     try:
-        return {"resistors": [_resistor("RP1", shunt, ("IN", "VSS"), width), _resistor("RS", series, ("IN", "OUT"), width),
-                              _resistor("RP2", shunt, ("OUT", "VSS"), width)],
-                "shunt": shunt, "series": series}
+        legs = [_resistor("RP1", shunt, ("IN", "VSS"), width), _resistor("RS", series, ("IN", "OUT"), width),
+                _resistor("RP2", shunt, ("OUT", "VSS"), width)]
     except passives.PassivesError as problem:
         raise CellError(f"refarm: {problem}") from None
+    return {"resistors": legs, "shunt": shunt, "series": series}
 
 
 def gyrators(design):
@@ -81,8 +83,7 @@ def gyrators(design):
     for port, suffix in INSTANCES.items():
         if port not in cells:
             raise CellError(f"no gyrator role holds the tee's port {port}")
-        node = {"ngd_in": "L1", "tee": "T", "ngd_out": "L3"}[port]
-        found.append({"name": f"XG{suffix}", "port": port, "node": node, "bias": bias_pins(port),
+        found.append({"name": f"XG{suffix}", "port": port, "node": NODES[port], "bias": bias_pins(port),
                       "cell": cells[port]})
     return found
 

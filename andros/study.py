@@ -364,6 +364,30 @@ def simulate_arms(job, folder):
     }
 
 
+def budget(gyrators):
+    """Current lines, each at its own worst corner: the gyrators' from {corner: mA}, the others the plan's.
+
+    The gyrators' excess over their line comes out of the buffers' line, never out of the margin."""
+    if not gyrators:
+        raise StudyError("no corner's gyrator current to budget")
+    worst = max(gyrators, key=lambda corner: gyrators[corner])
+    rows = [{"line": "three gyrators", "corners": gyrators, "ma": gyrators[worst], "corner": worst,
+             "source": "characterised at each corner's code"}]
+    excess = max(gyrators[worst] - GYRATOR_LINE_MA, 0.0)
+    for line, value in OTHER_LINES:
+        source = "the plan's estimate"
+        if line == BUFFER_LINE and excess > 0:
+            if excess >= value:
+                raise StudyError(f"the gyrators draw {gyrators[worst]:.2f} mA at {worst}, {excess:.2f} mA over their "
+                                 f"{GYRATOR_LINE_MA:g} mA line, which the buffers' {value:g} mA cannot give up")
+            value -= excess
+            source = f"the plan's estimate less the gyrators' {excess:.2f} mA over their {GYRATOR_LINE_MA:g} mA"
+        rows.append({"line": line, "corners": {}, "ma": value, "corner": "its own worst", "source": source})
+    rows.append({"line": "total", "corners": {}, "ma": sum(row["ma"] for row in rows), "corner": "",
+                 "source": f"limit {CURRENT_LIMIT_MA:g} mA"})
+    return rows
+
+
 # candidates of impedance level and drive
 
 def screen(design, tables, c_ports, levels=(300.0, 400.0, 500.0, 600.0)):
@@ -576,20 +600,7 @@ def run(args):
     c_ports = {name: max(row["c_port_ff"] for row in study["cells"] if row["cell"] == entry["target"]["cell"]) * 1e-15
                for name, entry in sized.items()}
     study["screen"] = screen(design, tables, c_ports)
-    worst = max(gyrators, key=lambda corner: gyrators[corner])
-    study["budget"] = [{"line": "three gyrators", "corners": gyrators, "ma": gyrators[worst], "corner": worst,
-                        "source": "characterised at each corner's code"}]
-    # the gyrators' excess over their line comes out of the buffers' line, never out of the margin
-    excess = max(gyrators[worst] - GYRATOR_LINE_MA, 0.0)
-    for line, value in OTHER_LINES:
-        source = "the plan's estimate"
-        if line == BUFFER_LINE and excess > 0:
-            value -= excess
-            source = f"the plan's estimate less the gyrators' {excess:.2f} mA over their {GYRATOR_LINE_MA:g} mA"
-        study["budget"].append({"line": line, "corners": {}, "ma": value, "corner": "its own worst",
-                                "source": source})
-    study["budget"].append({"line": "total", "corners": {}, "ma": sum(row["ma"] for row in study["budget"]),
-                            "corner": "", "source": f"limit {CURRENT_LIMIT_MA:g} mA"})
+    study["budget"] = budget(gyrators)
 
     # headroom beyond the saturation margin, each cell at its least-margin corner
     study["headroom"] = {}

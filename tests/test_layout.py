@@ -68,3 +68,13 @@ def test_malformed_device_is_refused(devices, change):
     change(devices["MB"])
     with pytest.raises(AndrosError, match="MB"):
         gyrator_tcl(devices, "build/gds/gyrator.gds")
+
+
+def test_netlist_missing_or_cell_defined_twice_is_refused(tmp_path):
+    with pytest.raises(AndrosError, match="does not exist"):
+        read_devices(tmp_path / "absent.spice", "gyrator_ngd")
+    text = (ROOT / "cells" / "gyrator_ngd.spice").read_text()
+    twice = tmp_path / "twice.spice"
+    twice.write_text(text + text)
+    with pytest.raises(AndrosError, match="subcircuit gyrator_ngd is defined twice"):
+        read_devices(twice, "gyrator_ngd")

@@ -249,3 +249,24 @@ def test_passives_at_the_locked_corners():
     assert ff["pgd_c"] < tt["pgd_c"] < ss["pgd_c"]
     with pytest.raises(StudyError, match="no mapped passive value for 'CS'"):
         study.passives_at({key: value for key, value in mapped.items() if key != "CS"}, "tt")
+
+
+@pytest.mark.parametrize("currents, worst", [({"tt": 2.2, "ss": 3.2, "ff": 1.7}, "ss"),
+                                             ({"tt": 2.2, "ss": 1.7, "ff": 3.2}, "ff")])
+def test_budget_takes_the_gyrators_excess_from_the_buffers(currents, worst):
+    rows = {row["line"]: row for row in study.budget(currents)}
+    assert rows["three gyrators"]["corner"] == worst and rows["three gyrators"]["ma"] == 3.2
+    assert rows[study.BUFFER_LINE]["ma"] == pytest.approx(0.8)
+    assert rows["margin"]["ma"] == 0.5
+    assert rows["total"]["ma"] == pytest.approx(5.0)
+
+
+def test_budget_just_within_and_just_past_the_gyrators_line():
+    rows = {row["line"]: row for row in study.budget({"tt": 2.0, "ss": 3.0, "ff": 1.5})}
+    assert rows[study.BUFFER_LINE]["ma"] == 1.0
+    rows = {row["line"]: row for row in study.budget({"tt": 2.0, "ss": 3.01, "ff": 1.5})}
+    assert rows[study.BUFFER_LINE]["ma"] == pytest.approx(0.99)
+    with pytest.raises(StudyError, match="cannot give up"):
+        study.budget({"tt": 2.0, "ss": 4.0, "ff": 1.5})
+    with pytest.raises(StudyError, match="no corner"):
+        study.budget({})

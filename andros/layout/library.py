@@ -1068,22 +1068,48 @@ def statements(text):
     return joined
 
 
-def read_devices(path, cell="gyrator"):
-    """Read the transistors of one subcircuit of a SPICE netlist."""
-    devices = {}
+def subcircuit_lines(path, cell):
+    """The port list of one subcircuit and the words of each line inside it; no ports when it is absent."""
+    path = Path(path)
+    if not path.is_file():
+        raise AndrosError(f"the netlist {path} does not exist")
+    ports = None
+    lines = []
     inside = False
-    for line in statements(Path(path).read_text()):
+    for line in statements(path.read_text()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
-            continue
-        if keyword == ".ends":
+            if inside:
+                if ports is not None:
+                    raise AndrosError(f"{path}: subcircuit {cell} is defined twice")
+                ports = [word for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside or keyword[0] not in "xm":
+        elif inside:
+            lines.append(words)
+    return ports, lines
+
+
+def _parameters(words):
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            parameters[key.lower()] = value
+    return parameters
+
+
+def read_devices(path, cell="gyrator"):
+    """Read the transistors of one subcircuit of a SPICE netlist."""
+    devices = {}
+    _, lines = subcircuit_lines(path, cell)
+    for words in lines:
+        keyword = words[0].lower()
+        if keyword[0] not in "xm":
             continue
         name = words[0][1:] if keyword[0] == "x" else words[0]
         positional = [word for word in words[1:] if "=" not in word]
@@ -1093,11 +1119,7 @@ def read_devices(path, cell="gyrator"):
         model = model.lower()
         if model.startswith("sky130_fd_pr__"):
             model = model[len("sky130_fd_pr__"):]
-        parameters = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                parameters[key.lower()] = value
+        parameters = _parameters(words)
         device = {"type": model, "d": drain, "g": gate, "s": source, "b": bulk}
         for key in ("w", "l"):
             if key not in parameters:
@@ -1118,30 +1140,12 @@ def read_subcircuit(path, cell):
 
     A kit device is keyed by its name without the X, as the transistors of read_devices are,
     and a placed cell by its full instance name."""
-    path = Path(path)
-    if not path.is_file():
-        raise AndrosError(f"the netlist {path} does not exist")
-    ports = None
+    ports, lines = subcircuit_lines(path, cell)
+    if ports is None:
+        raise AndrosError(f"{path}: no subcircuit {cell}")
     elements = {}
-    inside = False
-    for line in statements(path.read_text()):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                if ports is not None:
-                    raise AndrosError(f"{path}: subcircuit {cell} is defined twice")
-                ports = [word for word in words[2:] if "=" not in word]
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if keyword[0] != "x":
+    for words in lines:
+        if words[0][0].lower() != "x":
             raise AndrosError(f"{path}: element {words[0]} of {cell} is not a kit device or a cell, "
                               f"so it cannot be drawn")
         positional = [word for word in words[1:] if "=" not in word]
@@ -1154,14 +1158,7 @@ def read_subcircuit(path, cell):
             name = name[1:]
         if name in elements:
             raise AndrosError(f"{path}: element {name} appears twice in {cell}")
-        parameters = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                parameters[key.lower()] = value
-        elements[name] = {"model": model, "nodes": positional[:-1], "parameters": parameters}
-    if ports is None:
-        raise AndrosError(f"{path}: no subcircuit {cell}")
+        elements[name] = {"model": model, "nodes": positional[:-1], "parameters": _parameters(words)}
     return ports, elements
 
 

@@ -2,6 +2,7 @@ from pathlib import Path
 
 from andros import AndrosError
 from andros.layout import library
+from andros.shifter import REFARM_PORTS as PORTS
 
 # element, kind and the roles of its nodes
 ELEMENTS = {
@@ -9,7 +10,6 @@ ELEMENTS = {
     "RS": ("resistor", ("IN", "OUT", "VSS")),
     "RP2": ("resistor", ("OUT", "VSS", "VSS")),
 }
-PORTS = ("IN", "OUT", "VSS")
 
 # The shunt legs stand at either side, mirrored, with IN and OUT at their top
 # heads. The series leg lies across between those heads. Metal2 carries IN and

@@ -1,7 +1,8 @@
 from pathlib import Path
 
 from andros import AndrosError, passives
-from andros.layout import library
+from andros.layout import gyrator, library
+from andros.shifter import SHIFTER_PORTS as PORTS
 
 # element, kind and the roles of its nodes; a MIM's top plate comes first
 ELEMENTS = {
@@ -15,8 +16,7 @@ ELEMENTS = {
     "XGT": ("gyrator_tee", ("T", "NBT", "PBT", "VRT", "VDD", "VSS")),
     "XG3": ("gyrator_ngd", ("L3", "NB3", "PB3", "VR3", "VDD", "VSS")),
 }
-PORTS = ("IN", "OUT", "L1", "NB1", "PB1", "VR1", "NBT", "PBT", "VRT", "NB3", "PB3", "VR3", "VDD", "VSS")
-GYRATOR_PORTS = ("P", "NB", "PB", "VR", "VDD", "VSS")
+GYRATOR_PORTS = tuple(port for port, *_ in gyrator.PINS)
 MIRRORED = (("RN1", "RN3"), ("CN1", "CN3"), ("CS1", "CS2"))
 
 # The gyrators stand in one row, XG1 and XG3 mirrored about the centre line
