@@ -18,7 +18,9 @@ NFETS = ("nfet_01v8", "nfet_01v8_lvt")
 MODELS = {"out": NFETS, "pair": NFETS, "tail": NFETS, "load": ("pfet_01v8",)}
 
 
-SECTIONS = ("gyrator", "shifter", "refarm")
+SECTIONS = ("gyrator", "shifter", "refarm", "buffers")
+# the design file's table behind each section that is not named after one
+RAW_SECTIONS = {"buffers": "squarer"}
 
 # gyrator cells by their place in the tee, each named gyrator_<role>
 GYRATOR_ROLES = ("ngd", "tee")
@@ -227,13 +229,20 @@ def load(path, needs=None):
     for name in needs or ():
         if name not in SECTIONS:
             raise DesignError(f"unknown design section '{name}'")
-        if name not in raw:
-            raise DesignError(f"{where}: missing section [{name}]")
-    wanted = [name for name in SECTIONS if name in raw] if needs is None else needs
+        if RAW_SECTIONS.get(name, name) not in raw:
+            raise DesignError(f"{where}: missing section [{RAW_SECTIONS.get(name, name)}]")
+    wanted = [name for name in SECTIONS if RAW_SECTIONS.get(name, name) in raw] if needs is None else needs
     if "gyrator" in wanted:
         design["gyrator"] = _gyrator(raw, path, design)
     if "shifter" in wanted:
         design["shifter"] = _shifter(raw, where)
     if "refarm" in wanted:
         design["refarm"] = _refarm(raw, where)
+    if "buffers" in wanted:
+        from andros import buffers
+
+        try:
+            design["buffers"] = buffers.parse(raw, where)
+        except buffers.BufferError as problem:
+            raise DesignError(str(problem)) from None
     return design

@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from andros import amplitudes, engine, gmid, gyrator, shifter, synth, templates, write_all
+from andros import amplitudes, buffers, engine, gmid, gyrator, shifter, synth, templates, write_all
 from andros import design as design_file
 from andros import display_path
 
@@ -180,7 +180,7 @@ def size_roles(design, tables):
 
 
 def run(args):
-    design = design_file.load(args.design, needs=("gyrator", "shifter", "refarm"))
+    design = design_file.load(args.design, needs=("gyrator", "shifter", "refarm", "buffers"))
     if "roles" not in design["gyrator"]:
         raise RoleError(f"{args.design}: [gyrator] has no [gyrator.roles] to size")
     tables = gyrator.load_tables()
@@ -196,6 +196,8 @@ def run(args):
         outputs[Path(args.benches) / f"{cell}.sp"] = texts["bench"]
         outputs[Path(args.build) / f"{cell}.json"] = json.dumps(report(result, target), indent=2) + "\n"
     for cell, text in shifter.render(design, synthesis).items():
+        outputs[Path(args.cells) / f"{cell}.spice"] = text
+    for cell, text in buffers.render(design).items():
         outputs[Path(args.cells) / f"{cell}.spice"] = text
     write_all(outputs)
     for port in levels.ports.values():

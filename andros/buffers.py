@@ -1,0 +1,281 @@
+import math
+
+from andros import AndrosError, display_path, passives, templates
+
+SQUARER_PORTS = ("IN", "OUT", "EN", "IB", "VDD", "VSS")
+SIBUF_PORTS = ("IN", "OUT", "IB", "VDDF", "VSS")
+DETECTOR_PORTS = ("A", "L", "DA", "DL", "CAL", "IB", "VDDF", "VSS")
+DECAP_PORTS = ("VDD", "VSS")
+
+# device roles of the squarer and the models each may take
+NFETS = ("nfet_01v8", "nfet_01v8_lvt")
+PFETS = ("pfet_01v8", "pfet_01v8_lvt")
+DEVICE_MODELS = {
+    "pair": NFETS, "load": PFETS, "tail": ("nfet_01v8",), "bias": ("nfet_01v8",),
+    "comparator": NFETS, "comparator_load": PFETS, "comparator_tail": ("nfet_01v8",),
+    "ota": NFETS, "ota_load": PFETS, "ota_tail": ("nfet_01v8",),
+    "switch": ("nfet_01v8",), "enable_n": ("nfet_01v8",), "enable_p": ("pfet_01v8",),
+}
+# the 2k ohm per square poly of the squarer's feedback, bias and averaging resistors
+XHIGH_WIDTH = 0.35
+XHIGH_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTORS = ("feedback", "trim", "average", "half")
+CAPACITORS = ("input", "couple", "trim", "average", "half", "integrator")
+
+# kit's least drawn sizes, um
+W_MIN = 0.42
+L_MIN = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+
+
+class BufferError(AndrosError):
+    pass
+
+
+def _positive(table, key, where, integer=False):
+    value = table.get(key)
+    if integer:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise BufferError(f"{where}: '{key}' must be a whole number of at least 1, not {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BufferError(f"{where}: '{key}' must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _table(raw, key, where):
+    if key not in raw:
+        raise BufferError(f"{where}: missing [{key}]")
+    if not isinstance(raw[key], dict):
+        raise BufferError(f"{where}: [{key}] must be a table")
+    return raw[key]
+
+
+def _known(table, known, where):
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise BufferError(f"{where}: unknown field '{unknown[0]}' (known: {', '.join(known)})")
+
+
+def _device(entry, role, where):
+    if not isinstance(entry, dict):
+        raise BufferError(f"{where}: must be a table")
+    _known(entry, ("model", "w", "l", "m"), where)
+    model = entry.get("model")
+    if model not in DEVICE_MODELS[role]:
+        raise BufferError(f"{where}: model {model!r} is not one of {', '.join(DEVICE_MODELS[role])}")
+    device = {"model": model, "w": _positive(entry, "w", where), "l": _positive(entry, "l", where),
+              "m": _positive(entry, "m", where, integer=True) if "m" in entry else 1}
+    if device["w"] < W_MIN - 1e-9:
+        raise BufferError(f"{where}: w = {device['w']:g} um is below the kit's {W_MIN:g} um")
+    if device["l"] < L_MIN[model] - 1e-9:
+        raise BufferError(f"{where}: l = {device['l']:g} um is below the least {L_MIN[model]:g} um of {model}")
+    return device
+
+
+def parse(raw, where):
+    """The [squarer], [sibuf] and [detector] sections of a design file."""
+    squarer = _table(raw, "squarer", where)
+    swhere = f"{where} [squarer]"
+    _known(squarer, ("stages", "devices", "inverters", "resistors", "capacitors"), swhere)
+    parsed = {"stages": _positive(squarer, "stages", swhere, integer=True)}
+    if parsed["stages"] < 2:
+        raise BufferError(f"{swhere}: 'stages' must be at least 2, so that the input stage stays on with EN low")
+
+    devices = _table(squarer, "devices", swhere)
+    _known(devices, DEVICE_MODELS, f"{swhere} [devices]")
+    parsed["devices"] = {role: _device(_table(devices, role, f"{swhere} [devices]"), role,
+                                       f"{swhere} [devices.{role}]") for role in DEVICE_MODELS}
+
+    inverters = squarer.get("inverters")
+    if not isinstance(inverters, list) or not inverters:
+        raise BufferError(f"{swhere}: 'inverters' must be a list of [nfet width, pfet width] pairs")
+    if (parsed["stages"] + 1 + len(inverters)) % 2:
+        raise BufferError(f"{swhere}: {parsed['stages']} stages, the comparison and {len(inverters)} inverters "
+                          f"invert IN; OUT must follow IN's phase")
+    parsed["inverters"] = []
+    for index, pair in enumerate(inverters):
+        iwhere = f"{swhere} inverter {index + 1}"
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise BufferError(f"{iwhere}: must be [nfet width, pfet width]")
+        widths = _positive({"n": pair[0], "p": pair[1]}, "n", iwhere), _positive({"n": pair[0], "p": pair[1]}, "p", iwhere)
+        if min(widths) < W_MIN - 1e-9:
+            raise BufferError(f"{iwhere}: a width below the kit's {W_MIN:g} um")
+        parsed["inverters"].append(widths)
+
+    resistors = _table(squarer, "resistors", swhere)
+    _known(resistors, RESISTORS, f"{swhere} [resistors]")
+    parsed["resistors"] = {name: _positive(resistors, name, f"{swhere} [resistors]") for name in RESISTORS}
+    for name, length in parsed["resistors"].items():
+        if length < passives.LENGTH_MIN:
+            raise BufferError(f"{swhere} [resistors]: {name} = {length:g} um is shorter than {passives.LENGTH_MIN:g} um")
+
+    capacitors = _table(squarer, "capacitors", swhere)
+    _known(capacitors, CAPACITORS, f"{swhere} [capacitors]")
+    parsed["capacitors"] = {name: _positive(capacitors, name, f"{swhere} [capacitors]") for name in CAPACITORS}
+
+    sibuf = _table(raw, "sibuf", where)
+    bwhere = f"{where} [sibuf]"
+    _known(sibuf, ("r_section", "legs", "width", "decap_tiles", "decap"), bwhere)
+    parsed["sibuf"] = {"r_section": _positive(sibuf, "r_section", bwhere),
+                       "legs": _positive(sibuf, "legs", bwhere, integer=True),
+                       "width": _positive(sibuf, "width", bwhere),
+                       "decap_tiles": _positive(sibuf, "decap_tiles", bwhere, integer=True)}
+    decap = _table(sibuf, "decap", bwhere)
+    dwhere = f"{bwhere} [decap]"
+    _known(decap, ("w", "l", "m", "mim"), dwhere)
+    parsed["sibuf"]["decap"] = {"w": _positive(decap, "w", dwhere), "l": _positive(decap, "l", dwhere),
+                                "m": _positive(decap, "m", dwhere, integer=True), "mim": _positive(decap, "mim", dwhere)}
+
+    detector = _table(raw, "detector", where)
+    twhere = f"{where} [detector]"
+    _known(detector, ("c_top", "c_bottom"), twhere)
+    parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom")}
+    return parsed
+
+
+def _fet(name, nodes, device):
+    return {"kind": "fet", "name": name, "nodes": nodes, "model": f"sky130_fd_pr__{device['model']}",
+            "w": device["w"], "l": device["l"], "m": device["m"]}
+
+
+def _mim(name, top, bottom, value, where):
+    try:
+        mapped = passives.capacitor(value)
+    except passives.PassivesError as problem:
+        raise BufferError(f"{where}: {problem}") from None
+    return {"kind": "mim", "name": name, "nodes": (top, bottom), "model": mapped["device"],
+            "w": mapped["geometry"]["w"], "l": mapped["geometry"]["l"], "value": mapped["value"]}
+
+
+def _xhigh(name, ends, length):
+    return {"kind": "resistor", "name": name, "nodes": (*ends, "VSS"), "model": XHIGH_DEVICE, "l": length}
+
+
+def squarer_elements(buffers):
+    """Every device of the squarer: the differential chain against its replica, the comparator, the
+    AC-coupled inverters that the duty loop biases, the loop, and the enable of the later stages."""
+    devices, resistors, capacitors = buffers["devices"], buffers["resistors"], buffers["capacitors"]
+    stages = buffers["stages"]
+    where = "squarer"
+    elements = []
+
+    # bias and enable
+    elements += [
+        _fet("XMB", ("IB", "IB", "VSS", "VSS"), devices["bias"]),
+        _fet("XEN", ("ENB", "EN", "VSS", "VSS"), devices["enable_n"]),
+        _fet("XEP", ("ENB", "EN", "VDD", "VDD"), devices["enable_p"]),
+        _fet("XSW", ("IB", "EN", "IBG", "VSS"), devices["switch"]),
+        _fet("XSG", ("IBG", "ENB", "VSS", "VSS"), devices["switch"]),
+        _fet("XSC", ("VCTL", "ENB", "VSS", "VSS"), devices["switch"]),
+    ]
+
+    # input couplings, the replica's to ground
+    elements += [_mim("XCIS", "G1S", "IN", capacitors["input"], where),
+                 _mim("XCIR", "G1R", "VSS", capacitors["input"], where)]
+
+    # self-biased stages, each side's feedback and the coupling to the next
+    for stage in range(1, stages + 1):
+        gate = "IB" if stage == 1 else "IBG"
+        for side in "SR":
+            elements += [
+                _fet(f"XN{stage}{side}", (f"O{stage}{side}", f"G{stage}{side}", f"T{stage}", "VSS"), devices["pair"]),
+                _fet(f"XP{stage}{side}", (f"O{stage}{side}", f"G{stage}{side}", "VDD", "VDD"), devices["load"]),
+                _xhigh(f"XRF{stage}{side}", (f"G{stage}{side}", f"O{stage}{side}"), resistors["feedback"]),
+            ]
+            if stage < stages:
+                elements.append(_mim(f"XCC{stage}{side}", f"G{stage + 1}{side}", f"O{stage}{side}",
+                                     capacitors["couple"], where))
+        elements.append(_fet(f"XT{stage}", (f"T{stage}", gate, "VSS", "VSS"), devices["tail"]))
+
+    # comparison of the two sides, then an inverter whose input the loop biases through RB
+    last = stages
+    elements += [
+        _fet("XCS", ("C", f"O{last}S", "TC", "VSS"), devices["comparator"]),
+        _fet("XCR", ("D", f"O{last}R", "TC", "VSS"), devices["comparator"]),
+        _fet("XTC", ("TC", "IBG", "VSS", "VSS"), devices["comparator_tail"]),
+        _fet("XPD", ("D", "D", "VDD", "VDD"), devices["comparator_load"]),
+        _fet("XPC", ("C", "D", "VDD", "VDD"), devices["comparator_load"]),
+        _mim("XCT", "E0", "C", capacitors["trim"], where),
+        _xhigh("XRB", ("VCTL", "E0"), resistors["trim"]),
+    ]
+    nodes = [f"E{index}" for index in range(len(buffers["inverters"]))] + ["OUT"]
+    for index, (wn, wp) in enumerate(buffers["inverters"]):
+        source, drain = nodes[index], nodes[index + 1]
+        elements += [
+            _fet(f"XI{index + 1}N", (drain, source, "VSS", "VSS"), {"model": "nfet_01v8", "w": wn, "l": 0.15, "m": 1}),
+            _fet(f"XI{index + 1}P", (drain, source, "VDD", "VDD"), {"model": "pfet_01v8", "w": wp, "l": 0.15, "m": 1}),
+        ]
+
+    # duty loop: OUT's average against half the rail, integrated on VCTL
+    elements += [
+        _xhigh("XRA", ("OUT", "VAVG"), resistors["average"]),
+        _mim("XCA", "VAVG", "VSS", capacitors["average"], where),
+        _xhigh("XRH1", ("VDD", "VHALF"), resistors["half"]),
+        _xhigh("XRH2", ("VHALF", "VSS"), resistors["half"]),
+        _mim("XCH", "VHALF", "VSS", capacitors["half"], where),
+        _fet("XOA", ("F", "VAVG", "TO", "VSS"), devices["ota"]),
+        _fet("XOB", ("VCTL", "VHALF", "TO", "VSS"), devices["ota"]),
+        _fet("XTO", ("TO", "IBG", "VSS", "VSS"), devices["ota_tail"]),
+        _fet("XOF", ("F", "F", "VDD", "VDD"), devices["ota_load"]),
+        _fet("XOC", ("VCTL", "F", "VDD", "VDD"), devices["ota_load"]),
+        _mim("XCI", "VCTL", "VSS", capacitors["integrator"], where),
+    ]
+    return elements
+
+
+def sibuf_elements(buffers, design):
+    """The buffer's own RC section from VDDF, its decoupling tiles and its squarer, always enabled."""
+    sibuf = buffers["sibuf"]
+    try:
+        mapped = passives.resistor(sibuf["r_section"], sibuf["width"], legs=sibuf["legs"], parallel=True)
+    except passives.PassivesError as problem:
+        raise BufferError(f"sibuf: {problem}") from None
+    legs = [{"kind": "resistor", "name": f"XRS{index + 1}", "nodes": ("VDDF", "VDDB", "VSS"),
+             "model": mapped["device"], "l": mapped["geometry"]["l"]} for index in range(sibuf["legs"])]
+    tiles = [{"kind": "cell", "name": f"XD{index + 1}", "nodes": ("VDDB", "VSS"), "model": "decap"}
+             for index in range(sibuf["decap_tiles"])]
+    core = {"kind": "cell", "name": "XQ", "nodes": ("IN", "OUT", "VDDB", "IB", "VDDB", "VSS"), "model": "squarer"}
+    return legs + tiles + [core], mapped
+
+
+def decap_elements(buffers):
+    decap = buffers["sibuf"]["decap"]
+    return [
+        _fet("XM", ("VSS", "VDD", "VSS", "VSS"), {"model": "nfet_01v8", "w": decap["w"], "l": decap["l"], "m": decap["m"]}),
+        _mim("XC", "VDD", "VSS", decap["mim"], "decap"),
+    ]
+
+
+def detector_elements(buffers):
+    """Two squarers enabled by CAL, DL's tapped down by a capacitive divider on L."""
+    detector = buffers["detector"]
+    return [
+        _mim("XCT", "LT", "L", detector["c_top"], "detector"),
+        _mim("XCB", "LT", "VSS", detector["c_bottom"], "detector"),
+        {"kind": "cell", "name": "XSA", "nodes": ("A", "DA", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
+        {"kind": "cell", "name": "XSL", "nodes": ("LT", "DL", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
+    ]
+
+
+def render(design):
+    """Netlists of the squarer, the buffer with its section and decoupling tile, and the detector."""
+    buffers = design["buffers"]
+    environment = templates()
+    template = environment.get_template("buffer.spice.j2")
+    context = {"design_path": display_path(design["path"])}
+    sibuf, section = sibuf_elements(buffers, design)
+    titles = {
+        "squarer": (f"{buffers['stages']} self-biased stages against a replica input, a comparison, "
+                    f"{len(buffers['inverters'])} inverters and a duty loop"),
+        "decap": "gate and MIM decoupling tile",
+        "sibuf": f"squarer behind its own {section['value']:.0f} ohm section from VDDF",
+        "detector": "two squarers of the first NGD branch, DL tapped down by a capacitive divider",
+    }
+    cells = {
+        "squarer": (SQUARER_PORTS, squarer_elements(buffers)),
+        "decap": (DECAP_PORTS, decap_elements(buffers)),
+        "sibuf": (SIBUF_PORTS, sibuf),
+        "detector": (DETECTOR_PORTS, detector_elements(buffers)),
+    }
+    return {name: template.render(context, cell=name, title=titles[name], ports=ports, elements=elements)
+            for name, (ports, elements) in cells.items()}
