@@ -64,6 +64,19 @@ build/gds/shifter.gds: cells/shifter.spice $(DRAWING) andros/layout/shifter.py $
 build/gds/refarm.gds: cells/refarm.spice $(DRAWING) andros/layout/refarm.py
 	$(PYTHON) -m andros.layout $< $@
 
+build/gds/squarer.gds: cells/squarer.spice $(DRAWING) andros/layout/squarer.py
+	$(PYTHON) -m andros.layout $< $@
+
+build/gds/decap.gds: cells/decap.spice $(DRAWING) andros/layout/decap.py
+	$(PYTHON) -m andros.layout $< $@
+
+# the buffer and the detector place the squarer's and the tile's own layouts
+build/gds/sibuf.gds: cells/sibuf.spice $(DRAWING) andros/layout/sibuf.py build/gds/squarer.gds build/gds/decap.gds
+	$(PYTHON) -m andros.layout $< $@
+
+build/gds/detector.gds: cells/detector.spice $(DRAWING) andros/layout/detector.py build/gds/squarer.gds
+	$(PYTHON) -m andros.layout $< $@
+
 # the sizing reads the committed wiring, so a settled design gives the same files back
 wiring: $(EXTRACTED)
 	for cell in $(GYRATORS); do \

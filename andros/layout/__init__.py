@@ -2,12 +2,13 @@ import sys
 from pathlib import Path
 
 from andros import AndrosError
-from andros.layout import gyrator, refarm, shifter
+from andros.layout import decap, detector, gyrator, refarm, shifter, sibuf, squarer
 from andros.layout.gyrator import centroid_order, gyrator_tcl
 from andros.layout.library import read_devices
 
 # each cell's own drawing, by the start of its name
-BUILDERS = (("gyrator", gyrator.build), ("refarm", refarm.build), ("shifter", shifter.build))
+BUILDERS = (("gyrator", gyrator.build), ("refarm", refarm.build), ("shifter", shifter.build),
+            ("squarer", squarer.build), ("decap", decap.build), ("sibuf", sibuf.build), ("detector", detector.build))
 
 
 def builder(cell):
