@@ -128,8 +128,12 @@ def parse(raw, where):
 
     detector = _table(raw, "detector", where)
     twhere = f"{where} [detector]"
-    _known(detector, ("c_top", "c_bottom"), twhere)
+    _known(detector, ("c_top", "c_bottom", "skew_deg"), twhere)
     parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom")}
+    skew = detector.get("skew_deg", 0.0)
+    if isinstance(skew, bool) or not isinstance(skew, (int, float)) or not math.isfinite(skew) or abs(skew) >= 90:
+        raise BufferError(f"{twhere}: 'skew_deg' must be a number of degrees within +/-90, not {skew!r}")
+    parsed["detector"]["skew_deg"] = float(skew)
     return parsed
 
 

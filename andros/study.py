@@ -272,24 +272,48 @@ def residuals(synthesis, tables, roles, corner, scale, f_points, drive=None, ref
     return out
 
 
-def decision_threshold(at_needed):
-    """Phase threshold of the detector: the middle of the phases that the branch has at each corner's needed scale.
+def sar_code(readings, threshold, bits=4):
+    """The code that a bang-bang SAR settles on: from the top bit down, each bit is kept while the reading
+    at the trial code is below the threshold."""
+    if len(readings) != 2 ** bits:
+        raise StudyError(f"the SAR needs a reading at each of {2 ** bits} codes, not {len(readings)}")
+    if not all(math.isfinite(value) for value in readings):
+        raise StudyError(f"decision readings {readings} are not all numbers")
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if readings[trial] < threshold:
+            code = trial
+    return code
 
-    With lossy gyrators the inductor voltage leads the branch input by less than 90 degrees at resonance."""
-    values = list(at_needed.values())
-    if not values or not all(math.isfinite(value) for value in values):
-        raise StudyError(f"decision phases {at_needed} are not all numbers")
-    return 0.5 * (min(values) + max(values))
+
+def sar_window(decision, needed, skew_deg=0.0):
+    """The thresholds at which the SAR settles every corner on its needed code: above each corner's reading
+    at that code and below its reading one code higher, the readings less the squarers' skew.
+
+    Returns the lower and upper bound; the upper is infinite when every corner needs the top code."""
+    low, high = -math.inf, math.inf
+    for corner, code in needed.items():
+        readings = [value - skew_deg for value in decision[corner]]
+        if not 0 <= code < len(readings):
+            raise StudyError(f"{corner}: needed code {code} is outside the {len(readings)} codes")
+        if not all(math.isfinite(value) for value in readings):
+            raise StudyError(f"{corner}: decision readings {readings} are not all numbers")
+        low = max(low, readings[code])
+        if code + 1 < len(readings):
+            high = min(high, readings[code + 1])
+    return low, high
 
 
-def calibrated_code(phases, threshold, corner):
-    """The code whose decision phase is nearest the threshold, refused when no code pair brackets it."""
-    bracketed = any(min(a, b) <= threshold <= max(a, b) for a, b in zip(phases, phases[1:]))
-    if not bracketed:
-        raise StudyError(f"{corner}: the decision runs from {min(phases):.2f} to {max(phases):.2f} degrees over the "
-                         f"codes and never crosses the threshold of {threshold:.2f} degrees")
-    distances = [abs(phase - threshold) for phase in phases]
-    return distances.index(min(distances))
+def sar_threshold(decision, needed, skew_deg=0.0):
+    """The middle of the SAR's window, refused when no threshold settles every corner on its needed code."""
+    low, high = sar_window(decision, needed, skew_deg)
+    if not low < high:
+        raise StudyError(f"no detector threshold settles every corner on its needed code: the readings at the "
+                         f"needed codes reach {low:.2f} degrees and those one code higher start at {high:.2f}")
+    if math.isinf(high):
+        raise StudyError("every corner needs the top code, so the window has no upper bound and the trim span is short")
+    return 0.5 * (low + high)
 
 
 def monotonic(values):
@@ -465,6 +489,15 @@ def render(study, design_path):
     parts.append(_table("Calibration decision: first NGD branch, inductor voltage against input voltage, deg",
                         ["code"] + corners, [[str(code)] + [_f(study["decision"][corner][code], 2)
                                              for corner in corners] for code in range(CODES)]))
+    low, high = study["threshold"]["window_deg"]
+    skew = study["threshold"]["skew_deg"]
+    parts.append(_table(f"Detector threshold by the SAR's rule: window {low:.2f} to {high:.2f} deg, threshold "
+                        f"{study['threshold']['deg']:.2f} deg, readings less the squarers' skew of {skew:.2f} deg",
+                        ["corner", "needed code", "reading at it, deg", "one code higher, deg", "SAR code"],
+                        [[corner, str(values["nearest"]), _f(study["decision"][corner][values["nearest"]] - skew, 2),
+                          _f(study["decision"][corner][values["nearest"] + 1] - skew, 2)
+                          if values["nearest"] + 1 < CODES else "", str(values["code"])]
+                         for corner, values in study["codes"].items()]))
     parts.append(_table("Gyrator cells at each corner's code", ["cell", "corner", "scale", "tail, mA",
                         "output device, mA", "VR, V", "supply, mA", "instances", "L at f0, nH", "port C, fF",
                         "self-resonance, GHz"],
@@ -509,7 +542,7 @@ def render(study, design_path):
 def run(args):
     if args.jobs < 1:
         raise StudyError("--jobs must be 1 or more")
-    design = design_file.load(args.design, needs=("gyrator", "shifter", "refarm"))
+    design = design_file.load(args.design, needs=("gyrator", "shifter", "refarm", "buffers"))
     tables = gyrator.load_tables()
     synthesis, levels, sized = sizing.size_roles(design, tables)
     roles = design["gyrator"]["roles"]
@@ -544,19 +577,22 @@ def run(args):
                                   for scale in scales] for corner in CORNERS}
     at_needed = {corner: residuals(synthesis, rows, roles, corner, needed[corner]["ngd"], [f0],
                                    values=kit[corner])[f0]["decision_deg"] for corner in CORNERS}
-    threshold = decision_threshold(at_needed)
-    study["threshold"] = {"deg": threshold, "at_needed_deg": at_needed}
     study["decision_monotonic"] = {corner: monotonic(values) for corner, values in study["decision"].items()}
+    nearest = {corner: nearest_code(scales, needed[corner]["ngd"]) for corner in CORNERS}
+    skew = design["buffers"]["detector"]["skew_deg"]
+    threshold = sar_threshold(study["decision"], nearest, skew)
+    window = sar_window(study["decision"], nearest, skew)
+    study["threshold"] = {"deg": threshold, "at_needed_deg": at_needed, "window_deg": window, "skew_deg": skew}
     codes = {}
     for corner in CORNERS:
-        code = calibrated_code(study["decision"][corner], threshold, corner)
+        code = sar_code([value - skew for value in study["decision"][corner]], threshold)
         errors = {}
         for name, entry in sized.items():
             cell = entry["target"]["cell"]
             port = TablePort(rows[cell], corner, scales[code], cell)
             inductance = port("", 0.0, f0).imag / (2 * math.pi * f0)
             errors[name] = (inductance / targets[corner][name] - 1) * 100
-        codes[corner] = {"needed": needed[corner], "nearest": nearest_code(scales, needed[corner]["ngd"]),
+        codes[corner] = {"needed": needed[corner], "nearest": nearest[corner],
                          "code": code, "scale": scales[code], "l_error_pct": errors,
                          "l_target_nh": {name: value * 1e9 for name, value in targets[corner].items()}}
     study["codes"] = codes

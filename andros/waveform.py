@@ -292,3 +292,184 @@ def four_edge_phase(t, a, b, frequency, cycles):
     leads = leads[0] + (leads - leads[0] + 180) % 360 - 180
     phase = float(np.mean(leads) + 180) % 360 - 180
     return EdgePhase(phase, spacings, min(spacings), max(spacings))
+
+
+# duty, delay and spacings
+
+def _forward(degrees):
+    """Degrees taken modulo 360 into [0, 360).
+
+    An edge that coincides with another to rounding can fall just before it, so values within
+    1e-9 of a period below 360 are read as 0."""
+    degrees = np.mod(degrees, 360)
+    return np.where(degrees >= 360 * (1 - LENGTH_TOLERANCE), 0.0, degrees)
+
+
+def _edges(window_t, window_x, cycles, what, level=None, where=None):
+    if where is None:
+        where = f"the last {cycles} periods"
+    if level is None:
+        low, high = np.min(window_x), np.max(window_x)
+        if low == high:
+            raise WaveformError(f"{what} is constant at {low:g} in {where} and never crosses a level")
+        level = (low + high) / 2
+    rising = _crossings(window_t, window_x, level, True)
+    falling = _crossings(window_t, window_x, level, False)
+    if rising.size != cycles or falling.size != cycles:
+        raise WaveformError(f"{what} crosses {level:.6g} {rising.size} times rising and {falling.size} times "
+                            f"falling in {where}, expected {cycles} of each")
+    return level, rising, falling
+
+
+def _time_high(window_t, high, events):
+    """Time for which a state that starts high or low and toggles at each event is high."""
+    bounds = np.concatenate(([window_t[0]], np.sort(events), [window_t[-1]]))
+    durations = np.diff(bounds)
+    states = (np.arange(durations.size) % 2 == 1) != bool(high)
+    return float(np.sum(durations[states]))
+
+
+def _levels(levels):
+    if levels is None:
+        return None, None
+    try:
+        level_a, level_b = (float(level) for level in levels)
+    except (TypeError, ValueError):
+        raise WaveformError(f"levels must be a pair of numbers (level_a, level_b), not {levels!r}") from None
+    if not (math.isfinite(level_a) and math.isfinite(level_b)):
+        raise WaveformError(f"levels {levels!r} must be finite")
+    return level_a, level_b
+
+
+def _span(t, x, frequency, start, cycles, what):
+    """cycles periods of the record from start, with both ends on interpolated samples."""
+    t, x = _record(t, x, what)
+    cycles = _whole(cycles, "cycles")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise WaveformError(f"frequency {frequency!r} must be finite and positive")
+    if isinstance(start, bool) or not isinstance(start, numbers.Real) or not math.isfinite(start):
+        raise WaveformError(f"start {start!r} must be a finite time")
+    period = 1 / frequency
+    end = start + cycles * period
+    if start < t[0] - LENGTH_TOLERANCE * period or end > t[-1] + LENGTH_TOLERANCE * period:
+        raise WaveformError(f"the record of {what} runs from {t[0]:.6g} s to {t[-1]:.6g} s and does not hold "
+                            f"the {cycles} periods from {start:.6g} s to {end:.6g} s")
+    end = min(end, t[-1])
+    inside = t < end
+    return _window(np.append(t[inside], end), np.append(x[inside], np.interp(end, t, x)), frequency, cycles,
+                   what=what)
+
+
+def duty_cycle(t, x, frequency, cycles):
+    """Fraction of the last cycles periods for which x lies at or above the midpoint of its own swing.
+
+    The midpoint is the mean of the least and the greatest value in the window, and the time above it
+    is taken between interpolated crossings. Fails unless x crosses the midpoint exactly once rising
+    and once falling a period."""
+    window_t, window_x = _window(t, x, frequency, cycles)
+    level, rising, falling = _edges(window_t, window_x, cycles, "x")
+    high = _time_high(window_t, window_x[0] >= level, np.concatenate((rising, falling)))
+    return high / (window_t[-1] - window_t[0])
+
+
+def edge_delay(t, x, y, frequency, cycles):
+    """Mean delay in degrees, from 0 to under 360, from each rising edge of x to the next rising edge of y.
+
+    Each waveform crosses the midpoint of its own swing in the last cycles periods, exactly once
+    rising and once falling a period. The next edge of y after the last edge of x lies beyond the
+    record, so that delay is taken from the last edge of y, modulo the period."""
+    window_t, window_x = _window(t, x, frequency, cycles, what="x")
+    _, window_y = _window(t, y, frequency, cycles, what="y")
+    _, x_rising, _ = _edges(window_t, window_x, cycles, "x")
+    _, y_rising, _ = _edges(window_t, window_y, cycles, "y")
+    delays = _forward(360 * frequency * (_next_edges(y_rising, x_rising, 1 / frequency) - x_rising))
+    delays = delays[0] + (delays - delays[0] + 180) % 360 - 180
+    return float(_forward(np.mean(delays)))
+
+
+def _next_edges(candidates, times, period):
+    """The first candidate at or after each time, or the last candidate moved on by whole periods."""
+    index = np.searchsorted(candidates, times, side="left")
+    found = index < candidates.size
+    beyond = times + (candidates[-1] - times) % period
+    return np.where(found, candidates[np.minimum(index, candidates.size - 1)], beyond)
+
+
+def spacings_by_cycle(t, a, b, frequency, start, cycles, levels=None):
+    """The four edge spacings of b against a in degrees, one row for each of cycles periods from start.
+
+    The spacings are those of four_edge_phase, in its order, each from an edge to the next edge of
+    the other kind and taken forward modulo 360. Row k starts each spacing at the kth edge of its kind
+    in the span, and an edge that ends a spacing may lie after the span. Each waveform crosses the
+    midpoint of its own swing in the span, or level_a and level_b from levels=(level_a, level_b),
+    exactly once rising and once falling a period. Returns an array of shape (cycles, 4)."""
+    level_a, level_b = _levels(levels)
+    window_t, window_a = _span(t, a, frequency, start, cycles, "a")
+    _, window_b = _span(t, b, frequency, start, cycles, "b")
+    where = f"the {cycles} periods from {start:.6g} s"
+    level_a, a_rising, a_falling = _edges(window_t, window_a, cycles, "a", level_a, where)
+    level_b, b_rising, b_falling = _edges(window_t, window_b, cycles, "b", level_b, where)
+
+    # edges after the span end the last row's spacings
+    t, a = _record(t, a, "a")
+    _, b = _record(t, b, "b")
+    end = window_t[-1]
+    following = []
+    for x, level, rising, inside in ((a, level_a, True, a_rising), (b, level_b, False, b_falling),
+                                     (a, level_a, False, a_falling), (b, level_b, True, b_rising)):
+        later = _crossings(t, x, level, rising)
+        following.append(np.concatenate((inside, later[later > end])))
+
+    period = 1 / frequency
+    starts = (b_rising, a_rising, b_falling, a_falling)
+    columns = [_forward(360 * frequency * (_next_edges(following[k], starts[k], period) - starts[k]))
+               for k in range(4)]
+    return np.column_stack(columns)
+
+
+def spacing_change(reference, disturbed):
+    """Largest change in degrees of each spacing of disturbed against the mean of that spacing in reference.
+
+    Both are arrays of shape (cycles, 4) from spacings_by_cycle. Every change is taken in the range
+    -180 to 180 degrees, so that a spacing near 0 compares with one near 360. Returns the four
+    largest absolute changes as a tuple and their greatest."""
+    reference = _spacing_rows(reference, "reference")
+    disturbed = _spacing_rows(disturbed, "disturbed")
+    unwrapped = reference[0] + (reference - reference[0] + 180) % 360 - 180
+    changes = np.abs((disturbed - np.mean(unwrapped, axis=0) + 180) % 360 - 180)
+    largest = tuple(float(change) for change in np.max(changes, axis=0))
+    return largest, max(largest)
+
+
+def _spacing_rows(spacings, what):
+    try:
+        spacings = np.asarray(spacings, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError(f"the {what} spacings are not numbers") from None
+    if spacings.ndim != 2 or spacings.shape[1] != 4 or spacings.shape[0] < 1:
+        raise WaveformError(f"the {what} spacings must have shape (cycles, 4) with cycles 1 or more, "
+                            f"not {spacings.shape}")
+    if not np.all(np.isfinite(spacings)):
+        raise WaveformError(f"the {what} spacings hold a value that is not finite")
+    return spacings
+
+
+def xor_phase(t, a, b, frequency, cycles, levels=None):
+    """Phase of b against a in degrees, from 0 to 180, from the duty of the XOR of the two squared waveforms.
+
+    Each waveform is high at or above the midpoint of its own swing in the last cycles periods, or
+    above level_a and level_b from levels=(level_a, level_b), and must cross it exactly once rising
+    and once falling a period. The phase is 180 times the fraction of the window for which exactly
+    one of them is high. Returns (phase, sign), with sign +1 when the mean rising edge of b leads
+    that of a by 0 to under 180 degrees and -1 otherwise."""
+    level_a, level_b = _levels(levels)
+    window_t, window_a = _window(t, a, frequency, cycles, what="a")
+    _, window_b = _window(t, b, frequency, cycles, what="b")
+    level_a, a_rising, a_falling = _edges(window_t, window_a, cycles, "a", level_a)
+    level_b, b_rising, b_falling = _edges(window_t, window_b, cycles, "b", level_b)
+
+    high = (window_a[0] >= level_a) != (window_b[0] >= level_b)
+    events = np.concatenate((a_rising, a_falling, b_rising, b_falling))
+    phase = 180 * _time_high(window_t, high, events) / (window_t[-1] - window_t[0])
+    lead = (_mean_position(a_rising, frequency) - _mean_position(b_rising, frequency) + 180) % 360 - 180
+    return float(phase), 1 if lead >= 0 else -1
