@@ -35,6 +35,7 @@ class Amplitudes:
     ports: dict
     buffer_pk: float
     buffer_phase_deg: float
+    nodes: dict
 
 
 @dataclass(frozen=True)
@@ -128,7 +129,8 @@ def port_amplitudes(synthesis, vin_pk, c_load=0.0, drive=1.0, inductor=None):
         ports[port] = Port(port, elements[PORT_ROLES[port]], float(abs(voltage)), float(abs(voltage / z_port)),
                            float(np.degrees(np.angle(voltage))), seen[0], seen[1])
     out = v[index["n3"]]
-    return Amplitudes(vin_pk, drive, c_load, ports, float(abs(out)), float(np.degrees(np.angle(out))))
+    nodes = {node: complex(v[index[node]]) for node in NODES}
+    return Amplitudes(vin_pk, drive, c_load, ports, float(abs(out)), float(np.degrees(np.angle(out))), nodes)
 
 
 def self_resonance(inductance, c_port):

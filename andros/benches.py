@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from andros import AndrosError, display_path, gyrator, passives, shifter, templates, waveform
+from andros import AndrosError, buffers, display_path, gyrator, passives, shifter, templates, waveform
 from andros.design import CORNER_CONDITIONS
 
 CORNERS = ("tt", "ss", "ff")
@@ -17,6 +17,10 @@ SP_POINTS = 21
 ARMS_SETTLE = 10e-9
 ARMS_WINDOW = 20e-9
 ARMS_STEP = 2e-12
+# the noise bench's integration band and points a decade
+NOISE_BAND = (1e7, 3e10)
+NOISE_POINTS = 40
+BOLTZMANN = 1.380649e-23
 
 
 class BenchError(AndrosError):
@@ -72,14 +76,18 @@ def feed(r0, drive):
 
 
 def render(design, sized, codes, tables):
-    """The sp and arms decks, keyed by bench name."""
+    """The sp, arms and noise decks, keyed by bench name."""
     shared = context(design, sized, codes, tables)
     periods = math.floor(ARMS_WINDOW * design["f0"])
     environment = templates()
+    arms_feed = feed(design["r0"], design["shifter"]["drive"])
     return {
         "sp": environment.get_template("sp.sp.j2").render(shared, points=SP_POINTS),
         "arms": environment.get_template("arms_bench.sp.j2").render(
-            shared, feed=feed(design["r0"], design["shifter"]["drive"]), start=ARMS_SETTLE, stop=ARMS_SETTLE + periods / design["f0"] + ARMS_STEP, step=ARMS_STEP),
+            shared, feed=arms_feed, start=ARMS_SETTLE, stop=ARMS_SETTLE + periods / design["f0"] + ARMS_STEP, step=ARMS_STEP),
+        "noise": environment.get_template("noise.sp.j2").render(
+            shared, feed=arms_feed, ib=buffers.IB, stages=design["buffers"]["stages"], f_start=NOISE_BAND[0],
+            f_stop=NOISE_BAND[1], points=NOISE_POINTS),
     }
 
 
@@ -134,6 +142,195 @@ def arms_figures(folder, f0, f_low, f_high):
     return figures
 
 
+# figures of the buffer's and the detector's benches
+
+def _segment(t, columns, start, end, what):
+    window = (t >= start) & (t <= end)
+    if np.count_nonzero(window) < 2:
+        raise BenchError(f"{what}: no samples from {start:.4g} to {end:.4g} s")
+    return t[window], {name: values[window] for name, values in columns.items()}
+
+
+def sweep_figures(folder, frequencies):
+    """Duty at the midpoint of the output's own swing, delay from the source's rising zero crossing to the
+    output's rising midpoint crossing, and the buffer's current, at the end of each segment of the sweep;
+    then the duty furthest from 50 %, the delay change from 1 dB less to 1 dB more at each frequency, and
+    the two buffers' current."""
+    path = Path(folder) / "sweep.txt"
+    t, columns = waveform.read_wrdata(path, ["v(src)", "v(out)", "i(vdd)"])
+    rows = []
+    for segment in buffers.schedule(frequencies):
+        frequency = segment["frequency"]
+        window = buffers.WINDOW_CYCLES / frequency
+        where = f"{path} ({segment['name']} x{segment['scale']:.3f})"
+        if t[-1] < segment["end"] - 1e-12:
+            raise BenchError(f"{where}: the run stops at {t[-1]:.4g} s, before the segment's end at {segment['end']:.4g} s")
+        span_t, span = _segment(t, columns, segment["end"] - 2 * window, segment["end"], where)
+        try:
+            duty = waveform.duty_cycle(span_t, span["v(out)"], frequency, buffers.WINDOW_CYCLES)
+            earlier = (span_t <= segment["end"] - window)
+            before = waveform.duty_cycle(span_t[earlier], span["v(out)"][earlier], frequency, buffers.WINDOW_CYCLES)
+            delay = waveform.edge_delay(span_t, span["v(src)"], span["v(out)"], frequency, buffers.WINDOW_CYCLES)
+        except waveform.WaveformError as problem:
+            raise BenchError(f"{where}: {problem}") from None
+        late = span_t >= segment["end"] - window
+        current = -float(np.mean(span["i(vdd)"][late])) - buffers.IB
+        rows.append({"name": segment["name"], "scale": segment["scale"], "duty_pct": duty * 100,
+                     "settle_pct": (duty - before) * 100, "delay_deg": delay, "idd_ma": current * 1e3})
+
+    main = [row for row in rows if row["scale"] in (0.5, 1.0, 2.0)]
+    changes = []
+    for name in dict.fromkeys(row["name"] for row in rows):
+        down = next(row for row in rows if row["name"] == name and row["scale"] == buffers.DB_DOWN)
+        up = next(row for row in rows if row["name"] == name and row["scale"] == buffers.DB_UP)
+        changes.append((up["delay_deg"] - down["delay_deg"] + 180) % 360 - 180)
+    nominal = next(row for row in rows if row["name"] == "f0" and row["scale"] == 1.0)
+    figures = {
+        "duty_pct": max((row["duty_pct"] for row in main), key=lambda value: abs(value - 50)),
+        "duty_min_pct": min(row["duty_pct"] for row in main),
+        "duty_max_pct": max(row["duty_pct"] for row in main),
+        "settle_pct": max((row["settle_pct"] for row in rows), key=abs),
+        "delay_deg": nominal["delay_deg"],
+        "delay_change_deg": max(changes, key=abs),
+        "idd_ma": nominal["idd_ma"],
+        "idd_two_ma": 2 * max(row["idd_ma"] for row in main),
+    }
+    for row in rows:
+        key = f"{row['name']}_x{row['scale']:.3f}".replace(".", "p")
+        figures[f"duty_{key}_pct"] = row["duty_pct"]
+        figures[f"delay_{key}_deg"] = row["delay_deg"]
+    return figures
+
+
+def ripple_figures(folder, f0, ripple_f):
+    """The largest change of each of the four edge spacings of I and Q, cycle by cycle over two ripple
+    periods once the ripple has passed the filter for one, against the same run before the ripple starts;
+    each output crosses at the midpoint of its own swing before the ripple."""
+    path = Path(folder) / "ripple.txt"
+    t, columns = waveform.read_wrdata(path, ["v(i)", "v(q)", "v(vddf)", "i(vdd)"])
+    start = buffers.RIPPLE_SETTLE + buffers.RIPPLE_SPAN
+    span = 2 / ripple_f
+    cycles_before = math.floor(buffers.RIPPLE_SPAN * f0) - 1
+    cycles_after = math.floor(span * f0) - 1
+    if t[-1] < start + 1 / ripple_f + span - 1e-12:
+        raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before two ripple periods are measured")
+    try:
+        before_t, before = _segment(t, columns, buffers.RIPPLE_SETTLE, start, path)
+        levels = tuple(0.5 * (np.min(before[net]) + np.max(before[net])) for net in ("v(i)", "v(q)"))
+        reference = waveform.spacings_by_cycle(t, columns["v(i)"], columns["v(q)"], f0,
+                                               buffers.RIPPLE_SETTLE + 0.5 / f0, cycles_before, levels)
+        disturbed = waveform.spacings_by_cycle(t, columns["v(i)"], columns["v(q)"], f0,
+                                               start + 1 / ripple_f, cycles_after, levels)
+        changes, greatest = waveform.spacing_change(reference, disturbed)
+    except waveform.WaveformError as problem:
+        raise BenchError(f"{path}: {problem}") from None
+    _, after = _segment(t, columns, start + 1 / ripple_f, start + 1 / ripple_f + span, path)
+    figures = {"spacing_change_deg": greatest}
+    for index, change in enumerate(changes):
+        figures[f"spacing{index + 1}_change_deg"] = change
+    means = np.mean(reference, axis=0)
+    for index, mean in enumerate(means):
+        figures[f"spacing{index + 1}_deg"] = float(mean)
+    figures["vddf_ripple_mv"] = float(np.ptp(after["v(vddf)"])) * 1e3
+    figures["idd_two_ma"] = -float(np.mean(before["i(vdd)"])) * 1e3 - 2 * buffers.IB * 1e3
+    return figures
+
+
+def detector_figures(folder, f0):
+    """Skew of DL's squarer against DA's, the XOR's phase against the applied lead on either side of the
+    threshold, and whether each decision falls on the applied lead's side. The deck steps the lead an equal
+    amount above and below the threshold, so the threshold is the middle of the two leads."""
+    path = Path(folder) / "decision.txt"
+    t, columns = waveform.read_wrdata(path, ["v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)"])
+    window = buffers.WINDOW_CYCLES / f0
+    ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
+    if t[-1] < ends[-1] - 1e-12:
+        raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before the second decision at {ends[-1]:.4g} s")
+    figures, errors, skews = {}, [], []
+    for end, side in zip(ends, ("above", "below")):
+        span_t, span = _segment(t, columns, end - window - 0.2 / f0, end, path)
+        applied = math.degrees(float(np.mean(span["v(lead)"])))
+        try:
+            source = waveform.edge_delay(span_t, span["v(src_a)"], span["v(src_l)"], f0, buffers.WINDOW_CYCLES)
+            squared = waveform.edge_delay(span_t, span["v(da)"], span["v(dl)"], f0, buffers.WINDOW_CYCLES)
+            phase, sign = waveform.xor_phase(span_t, span["v(da)"], span["v(dl)"], f0, buffers.WINDOW_CYCLES)
+        except waveform.WaveformError as problem:
+            raise BenchError(f"{path} ({side}): {problem}") from None
+        # the sources' own edges give the applied lead; delays are lags, so a lead is 360 less the delay
+        lead = (360 - source) % 360
+        reading = sign * phase
+        errors.append(reading - lead)
+        skews.append(((360 - squared) % 360) - lead)
+        figures[f"lead_{side}_deg"] = lead
+        figures[f"reading_{side}_deg"] = reading
+        if abs(lead - applied) > 0.05:
+            raise BenchError(f"{path} ({side}): the sources lead by {lead:.3f} degrees, not the {applied:.3f} applied")
+    threshold = 0.5 * (figures["lead_above_deg"] + figures["lead_below_deg"])
+    for side in ("above", "below"):
+        figures[f"decision_{side}"] = 1.0 if figures[f"reading_{side}_deg"] > threshold else 0.0
+    figures["threshold_deg"] = threshold
+    figures["error_deg"] = max(errors, key=abs)
+    figures["skew_deg"] = float(np.mean(skews))
+    figures["decisions_right"] = 1.0 if figures["decision_above"] == 1.0 and figures["decision_below"] == 0.0 else 0.0
+    return figures
+
+
+def _phasor(columns, name):
+    value = complex(columns[f"{name}_re"][0], columns[f"{name}_im"][0])
+    if value == 0 or not np.isfinite(value):
+        raise BenchError(f"the AC run gives {name} = {value}")
+    return value
+
+
+def integrated_noise(frequency, spectrum):
+    """Root of the integral of a noise density in V per root Hz over its frequency points, by the trapezoid rule."""
+    frequency, spectrum = np.asarray(frequency, dtype=float), np.asarray(spectrum, dtype=float)
+    if frequency.size < 2 or frequency.shape != spectrum.shape:
+        raise BenchError("a noise spectrum needs two or more points with one density each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(spectrum)) and np.all(spectrum >= 0)):
+        raise BenchError("a noise spectrum holds a point that is not a finite, positive number")
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError("a noise spectrum's frequencies must rise")
+    return float(math.sqrt(np.trapezoid(spectrum ** 2, frequency)))
+
+
+def jitter(noise_v, amplitude_v, frequency):
+    """Rms jitter in seconds of a sine of the given peak crossing zero with the given rms noise on it."""
+    if not (noise_v >= 0 and amplitude_v > 0 and frequency > 0):
+        raise BenchError(f"jitter needs a noise of 0 or more and a positive amplitude and frequency, not "
+                         f"{noise_v}, {amplitude_v} and {frequency}")
+    return noise_v / (2 * math.pi * frequency * amplitude_v)
+
+
+def noise_figures(folder, f0, vin_pk, temperature):
+    """Noise at each buffer's last differential stage over the band, referred to the arm's node through
+    the gain at f0, and the jitter of each output in ps and degrees for the arm's amplitude at vin_pk;
+    beside it the same from a 200 ohm resistor alone over the chain's own noise bandwidth."""
+    folder = Path(folder)
+    names = [f"{name}_{part}" for name in ("qa", "ia", "cq", "ci") for part in ("re", "im")]
+    _, gains = waveform.read_wrdata(folder / "gain.txt", names)
+    figures = {}
+    for arm, node in (("q", "qa"), ("i", "ia")):
+        arm_gain = abs(_phasor(gains, node))
+        chain_gain = abs(_phasor(gains, f"c{arm}")) / arm_gain
+        frequency, spectrum = waveform.read_wrdata(folder / f"noise_{arm}.txt", ["onoise_spectrum"])
+        output = integrated_noise(frequency, spectrum["onoise_spectrum"])
+        referred = output / (chain_gain * arm_gain)
+        amplitude = vin_pk * arm_gain
+        seconds = jitter(referred, amplitude, f0)
+        # the chain's own noise bandwidth from the spectrum's shape, and a 200 ohm source alone over it
+        at_f0 = float(np.interp(f0, frequency, spectrum["onoise_spectrum"]))
+        bandwidth = (output / at_f0) ** 2
+        resistor = math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * buffers.R_SOURCE * bandwidth)
+        figures[f"bandwidth_{arm}_ghz"] = bandwidth / 1e9
+        figures[f"hand_jitter_{arm}_ps"] = jitter(resistor, amplitude, f0) * 1e12
+        figures[f"noise_{node}_uv"] = referred * 1e6
+        figures[f"jitter_{arm}_ps"] = seconds * 1e12
+        figures[f"jitter_{arm}_deg"] = seconds * f0 * 360
+        figures[f"amplitude_{node}_mv"] = amplitude * 1e3
+    return figures
+
+
 def _environment(name):
     value = os.environ.get(name)
     if value is None:
@@ -147,15 +344,26 @@ def _environment(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andros.benches",
                                      description="print the figures of a block bench from what its deck wrote")
-    parser.add_argument("bench", choices=["arms"])
+    parser.add_argument("bench", choices=["arms", "sibuf", "sibuf_ripple", "detector", "noise"])
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
         folder = args.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("no run folder: give --folder or set SIGNOFF_DIR")
-        figures = arms_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_F_LOW"),
-                               _environment("SIGNOFF_F_HIGH"))
+        if args.bench == "arms":
+            figures = arms_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_F_LOW"),
+                                   _environment("SIGNOFF_F_HIGH"))
+        elif args.bench == "sibuf":
+            figures = sweep_figures(folder, {name: _environment(f"SIGNOFF_{name.upper()}")
+                                             for name in ("f0", "f_low", "f_high")})
+        elif args.bench == "sibuf_ripple":
+            figures = ripple_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_RIPPLE_F"))
+        elif args.bench == "detector":
+            figures = detector_figures(folder, _environment("SIGNOFF_F0"))
+        else:
+            figures = noise_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_VIN_PK"),
+                                    _environment("SIGNOFF_TEMP"))
     except AndrosError as problem:
         print(f"andros.benches: {problem}", file=sys.stderr)
         return 1

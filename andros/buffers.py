@@ -283,3 +283,98 @@ def render(design):
     }
     return {name: template.render(context, cell=name, title=titles[name], ports=ports, elements=elements)
             for name, (ports, elements) in cells.items()}
+
+
+# benches: the sweep of one buffer, the ripple on two, and the detector's decision
+
+R_SOURCE = 200.0
+IB = 20e-6
+SETTLE = 120e-9
+SEGMENT = 40e-9
+RAMP = 1e-9
+STEP = 5e-12
+WINDOW_CYCLES = 16
+DB_DOWN, DB_UP = 10 ** (-1 / 20), 10 ** (1 / 20)
+# frequency by corner parameter, and scale of the arm's amplitude, in the order they are run
+SWEEP = tuple((frequency, scale) for frequency in ("f0", "f_low", "f_high")
+              for scale in (1.0, DB_DOWN, DB_UP, 0.5, 2.0))
+RIPPLE_SETTLE = 150e-9
+RIPPLE_SPAN = 20e-9
+FILTER = (20.0, 0.4e-9)
+DETECTOR_SETTLE = 150e-9
+DETECTOR_SEGMENT = 30e-9
+DETECTOR_STEP_DEG = 1.0
+
+
+def schedule(frequencies):
+    """Start, end, frequency and scale of each segment of the sweep, with the frequencies in Hz by name."""
+    segments, start = [], 0.0
+    for index, (name, scale) in enumerate(SWEEP):
+        end = start + (SETTLE if index == 0 else SEGMENT)
+        segments.append({"start": start, "end": end, "frequency": frequencies[name], "name": name, "scale": scale})
+        start = end
+    return segments
+
+
+def _pwl(points):
+    return " ".join(f"{time:.6e} {value}" for time, value in points)
+
+
+def sweep_sources():
+    """The envelope and the phase of the sweep's source as pwl points, the phase in terms of the corner's
+    frequency parameters so that each segment's frequency is exact and the phase continuous."""
+    segments = schedule({name: name for name in ("f0", "f_low", "f_high")})
+    envelope = [(0.0, f"{segments[0]['scale']:.6f}")]
+    phase = [(0.0, "0")]
+    for previous, segment in zip(segments, segments[1:]):
+        envelope.append((segment["start"], f"{previous['scale']:.6f}"))
+        envelope.append((segment["start"] + RAMP, f"{segment['scale']:.6f}"))
+    spent = {}
+    for segment in segments:
+        spent[segment["frequency"]] = spent.get(segment["frequency"], 0.0) + segment["end"] - segment["start"]
+        terms = "+".join(f"{name}*{time:.6e}" for name, time in spent.items())
+        phase.append((segment["end"], f"{{6.283185307179586*({terms})}}"))
+    return _pwl(envelope), _pwl(phase), segments[-1]["end"]
+
+
+def arm_gain(design, levels):
+    """Peak at the buffer inputs (ia and qa) per volt of vin_pk: the Q arm's output at the design's drive."""
+    return levels.buffer_pk / design["vin_pk"]
+
+
+def render_benches(design, levels):
+    """The sweep and ripple decks of the buffer."""
+    environment = templates()
+    envelope, phase, stop = sweep_sources()
+    common = {"design_path": display_path(design["path"]), "gain": arm_gain(design, levels), "f0": design["f0"],
+              "vddf_drop": design["vddf_drop"], "ib": IB, "r_source": R_SOURCE, "step": STEP}
+    text = ", ".join(f"{name} x{scale:.3f}" for name, scale in SWEEP)
+    sweep = environment.get_template("sibuf.sp.j2").render(
+        common, envelope=envelope, phase=phase, stop=stop + STEP,
+        schedule_text=f"{SETTLE * 1e9:g} ns then {SEGMENT * 1e9:g} ns a segment: {text}")
+    ripple = environment.get_template("sibuf_ripple.sp.j2").render(
+        common, ripple_start=RIPPLE_SETTLE + RIPPLE_SPAN, r_filter=FILTER[0], c_filter=FILTER[1],
+        stop=RIPPLE_SETTLE + 3 * RIPPLE_SPAN + STEP)
+    return {"sibuf": sweep, "sibuf_ripple": ripple}
+
+
+def detector_schedule(threshold):
+    """L's lead over A in radians: just above the threshold while the loops settle, then just below it."""
+    above = math.radians(threshold + DETECTOR_STEP_DEG)
+    below = math.radians(threshold - DETECTOR_STEP_DEG)
+    switch = DETECTOR_SETTLE
+    points = [(0.0, f"{above:.9f}"), (switch, f"{above:.9f}"), (switch + 0.1e-9, f"{below:.9f}")]
+    return _pwl(points), switch + DETECTOR_SEGMENT
+
+
+def render_detector_bench(design, levels, threshold):
+    """The detector's deck at the study's threshold."""
+    branch_input, inductor = levels.nodes["n1"], levels.nodes["b1"]
+    lead, stop = detector_schedule(threshold)
+    return templates().get_template("detector.sp.j2").render(
+        design_path=display_path(design["path"]), threshold=threshold,
+        gain_a=abs(branch_input) / design["vin_pk"], gain_l=abs(inductor) / design["vin_pk"],
+        omega_scale=2 * math.pi, lead=lead, f0=design["f0"], vddf_drop=design["vddf_drop"], ib=IB, r_a=R_SOURCE, r_l=R_SOURCE,
+        step=STEP, stop=stop + STEP,
+        schedule_text=(f"L leads A by the threshold plus {DETECTOR_STEP_DEG:g} degree for {DETECTOR_SETTLE * 1e9:g} ns, "
+                       f"then by the threshold less {DETECTOR_STEP_DEG:g} degree for {DETECTOR_SEGMENT * 1e9:g} ns"))

@@ -199,6 +199,8 @@ def run(args):
         outputs[Path(args.cells) / f"{cell}.spice"] = text
     for cell, text in buffers.render(design).items():
         outputs[Path(args.cells) / f"{cell}.spice"] = text
+    for name, text in buffers.render_benches(design, levels).items():
+        outputs[Path(args.benches) / f"{name}.sp"] = text
     write_all(outputs)
     for port in levels.ports.values():
         print(f"{port.name}: {port.inductance * 1e9:.4g} nH, {port.v_pk * 1e3:.4g} mV and "

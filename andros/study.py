@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from andros import AndrosError, amplitudes, benches, characterise, display_path, engine, gmid, gyrator, passives
+from andros import AndrosError, amplitudes, benches, buffers, characterise, display_path, engine, gmid, gyrator, passives
 from andros import shifter, sizing
 from andros import templates, waveform, write_all
 from andros import design as design_file
@@ -685,6 +685,7 @@ def run(args):
     outputs = {Path(args.out): text, Path(args.runs) / "study.json": report}
     for name, deck in benches.render(design, sized, codes, tables).items():
         outputs[Path(args.benches) / f"{name}.sp"] = deck
+    outputs[Path(args.benches) / "detector.sp"] = buffers.render_detector_bench(design, levels, threshold)
     write_all(outputs)
     print(f"trim: first scale {scales[0]:.4f}, ratio {ratio:.4f} a code")
     for corner, values in codes.items():
