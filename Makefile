@@ -75,7 +75,7 @@ build/gds/decap.gds: cells/decap.spice $(DRAWING) andros/layout/decap.py
 build/gds/sibuf.gds: cells/sibuf.spice $(DRAWING) andros/layout/sibuf.py build/gds/squarer.gds build/gds/decap.gds
 	$(PYTHON) -m andros.layout $< $@
 
-build/gds/detector.gds: cells/detector.spice $(DRAWING) andros/layout/detector.py build/gds/squarer.gds
+build/gds/detector.gds: cells/detector.spice $(DRAWING) andros/layout/detector.py andros/layout/sibuf.py build/gds/squarer.gds
 	$(PYTHON) -m andros.layout $< $@
 
 # the sizing reads the committed wiring, so a settled design gives the same files back
