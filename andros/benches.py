@@ -165,15 +165,19 @@ def sweep_figures(folder, frequencies):
         where = f"{path} ({segment['name']} x{segment['scale']:.3f})"
         if t[-1] < segment["end"] - 1e-12:
             raise BenchError(f"{where}: the run stops at {t[-1]:.4g} s, before the segment's end at {segment['end']:.4g} s")
-        span_t, span = _segment(t, columns, segment["end"] - 2 * window, segment["end"], where)
+        # at 1.85, 1.9 and 1.95 GHz each segment ends on the source's rising zero crossing, which rounding then
+        # counts at both ends of a window or at neither, so the windows end a quarter period early. The span
+        # holds a period more than the two windows, so that the earlier one is whole between samples.
+        stop = segment["end"] - 0.25 / frequency
+        span_t, span = _segment(t, columns, stop - 2 * window - 1 / frequency, stop, where)
         try:
             duty = waveform.duty_cycle(span_t, span["v(out)"], frequency, buffers.WINDOW_CYCLES)
-            earlier = (span_t <= segment["end"] - window)
+            earlier = (span_t <= stop - window)
             before = waveform.duty_cycle(span_t[earlier], span["v(out)"][earlier], frequency, buffers.WINDOW_CYCLES)
             delay = waveform.edge_delay(span_t, span["v(src)"], span["v(out)"], frequency, buffers.WINDOW_CYCLES)
         except waveform.WaveformError as problem:
             raise BenchError(f"{where}: {problem}") from None
-        late = span_t >= segment["end"] - window
+        late = span_t >= stop - window
         current = -float(np.mean(span["i(vdd)"][late])) - buffers.IB
         rows.append({"name": segment["name"], "scale": segment["scale"], "duty_pct": duty * 100,
                      "settle_pct": (duty - before) * 100, "delay_deg": delay, "idd_ma": current * 1e3})
@@ -248,7 +252,9 @@ def detector_figures(folder, f0):
         raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before the second decision at {ends[-1]:.4g} s")
     figures, errors, skews = {}, [], []
     for end, side in zip(ends, ("above", "below")):
-        span_t, span = _segment(t, columns, end - window - 0.2 / f0, end, path)
+        # at 1.9 GHz A crosses zero rising at each end, so the window ends a quarter period early
+        stop = end - 0.25 / f0
+        span_t, span = _segment(t, columns, stop - window - 0.2 / f0, stop, path)
         applied = math.degrees(float(np.mean(span["v(lead)"])))
         try:
             source = waveform.edge_delay(span_t, span["v(src_a)"], span["v(src_l)"], f0, buffers.WINDOW_CYCLES)
@@ -256,11 +262,12 @@ def detector_figures(folder, f0):
             phase, sign = waveform.xor_phase(span_t, span["v(da)"], span["v(dl)"], f0, buffers.WINDOW_CYCLES)
         except waveform.WaveformError as problem:
             raise BenchError(f"{path} ({side}): {problem}") from None
-        # the sources' own edges give the applied lead; delays are lags, so a lead is 360 less the delay
-        lead = (360 - source) % 360
+        # the sources' own edges give the applied lead; delays are lags, so a lead is minus the delay,
+        # taken from -180 to 180 degrees as the XOR's signed reading is
+        lead = (180 - source) % 360 - 180
         reading = sign * phase
-        errors.append(reading - lead)
-        skews.append(((360 - squared) % 360) - lead)
+        errors.append((reading - lead + 180) % 360 - 180)
+        skews.append((180 - squared - lead) % 360 - 180)
         figures[f"lead_{side}_deg"] = lead
         figures[f"reading_{side}_deg"] = reading
         if abs(lead - applied) > 0.05:
@@ -308,14 +315,30 @@ def noise_figures(folder, f0, vin_pk, temperature):
     beside it the same from a 200 ohm resistor alone over the chain's own noise bandwidth."""
     folder = Path(folder)
     names = [f"{name}_{part}" for name in ("qa", "ia", "cq", "ci") for part in ("re", "im")]
-    _, gains = waveform.read_wrdata(folder / "gain.txt", names)
+
+    # the one AC point is a single row, fewer than read_wrdata takes, so gain.txt is read here
+    path = folder / "gain.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    header = [name.lower() for name in lines[0]] if lines else []
+    if header[:1] != ["frequency"] or any(name not in header for name in names):
+        raise BenchError(f"{path}: the header must name frequency and {' '.join(names)}")
+    if len(lines) != 2 or len(lines[1]) != len(header):
+        raise BenchError(f"{path}: expected one row of {len(header)} values under the header")
+    try:
+        row = [float(word) for word in lines[1]]
+    except ValueError:
+        raise BenchError(f"{path}: not a number in {' '.join(lines[1])}") from None
+    gains = {name: [row[header.index(name)]] for name in names}
+
     figures = {}
     for arm, node in (("q", "qa"), ("i", "ia")):
         arm_gain = abs(_phasor(gains, node))
         chain_gain = abs(_phasor(gains, f"c{arm}")) / arm_gain
         frequency, spectrum = waveform.read_wrdata(folder / f"noise_{arm}.txt", ["onoise_spectrum"])
         output = integrated_noise(frequency, spectrum["onoise_spectrum"])
-        referred = output / (chain_gain * arm_gain)
+        referred = output / chain_gain
         amplitude = vin_pk * arm_gain
         seconds = jitter(referred, amplitude, f0)
         # the chain's own noise bandwidth from the spectrum's shape, and a 200 ohm source alone over it

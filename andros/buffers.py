@@ -15,11 +15,12 @@ DEVICE_MODELS = {
     "comparator": NFETS, "comparator_load": PFETS, "comparator_tail": ("nfet_01v8",),
     "ota": NFETS, "ota_load": PFETS, "ota_tail": ("nfet_01v8",),
     "switch": ("nfet_01v8",), "enable_n": ("nfet_01v8",), "enable_p": ("pfet_01v8",),
+    "decouple": ("nfet_01v8",),
 }
 # the 2k ohm per square poly of the squarer's feedback, bias and averaging resistors
 XHIGH_WIDTH = 0.35
 XHIGH_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
-RESISTORS = ("feedback", "trim", "average", "half")
+RESISTORS = ("feedback", "trim", "average", "half", "zero")
 CAPACITORS = ("input", "couple", "trim", "average", "half", "integrator")
 
 # kit's least drawn sizes, um
@@ -163,7 +164,7 @@ def squarer_elements(buffers):
     where = "squarer"
     elements = []
 
-    # bias and enable
+    # bias and enable; the bias lines are decoupled, because every stage's tail couples its common mode into them
     elements += [
         _fet("XMB", ("IB", "IB", "VSS", "VSS"), devices["bias"]),
         _fet("XEN", ("ENB", "EN", "VSS", "VSS"), devices["enable_n"]),
@@ -171,6 +172,8 @@ def squarer_elements(buffers):
         _fet("XSW", ("IB", "EN", "IBG", "VSS"), devices["switch"]),
         _fet("XSG", ("IBG", "ENB", "VSS", "VSS"), devices["switch"]),
         _fet("XSC", ("VCTL", "ENB", "VSS", "VSS"), devices["switch"]),
+        _fet("XDB", ("VSS", "IB", "VSS", "VSS"), devices["decouple"]),
+        _fet("XDG", ("VSS", "IBG", "VSS", "VSS"), devices["decouple"]),
     ]
 
     # input couplings, the replica's to ground
@@ -222,7 +225,8 @@ def squarer_elements(buffers):
         _fet("XTO", ("TO", "IBG", "VSS", "VSS"), devices["ota_tail"]),
         _fet("XOF", ("F", "F", "VDD", "VDD"), devices["ota_load"]),
         _fet("XOC", ("VCTL", "F", "VDD", "VDD"), devices["ota_load"]),
-        _mim("XCI", "VCTL", "VSS", capacitors["integrator"], where),
+        _xhigh("XRZ", ("VCTL", "VZ"), resistors["zero"]),
+        _mim("XCI", "VZ", "VSS", capacitors["integrator"], where),
     ]
     return elements
 

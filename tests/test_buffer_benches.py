@@ -1,0 +1,287 @@
+import math
+
+import numpy as np
+import pytest
+
+from andros import AndrosError, benches, buffers
+
+F0, F_LOW, F_HIGH = 1.9e9, 1.85e9, 1.95e9
+FREQUENCIES = {"f0": F0, "f_low": F_LOW, "f_high": F_HIGH}
+POINTS = 200
+SWING = 1.8
+EDGE_DEG = 20.0
+RIPPLE_F = 100e6
+
+
+def pulse(phase_deg, duty=0.5):
+    """0 to SWING, crossing SWING / 2 rising at phase 0 and falling at 360 * duty, on linear edges EDGE_DEG wide."""
+    position = np.mod(phase_deg, 360)
+    top = 360 * duty
+    inside = np.where(position < top, np.minimum(position, top - position),
+                      -np.minimum(position - top, 360 - position))
+    return SWING * np.clip(0.5 + inside / EDGE_DEG, 0, 1)
+
+
+def grid(start, end, points=POINTS):
+    """A uniform grid of points a period of F0, off the peaks and zero crossings of F0 and off start and end, and
+    a sample at end as at a pwl breakpoint."""
+    step = 1 / (points * F0)
+    times = (np.arange(math.floor(start / step), math.ceil(end / step)) + 0.37) * step
+    return np.append(times[(times >= start) & (times < end - step / 10)], end)
+
+
+def write(path, names, columns, garble=None):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns)]
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# sweep
+
+def write_sweep(folder, duty=None, delay=None, earlier=None, current=-1.02e-3,
+                names=("v(src)", "v(out)", "i(vdd)"), segments=None, garble=None):
+    """The buffer's output at the duty and delay of each (frequency, scale) of buffers.SWEEP, 50 % and 30
+    degrees where not given, and at the duty in earlier up to the last window, sampled over the last two
+    windows and two periods of each segment."""
+    duty, delay, earlier = duty or {}, delay or {}, earlier or {}
+    schedule = buffers.schedule(FREQUENCIES)[:segments]
+    times, source, output = [], [], []
+    phase = 0.0
+    for segment, key in zip(schedule, buffers.SWEEP):
+        frequency = segment["frequency"]
+        t = grid(segment["end"] - (2 * buffers.WINDOW_CYCLES + 2) / frequency, segment["end"], points=100)
+        degrees = phase + 360 * frequency * (t - segment["start"])
+        times.append(t)
+        source.append(0.05 * segment["scale"] * np.sin(np.radians(degrees)))
+        last = duty.get(key, 50.0)
+        before = np.where(t <= segment["end"] - buffers.WINDOW_CYCLES / frequency, earlier.get(key, last), last)
+        output.append(pulse(degrees - delay.get(key, 30.0), before / 100))
+        phase += 360 * frequency * (segment["end"] - segment["start"])
+    t = np.concatenate(times)
+    columns = {"v(src)": np.concatenate(source), "v(out)": np.concatenate(output), "i(vdd)": np.full(t.size, current)}
+    write(folder / "sweep.txt", ("time", *names), [t] + [columns[name] for name in names], garble)
+
+
+# the duty furthest from 50 % on either side, a duty off at 1 dB less that the figure leaves out, and the
+# delay change furthest from 0 with the other frequency's change of the opposite sign; the duty of a window
+# before the last settles to that of the last
+SWEEP_CASES = [
+    {"duty": {("f_low", 2.0): 50.3, ("f0", 0.5): 49.8, ("f0", buffers.DB_DOWN): 50.6},
+     "delay": {("f0", buffers.DB_UP): 29.8, ("f_high", buffers.DB_UP): 30.4},
+     "earlier": {("f_high", 1.0): 50.25, ("f0", 2.0): 49.9}, "settle": -0.25,
+     "current": -1.02e-3, "worst": 50.3, "least": 49.8, "greatest": 50.3, "change": 0.4, "two": 2.0},
+    {"duty": {("f_high", 0.5): 49.6, ("f_low", 1.0): 50.2},
+     "delay": {("f0", buffers.DB_DOWN): 29.8, ("f_high", buffers.DB_DOWN): 30.4},
+     "earlier": {}, "settle": 0.0,
+     "current": -0.52e-3, "worst": 49.6, "least": 49.6, "greatest": 50.2, "change": -0.4, "two": 1.0},
+]
+
+
+@pytest.mark.parametrize("case", SWEEP_CASES)
+def test_sweep_figures(tmp_path, case):
+    write_sweep(tmp_path, duty=case["duty"], delay=case["delay"], earlier=case["earlier"], current=case["current"])
+    figures = benches.sweep_figures(tmp_path, FREQUENCIES)
+    assert figures["duty_pct"] == pytest.approx(case["worst"], abs=1e-3)
+    assert figures["duty_min_pct"] == pytest.approx(case["least"], abs=1e-3)
+    assert figures["duty_max_pct"] == pytest.approx(case["greatest"], abs=1e-3)
+    assert figures["duty_f0_x0p891_pct"] == pytest.approx(case["duty"].get(("f0", buffers.DB_DOWN), 50.0), abs=1e-3)
+    assert figures["settle_pct"] == pytest.approx(case["settle"], abs=1e-3)
+    assert figures["delay_change_deg"] == pytest.approx(case["change"], abs=0.01)
+    assert figures["delay_deg"] == pytest.approx(30.0, abs=0.01)
+    assert figures["delay_f_high_x1p122_deg"] == pytest.approx(case["delay"].get(("f_high", buffers.DB_UP), 30.0),
+                                                              abs=0.01)
+    # i(vdd) is negative while the supply delivers current, and each buffer's 20 uA bias is taken off
+    assert figures["idd_ma"] == pytest.approx(-case["current"] * 1e3 - buffers.IB * 1e3, abs=1e-9)
+    assert figures["idd_two_ma"] == pytest.approx(case["two"], abs=1e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ({"names": ("v(src)", "v(out)"), "segments": 2}, "no column i\\(vdd\\)"),
+    ({"segments": len(buffers.SWEEP) - 1}, "stops at"),
+    ({"garble": 5, "segments": 2}, "not a number"),
+])
+def test_damaged_sweep_fails(tmp_path, damage, message):
+    write_sweep(tmp_path, **damage)
+    with pytest.raises(AndrosError, match=message):
+        benches.sweep_figures(tmp_path, FREQUENCIES)
+
+
+# ripple
+
+def write_ripple(folder, offset, stop=buffers.RIPPLE_SETTLE + 3 * buffers.RIPPLE_SPAN + 2e-9):
+    """I and Q 90 degrees apart, 30 degrees behind their sources, both moved up by offset volts from 5 ns after
+    the ripple starts."""
+    start = buffers.RIPPLE_SETTLE + buffers.RIPPLE_SPAN
+    t = grid(buffers.RIPPLE_SETTLE - 1e-9, stop)
+    degrees = 360 * F0 * t
+    shift = np.where(t >= start + 5e-9, offset, 0.0)
+    ripple = np.where(t >= start, 0.005 * np.sin(2 * math.pi * RIPPLE_F * (t - start)), 0.0)
+    write(folder / "ripple.txt", ("time", "v(i)", "v(q)", "v(vddf)", "i(vdd)"),
+          [t, pulse(degrees - 30) + shift, pulse(degrees + 60) + shift, 1.7 + ripple, np.full(t.size, -2.5e-3)])
+
+
+def test_ripple_offset_moves_two_spacings_by_twice_the_edge_shift(tmp_path):
+    # 36 mV on edges of 1.8 V in 20 degrees moves rising edges 0.4 degree earlier and falling ones later
+    offset = 0.036
+    shift = offset / SWING * EDGE_DEG
+    write_ripple(tmp_path, offset)
+    figures = benches.ripple_figures(tmp_path, F0, RIPPLE_F)
+    for index in range(1, 5):
+        assert figures[f"spacing{index}_deg"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["spacing1_change_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["spacing2_change_deg"] == pytest.approx(2 * shift, abs=1e-3)
+    assert figures["spacing3_change_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["spacing4_change_deg"] == pytest.approx(2 * shift, abs=1e-3)
+    assert figures["spacing_change_deg"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["vddf_ripple_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["idd_two_ma"] == pytest.approx(2.5 - 2 * buffers.IB * 1e3, abs=1e-9)
+
+
+def test_ripple_without_offset_changes_nothing(tmp_path):
+    write_ripple(tmp_path, 0.0)
+    assert benches.ripple_figures(tmp_path, F0, RIPPLE_F)["spacing_change_deg"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_truncated_ripple_fails(tmp_path):
+    write_ripple(tmp_path, 0.0, stop=buffers.RIPPLE_SETTLE + 2.25 * buffers.RIPPLE_SPAN)
+    with pytest.raises(AndrosError, match="before two ripple periods"):
+        benches.ripple_figures(tmp_path, F0, RIPPLE_F)
+
+
+# detector
+
+def write_decision(folder, threshold, skew=0.0):
+    """A and L as sines with L leading by the threshold and a degree, then by it less a degree, and DA and DL
+    as their squared outputs 40 degrees behind, DL's edges late by skew degrees more."""
+    ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
+    leads = (threshold + buffers.DETECTOR_STEP_DEG, threshold - buffers.DETECTOR_STEP_DEG)
+    columns = []
+    for end, lead in zip(ends, leads):
+        t = grid(end - (buffers.WINDOW_CYCLES + 2) / F0, end)
+        degrees = 360 * F0 * t
+        columns.append([t, 0.1 * np.sin(np.radians(degrees)), 0.04 * np.sin(np.radians(degrees + lead)),
+                        pulse(degrees - 40), pulse(degrees + lead - 40 - skew), np.full(t.size, math.radians(lead))])
+    write(folder / "decision.txt", ("time", "v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)"),
+          [np.concatenate(parts) for parts in zip(*columns)])
+
+
+@pytest.mark.parametrize("threshold", [79.77, -79.77, 0.5])
+def test_detector_decides_either_side_of_the_threshold(tmp_path, threshold):
+    write_decision(tmp_path, threshold)
+    figures = benches.detector_figures(tmp_path, F0)
+    assert figures["threshold_deg"] == pytest.approx(threshold, abs=0.01)
+    assert figures["lead_above_deg"] == pytest.approx(threshold + 1, abs=0.01)
+    assert figures["reading_below_deg"] == pytest.approx(threshold - 1, abs=0.01)
+    assert figures["decisions_right"] == 1.0
+    assert figures["error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["skew_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("threshold", [79.77, -79.77])
+def test_late_dl_reads_as_negative_skew(tmp_path, threshold):
+    write_decision(tmp_path, threshold, skew=0.5)
+    figures = benches.detector_figures(tmp_path, F0)
+    assert figures["skew_deg"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["error_deg"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["decisions_right"] == 1.0
+
+
+def test_reading_on_the_wrong_side_is_a_wrong_decision(tmp_path):
+    # DL 1.5 degrees late reads the lead a degree above the threshold as half a degree below it
+    write_decision(tmp_path, 79.77, skew=1.5)
+    figures = benches.detector_figures(tmp_path, F0)
+    assert figures["decision_above"] == 0.0
+    assert figures["decision_below"] == 0.0
+    assert figures["decisions_right"] == 0.0
+
+
+def test_lead_that_differs_from_the_applied_fails(tmp_path):
+    write_decision(tmp_path, 79.77)
+    path = tmp_path / "decision.txt"
+    lines = path.read_text().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    for row in rows:
+        row[-1] = f"{float(row[-1]) + math.radians(0.2):.12e}"
+    path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(AndrosError, match="applied"):
+        benches.detector_figures(tmp_path, F0)
+
+
+# noise and jitter
+
+def test_flat_density_integrates_to_its_root_bandwidth():
+    frequency = np.linspace(1e9, 3e9, 11)
+    assert benches.integrated_noise(frequency, np.full(11, 2e-9)) == pytest.approx(2e-9 * math.sqrt(2e9), rel=1e-12)
+
+
+def test_falling_density_within_the_trapezoid_error():
+    # density squared k / f from 1e7 to 3e10 integrates to k ln(3000); over a step of h in ln f the trapezoid
+    # gives k sinh(h) for k h, so the root is high by the root of sinh(h) / h, 0.028 % at 40 points a decade
+    k = 1e-10
+    frequency = np.logspace(7, math.log10(3e10), 140)
+    step = math.log(frequency[1] / frequency[0])
+    exact = math.sqrt(k * math.log(3e10 / 1e7))
+    noise = benches.integrated_noise(frequency, np.sqrt(k / frequency))
+    assert noise == pytest.approx(exact * math.sqrt(math.sinh(step) / step), rel=1e-9)
+    assert noise == pytest.approx(exact, rel=3e-4)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    ([1e9, 2e9, 3e9], [1e-9, 1e-9], "two or more points"),
+    ([1e9, 3e9, 2e9], [1e-9, 1e-9, 1e-9], "must rise"),
+    ([1e9, 2e9, 3e9], [1e-9, float("nan"), 1e-9], "not a finite"),
+    ([1e9, 2e9, 3e9], [1e-9, -1e-9, 1e-9], "not a finite"),
+])
+def test_noise_spectrum_refusals(frequency, density, message):
+    with pytest.raises(AndrosError, match=message):
+        benches.integrated_noise(frequency, density)
+
+
+def test_jitter_of_a_sine():
+    assert benches.jitter(100e-6, 6.5e-3, 1.9e9) == pytest.approx(100e-6 / (2 * math.pi * 1.9e9 * 6.5e-3), rel=1e-12)
+    with pytest.raises(AndrosError, match="positive amplitude"):
+        benches.jitter(100e-6, 0.0, 1.9e9)
+
+
+def write_noise(folder, arms=("q", "i"), density=20e-9):
+    gains = {"qa": 0.08 + 0.06j, "ia": 0.06 - 0.08j, "cq": 3 + 4j, "ci": -4 + 3j}
+    names = [f"{name}_{part}" for name in gains for part in ("re", "im")]
+    values = [getattr(gains[name], "real" if part == "re" else "imag") for name in gains for part in ("re", "im")]
+    write(folder / "gain.txt", ("frequency", *names), [np.array([F0])] + [np.array([value]) for value in values])
+    frequency = np.logspace(7, math.log10(3e10), 140)
+    for arm in arms:
+        write(folder / f"noise_{arm}.txt", ("frequency", "onoise_spectrum"),
+              [frequency, np.full(frequency.size, density)])
+
+
+def test_noise_figures_of_a_flat_spectrum(tmp_path):
+    # ngspice writes gain.txt with the one AC point as a single row
+    write_noise(tmp_path)
+    figures = benches.noise_figures(tmp_path, F0, 0.2, 27.0)
+    output = 20e-9 * math.sqrt(3e10 - 1e7)
+    # |qa| = 0.1 and |cq| = 5: 50 V/V from qa to the last stage, 20 mV peak at qa for 0.2 V at IN
+    at_qa = output / 50
+    assert figures["bandwidth_q_ghz"] == pytest.approx(29.99, rel=1e-9)
+    assert figures["amplitude_qa_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["noise_qa_uv"] == pytest.approx(at_qa * 1e6, rel=1e-9)
+    assert figures["jitter_q_ps"] == pytest.approx(at_qa / (2 * math.pi * F0 * 0.02) * 1e12, rel=1e-9)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    write_noise(tmp_path, arms=("q",))
+    with pytest.raises(AndrosError, match="noise_i.txt does not exist"):
+        benches.noise_figures(tmp_path, F0, 0.2, 27.0)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: [lines[0].replace(" ci_im", ""), lines[1].rsplit(" ", 1)[0]], "must name frequency"),
+    (lambda lines: lines[:1], "one row"),
+    (lambda lines: [lines[0], lines[1].replace("e", "x", 1)], "not a number"),
+])
+def test_damaged_gain_fails(tmp_path, damage, message):
+    write_noise(tmp_path)
+    path = tmp_path / "gain.txt"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(AndrosError, match=message):
+        benches.noise_figures(tmp_path, F0, 0.2, 27.0)
