@@ -11,15 +11,19 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 XHIGH_WIDTH = 0.35
 KINDS = {NFET: "n", NFET_LVT: "n", PFET: "p", PFET_LVT: "p", XHIGH: "res", passives.MIM_DEVICE: "mim"}
+CHAIN = "chain"
 TRANSISTOR_LENGTH_MIN = {NFET: 0.15, NFET_LVT: 0.15, PFET: 0.15, PFET_LVT: 0.35}
 TRANSISTOR_WIDTH_MIN = 0.42
 # several fingers share metal2 pieces over their diffusion, one above the other
 FINGERS_WIDTH_MIN = 1.0
 
 
-def _stage_elements():
+STAGE_COUNTS = (4, 5)
+
+
+def _stage_elements(count):
     elements = {}
-    for stage in range(1, 5):
+    for stage in range(1, count + 1):
         tail_gate = "IB" if stage == 1 else "IBG"
         elements[f"T{stage}"] = (NFET, (f"T{stage}", tail_gate, "VSS", "VSS"))
         for side in "SR":
@@ -27,69 +31,82 @@ def _stage_elements():
             elements[f"N{stage}{side}"] = (NFET_LVT, (out, gate, f"T{stage}", "VSS"))
             elements[f"P{stage}{side}"] = (PFET_LVT, (out, gate, "VDD", "VDD"))
             elements[f"RF{stage}{side}"] = (XHIGH, (gate, out, "VSS"))
-            if stage < 4:
+            if stage < count:
                 elements[f"CC{stage}{side}"] = (passives.MIM_DEVICE, (f"G{stage + 1}{side}", out))
     return elements
 
 
-# element, model and its nodes in netlist order; a MIM's top plate comes first
-ELEMENTS = {
-    "MB": (NFET, ("IB", "IB", "VSS", "VSS")),
-    "EN": (NFET, ("ENB", "EN", "VSS", "VSS")),
-    "EP": (PFET, ("ENB", "EN", "VDD", "VDD")),
-    "SW": (NFET, ("IB", "EN", "IBG", "VSS")),
-    "SG": (NFET, ("IBG", "ENB", "VSS", "VSS")),
-    "SC": (NFET, ("VCTL", "ENB", "VSS", "VSS")),
-    "CIS": (passives.MIM_DEVICE, ("G1S", "IN")),
-    "CIR": (passives.MIM_DEVICE, ("G1R", "VSS")),
-    **_stage_elements(),
-    "CS": (NFET, ("C", "O4S", "TC", "VSS")),
-    "CR": (NFET, ("D", "O4R", "TC", "VSS")),
-    "TC": (NFET, ("TC", "IBG", "VSS", "VSS")),
-    "PD": (PFET, ("D", "D", "VDD", "VDD")),
-    "PC": (PFET, ("C", "D", "VDD", "VDD")),
-    "CT": (passives.MIM_DEVICE, ("E0", "C")),
-    "RB": (XHIGH, ("VCTL", "E0", "VSS")),
-    "I1N": (NFET, ("E1", "E0", "VSS", "VSS")),
-    "I1P": (PFET, ("E1", "E0", "VDD", "VDD")),
-    "I2N": (NFET, ("E2", "E1", "VSS", "VSS")),
-    "I2P": (PFET, ("E2", "E1", "VDD", "VDD")),
-    "I3N": (NFET, ("OUT", "E2", "VSS", "VSS")),
-    "I3P": (PFET, ("OUT", "E2", "VDD", "VDD")),
-    "RA": (XHIGH, ("OUT", "VAVG", "VSS")),
-    "CA": (passives.MIM_DEVICE, ("VAVG", "VSS")),
-    "RH1": (XHIGH, ("VDD", "VHALF", "VSS")),
-    "RH2": (XHIGH, ("VHALF", "VSS", "VSS")),
-    "CH": (passives.MIM_DEVICE, ("VHALF", "VSS")),
-    "OA": (NFET, ("F", "VAVG", "TO", "VSS")),
-    "OB": (NFET, ("VCTL", "VHALF", "TO", "VSS")),
-    "TO": (NFET, ("TO", "IBG", "VSS", "VSS")),
-    "OF": (PFET, ("F", "F", "VDD", "VDD")),
-    "OC": (PFET, ("VCTL", "F", "VDD", "VDD")),
-    "CI": (passives.MIM_DEVICE, ("VCTL", "VSS")),
-}
+def elements_for(count, self_bias=True):
+    """Each element's model and its nodes in netlist order, for a chain of count stages.
+
+    A MIM's top plate comes first. The first inverter's self-bias resistor RS may be left out."""
+    return {
+        "MB": (NFET, ("IB", "IB", "VSS", "VSS")),
+        "EN": (NFET, ("ENB", "EN", "VSS", "VSS")),
+        "EP": (PFET, ("ENB", "EN", "VDD", "VDD")),
+        "SW": (NFET, ("IB", "EN", "IBG", "VSS")),
+        "SG": (NFET, ("IBG", "ENB", "VSS", "VSS")),
+        "SC": (NFET, ("VCTL", "ENB", "VSS", "VSS")),
+        "DB": (NFET, ("VSS", "IB", "VSS", "VSS")),
+        "DG": (NFET, ("VSS", "IBG", "VSS", "VSS")),
+        "CIS": (passives.MIM_DEVICE, ("G1S", "IN")),
+        "CIR": (passives.MIM_DEVICE, ("G1R", "VSS")),
+        **_stage_elements(count),
+        "CS": (NFET, ("C", f"O{count}S", "TC", "VSS")),
+        "CR": (NFET, ("D", f"O{count}R", "TC", "VSS")),
+        "TC": (NFET, ("TC", "IBG", "VSS", "VSS")),
+        "PD": (PFET, ("D", "D", "VDD", "VDD")),
+        "PC": (PFET, ("C", "D", "VDD", "VDD")),
+        "CT": (passives.MIM_DEVICE, ("E0", "C")),
+        "RB": (XHIGH, ("VCTL", "E0", "VSS")),
+        **({"RS": (XHIGH, ("E1", "E0", "VSS"))} if self_bias else {}),
+        "I1N": (NFET, ("E1", "E0", "VSS", "VSS")),
+        "I1P": (PFET, ("E1", "E0", "VDD", "VDD")),
+        "I2N": (NFET, ("E2", "E1", "VSS", "VSS")),
+        "I2P": (PFET, ("E2", "E1", "VDD", "VDD")),
+        "I3N": (NFET, ("OUT", "E2", "VSS", "VSS")),
+        "I3P": (PFET, ("OUT", "E2", "VDD", "VDD")),
+        "RA": (XHIGH, ("OUT", "VAVG", "VSS")),
+        "CA": (passives.MIM_DEVICE, ("VAVG", "VSS")),
+        "RH1": (XHIGH, ("VDD", "VHALF", "VSS")),
+        "RH2": (XHIGH, ("VHALF", "VSS", "VSS")),
+        "CH": (passives.MIM_DEVICE, ("VHALF", "VSS")),
+        "OA": (NFET, ("F", "VAVG", "TO", "VSS")),
+        "OB": (NFET, ("VCTL", "VHALF", "TO", "VSS")),
+        "TO": (NFET, ("TO", "IBG", "VSS", "VSS")),
+        "OF": (PFET, ("F", "F", "VDD", "VDD")),
+        "OC": (PFET, ("VCTL", "F", "VDD", "VDD")),
+        "RZ": (XHIGH, ("VCTL", "VZ", "VSS")),
+        "CI": (passives.MIM_DEVICE, ("VZ", "VSS")),
+    }
 
 
-def _stages(prefix, side="", last=4):
-    return [(stage, [f"{prefix}{stage}{side}"]) for stage in range(1, last + 1)]
+def chain_names(count):
+    """Elements drawn in the chain cell rather than in the rows."""
+    names = ["CIS", "CIR", "CS", "CR", "PC", "PD", "CT", "RS", "RB", "RA", "I1N", "I1P", "I2N", "I2P", "I3N", "I3P"]
+    for stage in range(1, count + 1):
+        for side in "SR":
+            names += [f"N{stage}{side}", f"P{stage}{side}", f"RF{stage}{side}"]
+            if stage < count:
+                names.append(f"CC{stage}{side}")
+    return names
 
 
-# Rows from the bottom edge up, each with its elements and the capacitors
-# over it, by column. The replica half below the tail row is the signal half
-# turned upside down, so each stage keeps one column from its input MIM to
-# its coupling MIM. Column 0 holds the input MIMs, 1 to 4 the stages, 5 the
-# comparison, 6 the inverters and the enable devices, and 7 the duty loop.
-ROWS = (
-    ("rR", "res", "v", [*_stages("RF", "R"), (7, ["RH1", "RH2"])],
-     [(0, ["CIR"]), *_stages("CC", "R", 3), ((5, 7), ["CI"])]),
-    ("pR", "p", "v", [*_stages("P", "R"), (5, ["PD"]), (6, ["EP"]), (7, ["OF", "OC"])], []),
-    ("nR", "n", "v", [*_stages("N", "R"), (5, ["CR"]), (7, ["OA", "OB"])], []),
-    ("t", "n", "0", [*_stages("T"), (5, ["TC"]), (6, ["MB", "SW", "EN", "SG", "SC"]), (7, ["TO"])], []),
-    ("nS", "n", "0", [*_stages("N", "S"), (5, ["CS"]), (6, ["I1N", "I2N", "I3N"])], []),
-    ("pS", "p", "0", [*_stages("P", "S"), (5, ["PC"]), (6, ["I1P", "I2P", "I3P"])], []),
-    ("rS", "res", "0", [*_stages("RF", "S"), (7, ["RB", "RA"])],
-     [(0, ["CIS"]), *_stages("CC", "S", 3), ((5, 7), ["CT", "CA", "CH"])]),
-)
+def rows_for(count):
+    """Rows from the bottom edge up, each with its elements and the capacitors over it, by column.
+
+    Column 0 holds the duty loop, 1 the tails, 2 the comparison's tail and 3 the enable devices with
+    the averaging and half-supply MIMs. The chain cell stands over them all."""
+    loop, tails, compare, edge = 0, 1, 2, 3
+    return (
+        ("rR", "res", "v", [(loop, ["RH1", "RH2", "RZ"])], [((loop, tails), ["CI"]), (edge, ["CA", "CH"])]),
+        ("pR", "p", "v", [(loop, ["OF", "OC"]), (edge, ["EP"])], []),
+        ("nR", "n", "v", [(loop, ["OA", "OB"]), (edge, ["DB", "DG"])], []),
+        ("t", "n", "0", [(loop, ["TO"]), (tails, [f"T{stage}" for stage in range(1, count + 1)]),
+                         (compare, ["TC"]), (edge, ["MB", "SW", "EN", "SG", "SC"])], []),
+        ("chain", "block", "0", [((loop, edge), ["CHAIN"])], []),
+    )
+
 
 # Each transistor is drawn at the origin of its own cell, with its drain and
 # gate taken up and its source down to the next channel or onto its row's
@@ -111,7 +128,7 @@ proc layout::setup_squarer {} {
     variable rule
     foreach {name value} {
         stub 0.28 lane 0.4 lane_pitch 0.72 lane_gap 0.4 lane_end 0.3
-        column 0.4 column_space 0.35 item_gap 1.0 column_gap 1.2 edge 3.6
+        column 0.4 column_space 0.35 item_gap 1.0 column_gap 1.2 edge 1.5
         gate_reach 0.45 margin 0.6 mim_margin 1.5 rail 1.0 spine 0.6 strip 0.6
         plate_inset 0.35 mim_gap 1.4 resistor_gap 0.6 head_inset 0.2 strap 0.5 pin_length 0.6
         reach 0.2 lead 1.0 overhang 0.06 rail_pin 2.0 fold 0.6 via2_space 0.2
@@ -235,6 +252,12 @@ proc layout::exits {name} {
             lassign [dict get $cell bottom] x1 y1 x2
             lappend result [list [dict get $nets b] down [expr {($x1 + $x2) / 2}] [expr {$y1 + $inset}] via1]
         }
+        block {
+            foreach exit [dict get $cell exits] {
+                lassign $exit net x y
+                lappend result [list $net down $x $y m2]
+            }
+        }
         mim {
             set inset [dict get $rule plate_inset]
             lassign [dict get $cell pad] x1 y1 x2 y2
@@ -337,7 +360,7 @@ proc layout::place_columns {rows} {
         }
     }
 
-    # a group over several columns widens the last of them if it must
+    # a group over several columns widens the first of them if it must
     set gap [dict get $rule column_gap]
     foreach span $spans {
         lassign $span column width
@@ -347,7 +370,7 @@ proc layout::place_columns {rows} {
             set room [expr {$room + [dict get $widths $index] + $gap}]
         }
         if {$room < $width} {
-            dict set widths $last [expr {[dict get $widths $last] + $width - $room}]
+            dict set widths $first [expr {[dict get $widths $first] + $width - $room}]
         }
     }
     set starts [dict create]
@@ -829,7 +852,9 @@ proc layout::draw_squarer {rows pins} {
             set bar_half [expr {[dict get $rule bar] / 2}]
             rect m1 [expr {$head - $via1 / 2}] [expr {$gy - $bar_half}] [expr {$head + $via1 / 2}] [expr {$gy + $bar_half}]
         }
-        square via1 $head $gy $via1
+        if {$how ne "m2"} {
+            square via1 $head $gy $via1
+        }
         # a stub of the same net from the other side can land right beside
         # this one; a bridge joins them below the one via2 that fits
         set landed ""
@@ -891,6 +916,24 @@ proc layout::draw_squarer {rows pins} {
         }
     }
 
+    # the chain's input on the left edge and its supply up to the top rail
+    dict for {name item} $items {
+        if {[dict get $item kind] ne "block"} continue
+        set cell [dict get $cells [dict get $item cell]]
+        lassign [global $name {*}[dict get $cell in]] gx gy
+        set half [expr {[dict get $rule lane] / 2}]
+        rect m3 0 [expr {$gy - $half}] [expr {$gx + $half}] [expr {$gy + $half}]
+        mark IN m3 [list 0 [expr {$gy - $half}] [dict get $rule pin_length] [expr {$gy + $half}]] input signal
+        lassign [global $name {*}[dict get $cell out]] gx gy
+        rect m3 [expr {$gx - $half}] [expr {$gy - $half}] $width [expr {$gy + $half}]
+        mark OUT m3 [list [expr {$width - [dict get $rule pin_length]}] [expr {$gy - $half}] $width [expr {$gy + $half}]] \
+            output signal
+        lassign [global $name {*}[dict get $cell vdd]] gx gy
+        set half [expr {[dict get $rule rail] / 2}]
+        rect m1 [expr {$gx - $half}] [expr {$gy - $half}] [expr {$gx + $half}] [lindex $rail_top 3]
+        mark VDD m2 [list 0 [lindex $rail_top 1] [dict get $rule rail_pin] $height] inout power
+    }
+
     # supply pins
     dict for {net role} $pins {
         set length [dict get $rule rail_pin]
@@ -898,6 +941,582 @@ proc layout::draw_squarer {rows pins} {
         if {$role eq "power"} {mark $net m2 [list 0 [lindex $rail_top 1] $length $height] inout power}
     }
     puts "squarer size [expr {$width * [cif scale out]}] [expr {$height * [cif scale out]}]"
+}
+# The signal chain is drawn as one cell, the signal half above the axis and
+# the replica half its mirror image below. Each stage keeps its inverter
+# between the heads of its feedback resistor, which lies along the chain,
+# and each coupling MIM stands over the joint of two resistors, its bottom
+# plate stacked onto the output head and its top plate carried on metal4 to
+# the next gate head. The comparison pair with its loads, its MIM, the trim
+# resistor and the three inverters follow the last stage, the second and
+# third inverters in the replica half. Tails, bias and loop stay in the rows
+# below, and the chain's other nets leave it on metal2 at its bottom edge.
+proc layout::chain_setup {} {
+    variable rule
+    foreach {name value} {
+        axis 0.15 poly_gap 0.22 vdd 0.3 vdd_gap 0.19 res_gap 0.68 head 0.3 capm_via 0.3 capm_far 1.34
+        tab 0.63 tab_via 0.5 column 0.29 column_gap 0.155 tap 0.5 tap_x 1.15 well 0.18 inverter 3.5
+        compare 1.5 vdd_x 1.0 end 0.6 m2 0.28 m3 0.4 m4 0.4 ext 0.2 bar 0.32
+        contact 0.17 in_reach 1.0 pad 0.5 stack 0.28 landing 0.32 ring_gap 0.15
+        join 0.4 landing_gap 0.6 across 0.6 inverter_pitch 3.0 overhang 0.05 stripe_end 0.44 lone 2.0 ra_gap 4.7
+    } {
+        dict set rule chain_$name [um $value]
+    }
+}
+
+proc layout::r {name} {
+    variable rule
+    return [dict get $rule chain_$name]
+}
+
+# a shape and its mirror image about the axis
+proc layout::twin {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
+}
+
+proc layout::twin_via1 {x y} {
+    set half [expr {[r bar] / 2}]
+    set via [expr {[dict get $layout::rule via1] / 2}]
+    twin m1 [expr {$x - $via}] [expr {$y - $half}] [expr {$x + $via}] [expr {$y + $half}]
+    square via1 $x $y [dict get $layout::rule via1]
+    square via1 $x [expr {-$y}] [dict get $layout::rule via1]
+}
+
+proc layout::twin_stack {x y size from to} {
+    set half [expr {$size / 2}]
+    foreach v [list $y [expr {-$y}]] {
+        vias [list [expr {$x - $half}] [expr {$v - $half}] [expr {$x + $half}] [expr {$v + $half}]] $from $to
+    }
+}
+
+proc layout::wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2}]
+    twin $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc layout::pad_fill {x y1 y2 {sign 0}} {
+    set area [expr {0.085 / pow([cif scale out], 2)}]
+    set half [expr {int(ceil($area / ($y2 - $y1) / 2))}]
+    set half [expr {max($half, [um 0.185])}]
+    if {$sign == 0} {
+        twin m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    } else {
+        side $sign m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
+}
+
+# a shape in one half, given as if in the signal half
+proc layout::side {sign layer x1 y1 x2 y2} {
+    if {$sign > 0} {
+        rect $layer $x1 $y1 $x2 $y2
+    } else {
+        rect $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
+    }
+}
+
+proc layout::side_via1 {sign x y} {
+    set half [expr {[r bar] / 2}]
+    set via [dict get $layout::rule via1]
+    side $sign m1 [expr {$x - $via / 2}] [expr {$y - $half}] [expr {$x + $via / 2}] [expr {$y + $half}]
+    square via1 $x [expr {$sign * $y}] $via
+}
+
+# a supply tap in the well of a pfet, its source bridged to it
+proc layout::tap {sign x y_p p y_vdd} {
+    set tap [expr {$x - [r tap_x]}]
+    set half [expr {[r tap] / 2}]
+    set c [expr {[r contact] / 2}]
+    foreach layer {nsd li m1} {
+        side $sign $layer [expr {$tap - $half}] [expr {$y_p - $half}] [expr {$tap + $half}] [expr {$y_p + $half}]
+    }
+    foreach layer {nsc mcon} {
+        side $sign $layer [expr {$tap - $c}] [expr {$y_p - $c}] [expr {$tap + $c}] [expr {$y_p + $c}]
+    }
+    side $sign nwell [expr {$tap - $half - [r well]}] [expr {$y_p + [dict get $p yb]}] $x [expr {$y_p + [dict get $p yt]}]
+    set source [expr {$x + [lindex [dict get $p stripes] 0]}]
+    set via1 [dict get $layout::rule via1]
+    side $sign m1 $tap [expr {$y_p - [r bar] / 2}] [expr {$source + $via1 / 2 - 6}] [expr {$y_p + [r bar] / 2}]
+    if {$y_vdd ne ""} {
+        side $sign m1 [expr {$tap - $half}] $y_p [expr {$tap + $half}] $y_vdd
+    }
+}
+
+proc layout::load_tap {x y_p p y_vdd} {
+    tap 1 $x $y_p $p $y_vdd
+    tap -1 $x $y_p $p $y_vdd
+}
+
+# an inverter in one half, its nfet by the axis; returns its gate via, the
+# height of its gate and drain vias, its drain via and its nfet's source
+proc layout::inverter {prefix sign x n_cell p_cell y_n y_p y_vdd} {
+    variable cells
+    variable rule
+    set n [dict get $cells $n_cell]
+    set p [dict get $cells $p_cell]
+    set orientation [expr {$sign > 0 ? "0" : "v"}]
+    put ${prefix}N $n_cell $x [expr {$sign * $y_n}] $orientation
+    put ${prefix}P $p_cell $x [expr {$sign * $y_p}] $orientation
+    set via1 [dict get $rule via1]
+    pad_fill [expr {$x + ([dict get $n pad_xl] + [dict get $n pad_xr]) / 2}] [expr {$y_n + [dict get $n bottom_lo]}] \
+        [expr {$y_n + [dict get $n bottom_hi]}] $sign
+    pad_fill [expr {$x + ([dict get $p pad_xl] + [dict get $p pad_xr]) / 2}] [expr {$y_p + [dict get $p top_lo]}] \
+        [expr {$y_p + [dict get $p top_hi]}] $sign
+    set pad_left [expr {min([dict get $n pad_xl], [dict get $p pad_xl])}]
+    set pad_right [expr {max([dict get $n pad_xr], [dict get $p pad_xr])}]
+    side $sign m1 [expr {$x + $pad_left}] [expr {$y_n + [dict get $n top_lo]}] [expr {$x + $pad_right}] \
+        [expr {$y_p + [dict get $p bottom_hi]}]
+    set y_gate [expr {($y_n + [dict get $n top_hi] + $y_p + [dict get $p bottom_lo]) / 2}]
+    side $sign m1 [expr {$x - [r tab]}] [expr {$y_gate - [r bar] / 2}] [expr {$x + $pad_right}] [expr {$y_gate + [r bar] / 2}]
+    set gate_via [expr {$x - [r tab_via]}]
+    side_via1 $sign $gate_via $y_gate
+    set column [expr {$x + $pad_right + [r column_gap]}]
+    side $sign m1 $column $y_n [expr {$column + [r column]}] $y_p
+    foreach data [list $n $p] y [list $y_n $y_p] {
+        set stripe [expr {$x + [lindex [dict get $data stripes] 1]}]
+        side $sign m1 [expr {$stripe - $via1 / 2}] [expr {$y - [r bar] / 2}] [expr {$column + [r column]}] [expr {$y + [r bar] / 2}]
+    }
+    set drain_via [expr {$column + [r column] / 2}]
+    side_via1 $sign $drain_via $y_gate
+    tap $sign $x $y_p $p $y_vdd
+    return [list $gate_via $y_gate $drain_via [expr {$x + [lindex [dict get $n stripes] 0]}]]
+}
+
+# an nfet's source on ground, down a metal3 column to the bottom edge
+proc layout::ground {x y sign y_top} {
+    variable rule
+    side_via1 $sign $x $y
+    set half [expr {[r stack] / 2 + [r ext]}]
+    side $sign m2 [expr {$x - [r m2] / 2}] [expr {$y - $half}] [expr {$x + [r m2] / 2}] [expr {$y + $half}]
+    square via2 $x [expr {$sign * $y}] [dict get $rule via2]
+    rect m3 [expr {$x - [r m3] / 2}] [expr {-$y_top}] [expr {$x + [r m3] / 2}] [expr {$sign * $y + [r m3] / 2}]
+}
+
+proc layout::cap_box {cell} {
+    variable far
+    load $cell
+    snap internal
+    return [measure mimcap,mimcc -$far -$far $far $far]
+}
+
+proc layout::chain {cell count stages input compare load coupling first_inverter second_inverter third_inverter trim average} {
+    variable cells
+    variable rule
+    chain_setup
+    set capm [dict create]
+    foreach name [concat [list $input $coupling] [lmap stage $stages {dict get $stage cc}]] {
+        if {$name ne "" && ![dict exists $capm $name]} {dict set capm $name [cap_box $name]}
+    }
+    load $cell
+    snap internal
+    set via1 [dict get $rule via1]
+    set via2 [dict get $rule via2]
+    set m2 [r m2]
+    set m3 [r m3]
+    set ext [r ext]
+
+    # heights, shared by every stage
+    set low 0
+    set high 0
+    set n_top 0
+    set p_low 0
+    set p_top 0
+    set p_bottom 0
+    foreach stage $stages {
+        set n [dict get $cells [dict get $stage n]]
+        set p [dict get $cells [dict get $stage p]]
+        set low [expr {max($low, -[dict get $n yb])}]
+        set n_top [expr {max($n_top, [dict get $n yt])}]
+        set high [expr {max($high, [dict get $n top_hi])}]
+        set p_low [expr {max($p_low, -[dict get $p yb])}]
+        set p_bottom [expr {min($p_bottom, [dict get $p bottom_lo])}]
+        set p_top [expr {max($p_top, [dict get $p top_hi])}]
+    }
+    foreach name [list $load [dict get $first_inverter p]] {
+        set p [dict get $cells $name]
+        set p_low [expr {max($p_low, -[dict get $p yb])}]
+        set p_bottom [expr {min($p_bottom, [dict get $p bottom_lo])}]
+        set p_top [expr {max($p_top, [dict get $p top_hi])}]
+    }
+    set compare_cell [dict get $cells $compare]
+    set low [expr {max($low, -[dict get $compare_cell yb])}]
+    set high [expr {max($high, [dict get $compare_cell top_hi])}]
+    set y_n [expr {$low + [r axis]}]
+    set y_p [expr {$y_n + $n_top + [r poly_gap] + $p_low}]
+    set y_gate [expr {($y_n + $high + $y_p + $p_bottom) / 2}]
+    set y_vdd [expr {$y_p + $p_top + [r vdd_gap]}]
+    set res_half 0
+    set ring_half 0
+    foreach stage [concat $stages [list $first_inverter]] {
+        if {[dict get $stage rf] eq ""} continue
+        set rf [dict get $cells [dict get $stage rf]]
+        lassign [dict get $rf bbox] x1
+        set res_half [expr {max($res_half, -$x1)}]
+        lassign [lindex [dict get $rf sides] 0] x1
+        set ring_half [expr {max($ring_half, -$x1)}]
+    }
+    set y_vdd [expr {$y_vdd + [r vdd] / 2}]
+    set y_res [expr {$y_vdd + [r vdd] / 2 + [r ring_gap] + $ring_half}]
+    set y_top [expr {$y_res + $res_half}]
+    foreach name [dict keys $capm] {
+        set y_top [expr {max($y_top, $y_res + [lindex [dict get $cells $name bbox] 3])}]
+    }
+    set y_top [expr {$y_top + [r end]}]
+
+    # along the chain: the input MIM, then each stage from its gate head
+    lassign [dict get $capm $input] cx1
+    lassign [dict get $cells [dict get [lindex $stages 0] rf] bottom] _ _ _ head_low
+    set x_res [expr {-$cx1 + [r capm_far] + [r landing] / 2 + [r head] - $head_low + [r landing]}]
+    set previous ""
+    set centres {}
+    foreach stage $stages {
+        set rf [dict get $cells [dict get $stage rf]]
+        lassign [dict get $rf bbox] _ _ _ half_length
+        lassign [dict get $rf bottom] _ _ _ head_low
+        if {$previous ne ""} {
+            lassign $previous px ph pcap
+            set x_res [expr {max($px + $ph + [r res_gap] + $half_length, \
+                $pcap + [r capm_far] + [r landing] + [r head] - $head_low)}]
+        }
+        lassign [dict get $rf top] _ head_high
+        set gate_head [expr {$x_res + $head_low - [r head]}]
+        set out_head [expr {$x_res + $head_high + [r head]}]
+        set cap_x ""
+        set cap_right ""
+        if {[dict get $stage cc] ne ""} {
+            lassign [dict get $capm [dict get $stage cc]] cx1 _ cx2
+            set cap_x [expr {$out_head + [r stack] / 2 + [r capm_via] + $cx2}]
+            set cap_right [expr {$cap_x - $cx1}]
+        }
+        lappend centres [list $x_res $gate_head $out_head $cap_x]
+        set previous [list $x_res $half_length $cap_right]
+    }
+
+    # input MIMs, the replica's bottom plate on ground
+    lassign [dict get $cells $input bbox] bx1 by1 bx2 by2
+    lassign [dict get $capm $input] cx1 cy1 cx2 cy2
+    lassign [dict get $cells $input top] tx1 _ tx2
+    set gate_head [lindex $centres 0 1]
+    set x_in [expr {$gate_head - [r landing] / 2 - [r capm_far] + $cx1 - [r head]}]
+    put XCIS $input $x_in $y_res h
+    put XCIR $input $x_in [expr {-$y_res}] h
+    set in_left [expr {$x_in - $bx2}]
+    set left [expr {$in_left - [r in_reach]}]
+    rect m3 $left [expr {$y_res - $m3 / 2}] [expr {$in_left + $ext}] [expr {$y_res + $m3 / 2}]
+    twin m4 [expr {$x_in - $tx1 - [r m4]}] [expr {$y_res - [r m4] / 2}] $gate_head [expr {$y_res + [r m4] / 2}]
+    set exits {}
+    set ground_y [expr {-$y_res + $by1}]
+    rect m3 [expr {$x_in - $m3 / 2}] [expr {-$y_top}] [expr {$x_in + $m3 / 2}] [expr {$ground_y + $ext}]
+    lappend exits [list VSS $x_in 2]
+
+    # stages
+    set k 0
+    set vdd_left ""
+    foreach stage $stages centre $centres {
+        incr k
+        lassign $centre x_res gate_head out_head cap_x
+        set n [dict get $cells [dict get $stage n]]
+        set p [dict get $cells [dict get $stage p]]
+        set x [expr {$x_res + [r inverter]}]
+        foreach side {S R} sign {1 -1} orientation {0 v} {
+            put XN$k$side [dict get $stage n] $x [expr {$sign * $y_n}] $orientation
+            put XP$k$side [dict get $stage p] $x [expr {$sign * $y_p}] $orientation
+            put XRF$k$side [dict get $stage rf] $x_res [expr {$sign * $y_res}] 90
+            if {$cap_x ne ""} {
+                put XCC$k$side [dict get $stage cc] $cap_x [expr {$sign * $y_res}] h
+            }
+        }
+
+        # the unused gate pads of each device, widened to the least metal1 area
+        pad_fill [expr {$x + ([dict get $n pad_xl] + [dict get $n pad_xr]) / 2}] [expr {$y_n + [dict get $n bottom_lo]}] \
+            [expr {$y_n + [dict get $n bottom_hi]}]
+        pad_fill [expr {$x + ([dict get $p pad_xl] + [dict get $p pad_xr]) / 2}] [expr {$y_p + [dict get $p top_lo]}] \
+            [expr {$y_p + [dict get $p top_hi]}]
+
+        # gate column and its tab, drain column
+        set pad_left [expr {min([dict get $n pad_xl], [dict get $p pad_xl])}]
+        set pad_right [expr {max([dict get $n pad_xr], [dict get $p pad_xr])}]
+        twin m1 [expr {$x + $pad_left}] [expr {$y_n + [dict get $n top_lo]}] [expr {$x + $pad_right}] \
+            [expr {$y_p + [dict get $p bottom_hi]}]
+        twin m1 [expr {$x - [r tab]}] [expr {$y_gate - [r bar] / 2}] [expr {$x + $pad_right}] [expr {$y_gate + [r bar] / 2}]
+        set gate_via [expr {$x - [r tab_via]}]
+        twin_via1 $gate_via $y_gate
+        set column [expr {$x + $pad_right + [r column_gap]}]
+        set n_drain [expr {$x + [lindex [dict get $n stripes] 1]}]
+        set p_drain [expr {$x + [lindex [dict get $p stripes] 1]}]
+        if {$column >= $n_drain + $via1 / 2 - 4 || $column >= $p_drain + $via1 / 2 - 4} {
+            error "the drain column of stage $k misses the drain stripes"
+        }
+        twin m1 $column [expr {$y_n + [dict get $n yt] / 2}] [expr {$column + [r column]}] $y_p
+        set drain_via [expr {$column + [r column] / 2}]
+        twin_via1 $drain_via $y_gate
+
+        # tail node across the axis and down to the rows below
+        set source [expr {$x + [lindex [dict get $n stripes] 0]}]
+        twin_via1 $source $y_n
+        rect m2 [expr {$source - $m2 / 2}] [expr {-$y_n - $ext}] [expr {$source + $m2 / 2}] [expr {$y_n + $ext}]
+        square via2 $source 0 $via2
+        rect m3 [expr {$source - $m3 / 2}] [expr {-$y_top}] [expr {$source + $m3 / 2}] [expr {$m3 / 2}]
+        lappend exits [list T$k $source 2]
+
+        # supply tap in the pfet's well
+        set tap [expr {$x - [r tap_x]}]
+        set half [expr {[r tap] / 2}]
+        foreach layer {nsd li m1} {
+            twin $layer [expr {$tap - $half}] [expr {$y_p - $half}] [expr {$tap + $half}] [expr {$y_p + $half}]
+        }
+        foreach layer {nsc mcon} {
+            set c [expr {[r contact] / 2}]
+            twin $layer [expr {$tap - $c}] [expr {$y_p - $c}] [expr {$tap + $c}] [expr {$y_p + $c}]
+        }
+        twin nwell [expr {$tap - $half - [r well]}] [expr {$y_p + [dict get $p yb]}] $x [expr {$y_p + [dict get $p yt]}]
+        set p_source [expr {$x + [lindex [dict get $p stripes] 0]}]
+        twin m1 $tap [expr {$y_p - [r bar] / 2}] [expr {$p_source + $via1 / 2 - 6}] [expr {$y_p + [r bar] / 2}]
+        twin m1 [expr {$tap - $half}] $y_p [expr {$tap + $half}] $y_vdd
+        if {$vdd_left eq ""} {set vdd_left [expr {$tap - $half}]}
+
+        # gate from its head, output to its head
+        wire m2 $gate_head $y_res $gate_head $y_gate $m2
+        wire m2 $gate_head $y_gate [expr {$gate_via + $via1 / 2 + 6}] $y_gate $m2
+        twin_stack $gate_head $y_res [r landing] 1 4
+        wire m2 [expr {$drain_via - $via1 / 2 - 6}] $y_gate $out_head $y_gate $m2
+        wire m2 $out_head $y_gate $out_head $y_res $m2
+        if {$cap_x ne ""} {
+            twin_stack $out_head $y_res [r stack] 1 3
+            lassign [dict get $cells [dict get $stage cc] top] tx1
+            set next_head [lindex $centres $k 1]
+            twin m4 [expr {$cap_x - $tx1 - [r m4]}] [expr {$y_res - [r m4] / 2}] $next_head [expr {$y_res + [r m4] / 2}]
+        } else {
+            twin_stack $out_head $y_res [r stack] 1 2
+            set last_head $out_head
+        }
+    }
+
+    # comparison pair with its loads above and below, and its tail node down to the rows below
+    set x [expr {$last_head + [r compare] + [r tab_via]}]
+    put XCS $compare $x $y_n 0
+    put XCR $compare $x [expr {-$y_n}] v
+    put XPC $load $x $y_p 0
+    put XPD $load $x [expr {-$y_p}] v
+    set cmp [dict get $cells $compare]
+    set pc [dict get $cells $load]
+    pad_fill [expr {$x + ([dict get $cmp pad_xl] + [dict get $cmp pad_xr]) / 2}] [expr {$y_n + [dict get $cmp bottom_lo]}] \
+        [expr {$y_n + [dict get $cmp bottom_hi]}]
+    pad_fill [expr {$x + ([dict get $pc pad_xl] + [dict get $pc pad_xr]) / 2}] [expr {$y_p + [dict get $pc top_lo]}] \
+        [expr {$y_p + [dict get $pc top_hi]}]
+    set y_tab [expr {$y_n + [dict get $cmp top_lo] + [r bar] / 2}]
+    if {$y_tab + [r bar] / 2 + [dict get $rule m2_space] > $y_p + [dict get $pc bottom_lo]} {
+        error "the comparison's gate tab meets its load's gate"
+    }
+    twin m1 [expr {$x - [r tab]}] [expr {$y_n + [dict get $cmp top_lo]}] [expr {$x + [dict get $cmp pad_xr]}] \
+        [expr {$y_tab + [r bar] / 2}]
+    set gate_via [expr {$x - [r tab_via]}]
+    twin_via1 $gate_via $y_tab
+    set turn [expr {$x - [r tap_x] + [r tap] / 2}]
+    wire m2 $last_head $y_gate $turn $y_gate $m2
+    wire m2 $turn $y_gate $turn $y_tab $m2
+    wire m2 $turn $y_tab [expr {$gate_via + $via1 / 2 + 6}] $y_tab $m2
+    set source [expr {$x + [lindex [dict get $cmp stripes] 0]}]
+    twin_via1 $source $y_n
+    rect m2 [expr {$source - $m2 / 2}] [expr {-$y_n - $ext}] [expr {$source + $m2 / 2}] [expr {$y_n + $ext}]
+    square via2 $source 0 $via2
+    rect m3 [expr {$source - $m3 / 2}] [expr {-$y_top}] [expr {$source + $m3 / 2}] [expr {$m3 / 2}]
+    lappend exits [list TC $source 2]
+    set right_pad [expr {max([dict get $cmp pad_xr], [dict get $pc pad_xr])}]
+    set column [expr {$x + $right_pad + [r column_gap]}]
+    twin m1 $column $y_n [expr {$column + [r column]}] [expr {$y_p + $ext}]
+    foreach data [list $cmp $pc] y [list $y_n $y_p] reach [list [dict get $cmp yt] [expr {-[dict get $pc bottom_hi]}]] {
+        set stripe [expr {$x + [lindex [dict get $data stripes] 1]}]
+        set reach [expr {$reach - [r stripe_end]}]
+        twin m1 [expr {$stripe - $via1 / 2}] [expr {$y - $reach}] [expr {$column + [r column]}] [expr {$y + $reach}]
+    }
+    load_tap $x $y_p $pc $y_vdd
+
+    # each load's gate on D: a bar from either gate pad, joined right of the drains
+    set pad_y [expr {$y_p + ([dict get $pc bottom_lo] + [dict get $pc bottom_hi]) / 2}]
+    set half_bar [expr {[r bar] / 2}]
+    twin m1 [expr {$x - $half_bar}] [expr {$pad_y - $via1 / 2}] [expr {$x + $half_bar}] [expr {$pad_y + $via1 / 2}]
+    square via1 $x $pad_y $via1
+    square via1 $x [expr {-$pad_y}] $via1
+    set join [expr {$column + [r column] + [r join]}]
+    wire m2 [expr {$x - $half_bar}] $pad_y $join $pad_y $m2
+    rect m2 [expr {$join - $m2 / 2}] [expr {-$pad_y}] [expr {$join + $m2 / 2}] $pad_y
+    square via1 [expr {$column + [r column] / 2}] [expr {-$pad_y}] $via1
+
+    # C from the signal half's drains to the bottom plate of its MIM
+    set c_via [expr {$column + [r column] / 2}]
+    square via1 $c_via $y_p $via1
+    lassign [dict get $capm $coupling] cx1 cy1 cx2
+    set landing [expr {$join + [r m2] + [r landing_gap]}]
+    set x_ct [expr {$landing + [r stack] / 2 + [r capm_via] + $cx2}]
+    put XCT $coupling $x_ct $y_res h
+    rect m2 [expr {$c_via - $via1 / 2 - 6}] [expr {$y_p - $m2 / 2}] [expr {$landing + $m2 / 2}] [expr {$y_p + $m2 / 2}]
+    rect m2 [expr {$landing - $m2 / 2}] [expr {$y_p - $m2 / 2}] [expr {$landing + $m2 / 2}] $y_res
+    vias [list [expr {$landing - [r stack] / 2}] [expr {$y_res - [r stack] / 2}] [expr {$landing + [r stack] / 2}] \
+        [expr {$y_res + [r stack] / 2}]] 2 3
+    set ct_right [expr {$x_ct - $cx1}]
+
+    # the first inverter with its self-bias resistor, E0 on the MIM's top plate
+    set gate_head [expr {$ct_right + [r capm_far] + [r landing]}]
+    set self_bias [dict get $first_inverter rf]
+    if {$self_bias ne ""} {
+        set rs [dict get $cells $self_bias]
+        lassign [dict get $rs bbox] _ _ _ half_length
+        lassign [dict get $rs bottom] _ _ _ head_low
+        lassign [dict get $rs top] _ head_high
+        set x_rs [expr {$gate_head + [r head] - $head_low}]
+        put XRS $self_bias $x_rs $y_res 90
+        set out_head [expr {$x_rs + $head_high + [r head]}]
+        set x1 [expr {$x_rs + [r inverter]}]
+        set chain_end [expr {$x_rs + $half_length}]
+    } else {
+        set x1 [expr {$gate_head + [r lone]}]
+        set chain_end $x1
+    }
+    lassign [dict get $cells $coupling top] tx1
+    rect m4 [expr {$x_ct - $tx1 - [r m4]}] [expr {$y_res - [r m4] / 2}] $gate_head [expr {$y_res + [r m4] / 2}]
+    vias [list [expr {$gate_head - [r landing] / 2}] [expr {$y_res - [r landing] / 2}] \
+        [expr {$gate_head + [r landing] / 2}] [expr {$y_res + [r landing] / 2}]] 1 4
+    # the trim resistor under the MIM, its E0 head below the gate head
+    set rb [dict get $cells $trim]
+    lassign [dict get $rb bbox] _ _ trim_half
+    lassign [dict get $rb bottom] _ _ _ trim_low
+    lassign [dict get $rb top] _ trim_high
+    set x_rb [expr {$gate_head - $trim_high - [r head]}]
+    set y_rb [expr {[r axis] + $trim_half}]
+    put XRB $trim $x_rb $y_rb 90
+    set vctl [expr {$x_rb + $trim_low - [r head]}]
+    foreach head [list $gate_head $vctl] level [list 2 3] {
+        vias [list [expr {$head - [r stack] / 2}] [expr {$y_rb - [r stack] / 2}] [expr {$head + [r stack] / 2}] \
+            [expr {$y_rb + [r stack] / 2}]] 1 $level
+    }
+    rect m3 [expr {$vctl - $m3 / 2}] [expr {-$y_top}] [expr {$vctl + $m3 / 2}] $y_rb
+    lappend exits [list VCTL $vctl 2]
+    set n1 [dict get $cells [dict get $first_inverter n]]
+    set p1 [dict get $cells [dict get $first_inverter p]]
+    set y_n1 [expr {$y_p + [dict get $p1 yb] - [r poly_gap] - [dict get $n1 yt]}]
+    lassign [inverter XI1 1 $x1 [dict get $first_inverter n] [dict get $first_inverter p] $y_n1 $y_p $y_vdd] \
+        in_via y_in out_via source
+    side 1 m2 [expr {$gate_head - $m2 / 2}] $y_rb [expr {$gate_head + $m2 / 2}] $y_res
+    side 1 m2 [expr {$gate_head - $m2 / 2}] [expr {$y_in - $m2 / 2}] [expr {$in_via + $via1 / 2 + 6}] [expr {$y_in + $m2 / 2}]
+    if {$self_bias ne ""} {
+        side 1 m2 [expr {$out_via - $via1 / 2 - 6}] [expr {$y_in - $m2 / 2}] [expr {$out_head + $m2 / 2}] \
+            [expr {$y_in + $m2 / 2}]
+        side 1 m2 [expr {$out_head - $m2 / 2}] $y_in [expr {$out_head + $m2 / 2}] $y_res
+        vias [list [expr {$out_head - [r stack] / 2}] [expr {$y_res - [r stack] / 2}] [expr {$out_head + [r stack] / 2}] \
+            [expr {$y_res + [r stack] / 2}]] 1 2
+    } else {
+        set out_head [expr {$out_via + [r across]}]
+    }
+    ground $source $y_n1 1 $y_top
+    lappend exits [list VSS $source 2]
+
+    # the second and third inverters in the replica half, with their own supply line at the bottom edge
+    set y_line [expr {$y_top - [r vdd]}]
+    set previous_via $out_via
+    set previous_y $y_in
+    set previous_sign 1
+    set ra [dict get $cells $average]
+    lassign [dict get $ra bbox] _ _ _ average_half
+    lassign [dict get $ra bottom] _ _ _ average_low
+    lassign [dict get $ra top] _ average_high
+    set x_join [expr {$join + [r m2] + [r landing_gap]}]
+    set ra_left [expr {$x_join + [r vdd] + [r landing_gap]}]
+    set x_next [expr {max($out_head + [r compare] + [r tab_via], \
+        $ra_left + 2 * $average_half + [r ra_gap] - [r inverter_pitch])}]
+    set x_ra [expr {$x_next + [r inverter_pitch] - [r ra_gap] - $average_half}]
+    set taps {}
+    foreach name {XI2 XI3} buffer [list $second_inverter $third_inverter] {
+        set n [dict get $cells [dict get $buffer n]]
+        set p [dict get $cells [dict get $buffer p]]
+        set y_pi [expr {$y_n + [dict get $n yt] + [r poly_gap] - [dict get $p yb]}]
+        if {$y_pi + [dict get $p yt] + [r vdd] > $y_line} {
+            error "the inverter $name does not fit in the chain's height"
+        }
+        lassign [inverter $name -1 $x_next [dict get $buffer n] [dict get $buffer p] $y_n $y_pi ""] \
+            in_via y_in out_via source
+        set across [expr {$previous_via + [r across]}]
+        if {$previous_sign > 0} {
+            side 1 m2 [expr {$previous_via - $via1 / 2 - 6}] [expr {$previous_y - $m2 / 2}] [expr {$across + $m2 / 2}] \
+                [expr {$previous_y + $m2 / 2}]
+            rect m2 [expr {$across - $m2 / 2}] [expr {-$y_in}] [expr {$across + $m2 / 2}] $previous_y
+            side -1 m2 [expr {$across - $m2 / 2}] [expr {$y_in - $m2 / 2}] [expr {$in_via + $via1 / 2 + 6}] \
+                [expr {$y_in + $m2 / 2}]
+        } else {
+            side -1 m2 [expr {$previous_via - $via1 / 2 - 6}] [expr {$previous_y - $m2 / 2}] [expr {$across + $m2 / 2}] \
+                [expr {$previous_y + $m2 / 2}]
+            side -1 m2 [expr {$across - $m2 / 2}] [expr {min($y_in, $previous_y)}] [expr {$across + $m2 / 2}] \
+                [expr {max($y_in, $previous_y)}]
+            side -1 m2 [expr {$across - $m2 / 2}] [expr {$y_in - $m2 / 2}] [expr {$in_via + $via1 / 2 + 6}] \
+                [expr {$y_in + $m2 / 2}]
+        }
+        ground $source $y_n -1 $y_top
+        lappend exits [list VSS $source 2]
+        lappend taps [list [expr {$x_next - [r tap_x]}] $y_pi]
+        set well [list [expr {$y_pi + [dict get $p yb]}] [expr {$y_pi + [dict get $p yt]}]]
+        if {[info exists previous_well]} {
+            lassign $previous_well px lo hi
+            side -1 nwell $px [expr {max($lo, [lindex $well 0])}] $x_next [expr {min($hi, [lindex $well 1])}]
+        }
+        set previous_well [list $x_next {*}$well]
+        set previous_via $out_via
+        set previous_y $y_in
+        set previous_sign -1
+        set x_next [expr {$x_next + [r inverter_pitch]}]
+    }
+    # the averaging resistor under the second inverter, its output head by the third, and the output to the right edge
+    put XRA $average $x_ra [expr {-$y_res}] 90
+    set out_head [expr {$x_ra + $average_high + [r head]}]
+    set vavg [expr {$x_ra + $average_low - [r head]}]
+    set x_out [expr {$previous_via + [r across]}]
+    set y_out [expr {-$previous_y}]
+    side -1 m2 [expr {$previous_via - $via1 / 2 - 6}] [expr {$previous_y - $m2 / 2}] [expr {$x_out + $m2 / 2}] \
+        [expr {$previous_y + $m2 / 2}]
+    side -1 m2 [expr {$x_out - $m2 / 2}] $previous_y [expr {$x_out + $m2 / 2}] $y_res
+    side -1 m2 [expr {$out_head - $m2 / 2}] [expr {$y_res - $m2 / 2}] [expr {$x_out + $m2 / 2}] [expr {$y_res + $m2 / 2}]
+    vias [list [expr {$out_head - [r stack] / 2}] [expr {-$y_res - [r stack] / 2}] [expr {$out_head + [r stack] / 2}] \
+        [expr {-$y_res + [r stack] / 2}]] 1 2
+    vias [list [expr {$vavg - [r stack] / 2}] [expr {-$y_res - [r stack] / 2}] [expr {$vavg + [r stack] / 2}] \
+        [expr {-$y_res + [r stack] / 2}]] 1 3
+    rect m3 [expr {$vavg - $m3 / 2}] [expr {-$y_top}] [expr {$vavg + $m3 / 2}] [expr {-$y_res}]
+    lappend exits [list VAVG $vavg 2]
+    vias [list [expr {$x_out - [r stack] / 2}] [expr {$y_out - [r stack] / 2}] [expr {$x_out + [r stack] / 2}] \
+        [expr {$y_out + [r stack] / 2}]] 2 3
+
+    # supply lines, joined at the end and carried to both edges
+    set x_vdd [expr {max($x_out, $chain_end) + [r vdd_x]}]
+    set half [expr {[r vdd] / 2}]
+    rect m1 $vdd_left [expr {$y_vdd - $half}] [expr {$x_vdd + $half}] [expr {$y_vdd + $half}]
+    set r_end [expr {$x - [r tap_x] + [r tap] / 2}]
+    rect m1 $vdd_left [expr {-$y_vdd - $half}] $r_end [expr {-$y_vdd + $half}]
+    rect m1 [expr {$r_end - $half}] [expr {-$y_vdd - $half}] [expr {$x_join + $half}] [expr {-$y_vdd + $half}]
+    rect m1 [expr {$x_join - $half}] [expr {-$y_line - $half}] [expr {$x_join + $half}] [expr {-$y_vdd + $half}]
+    rect m1 [expr {$x_join - $half}] [expr {-$y_line - $half}] [expr {$x_vdd + $half}] [expr {-$y_line + $half}]
+    foreach tap $taps {
+        lassign $tap tx ty
+        rect m1 [expr {$tx - [r tap] / 2}] [expr {-$y_line}] [expr {$tx + [r tap] / 2}] [expr {-$ty}]
+    }
+    rect m1 [expr {$x_vdd - $half}] [expr {-$y_top}] [expr {$x_vdd + $half}] $y_top
+    lappend exits [list VDD $x_vdd 1]
+    set right [expr {$x_vdd + $half + [r end]}]
+    rect m3 [expr {$x_out - $m3 / 2}] [expr {$y_out - $m3 / 2}] $right [expr {$y_out + $m3 / 2}]
+
+    # exits on metal2 at the bottom edge
+    set result {}
+    foreach exit $exits {
+        lassign $exit net ex level
+        set y [expr {-$y_top + [r pad] / 2 + $ext / 2}]
+        rect m2 [expr {$ex - $m2 / 2}] [expr {-$y_top}] [expr {$ex + $m2 / 2}] [expr {-$y_top + [r pad] + $ext}]
+        if {$level == 2} {
+            square via2 $ex $y $via2
+        } elseif {$level == 1} {
+            square via1 $ex $y $via1
+        }
+        lappend result [list $net $ex [expr {-$y_top}]]
+    }
+    dict set cells $cell [dict create bbox [list $left [expr {-$y_top}] $right $y_top] exits $result \
+        in [list $left $y_res] out [list $right $y_out] vdd [list $x_vdd $y_top]]
 }
 """
 
@@ -935,11 +1554,22 @@ def _resistor_length(path, name, element):
     return length
 
 
-def _check(path, ports, elements):
+def stage_count(path, elements):
+    """The number of stages in the netlist's chain, refused unless the drawing handles it."""
+    count = 0
+    while f"N{count + 1}S" in elements:
+        count += 1
+    if count not in STAGE_COUNTS:
+        raise AndrosError(f"{path}: the chain has {count} stages, but the drawing handles "
+                          f"{' or '.join(map(str, STAGE_COUNTS))}")
+    return count
+
+
+def _check(path, ports, elements, expected):
     for name in elements:
-        if name not in ELEMENTS:
+        if name not in expected:
             raise AndrosError(f"{path}: element {name} is not part of the drawing")
-    for name, (model, nodes) in ELEMENTS.items():
+    for name, (model, nodes) in expected.items():
         if name not in elements:
             raise AndrosError(f"{path}: element {name} is missing, and the drawing needs it")
         element = elements[name]
@@ -956,12 +1586,16 @@ def _check(path, ports, elements):
 def squarer_tcl(spice_path, gds_path, top="squarer"):
     """Return a Magic Tcl script that draws the squarer and writes its GDS."""
     ports, elements = library.read_subcircuit(spice_path, top)
-    _check(spice_path, ports, elements)
+    count = stage_count(spice_path, elements)
+    expected = elements_for(count, "RS" in elements)
+    _check(spice_path, ports, elements, expected)
 
     drawn = set()
     body = ["layout::setup_squarer"]
     items = []
-    for name, (model, nodes) in ELEMENTS.items():
+    cells = {}
+    in_chain = set(chain_names(count)) & set(expected)
+    for name, (model, nodes) in expected.items():
         element = elements[name]
         kind = KINDS[model]
         if kind in ("n", "p"):
@@ -983,11 +1617,32 @@ def squarer_tcl(spice_path, gds_path, top="squarer"):
         if cell not in drawn:
             drawn.add(cell)
             body.append(command)
-        items.append(f"layout::item X{name} {cell} {kind} {{{nets}}}")
+        cells[name] = cell
+        if kind in ("n", "p") and name in in_chain and fingers != 1:
+            raise AndrosError(f"{spice_path}: element {name} has m = {fingers}, but the chain draws one finger")
+        if name not in in_chain:
+            items.append(f"layout::item X{name} {cell} {kind} {{{nets}}}")
+    twins = [(name, name[:-1] + "R") for name in sorted(in_chain)
+             if name.endswith("S") and name[:-1] + "R" in in_chain]
+    for signal, replica in twins + [("PC", "PD")]:
+        if cells[signal] != cells[replica]:
+            raise AndrosError(f"{spice_path}: elements {signal} and {replica} differ in size, but the "
+                              f"chain draws its halves as mirror images")
+    stages = []
+    for stage in range(1, count + 1):
+        coupling = cells[f"CC{stage}S"] if stage < count else ""
+        stages.append(f"{{n {cells[f'N{stage}S']} p {cells[f'P{stage}S']} rf {cells[f'RF{stage}S']} "
+                      f"cc {{{coupling}}}}}")
+    chain = f"{top}_{CHAIN}"
+    inverters = [f"{{n {cells['I1N']} p {cells['I1P']} rf {{{cells.get('RS', '')}}}}}",
+                 f"{{n {cells['I2N']} p {cells['I2P']}}}", f"{{n {cells['I3N']} p {cells['I3P']}}}"]
+    body.append(f"layout::chain {chain} {count} {{{' '.join(stages)}}} {cells['CIS']} {cells['CS']} {cells['PC']} "
+                f"{cells['CT']} {' '.join(inverters)} {cells['RB']} {cells['RA']}")
     body += items
+    body.append(f"layout::item XCHAIN {chain} block {{}}")
 
     rows = []
-    for row, kind, orientation, groups, covers in ROWS:
+    for row, kind, orientation, groups, covers in rows_for(count):
         rail = {"n": "VSS", "p": "VDD"}.get(kind, "")
         fields = []
         for key, entries in (("names", groups), ("covers", covers)):
@@ -997,7 +1652,7 @@ def squarer_tcl(spice_path, gds_path, top="squarer"):
                             f"{{{' '.join('X' + name for name in group)}}}" for column, group in entries)
             fields.append(f"{key} {{{text}}}")
         rows.append(f"{{name {row} kind {kind} orientation {orientation} rail {{{rail}}} {' '.join(fields)}}}")
-    pins = "IN left OUT right EN bottom IB bottom VDD power VSS ground"
+    pins = "EN bottom IB bottom VSS ground"
     body.append("layout::draw_squarer [list \\\n    " + " \\\n    ".join(rows) + "] {" + pins + "}")
     return library.assembly_script(top, PROCS, body, Path(gds_path), "squarer")
 
