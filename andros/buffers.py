@@ -129,8 +129,10 @@ def parse(raw, where):
 
     detector = _table(raw, "detector", where)
     twhere = f"{where} [detector]"
-    _known(detector, ("c_top", "c_bottom", "skew_deg"), twhere)
-    parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom")}
+    _known(detector, ("c_top", "c_bottom", "r_tap", "skew_deg"), twhere)
+    parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom", "r_tap")}
+    if parsed["detector"]["r_tap"] < passives.LENGTH_MIN:
+        raise BufferError(f"{twhere}: r_tap = {parsed['detector']['r_tap']:g} um is shorter than {passives.LENGTH_MIN:g} um")
     skew = detector.get("skew_deg", 0.0)
     if isinstance(skew, bool) or not isinstance(skew, (int, float)) or not math.isfinite(skew) or abs(skew) >= 90:
         raise BufferError(f"{twhere}: 'skew_deg' must be a number of degrees within +/-90, not {skew!r}")
@@ -260,6 +262,8 @@ def detector_elements(buffers):
     return [
         _mim("XCT", "LT", "L", detector["c_top"], "detector"),
         _mim("XCB", "LT", "VSS", detector["c_bottom"], "detector"),
+        # the tap's DC path, without which its level is not defined
+        _xhigh("XRT", ("LT", "VSS"), detector["r_tap"]),
         {"kind": "cell", "name": "XSA", "nodes": ("A", "DA", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
         {"kind": "cell", "name": "XSL", "nodes": ("LT", "DL", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
     ]
