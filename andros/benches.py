@@ -341,9 +341,10 @@ def noise_figures(folder, f0, vin_pk, temperature):
         referred = output / chain_gain
         amplitude = vin_pk * arm_gain
         seconds = jitter(referred, amplitude, f0)
-        # the chain's own noise bandwidth from the spectrum's shape, and a 200 ohm source alone over it
-        at_f0 = float(np.interp(f0, frequency, spectrum["onoise_spectrum"]))
-        bandwidth = (output / at_f0) ** 2
+        # the chain's own noise bandwidth from its gain over the band, and a 200 ohm source alone over it
+        sweep, chain = waveform.read_wrdata(folder / "chain.txt", [f"h{arm}"])
+        gain = chain[f"h{arm}"]
+        bandwidth = integrated_noise(sweep, gain) ** 2 / float(np.interp(f0, sweep, gain)) ** 2
         resistor = math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * buffers.R_SOURCE * bandwidth)
         figures[f"bandwidth_{arm}_ghz"] = bandwidth / 1e9
         figures[f"hand_jitter_{arm}_ps"] = jitter(resistor, amplitude, f0) * 1e12

@@ -244,7 +244,7 @@ def test_jitter_of_a_sine():
         benches.jitter(100e-6, 0.0, 1.9e9)
 
 
-def write_noise(folder, arms=("q", "i"), density=20e-9):
+def write_noise(folder, arms=("q", "i"), density=20e-9, corner=None):
     gains = {"qa": 0.08 + 0.06j, "ia": 0.06 - 0.08j, "cq": 3 + 4j, "ci": -4 + 3j}
     names = [f"{name}_{part}" for name in gains for part in ("re", "im")]
     values = [getattr(gains[name], "real" if part == "re" else "imag") for name in gains for part in ("re", "im")]
@@ -253,6 +253,9 @@ def write_noise(folder, arms=("q", "i"), density=20e-9):
     for arm in arms:
         write(folder / f"noise_{arm}.txt", ("frequency", "onoise_spectrum"),
               [frequency, np.full(frequency.size, density)])
+    fine = np.logspace(7, math.log10(3e10), 4000)
+    chain = np.full(fine.size, 50.0) if corner is None else 50.0 / np.sqrt(1 + (fine / corner) ** 2)
+    write(folder / "chain.txt", ("frequency", "hq", "hi"), [fine, chain, chain])
 
 
 def test_noise_figures_of_a_flat_spectrum(tmp_path):
@@ -266,6 +269,17 @@ def test_noise_figures_of_a_flat_spectrum(tmp_path):
     assert figures["amplitude_qa_mv"] == pytest.approx(20.0, rel=1e-9)
     assert figures["noise_qa_uv"] == pytest.approx(at_qa * 1e6, rel=1e-9)
     assert figures["jitter_q_ps"] == pytest.approx(at_qa / (2 * math.pi * F0 * 0.02) * 1e12, rel=1e-9)
+
+
+def test_noise_bandwidth_of_a_single_pole_chain(tmp_path):
+    corner = 3e9
+    write_noise(tmp_path, corner=corner)
+    figures = benches.noise_figures(tmp_path, F0, 0.2, 27.0)
+    # the integral of 1 / (1 + (f / fc)^2) from f1 to f2 is fc (atan(f2 / fc) - atan(f1 / fc)), over the gain at f0
+    band = corner * (math.atan(3e10 / corner) - math.atan(1e7 / corner)) * (1 + (F0 / corner) ** 2)
+    assert figures["bandwidth_q_ghz"] == pytest.approx(band / 1e9, rel=1e-3)
+    resistor = math.sqrt(4 * benches.BOLTZMANN * 300.15 * 200.0 * band)
+    assert figures["hand_jitter_q_ps"] == pytest.approx(resistor / (2 * math.pi * F0 * 0.02) * 1e12, rel=1e-3)
 
 
 def test_missing_noise_file_fails(tmp_path):

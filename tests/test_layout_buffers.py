@@ -53,8 +53,15 @@ def test_detector_script_places_both_squarers_and_the_divider():
     assert "layout::read_cell squarer {build/gds/squarer.gds} {IN OUT EN IB VDD VSS}" in script
     assert "layout::mim detector_mim_w6p920_l6p920 sky130_fd_pr__cap_mim_m3_1 6.920 6.920" in script
     assert "layout::mim detector_mim_w3p010_l3p010 sky130_fd_pr__cap_mim_m3_1 3.010 3.010" in script
+    assert "layout::resistor detector_res_l13p600 sky130_fd_pr__res_xhigh_po_0p35 0.350 13.600" in script
     assert ("layout::draw_detector squarer detector_mim_w6p920_l6p920 detector_mim_w3p010_l3p010 "
-            "{A A L L DA DA DL DL CAL CAL IB IB VDDF VDDF VSS VSS LT LT}") in script
+            "detector_res_l13p600 {A A L L DA DA DL DL CAL CAL IB IB VDDF VDDF VSS VSS LT LT}") in script
+
+
+def test_detector_follows_the_tap_resistor_length(tmp_path):
+    path = variant(tmp_path, "detector", "res_xhigh_po_0p35 L=13.600", "res_xhigh_po_0p35 L=20.000")
+    script = detector.detector_tcl(path, "build/gds/detector.gds")
+    assert "layout::resistor detector_res_l20p000 sky130_fd_pr__res_xhigh_po_0p35 0.350 20.000" in script
 
 
 def test_builders_are_registered():
@@ -68,6 +75,7 @@ def test_builders_are_registered():
     ("sibuf", "XQ IN OUT VDDB IB VDDB VSS squarer\n", "", "element XQ is missing"),
     ("sibuf", "XRS1 ", "XRT1 ", "element RT1 is not part of the drawing"),
     ("detector", "XCB LT VSS sky130_fd_pr__cap_mim_m3_1 W=3.010 L=3.010 mult=1\n", "", "element CB is missing"),
+    ("detector", "XRT LT VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.600 mult=1\n", "", "element RT is missing"),
 ])
 def test_missing_or_extra_element_is_refused(tmp_path, cell, old, new, message):
     function = {"decap": decap.decap_tcl, "sibuf": sibuf.sibuf_tcl, "detector": detector.detector_tcl}[cell]
@@ -82,6 +90,8 @@ def test_missing_or_extra_element_is_refused(tmp_path, cell, old, new, message):
     ("sibuf", "XD7 VDDB VSS decap", "XD7 VDDB VSS squarer", "XD7 is a squarer, an unknown device"),
     ("detector", "XCT LT L sky130_fd_pr__cap_mim_m3_1", "XCT LT L sky130_fd_pr__cap_mim_m3_2",
      "CT is a sky130_fd_pr__cap_mim_m3_2, an unknown device"),
+    ("detector", "XRT LT VSS VSS sky130_fd_pr__res_xhigh_po_0p35", "XRT LT VSS VSS sky130_fd_pr__res_high_po_0p35",
+     "RT is a sky130_fd_pr__res_high_po_0p35, an unknown device"),
 ])
 def test_unknown_device_is_refused(tmp_path, cell, old, new, message):
     function = {"decap": decap.decap_tcl, "sibuf": sibuf.sibuf_tcl, "detector": detector.detector_tcl}[cell]
@@ -98,6 +108,8 @@ def test_unknown_device_is_refused(tmp_path, cell, old, new, message):
     ("sibuf", "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=12.840",
      "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=11.000", "RS3 differs from RS1"),
     ("detector", "W=6.920 L=6.920", "W=6.920 L=nan", "not a positive size"),
+    ("detector", "res_xhigh_po_0p35 L=13.600", "res_xhigh_po_0p35 L=13.6q0", r"L = '13.6q0' is not a number"),
+    ("detector", "res_xhigh_po_0p35 L=13.600 mult=1", "res_xhigh_po_0p35 L=13.600 mult=2", "mult = 2, but one device"),
 ])
 def test_garbled_size_is_refused(tmp_path, cell, old, new, message):
     function = {"decap": decap.decap_tcl, "sibuf": sibuf.sibuf_tcl, "detector": detector.detector_tcl}[cell]

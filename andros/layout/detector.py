@@ -2,12 +2,13 @@ from pathlib import Path
 
 from andros import AndrosError, passives
 from andros.buffers import DETECTOR_PORTS as PORTS, SQUARER_PORTS
-from andros.layout import library, sibuf
+from andros.layout import library, sibuf, squarer
 
 # element, kind and the roles of its nodes; a MIM's top plate comes first
 ELEMENTS = {
     "CT": ("mim", ("LT", "L")),
     "CB": ("mim", ("LT", "VSS")),
+    "RT": (squarer.XHIGH, ("LT", "VSS", "VSS")),
     "XSA": ("squarer", ("A", "DA", "CAL", "IB", "VDDF", "VSS")),
     "XSL": ("squarer", ("LT", "DL", "CAL", "IB", "VDDF", "VSS")),
 }
@@ -17,9 +18,12 @@ ELEMENTS = {
 # stands in the gap below the inputs, XCT over XCB, both mirrored so that
 # their top plates lie under XSL's input lead and their bottom plates' metal4
 # strips face XSA. A and L leave the gap upward on metal4 to the top edge,
-# and XCB's bottom plate goes down on metal4 to the VSS track.
+# and XCB's bottom plate goes down on metal4 to the VSS track. XRT stands
+# upright under XCB, so that LT runs on straight down to its upper head,
+# and its lower head is tied to its own guard ring, which metal1 joins to
+# XCB's bottom-plate strip.
 PROCS = sibuf.ROUTING + r"""
-proc layout::draw_detector {squarer top_cap bottom_cap nets} {
+proc layout::draw_detector {squarer top_cap bottom_cap resistor nets} {
     variable cells
     variable rule
     variable top
@@ -61,6 +65,9 @@ proc layout::draw_detector {squarer top_cap bottom_cap nets} {
     lassign [part CT bbox] _ ct_y1
     put CB $bottom_cap [origin $bottom_cap top h right $plate_x2] \
         [origin $bottom_cap bbox h top [expr {$ct_y1 - [dict get $rule mim_space]}]] h
+    lassign [part CB bbox] _ cb_y1
+    put RT $resistor [origin $resistor top 0 centre $lt_x] \
+        [origin $resistor bbox 0 top [expr {$cb_y1 - [dict get $rule space]}]]
     set gap [expr {$lt_x + $lead + $clear}]
 
     # XSL to the right of the gap
@@ -118,12 +125,14 @@ proc layout::draw_detector {squarer top_cap bottom_cap nets} {
     mark [dict get $nets A] m4 [list [expr {$x - $half}] [expr {$cell_y2 - [dict get $rule route_lane]}] \
         [expr {$x + $half}] $cell_y2] input signal
 
-    # LT from XSL's input down over both top plates
+    # LT from XSL's input down over both top plates to XRT's upper head
     lassign [dict get $terminal(XSL,IN) along] in_y1 in_y2
     lassign [lead $terminal(XSL,IN) [expr {($in_y1 + $in_y2) / 2}] [expr {$gap - $lt_x}]] x y
     pile $x $y [dict get $terminal(XSL,IN) level] 4
-    lassign [part CB top] _ plate_y1
-    trace 4 $x $y $x [expr {$plate_y1 + $half}]
+    lassign [part RT top] _ _ _ head_y2
+    set head_y [expr {$head_y2 - $half}]
+    pile $x $head_y 1 4
+    trace 4 $x $y $x $head_y
 
     # L up from XCT's bottom plate strip, and XCB's down to the VSS track
     foreach name {CT CB} net [list [dict get $nets L] $vss] {
@@ -141,8 +150,19 @@ proc layout::draw_detector {squarer top_cap bottom_cap nets} {
             }
             trace 4 $x [expr {$strip_y1 + $half}] $x $track
             pile $x $track 3 4
+            set strip_x $x
         }
     }
+
+    # XRT's lower head onto its guard ring and across to XCB's strip
+    # The bar runs along the ring's lower side, because the metal1 of the
+    # ring's left side stops short of its corners and a bar there would neck.
+    lassign [part RT bottom] head_x1 _ head_x2 head_y2
+    lassign [side RT bottom] _ ring_y1 _ ring_y2
+    rect m1 $head_x1 $ring_y1 $head_x2 $head_y2
+    set y [expr {($ring_y1 + $ring_y2) / 2}]
+    rect m1 [expr {$strip_x - $half}] [expr {$y - $half}] $head_x2 [expr {$y + $half}]
+    pile $strip_x $y 1 4
 
     # DA and DL out to the edges, tracks across the whole width
     out_to_edge $terminal(XSA,OUT) $outer_left [dict get $nets DA] output
@@ -164,13 +184,16 @@ def detector_tcl(spice_path, gds_path, top="detector"):
     for name in ("CT", "CB"):
         width, length = library.mim_size(spice_path, name, elements[name])
         capacitors.append((f"{top}_mim_w{library.size_name(width)}_l{library.size_name(length)}", width, length))
+    resistor_length = squarer._resistor_length(spice_path, "RT", elements["RT"])
+    resistor = f"{top}_res_l{library.size_name(resistor_length)}"
 
     folder = Path(gds_path).parent
     body = [f"layout::read_cell squarer {library.tcl_path(folder / 'squarer.gds')} {{{' '.join(SQUARER_PORTS)}}}"]
     for cell, width, length in dict.fromkeys(capacitors):
         body.append(f"layout::mim {cell} {passives.MIM_DEVICE} {width:.3f} {length:.3f}")
+    body.append(f"layout::resistor {resistor} {squarer.XHIGH} {squarer.XHIGH_WIDTH:.3f} {resistor_length:.3f}")
     pins = " ".join(f"{role} {nets[role]}" for role in (*PORTS, "LT"))
-    body.append(f"layout::draw_detector squarer {capacitors[0][0]} {capacitors[1][0]} {{{pins}}}")
+    body.append(f"layout::draw_detector squarer {capacitors[0][0]} {capacitors[1][0]} {resistor} {{{pins}}}")
     return library.assembly_script(top, PROCS, body, Path(gds_path), "detector")
 
 
