@@ -245,7 +245,7 @@ def detector_figures(folder, f0):
     threshold, and whether each decision falls on the applied lead's side. The deck steps the lead an equal
     amount above and below the threshold, so the threshold is the middle of the two leads."""
     path = Path(folder) / "decision.txt"
-    t, columns = waveform.read_wrdata(path, ["v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)"])
+    t, columns = waveform.read_wrdata(path, ["v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)"])
     window = buffers.WINDOW_CYCLES / f0
     ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
     if t[-1] < ends[-1] - 1e-12:
@@ -277,6 +277,8 @@ def detector_figures(folder, f0):
         figures[f"decision_{side}"] = 1.0 if figures[f"reading_{side}_deg"] > threshold else 0.0
     figures["threshold_deg"] = threshold
     figures["error_deg"] = max(errors, key=abs)
+    settled = (t >= ends[0] - window) & (t <= ends[0])
+    figures["idd_ma"] = (-float(np.mean(columns["i(vdd)"][settled])) - 2 * buffers.IB) * 1e3
     figures["skew_deg"] = float(np.mean(skews))
     figures["decisions_right"] = 1.0 if figures["decision_above"] == 1.0 and figures["decision_below"] == 0.0 else 0.0
     return figures

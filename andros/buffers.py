@@ -20,7 +20,7 @@ DEVICE_MODELS = {
 # the 2k ohm per square poly of the squarer's feedback, bias and averaging resistors
 XHIGH_WIDTH = 0.35
 XHIGH_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
-RESISTORS = ("feedback", "trim", "average", "half", "zero")
+RESISTORS = ("feedback", "trim", "average", "half", "zero", "self_bias")
 CAPACITORS = ("input", "couple", "trim", "average", "half", "integrator")
 
 # kit's least drawn sizes, um
@@ -207,6 +207,8 @@ def squarer_elements(buffers):
         _mim("XCT", "E0", "C", capacitors["trim"], where),
         _xhigh("XRB", ("VCTL", "E0"), resistors["trim"]),
     ]
+    # the first inverter biases itself at its own threshold, and the loop shifts that through RB
+    elements.append(_xhigh("XRS", ("E1", "E0"), resistors["self_bias"]))
     nodes = [f"E{index}" for index in range(len(buffers["inverters"]))] + ["OUT"]
     for index, (wn, wp) in enumerate(buffers["inverters"]):
         source, drain = nodes[index], nodes[index + 1]

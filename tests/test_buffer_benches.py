@@ -161,8 +161,9 @@ def write_decision(folder, threshold, skew=0.0):
         t = grid(end - (buffers.WINDOW_CYCLES + 2) / F0, end)
         degrees = 360 * F0 * t
         columns.append([t, 0.1 * np.sin(np.radians(degrees)), 0.04 * np.sin(np.radians(degrees + lead)),
-                        pulse(degrees - 40), pulse(degrees + lead - 40 - skew), np.full(t.size, math.radians(lead))])
-    write(folder / "decision.txt", ("time", "v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)"),
+                        pulse(degrees - 40), pulse(degrees + lead - 40 - skew), np.full(t.size, math.radians(lead)),
+                        np.full(t.size, -0.54e-3)])
+    write(folder / "decision.txt", ("time", "v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)"),
           [np.concatenate(parts) for parts in zip(*columns)])
 
 
@@ -170,6 +171,8 @@ def write_decision(folder, threshold, skew=0.0):
 def test_detector_decides_either_side_of_the_threshold(tmp_path, threshold):
     write_decision(tmp_path, threshold)
     figures = benches.detector_figures(tmp_path, F0)
+    # 0.54 mA from the supply, less the two squarers' 20 uA bias currents
+    assert figures["idd_ma"] == pytest.approx(0.5, rel=1e-9)
     assert figures["threshold_deg"] == pytest.approx(threshold, abs=0.01)
     assert figures["lead_above_deg"] == pytest.approx(threshold + 1, abs=0.01)
     assert figures["reading_below_deg"] == pytest.approx(threshold - 1, abs=0.01)
@@ -202,7 +205,7 @@ def test_lead_that_differs_from_the_applied_fails(tmp_path):
     lines = path.read_text().splitlines()
     header, rows = lines[0], [line.split() for line in lines[1:]]
     for row in rows:
-        row[-1] = f"{float(row[-1]) + math.radians(0.2):.12e}"
+        row[5] = f"{float(row[5]) + math.radians(0.2):.12e}"
     path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(AndrosError, match="applied"):
         benches.detector_figures(tmp_path, F0)
