@@ -57,6 +57,13 @@ def _known(table, known, where):
         raise BufferError(f"{where}: unknown field '{unknown[0]}' (known: {', '.join(known)})")
 
 
+def _corner_currents(table, where):
+    """A measured current in mA at each of tt, ss and ff."""
+    if not isinstance(table, dict) or set(table) != {"tt", "ss", "ff"}:
+        raise BufferError(f"{where}: must give the current in mA at tt, ss and ff, as {{tt = ..., ss = ..., ff = ...}}")
+    return {corner: _positive(table, corner, where) for corner in ("tt", "ss", "ff")}
+
+
 def _device(entry, role, where):
     if not isinstance(entry, dict):
         raise BufferError(f"{where}: must be a table")
@@ -116,7 +123,7 @@ def parse(raw, where):
 
     sibuf = _table(raw, "sibuf", where)
     bwhere = f"{where} [sibuf]"
-    _known(sibuf, ("r_section", "legs", "width", "decap_tiles", "decap"), bwhere)
+    _known(sibuf, ("r_section", "legs", "width", "decap_tiles", "decap", "idd_ma"), bwhere)
     parsed["sibuf"] = {"r_section": _positive(sibuf, "r_section", bwhere),
                        "legs": _positive(sibuf, "legs", bwhere, integer=True),
                        "width": _positive(sibuf, "width", bwhere),
@@ -127,9 +134,12 @@ def parse(raw, where):
     parsed["sibuf"]["decap"] = {"w": _positive(decap, "w", dwhere), "l": _positive(decap, "l", dwhere),
                                 "m": _positive(decap, "m", dwhere, integer=True), "mim": _positive(decap, "mim", dwhere)}
 
+    if "idd_ma" in sibuf:
+        parsed["sibuf"]["idd_ma"] = _corner_currents(sibuf["idd_ma"], f"{bwhere} idd_ma")
+
     detector = _table(raw, "detector", where)
     twhere = f"{where} [detector]"
-    _known(detector, ("c_top", "c_bottom", "r_tap", "skew_deg"), twhere)
+    _known(detector, ("c_top", "c_bottom", "r_tap", "skew_deg", "idd_ma"), twhere)
     parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom", "r_tap")}
     if parsed["detector"]["r_tap"] < passives.LENGTH_MIN:
         raise BufferError(f"{twhere}: r_tap = {parsed['detector']['r_tap']:g} um is shorter than {passives.LENGTH_MIN:g} um")
@@ -137,6 +147,8 @@ def parse(raw, where):
     if isinstance(skew, bool) or not isinstance(skew, (int, float)) or not math.isfinite(skew) or abs(skew) >= 90:
         raise BufferError(f"{twhere}: 'skew_deg' must be a number of degrees within +/-90, not {skew!r}")
     parsed["detector"]["skew_deg"] = float(skew)
+    if "idd_ma" in detector:
+        parsed["detector"]["idd_ma"] = _corner_currents(detector["idd_ma"], f"{twhere} idd_ma")
     return parsed
 
 

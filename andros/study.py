@@ -388,17 +388,31 @@ def simulate_arms(job, folder):
     }
 
 
-def budget(gyrators):
-    """Current lines, each at its own worst corner: the gyrators' from {corner: mA}, the others the plan's.
+def budget(gyrators, measured=None):
+    """Current lines, each at its own worst corner: the gyrators' from {corner: mA}, those in measured from
+    {line: {corner: mA}} as measured on their extracted cells, and the others the plan's.
 
-    The gyrators' excess over their line comes out of the buffers' line, never out of the margin."""
+    The gyrators' excess over their line comes out of the buffers' line, never out of the margin; a measured
+    line stands at its own figure, whatever its line was."""
     if not gyrators:
         raise StudyError("no corner's gyrator current to budget")
+    measured = measured or {}
+    unknown = sorted(set(measured) - {line for line, _ in OTHER_LINES})
+    if unknown:
+        raise StudyError(f"no current line is named {unknown[0]!r}")
     worst = max(gyrators, key=lambda corner: gyrators[corner])
     rows = [{"line": "three gyrators", "corners": gyrators, "ma": gyrators[worst], "corner": worst,
              "source": "characterised at each corner's code"}]
     excess = max(gyrators[worst] - GYRATOR_LINE_MA, 0.0)
     for line, value in OTHER_LINES:
+        if line in measured:
+            corners = measured[line]
+            if not corners or not all(math.isfinite(ma) and ma >= 0 for ma in corners.values()):
+                raise StudyError(f"the measured {line} current {corners} is not a number of mA at every corner")
+            own = max(corners, key=lambda corner: corners[corner])
+            rows.append({"line": line, "corners": corners, "ma": corners[own], "corner": own,
+                         "source": "measured on the extracted cells"})
+            continue
         source = "the plan's estimate"
         if line == BUFFER_LINE and excess > 0:
             if excess >= value:
@@ -636,7 +650,12 @@ def run(args):
     c_ports = {name: max(row["c_port_ff"] for row in study["cells"] if row["cell"] == entry["target"]["cell"]) * 1e-15
                for name, entry in sized.items()}
     study["screen"] = screen(design, tables, c_ports)
-    study["budget"] = budget(gyrators)
+    measured = {}
+    if "idd_ma" in design["buffers"]["sibuf"]:
+        measured[BUFFER_LINE] = design["buffers"]["sibuf"]["idd_ma"]
+    if "idd_ma" in design["buffers"]["detector"]:
+        measured["detector"] = design["buffers"]["detector"]["idd_ma"]
+    study["budget"] = budget(gyrators, measured)
 
     # headroom beyond the saturation margin, each cell at its least-margin corner
     study["headroom"] = {}

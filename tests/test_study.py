@@ -270,3 +270,25 @@ def test_budget_just_within_and_just_past_the_gyrators_line():
         study.budget({"tt": 2.0, "ss": 4.0, "ff": 1.5})
     with pytest.raises(StudyError, match="no corner"):
         study.budget({})
+
+
+def test_measured_lines_stand_at_their_own_worst_corner():
+    measured = {study.BUFFER_LINE: {"tt": 0.80, "ss": 0.70, "ff": 1.05}, "detector": {"tt": 0.17, "ss": 0.19, "ff": 0.15}}
+    rows = {row["line"]: row for row in study.budget({"tt": 2.0, "ss": 3.19, "ff": 1.5}, measured)}
+    assert rows[study.BUFFER_LINE]["ma"] == pytest.approx(1.05) and rows[study.BUFFER_LINE]["corner"] == "ff"
+    assert rows["detector"]["ma"] == pytest.approx(0.19) and rows["detector"]["corner"] == "ss"
+    assert rows["total"]["ma"] == pytest.approx(3.19 + 1.05 + 0.19 + 0.3 + 0.5)
+    # the same worst picked when the corners come in the other order
+    reordered = {line: dict(reversed(list(corners.items()))) for line, corners in measured.items()}
+    rows = {row["line"]: row for row in study.budget({"ff": 1.5, "ss": 3.19, "tt": 2.0}, reordered)}
+    assert rows[study.BUFFER_LINE]["corner"] == "ff" and rows["detector"]["corner"] == "ss"
+
+
+@pytest.mark.parametrize("measured, words", [
+    ({"buffers": {"tt": 0.8, "ss": 0.7, "ff": 1.0}}, "no current line"),
+    ({"detector": {"tt": math.nan, "ss": 0.2, "ff": 0.2}}, "not a number"),
+    ({"detector": {}}, "not a number"),
+])
+def test_measured_lines_refused(measured, words):
+    with pytest.raises(StudyError, match=words):
+        study.budget({"tt": 2.0, "ss": 3.0, "ff": 1.5}, measured)
