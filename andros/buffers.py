@@ -17,8 +17,7 @@ DEVICE_MODELS = {
     "switch": ("nfet_01v8",), "enable_n": ("nfet_01v8",), "enable_p": ("pfet_01v8",),
     "decouple": ("nfet_01v8",),
 }
-# the 2k ohm per square poly of the squarer's feedback, bias and averaging resistors
-XHIGH_WIDTH = 0.35
+# the 2 kohm per square poly of the squarer's feedback, bias and averaging resistors, 0.35 um wide
 XHIGH_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
 RESISTORS = ("feedback", "trim", "average", "half", "zero", "self_bias")
 CAPACITORS = ("input", "couple", "trim", "average", "half", "integrator")
@@ -105,7 +104,8 @@ def parse(raw, where):
         iwhere = f"{swhere} inverter {index + 1}"
         if not isinstance(pair, list) or len(pair) != 2:
             raise BufferError(f"{iwhere}: must be [nfet width, pfet width]")
-        widths = _positive({"n": pair[0], "p": pair[1]}, "n", iwhere), _positive({"n": pair[0], "p": pair[1]}, "p", iwhere)
+        sides = {"n": pair[0], "p": pair[1]}
+        widths = _positive(sides, "n", iwhere), _positive(sides, "p", iwhere)
         if min(widths) < W_MIN - 1e-9:
             raise BufferError(f"{iwhere}: a width below the kit's {W_MIN:g} um")
         parsed["inverters"].append(widths)

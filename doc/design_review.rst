@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, D13 to D17 from a review of the changed plan, and D18 from the study of the shifter's passives at the locked corners. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
+Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, D13 to D17 from a review of the changed plan, D18 from the study of the shifter's passives at the locked corners, and D19 to D27 from the review after the sizing study. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - The I/Q phase at f0 is stationary in the common inductance scale, so an XOR of I and Q reads "above 90 degrees" at both ss and ff and drives one corner to the wrong end of the trim.
      - high
      - The detector compares the first NGD branch's inductor voltage with its input voltage, 90 degrees at resonance and monotonic in the scale.
-     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With gyrator Q of 5 to 8 and the kit's passives at each corner the decision is 77.1 to 82.4 degrees at the needed scale, not 90, so the study sets the threshold to 79.77 degrees, which picks the code nearest the needed scale at every corner. ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell and the cal bench are pending (``andros:cell:detector``, ``andros:calibration``).
+     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With gyrator Q of 5 to 8 and the kit's passives at each corner the decision is 77.1 to 82.4 degrees at the needed scale, not 90, so the study sets the threshold by the SAR's own rule to 83.99 degrees (D24), which settles every corner on the code nearest its needed scale. ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell is built and its bench decides a lead one degree either side of the threshold (``doc/buffers.rst``); the cal bench is pending (``andros:calibration``).
    * - D2
      - Loop delay gives the gyrator a series resistance of about -omega^2 L tau, so Re Z can fall below zero and phase_f0 fails.
      - high
@@ -92,7 +92,7 @@ Later findings
      - A self-biased inverter buffer fed two exact quadrature sines gave 87.7/92.3 degrees at tt and 84.7/95.3 at ff, so phase_f0 fails with a perfect shifter.
      - high
      - A duty-cycle correction loop in each buffer and the phase at the midpoint of each output's own swing.
-     - Not built yet (``andros:cell:sibuf``). The buffers now see 6.6 and 6.4 to 6.7 mV, not 52 mV, because of the lower drive (``doc/sizing.rst``).
+     - The buffer bench measures the duty at the midpoint of the output's own swing over half to twice the arm's amplitude at f_low, f0 and f_high. It gives 51.05 to 51.31 % at ff, and no figure at tt and ss, where the output skips edges (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 08bc912). The row ``sibuf_duty`` is missed and pending.
    * - D14
      - The single output device makes second harmonic at 1.5 times its peak current, and strong inversion alone would not fit the current line.
      - high
@@ -112,12 +112,70 @@ Later findings
      - Ripple moves the four-edge phase through the buffers' self-bias, and the filter alone would fill the area.
      - medium
      - The buffers' correction loop tracks the rail, and the filter is sized from the buffers' measured ripple sensitivity.
-     - Not built yet (``andros:cell:sibuf``, ``andros:cell:railfilt``, ``quadgen:spec:ripple``).
+     - The ripple bench of two buffers behind the plan's filter gives no figure at tt, ss and ff in the run of ``.ci/run`` on a clean clone of commit 08bc912, because an output skips edges. An earlier version of the cell gave 0.59 degree at ff and 32 degrees at tt (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
    * - D18
      - A trim span set from the inductance alone (scales 0.80 to 1.43) leaves out the MIM's corner. At the locked ss corner the MIM is 13.8 % high, the detector's decision stays below its threshold at code 15, and the Q arm reads 86.75 degrees at f_high against the 87-degree band row of the arms.
      - high
      - Each inductor's target at a corner is the synthesised inductance times the synthesised capacitance over the kit's capacitance there, so the span covers 0.779 to 1.469 in steps of 5.00 %. The gyrators then draw 3.19 mA at ss, and the 0.19 mA over their line comes out of the buffers' line.
      - The study's trim and budget tables with the kit's passives at each locked corner (``doc/sizing.rst``), ``tests/test_study.py::test_passives_at_the_locked_corners``, and the arms bench at ss on the extracted shifter and reference arm (``doc/shifter.rst``).
+
+Findings after the sizing study
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D19
+     - At 6.5 mV a threshold change of 1 mV moves an edge by 9.1 degrees, and 100 mV of ripple on VDD swung a plain self-biased chain's rise-to-fall spacings by 122 to 366 degrees.
+     - high
+     - Buffers differential against a replica until the signal is large, no stage with more gain at 100 MHz than at f0, and an RC section of their own.
+     - The squarer's stages are differential against a replica input behind matched coupling, AC-coupled stage to stage, and the buffer has its own 200 ohm section with 20 decoupling tiles (``doc/buffers.rst``). The row ``sibuf_ripple`` has no figure in the run of ``.ci/run`` on a clean clone of commit 08bc912 and is pending.
+   * - D20
+     - The branch's inductor voltage leads its input by 77 to 82 degrees at resonance, not 90.
+     - high
+     - The XOR's duty is compared with the study's threshold, and the study shows the decision monotonic over 16 codes.
+     - The study's decision table at tt, ss and ff, monotonic at each (``doc/sizing_tables.rst``), and the detector bench at the threshold (``doc/buffers.rst``). The cal bench is pending.
+   * - D21
+     - Shared bias nodes couple the gyrator ports.
+     - high
+     - Each gyrator's bias pins are driven from their own node.
+     - Not built yet (``andros:cell:trimdac``, ``andros:cell:quadgen``).
+   * - D22
+     - The 200 ohm source alone gives about 1.3 ps rms of jitter at each output, and no bench measures it.
+     - medium
+     - A noise bench on the extracted arms and buffers.
+     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 49 and 42 ps against 6.6 ps from the source alone (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 08bc912); the chain's own low-frequency noise dominates.
+   * - D23
+     - Characterisation fills the CI time before the block's benches exist.
+     - medium
+     - Every step's measured time is recorded.
+     - Not built yet; the README's table of measured times comes with the whole block.
+   * - D24
+     - A bang-bang SAR settles on the largest code whose reading is below the threshold, so the study's 79.77 degrees settles ss one code low.
+     - high
+     - The threshold lies above each corner's reading at its needed code and below the reading one code higher.
+     - ``andros study`` sets 83.99 degrees in the window of 82.41 to 85.57 degrees and computes codes 7, 14 and 1 by the SAR's rule (``doc/sizing_tables.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off.
+   * - D25
+     - DA and DL carry 10 and 13 mV, and a squarer's delay depends on its amplitude.
+     - high
+     - Identical squarers, DL tapped down by a capacitive divider, and the skew that stays folded into the threshold.
+     - The detector's divider (``doc/buffers.rst``). The bench gives a skew of -1.22 degrees at tt and -0.37 at ff and no figure at ss (the run of ``.ci/run`` on a clean clone of commit 08bc912). The design file's ``skew_deg`` is still 0, because ss has no figure, so the skew is not folded yet and ``detector_decision`` misses at tt.
+   * - D26
+     - Powering the detector down changes the load on the first NGD branch by about 0.9 degree of I/Q phase.
+     - high
+     - CAL powers down only the stages after each squarer's first.
+     - The detector bench gives each input's admittance with CAL high and low: at tt A moves from 38.0 to 40.3 uS and 14.9 to 14.2 fF, and L from 26.2 to 27.7 uS and 31.7 to 31.3 fF (``doc/buffers.rst``). The 31 fF on L1 itself moves the first NGD inductor by about 22 %, and the gyrators are not characterised again with it yet.
+   * - D27
+     - 100 ohm and 0.1 nF sections give 16 dB, not 20, and two of them do not fit the buffers' area line.
+     - medium
+     - 200 ohm and 50 pF, 16 dB stated, the 80 mV drop in the headroom at ss.
+     - ``sibuf`` holds 200 ohm of res_high_po and 20 tiles of gate and MIM capacitance on VDDB; the cell is 23,811 um2 with its squarer (``doc/buffers.rst``).
 
 Cases of the second review
 --------------------------

@@ -13,6 +13,8 @@ The machine needs ngspice 45, Magic, Netgen, KLayout with its Python module in `
 
 `andros synth design/quadgen.toml` prints the shifter's element values, A, |S21|, return loss and flatness, and writes a Touchstone file, a plot of phase and group delay, the ideal netlist and a report to `build/synth/` (`doc/engine.rst`). `make threesource` compares the ideal shifter at the NGD phase shifter paper's targets in sympy, scikit-rf and ngspice, in both forms.
 
+`andros size` also writes the squarer, the buffer and the detector (`cells/squarer.spice`, `cells/sibuf.spice`, `cells/detector.spice` and the buffer's decoupling tile `cells/decap.spice`) from the design file's `[squarer]`, `[sibuf]` and `[detector]`, and the buffer's sweep and ripple benches. `andros study` sets the detector's threshold by the SAR's own rule and writes the detector and noise benches (`doc/buffers.rst`).
+
 `make wiring` extracts the laid-out gyrator cells with `signoff extract` and writes their wiring capacitances to `cells/gyrator_*.wiring.toml`, which the next sizing reads. `make characterise` runs the extracted cells in ngspice (AC and describing-function transients at tt, ss and ff) and writes `andros/tables/gyrator_*_z.csv`, and `make study` chooses the trim, checks the calibration decision and the budgets, runs the two arms at vin_pk and writes `doc/sizing_tables.rst` (`doc/sizing.rst`) and the decks of the sp and arms benches. `make layoutcheck` checks the guard rings and end dummies of every layout that holds gyrators with `andros/layoutcheck.py` in KLayout's Python. `.ci/run` builds everything from a clean clone, checks that the committed generated files equal a fresh build, and runs `signoff run signoff/quadgen.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Status
@@ -23,11 +25,14 @@ The machine needs ngspice 45, Magic, Netgen, KLayout with its Python module in `
 | gyrator_ngd, gyrator_tee | sized for their ports' amplitudes, laid out, DRC, LVS and pex clean, characterised, benches with inductance change and start-up rows met at tt, ss and ff |
 | sizing study | impedance level, drive, trim steps with the passives' corners, detector threshold, current budget and the two arms at vin_pk with the extracted gyrators |
 | shifter, refarm | laid out, DRC, LVS and pex clean, guard rings and dummies checked, sp bench printed (its stretch rows missed), arms rows met at tt, ss and ff |
-| sibuf, trimdac, detector, railfilt, quadgen | not built, listed in `signoff/pending` |
+| squarer, sibuf, detector | laid out, DRC, LVS and pex clean, sweep, ripple and detector benches at tt, ss and ff; the buffer meets its rows at ff only and skips edges at tt (half amplitude) and ss, all its rows pending (`doc/buffers.rst`) |
+| trimdac, railfilt, quadgen | not built, listed in `signoff/pending` |
 
 The engine's figures in `doc/engine.rst` are those that `make threesource` and `andros synth design/quadgen.toml` printed in the run of `.ci/run` on a clean clone of commit 028e84e (2026-12-21). At the NGD phase shifter paper's targets the three sources agree within 1.5e-11 degrees and 0.001 ps, and the gd_sign and role_swap faults are both caught.
 
 The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 56366cc (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude, and the trim, which now covers the MIM's corners, sets the three gyrators at 3.19 mA at ss. In the same run the two arms on the extracted shifter and reference arm gave 90.33 degrees at f0 at tt and 88.49 to 91.44 degrees over the band at tt, ss and ff, with the four-edge phase within 0.011 degree of the transient's fundamental. The shifter's |S21| between R0 ports is -6.85 to -8.26 dB and its return loss 7.0 to 9.0 dB, so the stretch rows s21 and return_loss are missed. `doc/gyrator.rst`, `doc/sizing.rst` and `doc/shifter.rst` give every corner.
+
+In the run of `.ci/run` on a clean clone of commit 08bc912 (2026-12-21) the squarer, the buffer and the detector are DRC, LVS and pex clean. The buffer gives 51.05 to 51.31 % duty and a delay change of -3.5 degrees over 1 dB at ff, and two buffers draw 1.07 mA there. At tt it skips edges at half the arm's amplitude and at ss it gives no clock, because the chain's gain at 1.9 GHz after extraction is too low, so every row of the buffer is pending. The detector reads within 1.21 degrees of the applied lead at tt and ff and skips edges at ss. The study's threshold is now 83.99 degrees, inside the SAR's window of 82.41 to 85.57 degrees, and it settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure.
 
 ## Layout of the repository
 
