@@ -70,17 +70,17 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
      - sky130_fd_pr__cap_mim_m3_1
      - 1 pF
 
-The layout places the signal chain as one compact cell along the top of the squarer, the replica half an exact mirror of the signal half, each stage's inverter between the heads of its own feedback resistor and each coupling MIM over the joint between two resistors. No gate or output net of a stage runs on a channel track. The extracted wiring is 5.2 to 8.7 fF on the gate nets and 3.8 to 6.5 fF on the output nets, of which the kit MIM's own plate coupling is 1.7 fF on each coupled net, with the signal and replica nets within 0.22 fF of each other. The tails, the decoupling gates, the enable devices and the loop stand in rows below. The squarer is 110.9 by 93.3 um.
+The layout places the signal chain as one compact cell along the top of the squarer, the replica half an exact mirror of the signal half, each stage's inverter between the heads of its own feedback resistor and each coupling MIM over the joint between two resistors. No gate or output net of a stage runs on a channel track. The extracted wiring is 5.2 to 8.7 fF on the gate nets and 3.8 to 6.5 fF on the output nets, of which the kit MIM's own plate coupling is 1.7 fF on each coupled net, with the signal and replica nets within 0.22 fF of each other. The tails, the decoupling gates, the enable devices and the loop stand in rows below. The squarer is 111.2 by 95.5 um.
 
 Buffer
 ------
 
-``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 200 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each a 5 by 5 um nfet gate capacitor of 8 fingers under a 19.85 um MIM. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 95.8 by 248.5 um, the tiles 4 by 5 above the squarer.
+``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 200 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each a 5 by 5 um nfet gate capacitor of 8 fingers under a 19.85 um MIM. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 129.2 by 226.3 um (29,242 um2), the tiles 4 by 5 above the squarer.
 
 Detector
 --------
 
-``detector`` holds two squarers, ``XSA`` on the branch's input A and ``XSL`` on its inductor node L, each on VDDF with EN on CAL. L reaches ``XSL`` through the divider ``XCT`` (100 fF, L to the tap LT) and ``XCB`` (20 fF, LT to ground), so that DL's squarer sees about DA's amplitude, and ``XRT`` (about 100 kohm) gives the tap its DC level. The two bias diodes share IB, which takes 40 uA. The cell is 233.8 by 109.5 um, the squarers mirror images with their inputs facing the divider between them. The extracted tap carries 16.6 fF of wiring, of which 4.9 fF couples to L and 4.9 fF to the squarer's gate.
+``detector`` holds two squarers, ``XSA`` on the branch's input A and ``XSL`` on its inductor node L, each on VDDF with EN on CAL. L reaches ``XSL`` through the divider ``XCT`` (100 fF, L to the tap LT) and ``XCB`` (20 fF, LT to ground), so that DL's squarer sees about DA's amplitude, and ``XRT`` (about 100 kohm) gives the tap its DC level. The two bias diodes share IB, which takes 40 uA. The cell is 248.1 by 110.3 um (27,357 um2), the squarers mirror images with their inputs facing the divider between them. The extracted tap carries 16.6 fF of wiring, of which 4.9 fF couples to L and 4.9 fF to the squarer's gate.
 
 .. list-table:: Detector ports
    :header-rows: 1
@@ -140,8 +140,8 @@ The figures come from the run of ``.ci/run`` on a clean clone of commit 08bc912.
      -
      - 1.07
    * - input at f0: conductance, uS, and capacitance, fF
-     -
-     -
+     - 37.4, 14.1
+     - 28.2, 14.1
      - 42.6, 15.1
 
 .. list-table:: Detector at each corner
@@ -170,23 +170,26 @@ The figures come from the run of ``.ci/run`` on a clean clone of commit 08bc912.
      - 0.97
    * - current with CAL low, mA
      - 0.166
-     -
+     - 0.128
      - 0.198
    * - A's admittance at f0, CAL high then low: uS, fF
      - 38.0, 14.9; 40.3, 14.2
-     -
+     - 29.6, 14.6; 31.9, 14.4
      - 16.8, 14.9; 49.9, 14.0
    * - L's admittance at f0, CAL high then low: uS, fF
      - 26.2, 31.7; 27.7, 31.3
-     -
+     - 21.4, 34.5; 22.7, 34.4
      - 15.2, 28.9; 33.3, 28.5
 
-With CAL low the branch sees 0.6 to 0.7 fF less and up to 18 uS more at A. About 31 fF at L1 moves the first NGD inductor by omega^2 L C, about 22 % at 39.5 nH, which is far past the 1 % that the lin rows allow. The gyrators are not characterised again with this load yet, and the shifter does not absorb it.
+The buffer's input is 37.4, 28.2 and 42.6 uS in parallel with 14.1, 14.1 and 15.1 fF at f0 at tt, ss and ff. With CAL low the branch sees 0.2 to 0.9 fF less and up to 33 uS more at A. About 31 fF at L1 moves the first NGD inductor by omega^2 L C, about 22 % at 39.5 nH, which is far past the 1 % that the lin rows allow. The gyrators are not characterised again with this load yet, and the shifter does not absorb it. Nor does the study take the buffer's input into the arms yet: about 14 fF on both arms would raise the arms' phase at f0 by about 0.7 degree, past the arms_phase_f0 row, so the reference arm's leg width must be chosen again with it.
 
-The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 49 ps rms at Q and 42 ps at I, against 6.6 ps from a 200 ohm source alone over the chain's own noise bandwidth of 84 GHz (the run at commit 08bc912). The chain's gain peaks well below f0, so its flicker and low-frequency noise dominate the integral, and at ss, where the chain has almost no gain at f0, the figure has no meaning.
+The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 50 ps rms at Q and 55 ps at I, against 6.5 ps from a 200 ohm source alone over the chain's own noise bandwidth of 82 GHz, and at ff 21 ps against 3.2 ps (``signoff sim`` of the noise bench on the build of the run at commit 08bc912, as ``.ci/run`` now runs it). The chain's gain peaks well below f0, so its flicker and low-frequency noise dominate the integral, and at ss, where the chain has almost no gain at f0, the figure has no meaning.
 
 Design choices and attempts
 ---------------------------
+
+The two buffers and the detector take 85,841 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer's MIMs (1 pF for the loop, 100 fF at the input and the comparison) and its rows of tails and loop devices take most of its 10,627 um2, and the buffer's twenty tiles 9,700 um2.
+
 
 The plain self-biased chain is the reference case of the plan's probe (122 to 366 degrees of rise-to-fall swing under ripple at tt). The squarer keeps the signal differential against the replica until the comparison, and the ripple bench of an earlier version of this cell (the OTA at 0.5 uA, a ``signoff sim`` run of commit 957ece2) gave 0.59 degree at ff against the 1 degree row and 32 degrees at tt, where the loop had not settled.
 

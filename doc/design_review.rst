@@ -150,7 +150,7 @@ Findings after the sizing study
      - The 200 ohm source alone gives about 1.3 ps rms of jitter at each output, and no bench measures it.
      - medium
      - A noise bench on the extracted arms and buffers.
-     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 49 and 42 ps against 6.6 ps from the source alone (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 08bc912); the chain's own low-frequency noise dominates.
+     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 50 and 55 ps against 6.5 ps from the source alone (``doc/buffers.rst``, the noise bench on the build of the run of ``.ci/run`` on a clean clone of commit 08bc912); the chain's own low-frequency noise dominates.
    * - D23
      - Characterisation fills the CI time before the block's benches exist.
      - medium
@@ -175,7 +175,7 @@ Findings after the sizing study
      - 100 ohm and 0.1 nF sections give 16 dB, not 20, and two of them do not fit the buffers' area line.
      - medium
      - 200 ohm and 50 pF, 16 dB stated, the 80 mV drop in the headroom at ss.
-     - ``sibuf`` holds 200 ohm of res_high_po and 20 tiles of gate and MIM capacitance on VDDB; the cell is 23,811 um2 with its squarer (``doc/buffers.rst``).
+     - ``sibuf`` holds 200 ohm of res_high_po and 20 tiles of gate and MIM capacitance on VDDB; the cell is 29,242 um2 with its squarer, over the buffers' area line (``doc/buffers.rst``).
 
 Cases of the second review
 --------------------------
