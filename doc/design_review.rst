@@ -112,7 +112,7 @@ Later findings
      - Ripple moves the four-edge phase through the buffers' self-bias, and the filter alone would fill the area.
      - medium
      - The buffers' correction loop tracks the rail, and the filter is sized from the buffers' measured ripple sensitivity.
-     - The ripple bench of two buffers behind the plan's filter gives no figure at tt, ss and ff in the run of ``.ci/run`` on a clean clone of commit 08bc912, because an output skips edges. An earlier version of the cell gave 0.59 degree at ff and 32 degrees at tt (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
+     - The ripple bench of two buffers behind the plan's filter gives no figure at tt, ss and ff in the run of ``.ci/run`` on a clean clone of commit 08bc912, because an output skips edges. An earlier version of the cell, with its loop's OTA at 0.5 uA, gave 0.59 degree at ff and 32 degrees at tt in a ``signoff sim`` run of commit 957ece2 (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
    * - D18
      - A trim span set from the inductance alone (scales 0.80 to 1.43) leaves out the MIM's corner. At the locked ss corner the MIM is 13.8 % high, the detector's decision stays below its threshold at code 15, and the Q arm reads 86.75 degrees at f_high against the 87-degree band row of the arms.
      - high
