@@ -32,7 +32,7 @@ The engine's figures in `doc/engine.rst` are those that `make threesource` and `
 
 The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 56366cc (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude, and the trim, which now covers the MIM's corners, sets the three gyrators at 3.19 mA at ss. In the same run the two arms on the extracted shifter and reference arm gave 90.33 degrees at f0 at tt and 88.49 to 91.44 degrees over the band at tt, ss and ff, with the four-edge phase within 0.011 degree of the transient's fundamental. The shifter's |S21| between R0 ports is -6.85 to -8.26 dB and its return loss 7.0 to 9.0 dB, so the stretch rows s21 and return_loss are missed. `doc/gyrator.rst`, `doc/sizing.rst` and `doc/shifter.rst` give every corner.
 
-In the run of `.ci/run` on a clean clone of commit 08bc912 (2026-12-21) the squarer, the buffer and the detector are DRC, LVS and pex clean. The buffer gives 51.05 to 51.31 % duty and a delay change of -3.5 degrees over 1 dB at ff, and two buffers draw 1.07 mA there. At tt it skips edges at half the arm's amplitude and at ss it gives no clock, because the chain's gain at 1.9 GHz after extraction is too low, so every row of the buffer is pending. The detector reads within 1.21 degrees of the applied lead at tt and ff and skips edges at ss. The study's threshold is now 83.99 degrees, inside the SAR's window of 82.41 to 85.57 degrees, and it settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure.
+In the run of `.ci/run` on a clean clone of commit 08bc912 (2026-12-21) the squarer, the buffer and the detector are DRC, LVS and pex clean. The buffer gives 51.05 to 51.31 % duty and a delay change of -3.5 degrees over 1 dB at ff, and two buffers draw 1.07 mA there. At tt it skips edges at half the arm's amplitude and at ss it gives no clock, because the chain's gain at 1.9 GHz after extraction is too low, so every row of the buffer is pending. The detector reads within 1.21 degrees of the applied lead at tt and ff and skips edges at ss. The study's threshold is now 83.99 degrees, inside the SAR's window of 82.41 to 85.57 degrees, and it settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure. The run of `.ci/run` on a clean clone of commit 32a3b0f printed the same figures and took 2674 s: build 142 s, characterisation and study 1382 s, tests 231 s, sign-off 888 s and the noise bench 31 s.
 
 ## Layout of the repository
 
