@@ -240,12 +240,7 @@ def _threshold(window_t, window_x, cycles, what):
     level = (low + high) / 2
 
     # a record that has not settled can also fail here when an edge sits on the start of the window
-    rising = _crossings(window_t, window_x, level, True)
-    falling = _crossings(window_t, window_x, level, False)
-    if rising.size != cycles or falling.size != cycles:
-        raise WaveformError(f"{what} crosses its 50 % duty level {level:.6g} {rising.size} times rising and "
-                            f"{falling.size} times falling in the last {cycles} periods, expected {cycles} of each")
-    return level, rising, falling
+    return _edges(window_t, window_x, cycles, f"{what} at its 50 % duty level", level=level)
 
 
 def duty_threshold(t, x, frequency, cycles):
