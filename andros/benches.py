@@ -18,6 +18,9 @@ ARMS_SETTLE = 10e-9
 ARMS_WINDOW = 20e-9
 ARMS_STEP = 2e-12
 # the noise bench's integration band and points a decade
+# a squared output must swing at least this share of the corner's VDD before its edges are measured,
+# so that a dead stage's coupled input is not read as a clock
+SWING_FLOOR = 0.5
 NOISE_BAND = (1e7, 3e10)
 NOISE_POINTS = 40
 BOLTZMANN = 1.380649e-23
@@ -151,7 +154,13 @@ def _segment(t, columns, start, end, what):
     return t[window], {name: values[window] for name, values in columns.items()}
 
 
-def sweep_figures(folder, frequencies):
+def _swinging(values, vdd, what):
+    swing = float(np.ptp(values))
+    if not swing >= SWING_FLOOR * vdd:
+        raise BenchError(f"{what}: swings {swing:.4g} V, less than {SWING_FLOOR:g} of the corner's {vdd:g} V")
+
+
+def sweep_figures(folder, frequencies, vdd):
     """Duty at the midpoint of the output's own swing, delay from the source's rising zero crossing to the
     output's rising midpoint crossing, and the buffer's current, at the end of each segment of the sweep;
     then the duty furthest from 50 %, the delay change from 1 dB less to 1 dB more at each frequency, and
@@ -170,6 +179,7 @@ def sweep_figures(folder, frequencies):
         # holds a period more than the two windows, so that the earlier one is whole between samples.
         stop = segment["end"] - 0.25 / frequency
         span_t, span = _segment(t, columns, stop - 2 * window - 1 / frequency, stop, where)
+        _swinging(span["v(out)"], vdd, f"{where} v(out)")
         try:
             duty = waveform.duty_cycle(span_t, span["v(out)"], frequency, buffers.WINDOW_CYCLES)
             earlier = (span_t <= stop - window)
@@ -206,7 +216,7 @@ def sweep_figures(folder, frequencies):
     return figures
 
 
-def ripple_figures(folder, f0, ripple_f):
+def ripple_figures(folder, f0, ripple_f, vdd):
     """The largest change of each of the four edge spacings of I and Q, cycle by cycle over two ripple
     periods once the ripple has passed the filter for one, against the same run before the ripple starts;
     each output crosses at the midpoint of its own swing before the ripple."""
@@ -220,6 +230,8 @@ def ripple_figures(folder, f0, ripple_f):
         raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before two ripple periods are measured")
     try:
         before_t, before = _segment(t, columns, buffers.RIPPLE_SETTLE, start, path)
+        for net in ("v(i)", "v(q)"):
+            _swinging(before[net], vdd, f"{path} {net}")
         levels = tuple(0.5 * (np.min(before[net]) + np.max(before[net])) for net in ("v(i)", "v(q)"))
         reference = waveform.spacings_by_cycle(t, columns["v(i)"], columns["v(q)"], f0,
                                                buffers.RIPPLE_SETTLE + 0.5 / f0, cycles_before, levels)
@@ -240,7 +252,7 @@ def ripple_figures(folder, f0, ripple_f):
     return figures
 
 
-def detector_figures(folder, f0):
+def detector_figures(folder, f0, vdd):
     """Skew of DL's squarer against DA's, the XOR's phase against the applied lead on either side of the
     threshold, and whether each decision falls on the applied lead's side. The deck steps the lead an equal
     amount above and below the threshold, so the threshold is the middle of the two leads."""
@@ -255,6 +267,8 @@ def detector_figures(folder, f0):
         # at 1.9 GHz A crosses zero rising at each end, so the window ends a quarter period early
         stop = end - 0.25 / f0
         span_t, span = _segment(t, columns, stop - window - 0.2 / f0, stop, path)
+        for net in ("v(da)", "v(dl)"):
+            _swinging(span[net], vdd, f"{path} ({side}) {net}")
         applied = math.degrees(float(np.mean(span["v(lead)"])))
         try:
             source = waveform.edge_delay(span_t, span["v(src_a)"], span["v(src_l)"], f0, buffers.WINDOW_CYCLES)
@@ -382,11 +396,12 @@ def main(argv=None):
                                    _environment("SIGNOFF_F_HIGH"))
         elif args.bench == "sibuf":
             figures = sweep_figures(folder, {name: _environment(f"SIGNOFF_{name.upper()}")
-                                             for name in ("f0", "f_low", "f_high")})
+                                             for name in ("f0", "f_low", "f_high")}, _environment("SIGNOFF_VDD"))
         elif args.bench == "sibuf_ripple":
-            figures = ripple_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_RIPPLE_F"))
+            figures = ripple_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_RIPPLE_F"),
+                                     _environment("SIGNOFF_VDD"))
         elif args.bench == "detector":
-            figures = detector_figures(folder, _environment("SIGNOFF_F0"))
+            figures = detector_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_VDD"))
         else:
             figures = noise_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_VIN_PK"),
                                     _environment("SIGNOFF_TEMP"))

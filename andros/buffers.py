@@ -11,16 +11,16 @@ DECAP_PORTS = ("VDD", "VSS")
 NFETS = ("nfet_01v8", "nfet_01v8_lvt")
 PFETS = ("pfet_01v8", "pfet_01v8_lvt")
 DEVICE_MODELS = {
-    "pair": NFETS, "load": PFETS, "tail": ("nfet_01v8",), "bias": ("nfet_01v8",),
+    "pair": NFETS, "tail": ("nfet_01v8",), "bias": ("nfet_01v8",),
     "comparator": NFETS, "comparator_load": PFETS, "comparator_tail": ("nfet_01v8",),
     "ota": NFETS, "ota_load": PFETS, "ota_tail": ("nfet_01v8",),
     "switch": ("nfet_01v8",), "enable_n": ("nfet_01v8",), "enable_p": ("pfet_01v8",),
     "decouple": ("nfet_01v8",),
 }
-# the 2 kohm per square poly of the squarer's feedback, bias and averaging resistors, 0.35 um wide
+# the 2 kohm per square poly of the squarer's load, bias and averaging resistors, 0.35 um wide
 XHIGH_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
-RESISTORS = ("feedback", "trim", "average", "half", "zero", "self_bias")
-CAPACITORS = ("input", "couple", "trim", "average", "half", "integrator")
+RESISTORS = ("load", "gate", "sense", "trim", "average", "half", "zero")
+CAPACITORS = ("input", "couple", "common", "trim", "average", "half", "integrator")
 
 # kit's least drawn sizes, um
 W_MIN = 0.42
@@ -171,8 +171,9 @@ def _xhigh(name, ends, length):
 
 
 def squarer_elements(buffers):
-    """Every device of the squarer: the differential chain against its replica, the comparator, the
-    AC-coupled inverters that the duty loop biases, the loop, and the enable of the later stages."""
+    """Every device of the squarer: the chain of resistor-loaded pairs against the replica input, AC-coupled
+    stage to stage, the comparison, the AC-coupled inverters that the duty loop biases, the loop, and the
+    enable of the later stages."""
     devices, resistors, capacitors = buffers["devices"], buffers["resistors"], buffers["capacitors"]
     stages = buffers["stages"]
     where = "squarer"
@@ -190,25 +191,30 @@ def squarer_elements(buffers):
         _fet("XDG", ("VSS", "IBG", "VSS", "VSS"), devices["decouple"]),
     ]
 
-    # input couplings, the replica's to ground
+    # input couplings, the replica's to ground; every gate is biased from VCM, the first stage's output
+    # common mode, which its two sense resistors take and a MIM holds
     elements += [_mim("XCIS", "G1S", "IN", capacitors["input"], where),
-                 _mim("XCIR", "G1R", "VSS", capacitors["input"], where)]
+                 _mim("XCIR", "G1R", "VSS", capacitors["input"], where),
+                 _xhigh("XRMS", ("O1S", "VCM"), resistors["sense"]),
+                 _xhigh("XRMR", ("O1R", "VCM"), resistors["sense"]),
+                 _mim("XCM", "VCM", "VSS", capacitors["common"], where)]
 
-    # self-biased stages, each side's feedback and the coupling to the next
+    # resistor-loaded pairs, each gate AC-coupled from the stage before and biased from VCM
     for stage in range(1, stages + 1):
         gate = "IB" if stage == 1 else "IBG"
         for side in "SR":
-            elements += [
-                _fet(f"XN{stage}{side}", (f"O{stage}{side}", f"G{stage}{side}", f"T{stage}", "VSS"), devices["pair"]),
-                _fet(f"XP{stage}{side}", (f"O{stage}{side}", f"G{stage}{side}", "VDD", "VDD"), devices["load"]),
-                _xhigh(f"XRF{stage}{side}", (f"G{stage}{side}", f"O{stage}{side}"), resistors["feedback"]),
-            ]
-            if stage < stages:
-                elements.append(_mim(f"XCC{stage}{side}", f"G{stage + 1}{side}", f"O{stage}{side}",
+            if stage > 1:
+                elements.append(_mim(f"XCC{stage - 1}{side}", f"G{stage}{side}", f"O{stage - 1}{side}",
                                      capacitors["couple"], where))
+            elements += [
+                _xhigh(f"XRG{stage}{side}", (f"G{stage}{side}", "VCM"), resistors["gate"]),
+                _fet(f"XN{stage}{side}", (f"O{stage}{side}", f"G{stage}{side}", f"T{stage}", "VSS"), devices["pair"]),
+                _xhigh(f"XRL{stage}{side}", ("VDD", f"O{stage}{side}"), resistors["load"]),
+            ]
         elements.append(_fet(f"XT{stage}", (f"T{stage}", gate, "VSS", "VSS"), devices["tail"]))
 
-    # comparison of the two sides, then an inverter whose input the loop biases through RB
+    # comparison of the two sides, then an inverter whose input bias is the loop's own VCTL through RB, so
+    # that the integrator alone sets it and no static duty error is left
     last = stages
     elements += [
         _fet("XCS", ("C", f"O{last}S", "TC", "VSS"), devices["comparator"]),
@@ -219,8 +225,6 @@ def squarer_elements(buffers):
         _mim("XCT", "E0", "C", capacitors["trim"], where),
         _xhigh("XRB", ("VCTL", "E0"), resistors["trim"]),
     ]
-    # the first inverter biases itself at its own threshold, and the loop shifts that through RB
-    elements.append(_xhigh("XRS", ("E1", "E0"), resistors["self_bias"]))
     nodes = [f"E{index}" for index in range(len(buffers["inverters"]))] + ["OUT"]
     for index, (wn, wp) in enumerate(buffers["inverters"]):
         source, drain = nodes[index], nodes[index + 1]
@@ -291,7 +295,7 @@ def render(design):
     context = {"design_path": display_path(design["path"])}
     sibuf, section = sibuf_elements(buffers, design)
     titles = {
-        "squarer": (f"{buffers['stages']} self-biased stages against a replica input, a comparison, "
+        "squarer": (f"{buffers['stages']} resistor-loaded pairs against a replica input, a comparison, "
                     f"{len(buffers['inverters'])} inverters and a duty loop"),
         "decap": "gate and MIM decoupling tile",
         "sibuf": f"squarer behind its own {section['value']:.0f} ohm section from VDDF",

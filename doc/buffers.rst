@@ -10,11 +10,11 @@ Squarer
 
 The squarer amplifies the difference between its input and a replica input until the signal is some hundred millivolts, turns the difference into one node, and drives its rail through three inverters. A duty-cycle loop holds the output's average at half the squarer's own rail.
 
-The signal half's input MIM ``XCIS`` couples IN onto the first stage, and the replica half's ``XCIR`` couples the same stage's other side to ground, so that both sides see the same coupling and bias network. Each of the four stages is a pair of self-biased complementary inverters (``XN``, ``XP`` and the feedback resistor ``XRF``) whose nfet sources share one tail ``XT`` from the bias mirror. A 30 fF MIM couples each side to the next stage. The coupling keeps every stage's gain at 100 MHz below its gain at f0, and the rail's ripple reaches both sides alike, so it stays common mode while the signal is small. The comparison (``XCS`` and ``XCR`` with the mirror ``XPD``, ``XPC``) turns the last stage's difference into the node C.
+The signal half's input MIM ``XCIS`` couples IN onto the first stage, and the replica half's ``XCIR`` couples the same stage's other side to ground, so that both sides see the same coupling and bias network. Each of the eight stages is an nfet pair (``XN``) with a res_xhigh_po load on each drain (``XRL``) and a tail ``XT`` from the bias mirror. A 50 fF MIM couples each side to the next stage's gate, and every gate is biased through its own resistor (``XRG``) from VCM, the first stage's output common mode, which the sense resistors ``XRMS`` and ``XRMR`` take and the MIM ``XCM`` holds. The coupling keeps every offset inside its own stage and every stage's gain at 100 MHz near its gain at f0, and the rail's ripple reaches both sides alike, so it stays common mode while the signal is small. The comparison (``XCS`` and ``XCR`` with the mirror ``XPD``, ``XPC``) turns the last stage's difference into the node C.
 
-C is AC-coupled through ``XCT`` to the first inverter, which holds its input E0 at its own threshold through ``XRS``. The loop shifts that level through ``XRB`` from its output VCTL, so it moves a defined trip point rather than set one. It averages OUT through ``XRA`` and ``XCA``, compares the average with half the rail (``XRH1``, ``XRH2``, ``XCH``) in the OTA ``XOA``, ``XOB``, and integrates the difference on ``XCI`` behind ``XRZ``.
+C is AC-coupled through ``XCT`` to the first inverter, whose input E0 is biased by the loop alone, from its output VCTL through ``XRB``. The loop averages OUT through ``XRA`` and ``XCA``, compares the average with half the rail (``XRH1``, ``XRH2``, ``XCH``) in the OTA ``XOA``, ``XOB``, and integrates the difference on ``XCI`` behind ``XRZ``. No DC current flows through ``XRB``, so the integrator alone sets E0 and leaves no static error of its own. The first inverter sits near its threshold with a crowbar current of about 25 uA.
 
-EN low powers down every stage after the first. The switch ``XSW`` opens the bias line IBG of stages two to four, the comparison and the OTA, ``XSG`` grounds it, and ``XSC`` pulls VCTL low, so the inverters rest with OUT high. The first stage and the bias diode ``XMB`` stay on, so the input's admittance hardly changes with EN. The gate capacitors ``XDB`` and ``XDG`` hold IB and IBG, because every tail couples its stage's common mode into the bias line, and without them the small-signal chain peaked at 560 MHz in a schematic run.
+EN low powers down every stage after the first. The switch ``XSW`` opens the bias line IBG of stages two to eight, the comparison and the OTA, ``XSG`` grounds it, and ``XSC`` pulls VCTL low, so the inverters rest with OUT high. The first stage and the bias diode ``XMB`` stay on, so the input's admittance changes little with EN. The gate capacitors ``XDB`` and ``XDG`` hold IB and IBG, because every tail couples its stage's common mode into the bias line.
 
 .. list-table:: Squarer ports
    :header-rows: 1
@@ -42,45 +42,51 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
    * - Devices
      - Kit device
      - Size, um
-   * - XN1S to XN4R
+   * - XN1S to XN8R
      - sky130_fd_pr__nfet_01v8_lvt
-     - W 4, L 0.15
-   * - XP1S to XP4R
-     - sky130_fd_pr__pfet_01v8_lvt
-     - W 1.5, L 0.35
-   * - XT1 to XT4, XTC
+     - W 2, L 0.15
+   * - XRL1S to XRL8R
+     - sky130_fd_pr__res_xhigh_po_0p35
+     - L 1.9, about 14 kohm
+   * - XT1 to XT8
      - sky130_fd_pr__nfet_01v8
      - 3 x (W 8, L 0.5), 60 uA each
-   * - XRF1S to XRF4R, XRS
+   * - XRG1S to XRG8R, XRMS, XRMR
      - sky130_fd_pr__res_xhigh_po_0p35
      - L 10.9, about 80 kohm
-   * - XCC1S to XCC3R
+   * - XCC1S to XCC7R
      - sky130_fd_pr__cap_mim_m3_1
-     - 30 fF
-   * - XCIS, XCIR, XCT
+     - 50 fF
+   * - XCIS, XCIR, XCM, XCT
      - sky130_fd_pr__cap_mim_m3_1
      - 100 fF
+   * - XCS, XCR; XPD, XPC
+     - nfet_01v8_lvt; pfet_01v8
+     - W 2, L 0.15; W 2, L 0.15
+   * - XTC
+     - sky130_fd_pr__nfet_01v8
+     - 6 x (W 8, L 0.5), 120 uA
    * - XI1 to XI3
      - nfet and pfet_01v8
-     - n/p widths 1/3, 2/4, 3/6
+     - n/p widths 2/6, 3/8, 4/10
    * - XOA, XOB; XTO
      - sky130_fd_pr__nfet_01v8
-     - W 1, L 2; W 8, L 0.5 (20 uA)
+     - W 1, L 2; W 1, L 1
    * - XCI
      - sky130_fd_pr__cap_mim_m3_1
      - 1 pF
 
-The layout places the signal chain as one compact cell along the top of the squarer, the replica half an exact mirror of the signal half, each stage's inverter between the heads of its own feedback resistor and each coupling MIM over the joint between two resistors. No gate or output net of a stage runs on a channel track. The extracted wiring is 5.2 to 8.7 fF on the gate nets and 3.8 to 6.5 fF on the output nets, of which the kit MIM's own plate coupling is 1.7 fF on each coupled net, with the signal and replica nets within 0.22 fF of each other. The tails, the decoupling gates, the enable devices and the loop stand in rows below. The squarer is 111.2 by 95.5 um.
+The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. The comparison, the inverters, the loop and the bias rows keep the earlier drawing. The squarer is 125.7 by 103.6 um (13,021 um2).
 
 Buffer
 ------
 
-``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 200 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each a 5 by 5 um nfet gate capacitor of 8 fingers under a 19.85 um MIM. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 129.2 by 226.3 um (29,242 um2), the tiles 4 by 5 above the squarer.
+``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 200 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each two 10 by 10 um nfet gate capacitors under a 19.85 um MIM. Two large gates in place of eight 5 by 5 um fingers give the same capacitance with 40 devices in the extracted buffer rather than 160, which shortens every bench of the buffer. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 143.7 by 242.1 um (34,785 um2), the tiles 4 by 5 above the squarer.
 
 Detector
 --------
 
-``detector`` holds two squarers, ``XSA`` on the branch's input A and ``XSL`` on its inductor node L, each on VDDF with EN on CAL. L reaches ``XSL`` through the divider ``XCT`` (100 fF, L to the tap LT) and ``XCB`` (20 fF, LT to ground), so that DL's squarer sees about DA's amplitude, and ``XRT`` (about 100 kohm) gives the tap its DC level. The two bias diodes share IB, which takes 40 uA. The cell is 248.1 by 110.3 um (27,357 um2), the squarers mirror images with their inputs facing the divider between them. The extracted tap carries 16.6 fF of wiring, of which 4.9 fF couples to L and 4.9 fF to the squarer's gate.
+``detector`` holds two squarers, ``XSA`` on the branch's input A and ``XSL`` on its inductor node L, each on VDDF with EN on CAL. L reaches ``XSL`` through the divider ``XCT`` (100 fF, L to the tap LT) and ``XCB`` (20 fF, LT to ground), so that DL's squarer sees about DA's amplitude, and ``XRT`` (about 100 kohm) gives the tap its DC level. The two bias diodes share IB, which takes 40 uA. The cell is 277.0 by 118.3 um (32,776 um2), the squarers mirror images with their inputs facing the divider between them. The extracted tap carries 16.6 fF of wiring, of which 4.95 fF is the plate fringe of the MIM to L and 4.88 fF that of the squarer's input MIM, each in parallel with its own MIM, and 6.3 fF goes to ground.
 
 .. list-table:: Detector ports
    :header-rows: 1
@@ -188,16 +194,45 @@ The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates
 Design choices and attempts
 ---------------------------
 
-The two buffers and the detector take 85,841 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer's MIMs (1 pF for the loop, 100 fF at the input and the comparison) and its rows of tails and loop devices take most of its 10,627 um2, and the buffer's twenty tiles 9,700 um2.
+The plain self-biased chain is the reference case of the plan's probe (122 to 366 degrees of rise-to-fall swing under ripple at tt). The squarer keeps the signal differential against the replica until the comparison.
 
+The gain at 1.9 GHz decided the first stage and the chain. A stage's gain there is about gm over the whole capacitance of its output and of the next gate, so the layout's wiring counts as much as the devices. The figures below are the differential gain at f0 from IN to the comparison's output C with a 200 ohm source, from AC runs on extracted squarers with ideal bias and supply (VDDB at VDD less 0.18 V), in scratch runs of this issue that are not committed.
 
-The plain self-biased chain is the reference case of the plan's probe (122 to 366 degrees of rise-to-fall swing under ripple at tt). The squarer keeps the signal differential against the replica until the comparison, and the ripple bench of an earlier version of this cell (the OTA at 0.5 uA, a ``signoff sim`` run of commit 957ece2) gave 0.59 degree at ff against the 1 degree row and 32 degrees at tt, where the loop had not settled.
+.. list-table:: Chain gain at f0, IN to C, extracted
+   :header-rows: 1
+   :widths: 52 16 16 16
 
-The gain at 1.9 GHz decided most of the sizing. Each stage's gain there is gm over the node's whole capacitance, and the extraction adds several fF to nodes of 10 to 15 fF. These attempts were run on the schematic with added wiring or on extracted cells, in scratch runs that are not committed:
+   * - Chain
+     - tt
+     - ss
+     - ff
+   * - four self-biased complementary stages, 30 fF couplings, 60 uA a stage (the earlier cell)
+     - 21.6
+     - 1.6
+     - 54
+   * - six resistor-loaded pairs, 50 fF couplings, 60 uA a stage
+     - 178
+     - 89
+     - 215
+   * - eight resistor-loaded pairs, 50 fF couplings, 60 uA a stage, comparison at 80 uA (this cell's chain)
+     - 861
+     - 346
+     - 1,200
+   * - eight pairs at 40 uA a stage, 20 kohm loads
+     - 342
+     - 110
+     - 605
 
-* 20 uA a side on W 2 m 2 pairs with 20 fF couplings gave 80 at the fourth stage before extraction and 1.6 after the first layout, whose gate nets carried 11 to 16 fF.
-* Smaller pairs for less capacitance starved the tails at ss, where VDDB is about 1.45 V after both filters, and stage currents fell by 45 %.
-* Resistor loads in place of the pfets gave the tails headroom but the same gain at ss.
-* The compact layout and 60 uA stages give about 11 at the fourth stage at tt and 3 at ss after extraction.
+In the earlier cell the tails of the complementary stages were in triode at ss (66 mV across them), because an nfet's and a pfet's gate voltage at 100 C and 30 uA left too little of the 1.44 V rail, and the extraction halved each stage's gain from 3.9 to 2.1 at tt. A resistor-loaded pair needs only one gate voltage and its load's drop, and the new layout leaves about 1.8 fF of wiring on a gate net and 3.0 fF on an output net, against 9 and 11.6 fF before. Six stages squared the arm's amplitude at tt and ff but not half of it at ss; eight do in the squarer alone at VDDB of 1.44 V. The eight-stage squarer at 40 uA a stage did not square at ss.
 
-The loop was tried in five forms. An inverter biased by the loop alone made the loop's gain depend on the comparison's small swing and it oscillated at tt. A slicer at the output made the mirror rectify the clock and saturate. The self-biased first inverter with a loop that shifts it is stable at every corner, but it is proportional at DC, so its OTA needs 20 uA to hold the static error near 1 %.
+The loop was tried in five more forms on the extracted chain, with a transient that steps the amplitude from one to twice to half the arm's:
+
+* a trim pair injecting into the first stage's loads, with the chain DC-coupled, oscillated at every corner, because the chain's DC gain made the loop's gain far too high;
+* a trim pair on the last stage's loads, with the first inverter self-biased through a resistor, was stable and settled in 30 ns but had only about 2 % of duty range: 51.4, 56 and 49.6 % at tt, ss and ff;
+* a trim pair on the seventh stage had no effect, because the coupling to the eighth blocks its offset;
+* the self-biased first inverter shifted through a resistor from the loop, the earlier cell's form, settled 40 mV from half the rail at ss, because the resistor's current makes the loop proportional;
+* the first inverter biased by the loop alone, the form of this cell, leaves no static error, and its OTA's tail of W 1, L 1 settles tt and ff in about 60 ns. At ss the duty moves about 0.35 % a millivolt of VCTL, four to eight times more than at tt and ff, because the first inverter's output does not reach the rails there, and the loop rings.
+
+Each buffer draws about 0.85 mA, twice the line that the study left it, and its own 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that leaves VDDB at about 1.35 V, where the buffer does not square half the arm's amplitude.
+
+The two buffers and the detector take 102,346 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer is 13,021 um2, the buffer's twenty tiles 10,525 um2.

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -40,7 +41,7 @@ def write(path, names, columns, garble=None):
 # sweep
 
 def write_sweep(folder, duty=None, delay=None, earlier=None, current=-1.02e-3,
-                names=("v(src)", "v(out)", "i(vdd)"), segments=None, garble=None):
+                names=("v(src)", "v(out)", "i(vdd)"), segments=None, garble=None, swing=1.0):
     """The buffer's output at the duty and delay of each (frequency, scale) of buffers.SWEEP, 50 % and 30
     degrees where not given, and at the duty in earlier up to the last window, sampled over the last two
     windows and two periods of each segment."""
@@ -56,7 +57,7 @@ def write_sweep(folder, duty=None, delay=None, earlier=None, current=-1.02e-3,
         source.append(0.05 * segment["scale"] * np.sin(np.radians(degrees)))
         last = duty.get(key, 50.0)
         before = np.where(t <= segment["end"] - buffers.WINDOW_CYCLES / frequency, earlier.get(key, last), last)
-        output.append(pulse(degrees - delay.get(key, 30.0), before / 100))
+        output.append(swing * pulse(degrees - delay.get(key, 30.0), before / 100))
         phase += 360 * frequency * (segment["end"] - segment["start"])
     t = np.concatenate(times)
     columns = {"v(src)": np.concatenate(source), "v(out)": np.concatenate(output), "i(vdd)": np.full(t.size, current)}
@@ -81,7 +82,7 @@ SWEEP_CASES = [
 @pytest.mark.parametrize("case", SWEEP_CASES)
 def test_sweep_figures(tmp_path, case):
     write_sweep(tmp_path, duty=case["duty"], delay=case["delay"], earlier=case["earlier"], current=case["current"])
-    figures = benches.sweep_figures(tmp_path, FREQUENCIES)
+    figures = benches.sweep_figures(tmp_path, FREQUENCIES, SWING)
     assert figures["duty_pct"] == pytest.approx(case["worst"], abs=1e-3)
     assert figures["duty_min_pct"] == pytest.approx(case["least"], abs=1e-3)
     assert figures["duty_max_pct"] == pytest.approx(case["greatest"], abs=1e-3)
@@ -104,7 +105,18 @@ def test_sweep_figures(tmp_path, case):
 def test_damaged_sweep_fails(tmp_path, damage, message):
     write_sweep(tmp_path, **damage)
     with pytest.raises(AndrosError, match=message):
-        benches.sweep_figures(tmp_path, FREQUENCIES)
+        benches.sweep_figures(tmp_path, FREQUENCIES, SWING)
+
+
+# a dead output whose input couples through swings a few percent of the rail; the floor is half of VDD
+@pytest.mark.parametrize("swing, fails", [(0.51, False), (0.49, True), (1e-8, True)])
+def test_sweep_output_must_swing_half_the_rail(tmp_path, swing, fails):
+    write_sweep(tmp_path, swing=swing)
+    if fails:
+        with pytest.raises(AndrosError, match="swings .* less than 0.5 of the corner's 1.8 V"):
+            benches.sweep_figures(tmp_path, FREQUENCIES, SWING)
+    else:
+        assert benches.sweep_figures(tmp_path, FREQUENCIES, SWING)["duty_pct"] == pytest.approx(50.0, abs=1e-3)
 
 
 # ripple
@@ -126,7 +138,7 @@ def test_ripple_offset_moves_two_spacings_by_twice_the_edge_shift(tmp_path):
     offset = 0.036
     shift = offset / SWING * EDGE_DEG
     write_ripple(tmp_path, offset)
-    figures = benches.ripple_figures(tmp_path, F0, RIPPLE_F)
+    figures = benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
     for index in range(1, 5):
         assert figures[f"spacing{index}_deg"] == pytest.approx(90.0, abs=1e-3)
     assert figures["spacing1_change_deg"] == pytest.approx(0.0, abs=1e-3)
@@ -140,13 +152,26 @@ def test_ripple_offset_moves_two_spacings_by_twice_the_edge_shift(tmp_path):
 
 def test_ripple_without_offset_changes_nothing(tmp_path):
     write_ripple(tmp_path, 0.0)
-    assert benches.ripple_figures(tmp_path, F0, RIPPLE_F)["spacing_change_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)["spacing_change_deg"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ripple_with_a_dead_output_fails(tmp_path):
+    # Q's buffer rests high while I squares, so Q crosses no midpoint of its own
+    write_ripple(tmp_path, 0.0)
+    path = tmp_path / "ripple.txt"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[2] = f"{1.7 + 0.01 * float(row[2]):.12e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(AndrosError, match=re.escape("v(q): swings")):
+        benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
 
 
 def test_truncated_ripple_fails(tmp_path):
     write_ripple(tmp_path, 0.0, stop=buffers.RIPPLE_SETTLE + 2.25 * buffers.RIPPLE_SPAN)
     with pytest.raises(AndrosError, match="before two ripple periods"):
-        benches.ripple_figures(tmp_path, F0, RIPPLE_F)
+        benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
 
 
 # detector
@@ -170,7 +195,7 @@ def write_decision(folder, threshold, skew=0.0):
 @pytest.mark.parametrize("threshold", [79.77, -79.77, 0.5])
 def test_detector_decides_either_side_of_the_threshold(tmp_path, threshold):
     write_decision(tmp_path, threshold)
-    figures = benches.detector_figures(tmp_path, F0)
+    figures = benches.detector_figures(tmp_path, F0, SWING)
     # 0.54 mA from the supply, less the two squarers' 20 uA bias currents
     assert figures["idd_ma"] == pytest.approx(0.5, rel=1e-9)
     assert figures["threshold_deg"] == pytest.approx(threshold, abs=0.01)
@@ -184,7 +209,7 @@ def test_detector_decides_either_side_of_the_threshold(tmp_path, threshold):
 @pytest.mark.parametrize("threshold", [79.77, -79.77])
 def test_late_dl_reads_as_negative_skew(tmp_path, threshold):
     write_decision(tmp_path, threshold, skew=0.5)
-    figures = benches.detector_figures(tmp_path, F0)
+    figures = benches.detector_figures(tmp_path, F0, SWING)
     assert figures["skew_deg"] == pytest.approx(-0.5, abs=0.01)
     assert figures["error_deg"] == pytest.approx(-0.5, abs=0.01)
     assert figures["decisions_right"] == 1.0
@@ -193,10 +218,24 @@ def test_late_dl_reads_as_negative_skew(tmp_path, threshold):
 def test_reading_on_the_wrong_side_is_a_wrong_decision(tmp_path):
     # DL 1.5 degrees late reads the lead a degree above the threshold as half a degree below it
     write_decision(tmp_path, 79.77, skew=1.5)
-    figures = benches.detector_figures(tmp_path, F0)
+    figures = benches.detector_figures(tmp_path, F0, SWING)
     assert figures["decision_above"] == 0.0
     assert figures["decision_below"] == 0.0
     assert figures["decisions_right"] == 0.0
+
+
+@pytest.mark.parametrize("net", ["v(da)", "v(dl)"])
+def test_dead_squarer_fails(tmp_path, net):
+    write_decision(tmp_path, 79.77)
+    path = tmp_path / "decision.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(net)
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{float(row[column]) * 0.4:.12e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(AndrosError, match=re.escape(f"{net}: swings")):
+        benches.detector_figures(tmp_path, F0, SWING)
 
 
 def test_lead_that_differs_from_the_applied_fails(tmp_path):
@@ -208,7 +247,7 @@ def test_lead_that_differs_from_the_applied_fails(tmp_path):
         row[5] = f"{float(row[5]) + math.radians(0.2):.12e}"
     path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(AndrosError, match="applied"):
-        benches.detector_figures(tmp_path, F0)
+        benches.detector_figures(tmp_path, F0, SWING)
 
 
 # noise and jitter

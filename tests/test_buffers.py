@@ -28,6 +28,10 @@ def test_committed_design_parses_and_renders(raw):
     assert len(re.findall(r"^XCC\d[SR] ", squarer, re.M)) == 2 * (stages - 1)
     # the replica's input MIM goes to ground, the signal's to IN, each top plate on its gate
     assert re.search(r"^XCIS G1S IN ", squarer, re.M) and re.search(r"^XCIR G1R VSS ", squarer, re.M)
+    # every gate biased from VCM, every drain loaded from VDD, and the first inverter biased by the loop alone
+    assert len(re.findall(r"^XRG\d[SR] G\d[SR] VCM ", squarer, re.M)) == 2 * stages
+    assert len(re.findall(r"^XRL\d[SR] VDD O\d[SR] ", squarer, re.M)) == 2 * stages
+    assert re.search(r"^XRB VCTL E0 ", squarer, re.M) and not re.search(r"^XRS ", squarer, re.M)
     assert len(re.findall(r"^XD\d+ VDDB VSS decap$", cells["sibuf"], re.M)) == parsed["sibuf"]["decap_tiles"]
     assert re.search(r"^XQ IN OUT VDDB IB VDDB VSS squarer$", cells["sibuf"], re.M)
 
@@ -46,10 +50,12 @@ def test_output_follows_the_input_phase(raw):
     (lambda r: r["squarer"].update(gain=3), "unknown field 'gain'"),
     (lambda r: r["squarer"]["devices"]["pair"].update(model="nokit_nfet"), "is not one of"),
     (lambda r: r["squarer"]["devices"]["pair"].update(w=0.41), "below the kit's 0.42"),
-    (lambda r: r["squarer"]["devices"]["load"].update(l=0.34), "below the least 0.35"),
+    (lambda r: r["squarer"]["devices"]["comparator_load"].update(model="pfet_01v8_lvt", l=0.34),
+     "below the least 0.35"),
     (lambda r: r["squarer"]["devices"]["tail"].update(m=1.5), "whole number"),
     (lambda r: r["squarer"].update(stages=1), "at least 2"),
-    (lambda r: r["squarer"]["resistors"].update(feedback=0.49), "shorter than 0.5"),
+    (lambda r: r["squarer"]["resistors"].update(load=0.49), "shorter than 0.5"),
+    (lambda r: r["squarer"]["resistors"].update(self_bias=10.9), "unknown field 'self_bias'"),
     (lambda r: r["squarer"]["capacitors"].update(couple="30f"), "positive number"),
     (lambda r: r["sibuf"].update(idd_ma={"tt": 0.4, "ss": 0.3}), "at tt, ss and ff"),
     (lambda r: r["sibuf"].update(idd_ma={"tt": 0.4, "ss": math.nan, "ff": 0.5}), "positive number"),

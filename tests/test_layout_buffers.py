@@ -20,22 +20,22 @@ def variant(tmp_path, cell, old, new):
 def test_decap_script_draws_the_gate_and_the_mim():
     script = decap.decap_tcl(CELLS / "decap.spice", "build/gds/decap.gds")
     assert "layout::mim decap_mim_w19p850_l19p850 sky130_fd_pr__cap_mim_m3_1 19.850 19.850" in script
-    assert ("layout::draw_decap decap_nfet_w5p000_l5p000 sky130_fd_pr__nfet_01v8 5.000 5.000 8 "
+    assert ("layout::draw_decap decap_nfet_w10p000_l10p000 sky130_fd_pr__nfet_01v8 10.000 10.000 2 "
             "decap_mim_w19p850_l19p850 VDD VSS") in script
     assert "gds write {build/gds/decap.gds}" in script
 
 
 def test_decap_follows_the_finger_count(tmp_path):
-    path = variant(tmp_path, "decap", "m=8", "m=6")
-    assert " 5.000 5.000 6 decap_mim" in decap.decap_tcl(path, "build/gds/decap.gds")
+    path = variant(tmp_path, "decap", "m=2", "m=3")
+    assert " 10.000 10.000 3 decap_mim" in decap.decap_tcl(path, "build/gds/decap.gds")
 
 
 def test_sibuf_script_places_the_squarer_tiles_and_legs():
     script = sibuf.sibuf_tcl(CELLS / "sibuf.spice", "build/gds/sibuf.gds")
     assert "layout::read_cell squarer {build/gds/squarer.gds} {IN OUT EN IB VDD VSS}" in script
     assert "layout::read_cell decap {build/gds/decap.gds} {VDD VSS}" in script
-    assert "layout::resistor sibuf_res_w5p730_l12p840 sky130_fd_pr__res_high_po_5p73 5.730 12.840" in script
-    assert ("layout::draw_sibuf squarer decap sibuf_res_w5p730_l12p840 4 20 "
+    assert "layout::resistor sibuf_res_w5p730_l5p780 sky130_fd_pr__res_high_po_5p73 5.730 5.780" in script
+    assert ("layout::draw_sibuf squarer decap sibuf_res_w5p730_l5p780 4 20 "
             "{IN IN OUT OUT IB IB VDDF VDDF VSS VSS VDDB VDDB}") in script
 
 
@@ -100,12 +100,12 @@ def test_unknown_device_is_refused(tmp_path, cell, old, new, message):
 
 
 @pytest.mark.parametrize("cell, old, new, message", [
-    ("decap", "W=5.000 L=5.000 m=8", "W=5.0x0 L=5.000 m=8", r"W = '5.0x0' is not a number"),
-    ("decap", "W=5.000 L=5.000 m=8", "W=5.000 L=5.000 m=2.5", "m = 2.5, not a whole number"),
+    ("decap", "W=10.000 L=10.000 m=2", "W=10.0x0 L=10.000 m=2", r"W = '10.0x0' is not a number"),
+    ("decap", "W=10.000 L=10.000 m=2", "W=10.000 L=10.000 m=2.5", "m = 2.5, not a whole number"),
     ("decap", "W=19.850 L=19.850", "W=19.850 L=19.8q0", r"L = '19.8q0' is not a number"),
-    ("sibuf", "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=12.840",
-     "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=12.8q0", r"L = '12.8q0' is not a number"),
-    ("sibuf", "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=12.840",
+    ("sibuf", "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=5.780",
+     "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=5.7q0", r"L = '5.7q0' is not a number"),
+    ("sibuf", "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=5.780",
      "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=11.000", "RS3 differs from RS1"),
     ("detector", "W=6.920 L=6.920", "W=6.920 L=nan", "not a positive size"),
     ("detector", "res_xhigh_po_0p35 L=13.600", "res_xhigh_po_0p35 L=13.6q0", r"L = '13.6q0' is not a number"),

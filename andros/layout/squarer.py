@@ -7,18 +7,16 @@ PORTS = ("IN", "OUT", "EN", "IB", "VDD", "VSS")
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
-PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 XHIGH_WIDTH = 0.35
-KINDS = {NFET: "n", NFET_LVT: "n", PFET: "p", PFET_LVT: "p", XHIGH: "res", passives.MIM_DEVICE: "mim"}
+KINDS = {NFET: "n", NFET_LVT: "n", PFET: "p", XHIGH: "res", passives.MIM_DEVICE: "mim"}
 CHAIN = "chain"
-TRANSISTOR_LENGTH_MIN = {NFET: 0.15, NFET_LVT: 0.15, PFET: 0.15, PFET_LVT: 0.35}
+TRANSISTOR_LENGTH_MIN = {NFET: 0.15, NFET_LVT: 0.15, PFET: 0.15}
 TRANSISTOR_WIDTH_MIN = 0.42
 # several fingers share metal2 pieces over their diffusion, one above the other
 FINGERS_WIDTH_MIN = 1.0
 
-
-STAGE_COUNTS = (4, 5)
+STAGE_COUNTS = (4, 5, 6, 7, 8)
 
 
 def _stage_elements(count):
@@ -28,11 +26,11 @@ def _stage_elements(count):
         elements[f"T{stage}"] = (NFET, (f"T{stage}", tail_gate, "VSS", "VSS"))
         for side in "SR":
             gate, out = f"G{stage}{side}", f"O{stage}{side}"
+            if stage > 1:
+                elements[f"CC{stage - 1}{side}"] = (passives.MIM_DEVICE, (gate, f"O{stage - 1}{side}"))
+            elements[f"RG{stage}{side}"] = (XHIGH, (gate, "VCM", "VSS"))
             elements[f"N{stage}{side}"] = (NFET_LVT, (out, gate, f"T{stage}", "VSS"))
-            elements[f"P{stage}{side}"] = (PFET_LVT, (out, gate, "VDD", "VDD"))
-            elements[f"RF{stage}{side}"] = (XHIGH, (gate, out, "VSS"))
-            if stage < count:
-                elements[f"CC{stage}{side}"] = (passives.MIM_DEVICE, (f"G{stage + 1}{side}", out))
+            elements[f"RL{stage}{side}"] = (XHIGH, ("VDD", out, "VSS"))
     return elements
 
 
@@ -51,9 +49,12 @@ def elements_for(count, self_bias=True):
         "DG": (NFET, ("VSS", "IBG", "VSS", "VSS")),
         "CIS": (passives.MIM_DEVICE, ("G1S", "IN")),
         "CIR": (passives.MIM_DEVICE, ("G1R", "VSS")),
+        "RMS": (XHIGH, ("O1S", "VCM", "VSS")),
+        "RMR": (XHIGH, ("O1R", "VCM", "VSS")),
+        "CM": (passives.MIM_DEVICE, ("VCM", "VSS")),
         **_stage_elements(count),
-        "CS": (NFET, ("C", f"O{count}S", "TC", "VSS")),
-        "CR": (NFET, ("D", f"O{count}R", "TC", "VSS")),
+        "CS": (NFET_LVT, ("C", f"O{count}S", "TC", "VSS")),
+        "CR": (NFET_LVT, ("D", f"O{count}R", "TC", "VSS")),
         "TC": (NFET, ("TC", "IBG", "VSS", "VSS")),
         "PD": (PFET, ("D", "D", "VDD", "VDD")),
         "PC": (PFET, ("C", "D", "VDD", "VDD")),
@@ -83,10 +84,11 @@ def elements_for(count, self_bias=True):
 
 def chain_names(count):
     """Elements drawn in the chain cell rather than in the rows."""
-    names = ["CIS", "CIR", "CS", "CR", "PC", "PD", "CT", "RS", "RB", "RA", "I1N", "I1P", "I2N", "I2P", "I3N", "I3P"]
+    names = ["CIS", "CIR", "RMS", "RMR", "CS", "CR", "PC", "PD", "CT", "RS", "RB", "RA",
+             "I1N", "I1P", "I2N", "I2P", "I3N", "I3P"]
     for stage in range(1, count + 1):
         for side in "SR":
-            names += [f"N{stage}{side}", f"P{stage}{side}", f"RF{stage}{side}"]
+            names += [f"N{stage}{side}", f"RL{stage}{side}", f"RG{stage}{side}"]
             if stage < count:
                 names.append(f"CC{stage}{side}")
     return names
@@ -96,10 +98,10 @@ def rows_for(count):
     """Rows from the bottom edge up, each with its elements and the capacitors over it, by column.
 
     Column 0 holds the duty loop, 1 the tails, 2 the comparison's tail and 3 the enable devices with
-    the averaging and half-supply MIMs. The chain cell stands over them all."""
+    the averaging, half-supply and VCM MIMs. The chain cell stands over them all."""
     loop, tails, compare, edge = 0, 1, 2, 3
     return (
-        ("rR", "res", "v", [(loop, ["RH1", "RH2", "RZ"])], [((loop, tails), ["CI"]), (edge, ["CA", "CH"])]),
+        ("rR", "res", "v", [(loop, ["RH1", "RH2", "RZ"])], [((loop, tails), ["CI"]), (edge, ["CA", "CH", "CM"])]),
         ("pR", "p", "v", [(loop, ["OF", "OC"]), (edge, ["EP"])], []),
         ("nR", "n", "v", [(loop, ["OA", "OB"]), (edge, ["DB", "DG"])], []),
         ("t", "n", "0", [(loop, ["TO"]), (tails, [f"T{stage}" for stage in range(1, count + 1)]),
@@ -943,30 +945,83 @@ proc layout::draw_squarer {rows pins} {
     puts "squarer size [expr {$width * [cif scale out]}] [expr {$height * [cif scale out]}]"
 }
 # The signal chain is drawn as one cell, the signal half above the axis and
-# the replica half its mirror image below. Each stage keeps its inverter
-# between the heads of its feedback resistor, which lies along the chain,
-# and each coupling MIM stands over the joint of two resistors, its bottom
-# plate stacked onto the output head and its top plate carried on metal4 to
-# the next gate head. The comparison pair with its loads, its MIM, the trim
-# resistor and the three inverters follow the last stage, the second and
+# the replica half its mirror image below. Each stage is a column: the gate
+# resistor's lower head under the via stack from the previous MIM's top
+# plate, the pair device, its load resistor over the drain and the next
+# coupling MIM, whose bottom plate takes the drain bar through a stack at its
+# near edge. The resistors run up from the axis, the loads to a supply line
+# and the gate resistors across it to a VCM line. The pair's sources meet
+# across the axis, over a strip of substrate tap, and the tail node drops to
+# the rows below on metal2. The comparison pair with its loads, its MIM, the
+# trim resistor and the three inverters follow the last stage, the second and
 # third inverters in the replica half. Tails, bias and loop stay in the rows
 # below, and the chain's other nets leave it on metal2 at its bottom edge.
 proc layout::chain_setup {} {
     variable rule
     foreach {name value} {
-        axis 0.15 poly_gap 0.22 vdd 0.3 vdd_gap 0.19 res_gap 0.68 head 0.3 capm_via 0.3 capm_far 1.34
+        axis 0.15 poly_gap 0.22 vdd 0.3 vdd_gap 0.19 head 0.3 capm_via 0.3 capm_far 1.34
         tab 0.63 tab_via 0.5 column 0.29 column_gap 0.155 tap 0.5 tap_x 1.15 well 0.18 inverter 3.5
         compare 1.5 vdd_x 1.0 end 0.6 m2 0.28 m3 0.4 m4 0.4 ext 0.2 bar 0.32
-        contact 0.17 in_reach 1.0 pad 0.5 stack 0.28 landing 0.32 ring_gap 0.15
-        join 0.4 landing_gap 0.6 across 0.6 inverter_pitch 3.0 overhang 0.05 stripe_end 0.44 lone 2.0 ra_gap 4.7
+        contact 0.17 pad 0.5 stack 0.28 landing 0.32 ring_gap 0.15
+        join 0.4 landing_gap 0.6 across 0.6 inverter_pitch 3.0 stripe_end 0.44 lone 2.0 ra_gap 4.7
+        strip 0.29 strip_end 0.3 pair_gap 0.45 res_gap 0.65 mim_gap 1.2 wire 0.17 line_gap 0.3
+        gate_gap 1.35 load_gap 1.12 sense_gap 0.8 cap_gap 0.5 ring_space 0.3 vss_x 0.4 vcm_x 0.7 in_gap 0.6 crossing 0.3
     } {
         dict set rule chain_$name [um $value]
     }
 }
 
+# a pair device with its gate contacted at the top only, so that its source
+# stripe can run down to the axis
+proc layout::pair_transistor {cell model w l} {
+    variable cells
+    variable far
+    load $cell
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] [list \
+        w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 poverlap 0 doverlap 1 \
+        diffcov 100 polycov 100 viasrc 100 viadrn 100 viagate 100 min_allc 0 min_effl 0.26]]
+    snap internal
+    select top cell
+    set bbox [select bbox]
+    select clear
+    set diffusion [measure ndiff,ndc,nfet,nfetlvt -$far -$far $far $far]
+    set contacts [measure ndc -$far -$far $far $far]
+    set poly_contact [measure pc -$far -$far $far $far]
+    set pad [measure m1 -$far [expr {([lindex $contacts 3] + [lindex $poly_contact 1]) / 2}] $far $far]
+    set cut [um [dict get $sky130::ruleset contact_size]]
+    dict set cells $cell [dict create bbox $bbox \
+        source [expr {[lindex $contacts 0] + $cut / 2}] drain [expr {[lindex $contacts 2] - $cut / 2}] \
+        bottom [lindex $diffusion 1] top [lindex $diffusion 3] pad $pad]
+}
+
+# a kit resistor without a guard ring, whose heads carry less capacitance
+proc layout::bare_resistor {cell model w l} {
+    variable cells
+    variable far
+    load $cell
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] [list \
+        w $w l $l m 1 nx 1 guard 0]]
+    snap internal
+    select top cell
+    set bbox [select bbox]
+    select clear
+    lassign [measure xpc -$far -$far $far $far] x1 y1 x2 y2
+    set metal m1,mcon
+    dict set cells $cell [dict create bbox $bbox \
+        top [measure $metal $x1 1 $x2 $y2] \
+        bottom [measure $metal $x1 $y1 $x2 -1]]
+}
+
 proc layout::r {name} {
     variable rule
     return [dict get $rule chain_$name]
+}
+
+# a stored box of a cell placed upright at x, y in the signal half
+proc layout::upright {cell key x y} {
+    variable cells
+    lassign [dict get $cells $cell $key] x1 y1 x2 y2
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
 # a shape and its mirror image about the axis
@@ -1100,10 +1155,12 @@ proc layout::cap_box {cell} {
     return [measure mimcap,mimcc -$far -$far $far $far]
 }
 
-proc layout::chain {cell count stages input compare load coupling first_inverter second_inverter third_inverter trim average} {
+proc layout::chain {cell stages front compare load coupling first_inverter second_inverter third_inverter trim average} {
     variable cells
     variable rule
     chain_setup
+    set input [dict get $front input]
+    set sense [dict get $front sense]
     set capm [dict create]
     foreach name [concat [list $input $coupling] [lmap stage $stages {dict get $stage cc}]] {
         if {$name ne "" && ![dict exists $capm $name]} {dict set capm $name [cap_box $name]}
@@ -1115,186 +1172,220 @@ proc layout::chain {cell count stages input compare load coupling first_inverter
     set m2 [r m2]
     set m3 [r m3]
     set ext [r ext]
+    set grown [expr {[r landing] / 2 + [dict get $rule surround]}]
 
-    # heights, shared by every stage
-    set low 0
-    set high 0
-    set n_top 0
+    # heights of the comparison and the first inverter
+    set compare_cell [dict get $cells $compare]
+    set low [expr {-[dict get $compare_cell yb]}]
+    set n_top [dict get $compare_cell yt]
+    set high [dict get $compare_cell top_hi]
     set p_low 0
     set p_top 0
     set p_bottom 0
-    foreach stage $stages {
-        set n [dict get $cells [dict get $stage n]]
-        set p [dict get $cells [dict get $stage p]]
-        set low [expr {max($low, -[dict get $n yb])}]
-        set n_top [expr {max($n_top, [dict get $n yt])}]
-        set high [expr {max($high, [dict get $n top_hi])}]
-        set p_low [expr {max($p_low, -[dict get $p yb])}]
-        set p_bottom [expr {min($p_bottom, [dict get $p bottom_lo])}]
-        set p_top [expr {max($p_top, [dict get $p top_hi])}]
-    }
     foreach name [list $load [dict get $first_inverter p]] {
         set p [dict get $cells $name]
         set p_low [expr {max($p_low, -[dict get $p yb])}]
         set p_bottom [expr {min($p_bottom, [dict get $p bottom_lo])}]
         set p_top [expr {max($p_top, [dict get $p top_hi])}]
     }
-    set compare_cell [dict get $cells $compare]
-    set low [expr {max($low, -[dict get $compare_cell yb])}]
-    set high [expr {max($high, [dict get $compare_cell top_hi])}]
     set y_n [expr {$low + [r axis]}]
     set y_p [expr {$y_n + $n_top + [r poly_gap] + $p_low}]
+
+    # the first inverter's nfet stands under its pfet, clear of the trim resistor's ring on the axis
+    set n1 [dict get $cells [dict get $first_inverter n]]
+    set p1 [dict get $cells [dict get $first_inverter p]]
+    lassign [dict get $cells $trim bbox] _ _ trim_half
+    set y_p [expr {max($y_p, [r axis] + 2 * $trim_half + [r ring_space] - [dict get $n1 yb] + [dict get $n1 yt] \
+        + [r poly_gap] - [dict get $p1 yb])}]
     set y_gate [expr {($y_n + $high + $y_p + $p_bottom) / 2}]
-    set y_vdd [expr {$y_p + $p_top + [r vdd_gap]}]
+    set y_vdd [expr {$y_p + $p_top + [r vdd_gap] + [r vdd] / 2}]
+
+    # heights of the stages, each part standing on the axis gap; the supply
+    # line clears the loads and the MIMs, and the VCM line the gate resistors
+    set y_vcm 0
+    set levels {}
+    foreach stage $stages {
+        set n [dict get $cells [dict get $stage n]]
+        set y_pair [expr {[r pair_gap] - [dict get $n bottom]}]
+        set level [dict create pair $y_pair]
+        foreach key {rl rg} {
+            lassign [dict get $cells [dict get $stage $key] bbox] _ y1 _ y2
+            dict set level $key [expr {[r res_gap] - $y1}]
+        }
+        lassign [dict get $cells [dict get $stage rl] bbox] _ y1 _ y2
+        set y_vdd [expr {max($y_vdd, [dict get $level rl] + $y2 + [r vdd] / 2)}]
+        lassign [dict get $cells [dict get $stage rg] bbox] _ y1 _ y2
+        set y_vcm [expr {max($y_vcm, [dict get $level rg] + $y2 + [r vdd] / 2)}]
+        if {[dict get $stage cc] ne ""} {
+            lassign [dict get $cells [dict get $stage cc] bbox] _ y1 _ y2
+            dict set level cc [expr {[r mim_gap] - $y1}]
+            set y_vdd [expr {max($y_vdd, [r mim_gap] + $y2 - $y1 + [r line_gap] + [r vdd] / 2)}]
+        }
+        lappend levels $level
+    }
+    lassign [dict get $cells $sense bbox] _ y1 _ y2
+    set y_sense [expr {[r res_gap] - $y1}]
+    set y_vcm [expr {max($y_vcm, $y_sense + $y2 + [r vdd] / 2, $y_vdd + [r vdd] + [r line_gap])}]
+
+    # heights of the resistors and the MIM after the comparison
     set res_half 0
     set ring_half 0
-    foreach stage [concat $stages [list $first_inverter]] {
-        if {[dict get $stage rf] eq ""} continue
-        set rf [dict get $cells [dict get $stage rf]]
-        lassign [dict get $rf bbox] x1
+    foreach name [list [dict get $first_inverter rf] $average] {
+        if {$name eq ""} continue
+        set resistor [dict get $cells $name]
+        lassign [dict get $resistor bbox] x1
         set res_half [expr {max($res_half, -$x1)}]
-        lassign [lindex [dict get $rf sides] 0] x1
+        lassign [lindex [dict get $resistor sides] 0] x1
         set ring_half [expr {max($ring_half, -$x1)}]
     }
-    set y_vdd [expr {$y_vdd + [r vdd] / 2}]
     set y_res [expr {$y_vdd + [r vdd] / 2 + [r ring_gap] + $ring_half}]
-    set y_top [expr {$y_res + $res_half}]
-    foreach name [dict keys $capm] {
-        set y_top [expr {max($y_top, $y_res + [lindex [dict get $cells $name bbox] 3])}]
-    }
-    set y_top [expr {$y_top + [r end]}]
+    set y_top [expr {max($y_res + $res_half, $y_res + [lindex [dict get $cells $coupling bbox] 3])}]
+    set y_line [expr {$y_top + [r end] - [r vdd]}]
+    set y_top [expr {max($y_top, $y_vcm + [r vdd] / 2) + [r end]}]
 
-    # along the chain: the input MIM, then each stage from its gate head
-    lassign [dict get $capm $input] cx1
-    lassign [dict get $cells [dict get [lindex $stages 0] rf] bottom] _ _ _ head_low
-    set x_res [expr {-$cx1 + [r capm_far] + [r landing] / 2 + [r head] - $head_low + [r landing]}]
-    set previous ""
-    set centres {}
-    foreach stage $stages {
-        set rf [dict get $cells [dict get $stage rf]]
-        lassign [dict get $rf bbox] _ _ _ half_length
-        lassign [dict get $rf bottom] _ _ _ head_low
-        if {$previous ne ""} {
-            lassign $previous px ph pcap
-            set x_res [expr {max($px + $ph + [r res_gap] + $half_length, \
-                $pcap + [r capm_far] + [r landing] + [r head] - $head_low)}]
-        }
-        lassign [dict get $rf top] _ head_high
-        set gate_head [expr {$x_res + $head_low - [r head]}]
-        set out_head [expr {$x_res + $head_high + [r head]}]
-        set cap_x ""
-        set cap_right ""
-        if {[dict get $stage cc] ne ""} {
-            lassign [dict get $capm [dict get $stage cc]] cx1 _ cx2
-            set cap_x [expr {$out_head + [r stack] / 2 + [r capm_via] + $cx2}]
-            set cap_right [expr {$cap_x - $cx1}]
-        }
-        lappend centres [list $x_res $gate_head $out_head $cap_x]
-        set previous [list $x_res $half_length $cap_right]
-    }
-
-    # input MIMs, the replica's bottom plate on ground
+    # the left edge: the tap strip's ground, the VCM riser and the input MIMs,
+    # the replica's bottom plate on ground
+    set left 0
+    set x_vss [expr {$left + [r vss_x]}]
+    set x_vcm [expr {$x_vss + [r vcm_x]}]
     lassign [dict get $cells $input bbox] bx1 by1 bx2 by2
-    lassign [dict get $capm $input] cx1 cy1 cx2 cy2
-    lassign [dict get $cells $input top] tx1 _ tx2
-    set gate_head [lindex $centres 0 1]
-    set x_in [expr {$gate_head - [r landing] / 2 - [r capm_far] + $cx1 - [r head]}]
-    put XCIS $input $x_in $y_res h
-    put XCIR $input $x_in [expr {-$y_res}] h
-    set in_left [expr {$x_in - $bx2}]
-    set left [expr {$in_left - [r in_reach]}]
-    rect m3 $left [expr {$y_res - $m3 / 2}] [expr {$in_left + $ext}] [expr {$y_res + $m3 / 2}]
-    twin m4 [expr {$x_in - $tx1 - [r m4]}] [expr {$y_res - [r m4] / 2}] $gate_head [expr {$y_res + [r m4] / 2}]
+    lassign [dict get $capm $input] cx1
+    set x_in [expr {$x_vcm + $m2 / 2 + [r in_gap] + $bx2}]
+    set y_input [expr {[r mim_gap] - $by1}]
+    put XCIS $input $x_in $y_input h
+    put XCIR $input $x_in [expr {-$y_input}] h
+    rect m3 $left [expr {$y_input - $m3 / 2}] [expr {$x_in - $bx2 + $ext}] [expr {$y_input + $m3 / 2}]
     set exits {}
-    set ground_y [expr {-$y_res + $by1}]
-    rect m3 [expr {$x_in - $m3 / 2}] [expr {-$y_top}] [expr {$x_in + $m3 / 2}] [expr {$ground_y + $ext}]
+    rect m3 [expr {$x_in - $m3 / 2}] [expr {-$y_top}] [expr {$x_in + $m3 / 2}] [expr {-$y_input + $by1 + $ext}]
     lappend exits [list VSS $x_in 2]
 
     # stages
-    set k 0
+    set plate [list $x_in $y_input $input]
+    set cap_right [expr {$x_in - $cx1}]
     set vdd_left ""
-    foreach stage $stages centre $centres {
+    set k 0
+    foreach stage $stages level $levels {
         incr k
-        lassign $centre x_res gate_head out_head cap_x
         set n [dict get $cells [dict get $stage n]]
-        set p [dict get $cells [dict get $stage p]]
-        set x [expr {$x_res + [r inverter]}]
+        set y_pair [dict get $level pair]
+        set y_load [dict get $level rl]
+        set y_bias [dict get $level rg]
+        set x_g [expr {$cap_right + [r capm_far] + $grown}]
+        set x_n [expr {$x_g + [r gate_gap]}]
+        set x_source [expr {$x_n + [dict get $n source]}]
+        set x_drain [expr {$x_n + [dict get $n drain]}]
+        set x_l [expr {$x_drain + [r load_gap]}]
+        set resistors [list [list XRL $x_l $y_load [dict get $stage rl]] [list XRG $x_g $y_bias [dict get $stage rg]]]
+        if {$k == 1} {
+            lappend resistors [list XRM [expr {$x_l + [r sense_gap]}] $y_sense $sense]
+        }
         foreach side {S R} sign {1 -1} orientation {0 v} {
-            put XN$k$side [dict get $stage n] $x [expr {$sign * $y_n}] $orientation
-            put XP$k$side [dict get $stage p] $x [expr {$sign * $y_p}] $orientation
-            put XRF$k$side [dict get $stage rf] $x_res [expr {$sign * $y_res}] 90
-            if {$cap_x ne ""} {
-                put XCC$k$side [dict get $stage cc] $cap_x [expr {$sign * $y_res}] h
+            put XN$k$side [dict get $stage n] $x_n [expr {$sign * $y_pair}] $orientation
+            foreach entry $resistors {
+                lassign $entry prefix x y resistor
+                set name [expr {$prefix eq "XRM" ? "$prefix$side" : "$prefix$k$side"}]
+                put $name $resistor $x [expr {$sign * $y}] $orientation
             }
         }
+        set last [lindex [lsort -integer -index 1 $resistors] end]
+        lassign [dict get $cells [lindex $last 3] bbox] _ _ last_x2
+        set last_edge [expr {[lindex $last 1] + $last_x2}]
 
-        # the unused gate pads of each device, widened to the least metal1 area
-        pad_fill [expr {$x + ([dict get $n pad_xl] + [dict get $n pad_xr]) / 2}] [expr {$y_n + [dict get $n bottom_lo]}] \
-            [expr {$y_n + [dict get $n bottom_hi]}]
-        pad_fill [expr {$x + ([dict get $p pad_xl] + [dict get $p pad_xr]) / 2}] [expr {$y_p + [dict get $p top_lo]}] \
-            [expr {$y_p + [dict get $p top_hi]}]
+        # the previous top plate across to the gate head on metal4, down a stack to the head and the gate pad
+        lassign $plate plate_x plate_y plate_cell
+        lassign [dict get $cells $plate_cell top] tx1 ty1
+        lassign [upright [dict get $stage rg] bottom $x_g $y_bias] hx1 hy1 hx2 hy2
+        set y_stack [expr {max(($hy1 + $hy2) / 2, $plate_y + $ty1 + [r m4] / 2)}]
+        twin m4 [expr {$plate_x - $tx1 - [r m4]}] [expr {$y_stack - [r m4] / 2}] $x_g [expr {$y_stack + [r m4] / 2}]
+        twin_stack $x_g $y_stack [r landing] 1 4
+        lassign [dict get $n pad] px1 py1 px2 py2
+        set pad_lo [expr {$y_pair + $py1}]
+        set pad_hi [expr {$y_pair + $py2}]
+        twin m1 $hx1 [expr {min($y_stack, $pad_lo, $hy2 - [r wire])}] $hx2 [expr {max($y_stack, $pad_hi)}]
+        twin m1 $hx1 $pad_lo [expr {$x_n + $px2}] $pad_hi
 
-        # gate column and its tab, drain column
-        set pad_left [expr {min([dict get $n pad_xl], [dict get $p pad_xl])}]
-        set pad_right [expr {max([dict get $n pad_xr], [dict get $p pad_xr])}]
-        twin m1 [expr {$x + $pad_left}] [expr {$y_n + [dict get $n top_lo]}] [expr {$x + $pad_right}] \
-            [expr {$y_p + [dict get $p bottom_hi]}]
-        twin m1 [expr {$x - [r tab]}] [expr {$y_gate - [r bar] / 2}] [expr {$x + $pad_right}] [expr {$y_gate + [r bar] / 2}]
-        set gate_via [expr {$x - [r tab_via]}]
-        twin_via1 $gate_via $y_gate
-        set column [expr {$x + $pad_right + [r column_gap]}]
-        set n_drain [expr {$x + [lindex [dict get $n stripes] 1]}]
-        set p_drain [expr {$x + [lindex [dict get $p stripes] 1]}]
-        if {$column >= $n_drain + $via1 / 2 - 4 || $column >= $p_drain + $via1 / 2 - 4} {
-            error "the drain column of stage $k misses the drain stripes"
+        # sources across the axis, and the tail node down to the bottom edge
+        # The tail's metal2 rises as far past the signal half's gate wire as
+        # it falls past the replica's, so that both gates see one crossing.
+        twin m1 [expr {$x_source - $via1 / 2}] 0 [expr {$x_source + $via1 / 2}] $y_pair
+        square via1 $x_source 0 $via1
+        rect m2 [expr {$x_source - $m2 / 2}] [expr {-$y_top}] [expr {$x_source + $m2 / 2}] [expr {$pad_hi + [r crossing]}]
+        lappend exits [list T$k $x_source 0]
+
+        # the load and gate resistors' far heads up to their lines
+        foreach entry $resistors {
+            lassign $entry prefix x y resistor
+            lassign [upright $resistor top $x $y] x1 _ x2 y2
+            twin m1 $x1 $y2 $x2 [expr {$prefix eq "XRL" ? $y_vdd : $y_vcm}]
         }
-        twin m1 $column [expr {$y_n + [dict get $n yt] / 2}] [expr {$column + [r column]}] $y_p
-        set drain_via [expr {$column + [r column] / 2}]
-        twin_via1 $drain_via $y_gate
-
-        # tail node across the axis and down to the rows below
-        set source [expr {$x + [lindex [dict get $n stripes] 0]}]
-        twin_via1 $source $y_n
-        rect m2 [expr {$source - $m2 / 2}] [expr {-$y_n - $ext}] [expr {$source + $m2 / 2}] [expr {$y_n + $ext}]
-        square via2 $source 0 $via2
-        rect m3 [expr {$source - $m3 / 2}] [expr {-$y_top}] [expr {$source + $m3 / 2}] [expr {$m3 / 2}]
-        lappend exits [list T$k $source 2]
-
-        # supply tap in the pfet's well
-        set tap [expr {$x - [r tap_x]}]
-        set half [expr {[r tap] / 2}]
-        foreach layer {nsd li m1} {
-            twin $layer [expr {$tap - $half}] [expr {$y_p - $half}] [expr {$tap + $half}] [expr {$y_p + $half}]
+        if {$vdd_left eq ""} {
+            lassign [upright [dict get $stage rl] top $x_l $y_load] vdd_left
         }
-        foreach layer {nsc mcon} {
-            set c [expr {[r contact] / 2}]
-            twin $layer [expr {$tap - $c}] [expr {$y_p - $c}] [expr {$tap + $c}] [expr {$y_p + $c}]
-        }
-        twin nwell [expr {$tap - $half - [r well]}] [expr {$y_p + [dict get $p yb]}] $x [expr {$y_p + [dict get $p yt]}]
-        set p_source [expr {$x + [lindex [dict get $p stripes] 0]}]
-        twin m1 $tap [expr {$y_p - [r bar] / 2}] [expr {$p_source + $via1 / 2 - 6}] [expr {$y_p + [r bar] / 2}]
-        twin m1 [expr {$tap - $half}] $y_p [expr {$tap + $half}] $y_vdd
-        if {$vdd_left eq ""} {set vdd_left [expr {$tap - $half}]}
 
-        # gate from its head, output to its head
-        wire m2 $gate_head $y_res $gate_head $y_gate $m2
-        wire m2 $gate_head $y_gate [expr {$gate_via + $via1 / 2 + 6}] $y_gate $m2
-        twin_stack $gate_head $y_res [r landing] 1 4
-        wire m2 [expr {$drain_via - $via1 / 2 - 6}] $y_gate $out_head $y_gate $m2
-        wire m2 $out_head $y_gate $out_head $y_res $m2
-        if {$cap_x ne ""} {
-            twin_stack $out_head $y_res [r stack] 1 3
-            lassign [dict get $cells [dict get $stage cc] top] tx1
-            set next_head [lindex $centres $k 1]
-            twin m4 [expr {$cap_x - $tx1 - [r m4]}] [expr {$y_res - [r m4] / 2}] $next_head [expr {$y_res + [r m4] / 2}]
+        # drain bar through the load's head to the next MIM's bottom plate, or to the comparison
+        set half [expr {[r wire] / 2}]
+        lassign [upright [dict get $stage rl] bottom $x_l $y_load] _ head_lo _ head_hi
+        set lo [expr {max($y_pair + [dict get $n bottom], $head_lo) + $half}]
+        set hi [expr {min($y_pair + [dict get $n top], $head_hi) - $half}]
+        if {$lo > $hi} {
+            error "the drain of stage $k misses the head of its load"
+        }
+        set y_drain [expr {($lo + $hi) / 2}]
+        if {[dict get $stage cc] ne ""} {
+            set cc [dict get $stage cc]
+            lassign [dict get $cells $cc bbox] _ _ cbx2
+            lassign [dict get $capm $cc] ccx1 _ ccx2
+            lassign [dict get $cells $cc pad] padx1
+            set x_cap [expr {$last_edge + [r cap_gap] + $cbx2}]
+            set y_cap [dict get $level cc]
+            put XCC${k}S $cc $x_cap $y_cap h
+            put XCC${k}R $cc $x_cap [expr {-$y_cap}] h
+            set site [expr {$x_cap - ($ccx2 + $padx1) / 2}]
+            lassign [dict get $cells $cc bbox] _ cby1
+            set y_site [expr {max($y_drain, $y_cap + $cby1 + [r stack] / 2 + [dict get $rule surround])}]
+            twin m1 [expr {$x_drain - $via1 / 2}] [expr {$y_drain - $half}] $site [expr {$y_drain + $half}]
+            set pad [expr {[r stack] / 2 + [dict get $rule surround]}]
+            twin m1 [expr {$site - $pad}] $y_drain [expr {$site + $pad}] $y_site
+            twin_stack $site $y_site [r stack] 1 3
+            set plate [list $x_cap $y_cap $cc]
+            set cap_right [expr {$x_cap - $ccx1}]
         } else {
-            twin_stack $out_head $y_res [r stack] 1 2
-            set last_head $out_head
+            set last_head [expr {$last_edge + [r across]}]
+            twin m1 [expr {$x_drain - $via1 / 2}] [expr {$y_drain - $half}] $last_head [expr {$y_drain + $half}]
+            twin_via1 $last_head $y_drain
+            wire m2 $last_head [expr {$y_drain - $ext / 2}] $last_head $y_gate $m2
+            set strip_right [expr {$x_drain + [r strip_end]}]
         }
     }
 
+    # substrate tap along the axis, on ground through the column at the left edge
+    set strip_half [expr {[r strip] / 2}]
+    set cut_half [expr {[r contact] / 2}]
+    foreach layer {psd li} {
+        rect $layer [expr {$x_vss - $strip_half}] -$strip_half $strip_right $strip_half
+    }
+    rect psc [expr {$x_vss + [r strip_end]}] -$cut_half [expr {$strip_right - [r strip_end]}] $cut_half
+    rect mcon [expr {$x_vss - $cut_half}] -$cut_half [expr {$x_vss + $cut_half}] $cut_half
+    rect m1 [expr {$x_vss - $strip_half}] [expr {-$y_top}] [expr {$x_vss + $strip_half}] $strip_half
+    lappend exits [list VSS $x_vss 1]
+
+    # VCM lines over the gate resistors, joined by the riser at the left edge
+    set vcm_right [expr {$x_g + $via1 / 2}]
+    twin m1 [expr {$x_vcm - $via1 / 2}] [expr {$y_vcm - [r vdd] / 2}] $vcm_right [expr {$y_vcm + [r vdd] / 2}]
+    twin_via1 $x_vcm $y_vcm
+    rect m2 [expr {$x_vcm - $m2 / 2}] [expr {-$y_top}] [expr {$x_vcm + $m2 / 2}] [expr {$y_vcm + [r bar] / 2}]
+    lappend exits [list VCM $x_vcm 0]
+
     # comparison pair with its loads above and below, and its tail node down to the rows below
-    set x [expr {$last_head + [r compare] + [r tab_via]}]
+    # The trim resistor under the comparison's MIM reaches back past the pair,
+    # so the pair moves right as far as its ring must clear the last stage.
+    set right_pad [expr {max([dict get $cells $compare pad_xr], [dict get $cells $load pad_xr])}]
+    lassign [dict get $capm $coupling] cx1 _ cx2
+    lassign [dict get $cells $trim top] _ trim_high
+    lassign [dict get $cells $trim bbox] _ trim_low
+    set reach [expr {$right_pad + [r column_gap] + [r column] + [r join] + $m2 + [r landing_gap] + [r stack] / 2 \
+        + [r capm_via] + $cx2 - $cx1 + [r capm_far] + [r landing] - $trim_high - [r head] + $trim_low}]
+    set x [expr {max($last_head + [r compare] + [r tab_via], $last_head + [r ring_space] - $reach)}]
     put XCS $compare $x $y_n 0
     put XCR $compare $x [expr {-$y_n}] v
     put XPC $load $x $y_p 0
@@ -1413,7 +1504,6 @@ proc layout::chain {cell count stages input compare load coupling first_inverter
     lappend exits [list VSS $source 2]
 
     # the second and third inverters in the replica half, with their own supply line at the bottom edge
-    set y_line [expr {$y_top - [r vdd]}]
     set previous_via $out_via
     set previous_y $y_in
     set previous_sign 1
@@ -1516,7 +1606,7 @@ proc layout::chain {cell count stages input compare load coupling first_inverter
         lappend result [list $net $ex [expr {-$y_top}]]
     }
     dict set cells $cell [dict create bbox [list $left [expr {-$y_top}] $right $y_top] exits $result \
-        in [list $left $y_res] out [list $right $y_out] vdd [list $x_vdd $y_top]]
+        in [list $left $y_input] out [list $right $y_out] vdd [list $x_vdd $y_top]]
 }
 """
 
@@ -1561,7 +1651,7 @@ def stage_count(path, elements):
         count += 1
     if count not in STAGE_COUNTS:
         raise AndrosError(f"{path}: the chain has {count} stages, but the drawing handles "
-                          f"{' or '.join(map(str, STAGE_COUNTS))}")
+                          f"{STAGE_COUNTS[0]} to {STAGE_COUNTS[-1]}")
     return count
 
 
@@ -1583,6 +1673,15 @@ def _check(path, ports, elements, expected):
         raise AndrosError(f"{path}: the ports are {' '.join(ports)}, but the drawing needs {' '.join(PORTS)}")
 
 
+def bare_names(count):
+    """Chain elements drawn in cells of their own: pair devices with no bottom gate contact, and
+    resistors with no guard ring, which keep the capacitance of the stages' nets low."""
+    names = {"RMS", "RMR"}
+    for stage in range(1, count + 1):
+        names |= {f"{prefix}{stage}{side}" for prefix in ("N", "RL", "RG") for side in "SR"}
+    return names
+
+
 def squarer_tcl(spice_path, gds_path, top="squarer"):
     """Return a Magic Tcl script that draws the squarer and writes its GDS."""
     ports, elements = library.read_subcircuit(spice_path, top)
@@ -1595,19 +1694,29 @@ def squarer_tcl(spice_path, gds_path, top="squarer"):
     items = []
     cells = {}
     in_chain = set(chain_names(count)) & set(expected)
+    bare = bare_names(count)
     for name, (model, nodes) in expected.items():
         element = elements[name]
         kind = KINDS[model]
         if kind in ("n", "p"):
             width, length, fingers = _transistor_size(spice_path, name, element)
             short = model[len("sky130_fd_pr__"):]
-            cell = f"{top}_{short}_w{library.size_name(width)}_l{library.size_name(length)}_nf{fingers}"
-            command = f"layout::transistor {cell} {model} {kind} {width:.3f} {length:.3f} {fingers}"
+            size = f"w{library.size_name(width)}_l{library.size_name(length)}"
+            if name in bare:
+                cell = f"{top}_{short}_{size}_pair"
+                command = f"layout::pair_transistor {cell} {model} {width:.3f} {length:.3f}"
+            else:
+                cell = f"{top}_{short}_{size}_nf{fingers}"
+                command = f"layout::transistor {cell} {model} {kind} {width:.3f} {length:.3f} {fingers}"
             nets = f"d {nodes[0]} g {nodes[1]} s {nodes[2]}"
         elif kind == "res":
             length = _resistor_length(spice_path, name, element)
-            cell = f"{top}_res_l{library.size_name(length)}"
-            command = f"layout::resistor {cell} {model} {XHIGH_WIDTH:.3f} {length:.3f}"
+            if name in bare:
+                cell = f"{top}_res_l{library.size_name(length)}_bare"
+                command = f"layout::bare_resistor {cell} {model} {XHIGH_WIDTH:.3f} {length:.3f}"
+            else:
+                cell = f"{top}_res_l{library.size_name(length)}"
+                command = f"layout::resistor {cell} {model} {XHIGH_WIDTH:.3f} {length:.3f}"
             nets = f"a {nodes[0]} b {nodes[1]}"
         else:
             width, length = library.mim_size(spice_path, name, element)
@@ -1631,12 +1740,13 @@ def squarer_tcl(spice_path, gds_path, top="squarer"):
     stages = []
     for stage in range(1, count + 1):
         coupling = cells[f"CC{stage}S"] if stage < count else ""
-        stages.append(f"{{n {cells[f'N{stage}S']} p {cells[f'P{stage}S']} rf {cells[f'RF{stage}S']} "
+        stages.append(f"{{n {cells[f'N{stage}S']} rl {cells[f'RL{stage}S']} rg {cells[f'RG{stage}S']} "
                       f"cc {{{coupling}}}}}")
     chain = f"{top}_{CHAIN}"
+    front = f"{{input {cells['CIS']} sense {cells['RMS']}}}"
     inverters = [f"{{n {cells['I1N']} p {cells['I1P']} rf {{{cells.get('RS', '')}}}}}",
                  f"{{n {cells['I2N']} p {cells['I2P']}}}", f"{{n {cells['I3N']} p {cells['I3P']}}}"]
-    body.append(f"layout::chain {chain} {count} {{{' '.join(stages)}}} {cells['CIS']} {cells['CS']} {cells['PC']} "
+    body.append(f"layout::chain {chain} {{{' '.join(stages)}}} {front} {cells['CS']} {cells['PC']} "
                 f"{cells['CT']} {' '.join(inverters)} {cells['RB']} {cells['RA']}")
     body += items
     body.append(f"layout::item XCHAIN {chain} block {{}}")
