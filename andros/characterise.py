@@ -102,6 +102,22 @@ def deck(job):
     return templates().get_template("characterise.sp.j2").render(job)
 
 
+def submission_order(jobs):
+    """Indices of the jobs, those with the most transients on the most devices first, so that the pool does not end
+    on one long job."""
+    devices = {}
+    for job in jobs:
+        if job["netlist"] not in devices:
+            lines = Path(job["netlist"]).read_text().splitlines()
+            devices[job["netlist"]] = sum(1 for line in lines if line[:1] in ("X", "x", "M", "m"))
+
+    def work(index):
+        job = jobs[index]
+        return (1 + sum(len(point["runs"]) for point in job["points"])) * devices[job["netlist"]]
+
+    return sorted(range(len(jobs)), key=lambda index: -work(index))
+
+
 def _idd(log, folder, index):
     key = f"idd_ma_{index}"
     for line in log.splitlines():
@@ -239,7 +255,8 @@ def run(args):
     jobs = plan(design, tables, args.extracted)
     folders = [Path(args.runs) / job["name"] for job in jobs]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(simulate, jobs, folders))
+        futures = {index: pool.submit(simulate, jobs[index], folders[index]) for index in submission_order(jobs)}
+        results = [futures[index].result() for index in range(len(jobs))]
     by_cell = {}
     for job, rows in zip(jobs, results):
         by_cell.setdefault(job["cell"], []).extend(rows)

@@ -114,3 +114,15 @@ def test_run_without_its_supply_current_fails(tmp_path):
     (tmp_path / "run.log").write_text("idd_ma_0 = nan\n")
     with pytest.raises(CharacterisationError, match="idd_ma_0 is nan"):
         characterise.measure(job, tmp_path)
+
+
+def test_longest_jobs_are_submitted_first(tmp_path):
+    small, large = tmp_path / "small.spice", tmp_path / "large.spice"
+    small.write_text(".subckt small a b\nX0 a b a b nfet\n.ends\n")
+    large.write_text(".subckt large a b\nX0 a b a b nfet\nX1 a b a b nfet\nCw0 a b 1e-15\n.ends\n")
+
+    def job(netlist, runs):
+        return {"netlist": netlist, "points": [{"runs": [{}] * runs}]}
+
+    jobs = [job(small, 0), job(small, 21), job(large, 0), job(large, 21), job(small, 21)]
+    assert characterise.submission_order(jobs) == [3, 1, 4, 2, 0]

@@ -292,3 +292,38 @@ def test_measured_lines_stand_at_their_own_worst_corner():
 def test_measured_lines_refused(measured, words):
     with pytest.raises(StudyError, match=words):
         study.budget({"tt": 2.0, "ss": 3.0, "ff": 1.5}, measured)
+
+
+def _sized(id_tail, id_out):
+    corners = {corner: {"prediction": {"op": {"devices": {"MT": {"id": id_tail}, "MPP": {"id": id_out}}}}}
+               for corner in ("tt", "ss", "ff")}
+    return {name: {"target": {"l_target": inductance}, "result": {"corners": corners}}
+            for name, inductance in (("ngd", 20e-9), ("tee", 30e-9))}
+
+
+def test_level_prediction_counts_every_instance():
+    prediction = study.level_prediction(_sized(0.4e-3, 0.1e-3))
+    # two NGD cells and one tee cell at 0.5 mA each
+    assert prediction["current_ma"] == pytest.approx({"tt": 1.5, "ss": 1.5, "ff": 1.5})
+    assert prediction["l_target"] == {"ngd": 20e-9, "tee": 30e-9}
+
+
+def test_screen_keeps_the_order_of_its_levels_and_their_refusals():
+    predictions = {300.0: study.level_prediction(_sized(0.4e-3, 0.1e-3)), 600.0: {"problem": "Re Z below zero"}}
+    rows = study.screen({"f0": F0, "f_high": 1.95e9}, {"ngd": 60e-15, "tee": 60e-15}, predictions)
+    assert [row["r0"] for row in rows] == [300.0, 600.0]
+    assert rows[1] == {"r0": 600.0, "problem": "Re Z below zero"}
+    # the tee's 30 nH is the lower resonance: its core inductance against the 60 fF across the port
+    core = 30e-9 / (1 + (2 * math.pi * F0) ** 2 * 30e-9 * 60e-15)
+    assert rows[0]["f_sr_ghz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(core * 60e-15)) / 1e9)
+    assert rows[0]["resonance_ok"]
+
+
+def test_size_level_returns_the_refusal(monkeypatch):
+    from andros import AndrosError
+
+    def refuse(design, tables):
+        raise AndrosError(f"R0 {design['r0']:g} cannot be sized")
+
+    monkeypatch.setattr(study.sizing, "size_roles", refuse)
+    assert study.size_level({"r0": 400.0}, {}, 600.0) == {"problem": "R0 600 cannot be sized"}
