@@ -1,9 +1,9 @@
 Buffers and detector
 ====================
 
-Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 08bc912 (2026-12-21), unless another run is named. The run of ``.ci/run`` on a clean clone of commit 32a3b0f printed the same bench figures and ran the noise bench itself.
+Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 89d9b96 (2026-12-21), unless another run is named.
 
-The buffer meets its rows at ff only. At tt it squares the arm's own amplitude but skips edges at half of it, and at ss it does not give a clock at all, because the chain's gain at 1.9 GHz after extraction is too low at 100 C and 1.45 V. Every row of both cells that misses stands in ``signoff/pending`` with its figures.
+The buffer squares half to twice the arm's amplitude at tt, ss and ff after extraction. Its duty is within 0.27 % of 50 at tt and 0.32 % at ff, but its loop settles too slowly at ss, and no row of the buffer is met yet: the duty, the delay change, the ripple and the current all miss. The detector decides at tt and ff but its squarers' skew of about -2 degrees is not folded into the threshold, and at ss DL's squarer skips edges. Every row of both cells that misses stands in ``signoff/pending`` with its figures.
 
 Squarer
 -------
@@ -81,7 +81,7 @@ The layout gives each stage one column: the gate resistor's head under the previ
 Buffer
 ------
 
-``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 200 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each two 10 by 10 um nfet gate capacitors under a 19.85 um MIM. Two large gates in place of eight 5 by 5 um fingers give the same capacitance with 40 devices in the extracted buffer rather than 160, which shortens every bench of the buffer. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 143.7 by 242.1 um (34,785 um2), the tiles 4 by 5 above the squarer.
+``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 100 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each two 10 by 10 um nfet gate capacitors under a 19.85 um MIM. Two large gates in place of eight 5 by 5 um fingers give the same capacitance with 40 devices in the extracted buffer rather than 160, which shortens every bench of the buffer. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 143.7 by 235.0 um (33,770 um2), the tiles 4 by 5 above the squarer.
 
 Detector
 --------
@@ -119,7 +119,7 @@ Benches
 Figures
 -------
 
-The figures come from the run of ``.ci/run`` on a clean clone of commit 08bc912.
+The figures come from the run of ``.ci/run`` on a clean clone of commit 89d9b96.
 
 .. list-table:: Buffer at each corner
    :header-rows: 1
@@ -130,25 +130,31 @@ The figures come from the run of ``.ci/run`` on a clean clone of commit 08bc912.
      - ss
      - ff
    * - duty, least to greatest over f_low to f_high and half to twice the amplitude, %
-     - output skips edges at half the amplitude
-     - no clock
-     - 51.05 to 51.31
+     - 49.73 to 50.27
+     - 47.14 to 53.74
+     - 49.95 to 50.32
    * - delay change from 1 dB less to 1 dB more, deg
-     -
-     -
-     - -3.50
+     - 0.83
+     - 6.62
+     - 0.82
    * - delay at f0, arm's amplitude, deg
-     -
-     -
-     - 54.8
+     - 186.4
+     - 285.7
+     - 77.4
    * - two buffers' current, mA
-     -
-     -
-     - 1.07
+     - 1.76
+     - 1.59
+     - 1.90
+   * - largest spacing change under ripple, deg
+     - 3.05
+     - 37.97
+     - 1.99
    * - input at f0: conductance, uS, and capacitance, fF
-     - 37.4, 14.1
-     - 28.2, 14.1
-     - 42.6, 15.1
+     - 23.6, 10.2
+     - 16.5, 9.1
+     - -84.0, 8.3
+
+At ss the loop has not settled when the first segments are measured (``settle_pct`` 4.0 %), and the ripple bench's spacings before the ripple are 80.8 to 98.9 degrees, so the ss figures show an unsettled loop rather than the ripple. In the ripple bench the rise-to-fall spacings move and the rise-to-rise ones stay within 0.25 degree, so the ripple moves the buffers' thresholds rather than their delays. The input's conductance at ff is negative at the AC operating point with every stage on; it is positive with EN low (the detector's A input, below), and no oscillation showed in any transient.
 
 .. list-table:: Detector at each corner
    :header-rows: 1
@@ -159,37 +165,37 @@ The figures come from the run of ``.ci/run`` on a clean clone of commit 08bc912.
      - ss
      - ff
    * - XOR phase less the applied lead, worst, deg
-     - -1.21
-     - squarers skip edges
-     - -0.31
+     - -1.89
+     - DL's squarer skips edges
+     - -1.27
    * - skew of DL's squarer against DA's, deg
-     - -1.22
+     - -1.96
      -
-     - -0.37
+     - -1.31
    * - decisions on either side of the threshold
      - both below
      -
-     - right
+     - both below
    * - current with CAL high, mA
-     - 0.84
+     - 1.67
      -
-     - 0.97
+     - 1.79
    * - current with CAL low, mA
-     - 0.166
-     - 0.128
-     - 0.198
+     - 0.149
+     - 0.133
+     - 0.173
    * - A's admittance at f0, CAL high then low: uS, fF
-     - 38.0, 14.9; 40.3, 14.2
-     - 29.6, 14.6; 31.9, 14.4
-     - 16.8, 14.9; 49.9, 14.0
+     - 36.6, 14.5; 13.5, 10.3
+     - 19.7, 10.0; 12.7, 10.4
+     - -143, 5.4; 14.3, 10.3
    * - L's admittance at f0, CAL high then low: uS, fF
-     - 26.2, 31.7; 27.7, 31.3
-     - 21.4, 34.5; 22.7, 34.4
-     - 15.2, 28.9; 33.3, 28.5
+     - 26.5, 31.8; 13.9, 29.3
+     - 17.0, 32.1; 12.8, 32.3
+     - -75.5, 23.3; 15.2, 26.6
 
-The buffer's input is 37.4, 28.2 and 42.6 uS in parallel with 14.1, 14.1 and 15.1 fF at f0 at tt, ss and ff. With CAL low the branch sees 0.2 to 0.9 fF less and up to 33 uS more at A. About 31 fF at L1 moves the first NGD inductor by omega^2 L C, about 22 % at 39.5 nH, which is far past the 1 % that the lin rows allow. The gyrators are not characterised again with this load yet, and the shifter does not absorb it. Nor does the study take the buffer's input into the arms yet: about 14 fF on both arms would raise the arms' phase at f0 by about 0.7 degree, past the arms_phase_f0 row, so the reference arm's leg width must be chosen again with it.
+The buffer's input is 23.6, 16.5 and -84.0 uS in parallel with 10.2, 9.1 and 8.3 fF at f0 at tt, ss and ff, against 14 fF and about 37 uS before. The arms still see no load capacitance in the study (``doc/sizing.rst``). With CAL low the detector's squarers keep their first stages on, so the branch sees the CAL-low admittance in operation; with CAL high A's capacitance is 4 fF higher at tt. About 30 fF at L1 moves the first NGD inductor by about 20 %, far past the 1 % that the lin rows allow, and the gyrators are not characterised again with this load. The squarers' skew of about -2 degrees is measured but not folded into the threshold: it differs by 0.65 degree between tt and ff, has no figure at ss, and the design file holds one value for all corners.
 
-The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 50 ps rms at Q and 55 ps at I, against 6.5 ps from a 200 ohm source alone over the chain's own noise bandwidth of 82 GHz, and at ff 21 ps against 3.2 ps (``signoff sim`` of the noise bench on the build of the run at commit 08bc912, and the same in the run of ``.ci/run`` at 32a3b0f). The chain's gain peaks well below f0, so its flicker and low-frequency noise dominate the integral, and at ss, where the chain has almost no gain at f0, the figure has no meaning.
+The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 43.6 ps rms at Q and 39.0 ps at I, against 9.3 and 9.5 ps from a 200 ohm source alone over the chain's own noise bandwidth of 169 GHz, and at ff 19.9 and 18.0 ps against 3.7 ps. The chain's noise bandwidth is set by its gain against frequency, which at this level is not limited near f0, so the chain's own noise over the whole band dominates; at ss the figure (139 ps) comes from a gain that the AC operating point does not share with the running buffer.
 
 Design choices and attempts
 ---------------------------
@@ -233,6 +239,6 @@ The loop was tried in five more forms on the extracted chain, with a transient t
 * the self-biased first inverter shifted through a resistor from the loop, the earlier cell's form, settled 40 mV from half the rail at ss, because the resistor's current makes the loop proportional;
 * the first inverter biased by the loop alone, the form of this cell, leaves no static error, and its OTA's tail of W 1, L 1 settles tt and ff in about 60 ns. At ss the duty moves about 0.35 % a millivolt of VCTL, four to eight times more than at tt and ff, because the first inverter's output does not reach the rails there, and the loop rings.
 
-Each buffer draws about 0.85 mA, twice the line that the study left it, and its own 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that leaves VDDB at about 1.35 V, where the buffer does not square half the arm's amplitude.
+Each buffer draws about 0.85 mA, twice the line that the study left it, and a 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that left VDDB at about 1.35 V, where the extracted buffer did not square half the arm's amplitude (``signoff sim`` of the sweep on this build with the 200 ohm section). The section is therefore 100 ohm, which drops about the plan's 85 mV. With the same twenty tiles its time constant halves to about 5 ns, about 10 dB at 100 MHz rather than 16. In the ripple bench the two sections gave 3.52 and 3.05 degrees at tt and 1.75 and 1.99 degrees at ff, and only the 100 ohm section gave a figure at ss (``signoff sim`` runs of this build, not committed), so the smaller drop mattered more than the lost attenuation, whose effect is hidden under the buffer's own sensitivity.
 
-The two buffers and the detector take 102,346 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer is 13,021 um2, the buffer's twenty tiles 10,525 um2.
+The two buffers and the detector take 100,316 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer is 13,021 um2, the buffer's twenty tiles 10,525 um2.

@@ -92,7 +92,7 @@ Later findings
      - A self-biased inverter buffer fed two exact quadrature sines gave 87.7/92.3 degrees at tt and 84.7/95.3 at ff, so phase_f0 fails with a perfect shifter.
      - high
      - A duty-cycle correction loop in each buffer and the phase at the midpoint of each output's own swing.
-     - The buffer bench measures the duty at the midpoint of the output's own swing over half to twice the arm's amplitude at f_low, f0 and f_high. It gives 51.05 to 51.31 % at ff, and no figure at tt and ss, where the output skips edges (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 08bc912). The row ``sibuf_duty`` is missed and pending.
+     - The buffer bench measures the duty at the midpoint of the output's own swing over half to twice the arm's amplitude at f_low, f0 and f_high. It gives 49.73 to 50.27 % at tt, 47.14 to 53.74 % at ss and 49.95 to 50.32 % at ff (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 89d9b96). The row ``sibuf_duty`` is missed and pending.
    * - D14
      - The single output device makes second harmonic at 1.5 times its peak current, and strong inversion alone would not fit the current line.
      - high
@@ -112,7 +112,7 @@ Later findings
      - Ripple moves the four-edge phase through the buffers' self-bias, and the filter alone would fill the area.
      - medium
      - The buffers' correction loop tracks the rail, and the filter is sized from the buffers' measured ripple sensitivity.
-     - The ripple bench of two buffers behind the plan's filter gives no figure at tt, ss and ff in the run of ``.ci/run`` on a clean clone of commit 08bc912, because an output skips edges. An earlier version of the cell, with its loop's OTA at 0.5 uA, gave 0.59 degree at ff and 32 degrees at tt in a ``signoff sim`` run of commit 957ece2 (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
+     - The ripple bench of two buffers behind the plan's filter gives 3.05 degrees at tt, 37.97 at ss with the loop unsettled and 1.99 at ff in the run of ``.ci/run`` on a clean clone of commit 89d9b96 (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
    * - D18
      - A trim span set from the inductance alone (scales 0.80 to 1.43) leaves out the MIM's corner. At the locked ss corner the MIM is 13.8 % high, the detector's decision stays below its threshold at code 15, and the Q arm reads 86.75 degrees at f_high against the 87-degree band row of the arms.
      - high
@@ -135,7 +135,7 @@ Findings after the sizing study
      - At 6.5 mV a threshold change of 1 mV moves an edge by 9.1 degrees, and 100 mV of ripple on VDD swung a plain self-biased chain's rise-to-fall spacings by 122 to 366 degrees.
      - high
      - Buffers differential against a replica until the signal is large, no stage with more gain at 100 MHz than at f0, and an RC section of their own.
-     - The squarer's stages are differential against a replica input behind matched coupling, AC-coupled stage to stage, and the buffer has its own 200 ohm section with 20 decoupling tiles (``doc/buffers.rst``). The row ``sibuf_ripple`` has no figure in the run of ``.ci/run`` on a clean clone of commit 08bc912 and is pending.
+     - The squarer's eight resistor-loaded pairs are differential against a replica input behind matched coupling and AC-coupled stage to stage, and the buffer has its own 100 ohm section with 20 decoupling tiles (``doc/buffers.rst``). The ripple bench gives 3.05 degrees at tt, 37.97 at ss with the loop unsettled and 1.99 at ff, the rise-to-fall spacings moving (the run of ``.ci/run`` on a clean clone of commit 89d9b96). The row ``sibuf_ripple`` is missed and pending.
    * - D20
      - The branch's inductor voltage leads its input by 77 to 82 degrees at resonance, not 90.
      - high
@@ -150,7 +150,7 @@ Findings after the sizing study
      - The 200 ohm source alone gives about 1.3 ps rms of jitter at each output, and no bench measures it.
      - medium
      - A noise bench on the extracted arms and buffers.
-     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 50 and 55 ps against 6.5 ps from the source alone (``doc/buffers.rst``, the noise bench on the build of the run of ``.ci/run`` on a clean clone of commit 08bc912); the chain's own low-frequency noise dominates.
+     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 43.6 and 39.0 ps against 9.3 and 9.5 ps from the source alone (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 89d9b96); the chain's own noise over its wide band dominates.
    * - D23
      - Characterisation fills the CI time before the block's benches exist.
      - medium
@@ -165,17 +165,17 @@ Findings after the sizing study
      - DA and DL carry 10 and 13 mV, and a squarer's delay depends on its amplitude.
      - high
      - Identical squarers, DL tapped down by a capacitive divider, and the skew that stays folded into the threshold.
-     - The detector's divider (``doc/buffers.rst``). The bench gives a skew of -1.22 degrees at tt and -0.37 at ff and no figure at ss (the run of ``.ci/run`` on a clean clone of commit 08bc912). The design file's ``skew_deg`` is still 0, because ss has no figure, so the skew is not folded yet and ``detector_decision`` misses at tt.
+     - The detector's divider (``doc/buffers.rst``). The bench gives a skew of -1.96 degrees at tt and -1.31 at ff and no figure at ss (the run of ``.ci/run`` on a clean clone of commit 89d9b96). The design file's ``skew_deg`` is still 0, because ss has no figure and the skew differs between corners, so ``detector_decision`` misses at tt and ff.
    * - D26
      - Powering the detector down changes the load on the first NGD branch by about 0.9 degree of I/Q phase.
      - high
      - CAL powers down only the stages after each squarer's first.
-     - The detector bench gives each input's admittance with CAL high and low: at tt A moves from 38.0 to 40.3 uS and 14.9 to 14.2 fF, and L from 26.2 to 27.7 uS and 31.7 to 31.3 fF (``doc/buffers.rst``). The 31 fF on L1 itself moves the first NGD inductor by about 22 %, and the gyrators are not characterised again with it yet.
+     - The detector bench gives each input's admittance with CAL high and low: at tt A moves from 36.6 to 13.5 uS and 14.5 to 10.3 fF, and L from 26.5 to 13.9 uS and 31.8 to 29.3 fF (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 89d9b96). The branch sees the CAL-low state in operation. The 29 fF on L1 itself moves the first NGD inductor by about 20 %, and the gyrators are not characterised again with it yet.
    * - D27
      - 100 ohm and 0.1 nF sections give 16 dB, not 20, and two of them do not fit the buffers' area line.
      - medium
      - 200 ohm and 50 pF, 16 dB stated, the 80 mV drop in the headroom at ss.
-     - ``sibuf`` holds 200 ohm of res_high_po and 20 tiles of gate and MIM capacitance on VDDB; the cell is 29,242 um2 with its squarer, over the buffers' area line (``doc/buffers.rst``).
+     - ``sibuf`` holds 100 ohm of res_high_po and 20 tiles of gate and MIM capacitance on VDDB, about 10 dB at 100 MHz: each buffer draws about 0.85 mA, and 200 ohm dropped 0.17 V and left ss without a clock at half the arm's amplitude. The cell is 33,770 um2 with its squarer, over the buffers' area line (``doc/buffers.rst``).
 
 Cases of the second review
 --------------------------
