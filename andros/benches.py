@@ -17,10 +17,10 @@ SP_POINTS = 21
 ARMS_SETTLE = 10e-9
 ARMS_WINDOW = 20e-9
 ARMS_STEP = 2e-12
-# the noise bench's integration band and points a decade
 # a squared output must swing at least this share of the corner's VDD before its edges are measured,
 # so that a dead stage's coupled input is not read as a clock
 SWING_FLOOR = 0.5
+# the noise bench's integration band and points a decade
 NOISE_BAND = (1e7, 3e10)
 NOISE_POINTS = 40
 BOLTZMANN = 1.380649e-23
