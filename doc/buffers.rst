@@ -76,7 +76,7 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
      - sky130_fd_pr__cap_mim_m3_1
      - 1 pF
 
-The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. The comparison, the inverters, the loop and the bias rows keep the earlier drawing. The squarer is 125.7 by 103.6 um (13,021 um2).
+The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. These figures are summed from ``signoff extract`` of the squarer built from the netlist of commit 246f9f4. The comparison, the inverters, the loop and the bias rows keep the earlier drawing. The squarer is 125.7 by 103.6 um (13,021 um2).
 
 Buffer
 ------
@@ -239,6 +239,6 @@ The loop was tried in five more forms on the extracted chain, with a transient t
 * the self-biased first inverter shifted through a resistor from the loop, the earlier cell's form, settled 40 mV from half the rail at ss, because the resistor's current makes the loop proportional;
 * the first inverter biased by the loop alone, the form of this cell, leaves no static error, and its OTA's tail of W 1, L 1 settles tt and ff in about 60 ns. At ss the duty moves about 0.35 % a millivolt of VCTL, four to eight times more than at tt and ff, because the first inverter's output does not reach the rails there, and the loop rings.
 
-Each buffer draws about 0.85 mA, twice the line that the study left it, and a 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that left VDDB at about 1.35 V, where the extracted buffer did not square half the arm's amplitude (``signoff sim`` of the sweep on this build with the 200 ohm section). The section is therefore 100 ohm, which drops about the plan's 85 mV. With the same twenty tiles its time constant halves to about 5 ns, about 10 dB at 100 MHz rather than 16. In the ripple bench the two sections gave 3.52 and 3.05 degrees at tt and 1.75 and 1.99 degrees at ff, and only the 100 ohm section gave a figure at ss (``signoff sim`` runs of this build, not committed), so the smaller drop mattered more than the lost attenuation, whose effect is hidden under the buffer's own sensitivity.
+Each buffer draws about 0.85 mA, twice the line that the study left it, and a 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that left VDDB at about 1.35 V, where the extracted buffer did not square half the arm's amplitude (a ``signoff sim`` run of the sweep on the working tree before commit 246f9f4, with the 200 ohm section, not committed). The section is therefore 100 ohm, which drops about the plan's 85 mV. With the same twenty tiles its time constant halves to about 5 ns, about 10 dB at 100 MHz rather than 16. In the ripple bench the two sections gave 3.52 and 3.05 degrees at tt and 1.75 and 1.99 degrees at ff, and only the 100 ohm section gave a figure at ss (``signoff sim`` runs on the working tree before commit 246f9f4, not committed; the run of ``.ci/run`` at 89d9b96 gave the same 3.05 and 1.99), so the smaller drop mattered more than the lost attenuation, whose effect is hidden under the buffer's own sensitivity.
 
 The two buffers and the detector take 100,316 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer is 13,021 um2, the buffer's twenty tiles 10,525 um2.

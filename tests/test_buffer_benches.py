@@ -156,13 +156,13 @@ def test_ripple_without_offset_changes_nothing(tmp_path):
 
 
 def test_ripple_with_a_dead_output_fails(tmp_path):
-    # Q's buffer rests high while I squares, so Q crosses no midpoint of its own
+    # Q swings just under half the rail while I squares
     write_ripple(tmp_path, 0.0)
     path = tmp_path / "ripple.txt"
     lines = path.read_text().splitlines()
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        row[2] = f"{1.7 + 0.01 * float(row[2]):.12e}"
+        row[2] = f"{0.49 * float(row[2]):.12e}"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(AndrosError, match=re.escape("v(q): swings")):
         benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
@@ -232,7 +232,7 @@ def test_dead_squarer_fails(tmp_path, net):
     column = lines[0].split().index(net)
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        row[column] = f"{float(row[column]) * 0.4:.12e}"
+        row[column] = f"{float(row[column]) * 0.49:.12e}"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(AndrosError, match=re.escape(f"{net}: swings")):
         benches.detector_figures(tmp_path, F0, SWING)
