@@ -12,6 +12,8 @@ PORTS = ("ngd_in", "tee", "ngd_out")
 PORT_NODES = {"ngd_in": "b1", "tee": "m", "ngd_out": "b3"}
 PORT_ROLES = {"ngd_in": "ngd_l", "tee": "pgd_l", "ngd_out": "ngd_l"}
 NODES = ("n1", "a1", "b1", "m", "n3", "a3", "b3")
+# node of each load that the Q arm drives: the buffer at its output, the detector at the first NGD branch
+LOAD_NODES = {"buffer": "n3", "detector_input": "n1", "detector_inductor": "b1"}
 # least ratio of a port's self-resonance to f_high
 SELF_RESONANCE_MARGIN = 1.5
 
@@ -31,7 +33,7 @@ class Port:
 class Amplitudes:
     vin_pk: float
     drive: float
-    c_load: float
+    loads: dict
     ports: dict
     buffer_pk: float
     buffer_phase_deg: float
@@ -58,7 +60,38 @@ def _model_function(cache={}):
     return cache["f"]
 
 
-def _admittance_matrix(elements, r0, c_load, frequency, inductor, open_port=None):
+def check_loads(loads):
+    """The loads as a dict of (conductance, capacitance) by name, every one named in LOAD_NODES."""
+    loads = dict(loads or {})
+    unknown = sorted(set(loads) - set(LOAD_NODES))
+    if unknown:
+        raise EngineError(f"unknown load '{unknown[0]}' (known: {', '.join(LOAD_NODES)})")
+    for name, value in loads.items():
+        try:
+            conductance, capacitance = (float(part) for part in value)
+        except (TypeError, ValueError):
+            raise EngineError(f"load {name} = {value!r} must be a conductance and a capacitance") from None
+        if not all(math.isfinite(part) and part >= 0 for part in (conductance, capacitance)):
+            raise EngineError(f"load {name} = {value!r} must be zero or positive in both parts")
+        loads[name] = (conductance, capacitance)
+    return loads
+
+
+def load_elements(loads, nodes):
+    """A resistor and a capacitor to ground for each load that is not zero, on the deck's nodes for it.
+
+    nodes maps a load's name to the deck's nodes that carry it (the buffer sits on both arms)."""
+    elements = []
+    for name, (conductance, capacitance) in check_loads(loads).items():
+        for node in nodes[name]:
+            if conductance > 0:
+                elements.append({"name": f"rload_{node}", "node": node, "kind": "r", "value": 1 / conductance})
+            if capacitance > 0:
+                elements.append({"name": f"cload_{node}", "node": node, "kind": "c", "value": capacitance})
+    return elements
+
+
+def _admittance_matrix(elements, r0, loads, frequency, inductor, open_port=None):
     omega = 2 * math.pi * frequency
     index = {node: k for k, node in enumerate(NODES)}
     y = np.zeros((len(NODES), len(NODES)), dtype=complex)
@@ -86,15 +119,17 @@ def _admittance_matrix(elements, r0, c_load, frequency, inductor, open_port=None
     stamp("n1", "m", 1j * omega * elements["pgd_c"])
     stamp("m", "n3", 1j * omega * elements["pgd_c"])
     shunt_inductor("tee")
-    stamp("n3", "0", 1 / r0 + 1j * omega * c_load)
+    stamp("n3", "0", 1 / r0)
+    for name, (conductance, capacitance) in check_loads(loads).items():
+        stamp(LOAD_NODES[name], "0", conductance + 1j * omega * capacitance)
     return y, index
 
 
-def port_amplitudes(synthesis, vin_pk, c_load=0.0, drive=1.0, inductor=None):
+def port_amplitudes(synthesis, vin_pk, loads=None, drive=1.0, inductor=None):
     """Peak voltage and current at each gyrator port of the Q arm, and the network's impedance at each port.
 
     The arm is fed through its own R0 from IN, at vin_pk times the drive of an input divider common to
-    both arms, and loaded by R0 and the buffer's input capacitance. The impedance at a port is the rest of
+    both arms, and loaded by R0, the buffer's input and the detector (loads, by name of LOAD_NODES). The impedance at a port is the rest of
     the network seen from it with IN at AC ground, at f0 and 2 f0."""
     if synthesis.form != "tee":
         raise EngineError(f"the {synthesis.form} form's series inductor is floating, so it has no gyrator port; "
@@ -102,15 +137,14 @@ def port_amplitudes(synthesis, vin_pk, c_load=0.0, drive=1.0, inductor=None):
     for name, value in (("vin_pk", vin_pk), ("drive", drive)):
         if not (math.isfinite(value) and value > 0):
             raise EngineError(f"{name} = {value!r} must be a positive number")
-    if not (math.isfinite(c_load) and c_load >= 0):
-        raise EngineError(f"c_load = {c_load!r} must be zero or a positive number")
+    loads = check_loads(loads)
     target = synthesis.target
     inductor = inductor or ModelInductor(target)
     elements = {role: float(value) for role, value in synthesis.values.items() if role in engine.ROLE_SYMBOLS}
     f0 = target.f0
     source = vin_pk * drive
 
-    y, index = _admittance_matrix(elements, target.r0, c_load, f0, inductor)
+    y, index = _admittance_matrix(elements, target.r0, loads, f0, inductor)
     current = np.zeros(len(NODES), dtype=complex)
     current[index["n1"]] = source / target.r0
     v = np.linalg.solve(y, current)
@@ -121,7 +155,7 @@ def port_amplitudes(synthesis, vin_pk, c_load=0.0, drive=1.0, inductor=None):
         z_port = inductor(port, elements[PORT_ROLES[port]], f0)
         seen = []
         for frequency in (f0, 2 * f0):
-            y_open, _ = _admittance_matrix(elements, target.r0, c_load, frequency, inductor, open_port=port)
+            y_open, _ = _admittance_matrix(elements, target.r0, loads, frequency, inductor, open_port=port)
             probe = np.zeros(len(NODES), dtype=complex)
             probe[index[node]] = 1.0
             seen.append(complex(np.linalg.solve(y_open, probe)[index[node]]))
@@ -130,7 +164,7 @@ def port_amplitudes(synthesis, vin_pk, c_load=0.0, drive=1.0, inductor=None):
                            float(np.degrees(np.angle(voltage))), seen[0], seen[1])
     out = v[index["n3"]]
     nodes = {node: complex(v[index[node]]) for node in NODES}
-    return Amplitudes(vin_pk, drive, c_load, ports, float(abs(out)), float(np.degrees(np.angle(out))), nodes)
+    return Amplitudes(vin_pk, drive, loads, ports, float(abs(out)), float(np.degrees(np.angle(out))), nodes)
 
 
 def self_resonance(inductance, c_port):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from andros import AndrosError, buffers, display_path, gyrator, passives, shifter, templates, waveform
+from andros import AndrosError, amplitudes, buffers, display_path, gyrator, passives, shifter, templates, waveform
 from andros.design import CORNER_CONDITIONS
 
 CORNERS = ("tt", "ss", "ff")
@@ -17,6 +17,8 @@ SP_POINTS = 21
 ARMS_SETTLE = 10e-9
 ARMS_WINDOW = 20e-9
 ARMS_STEP = 2e-12
+# nodes of the arms bench that carry each load
+BENCH_LOAD_NODES = {"buffer": ("qa", "ia"), "detector_input": ("q0",), "detector_inductor": ("l1",)}
 # a squared output must swing at least this share of the corner's VDD before its edges are measured,
 # so that a dead stage's coupled input is not read as a clock
 SWING_FLOOR = 0.5
@@ -62,7 +64,8 @@ def context(design, sized, codes, tables):
         "design_path": display_path(design["path"]), "roles": roles, "gyrators": gyrators,
         "codes": ", ".join(f"{corner} {codes[corner]['code']}" for corner in CORNERS),
         "vddf_drop": design["vddf_drop"], "r0": design["r0"], "f0": design["f0"], "f_low": design["f_low"],
-        "f_high": design["f_high"], "drive": design["shifter"]["drive"], "c_load": design["c_load"],
+        "f_high": design["f_high"], "drive": design["shifter"]["drive"],
+        "loads": amplitudes.load_elements(design["loads"], BENCH_LOAD_NODES),
     }
 
 
@@ -154,6 +157,18 @@ def _segment(t, columns, start, end, what):
     return t[window], {name: values[window] for name, values in columns.items()}
 
 
+def input_admittance(t, v, i, frequency, cycles, what):
+    """Conductance in S and capacitance in F of a node at its fundamental: I1 / V1 over the last cycles
+    periods, with i the current into the node."""
+    try:
+        voltage = waveform.harmonics(t, v, frequency, cycles, 1).fundamental(f"{what} voltage")
+        current = waveform.harmonics(t, i, frequency, cycles, 1).fundamental(f"{what} current")
+    except waveform.WaveformError as problem:
+        raise BenchError(f"{what}: {problem}") from None
+    admittance = current / voltage
+    return admittance.real, admittance.imag / (2 * math.pi * frequency)
+
+
 def _swinging(values, vdd, what):
     swing = float(np.ptp(values))
     if not swing >= SWING_FLOOR * vdd:
@@ -163,10 +178,10 @@ def _swinging(values, vdd, what):
 def sweep_figures(folder, frequencies, vdd):
     """Duty at the midpoint of the output's own swing, delay from the source's rising zero crossing to the
     output's rising midpoint crossing, and the buffer's current, at the end of each segment of the sweep;
-    then the duty furthest from 50 %, the delay change from 1 dB less to 1 dB more at each frequency, and
-    the two buffers' current."""
+    then the duty furthest from 50 %, the delay change from 1 dB less to 1 dB more at each frequency, the
+    two buffers' current, and the input's admittance at f0 while the buffer runs."""
     path = Path(folder) / "sweep.txt"
-    t, columns = waveform.read_wrdata(path, ["v(src)", "v(out)", "i(vdd)"])
+    t, columns = waveform.read_wrdata(path, ["v(src)", "v(out)", "i(vdd)", "v(in)", "i(vac)"])
     rows = []
     for segment in buffers.schedule(frequencies):
         frequency = segment["frequency"]
@@ -191,6 +206,10 @@ def sweep_figures(folder, frequencies, vdd):
         current = -float(np.mean(span["i(vdd)"][late])) - buffers.IB
         rows.append({"name": segment["name"], "scale": segment["scale"], "duty_pct": duty * 100,
                      "settle_pct": (duty - before) * 100, "delay_deg": delay, "idd_ma": current * 1e3})
+        if segment["name"] == "f0" and segment["scale"] == 1.0:
+            # the source's current flows from feed to src, so the current into the input is its negative
+            admittance = input_admittance(span_t, span["v(in)"], -span["i(vac)"], frequency,
+                                          buffers.WINDOW_CYCLES, f"{where} input")
 
     main = [row for row in rows if row["scale"] in (0.5, 1.0, 2.0)]
     changes = []
@@ -208,6 +227,8 @@ def sweep_figures(folder, frequencies, vdd):
         "delay_change_deg": max(changes, key=abs),
         "idd_ma": nominal["idd_ma"],
         "idd_two_ma": 2 * max(row["idd_ma"] for row in main),
+        "g_in_us": admittance[0] * 1e6,
+        "c_in_ff": admittance[1] * 1e15,
     }
     for row in rows:
         key = f"{row['name']}_x{row['scale']:.3f}".replace(".", "p")
@@ -254,10 +275,12 @@ def ripple_figures(folder, f0, ripple_f, vdd):
 
 def detector_figures(folder, f0, vdd):
     """Skew of DL's squarer against DA's, the XOR's phase against the applied lead on either side of the
-    threshold, and whether each decision falls on the applied lead's side. The deck steps the lead an equal
-    amount above and below the threshold, so the threshold is the middle of the two leads."""
+    threshold, whether each reading falls on the side of the threshold that the applied lead does, and each
+    input's admittance at f0 while the squarers run. The deck writes the detector's threshold as v(threshold)
+    in radians and steps the lead an equal amount above and below it less the corner's skew."""
     path = Path(folder) / "decision.txt"
-    t, columns = waveform.read_wrdata(path, ["v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)"])
+    t, columns = waveform.read_wrdata(path, ["v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)",
+                                             "v(threshold)", "v(a)", "v(l)", "i(vac_a)", "i(vac_l)"])
     window = buffers.WINDOW_CYCLES / f0
     ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
     if t[-1] < ends[-1] - 1e-12:
@@ -286,7 +309,17 @@ def detector_figures(folder, f0, vdd):
         figures[f"reading_{side}_deg"] = reading
         if abs(lead - applied) > 0.05:
             raise BenchError(f"{path} ({side}): the sources lead by {lead:.3f} degrees, not the {applied:.3f} applied")
-    threshold = 0.5 * (figures["lead_above_deg"] + figures["lead_below_deg"])
+        if side == "above":
+            for node in ("a", "l"):
+                conductance, capacitance = input_admittance(span_t, span[f"v({node})"], -span[f"i(vac_{node})"],
+                                                            f0, buffers.WINDOW_CYCLES, f"{path} {node.upper()}")
+                figures[f"g_{node}_high_us"] = conductance * 1e6
+                figures[f"c_{node}_high_ff"] = capacitance * 1e15
+    thresholds = np.degrees(columns["v(threshold)"])
+    if np.ptp(thresholds) > 1e-9:
+        raise BenchError(f"{path}: v(threshold) moves by {np.ptp(thresholds):.3g} degrees")
+    threshold = float(thresholds[0])
+    figures["centre_deg"] = 0.5 * (figures["lead_above_deg"] + figures["lead_below_deg"])
     for side in ("above", "below"):
         figures[f"decision_{side}"] = 1.0 if figures[f"reading_{side}_deg"] > threshold else 0.0
     figures["threshold_deg"] = threshold

@@ -2,7 +2,7 @@ import math
 
 from andros import AndrosError, display_path, passives, templates
 
-SQUARER_PORTS = ("IN", "OUT", "EN", "IB", "VDD", "VSS")
+SQUARER_PORTS = ("IN", "REF", "OUT", "EN", "IB", "VDD", "VSS")
 SIBUF_PORTS = ("IN", "OUT", "IB", "VDDF", "VSS")
 DETECTOR_PORTS = ("A", "L", "DA", "DL", "CAL", "IB", "VDDF", "VSS")
 DECAP_PORTS = ("VDD", "VSS")
@@ -54,6 +54,9 @@ def _known(table, known, where):
     unknown = sorted(set(table) - set(known))
     if unknown:
         raise BufferError(f"{where}: unknown field '{unknown[0]}' (known: {', '.join(known)})")
+
+
+CORNER_NAMES = ("tt", "ss", "ff")
 
 
 def _corner_currents(table, where):
@@ -143,10 +146,13 @@ def parse(raw, where):
     parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom", "r_tap")}
     if parsed["detector"]["r_tap"] < passives.LENGTH_MIN:
         raise BufferError(f"{twhere}: r_tap = {parsed['detector']['r_tap']:g} um is shorter than {passives.LENGTH_MIN:g} um")
-    skew = detector.get("skew_deg", 0.0)
-    if isinstance(skew, bool) or not isinstance(skew, (int, float)) or not math.isfinite(skew) or abs(skew) >= 90:
-        raise BufferError(f"{twhere}: 'skew_deg' must be a number of degrees within +/-90, not {skew!r}")
-    parsed["detector"]["skew_deg"] = float(skew)
+    skew = detector.get("skew_deg", {corner: 0.0 for corner in CORNER_NAMES})
+    if not isinstance(skew, dict) or set(skew) != set(CORNER_NAMES):
+        raise BufferError(f"{twhere}: 'skew_deg' must give the degrees at tt, ss and ff, as {{tt = ..., ss = ..., ff = ...}}")
+    for corner, value in skew.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) >= 90:
+            raise BufferError(f"{twhere}: 'skew_deg' at {corner} must be a number of degrees within +/-90, not {value!r}")
+    parsed["detector"]["skew_deg"] = {corner: float(skew[corner]) for corner in CORNER_NAMES}
     if "idd_ma" in detector:
         parsed["detector"]["idd_ma"] = _corner_currents(detector["idd_ma"], f"{twhere} idd_ma")
     return parsed
@@ -191,10 +197,12 @@ def squarer_elements(buffers):
         _fet("XDG", ("VSS", "IBG", "VSS", "VSS"), devices["decouple"]),
     ]
 
-    # input couplings, the replica's to ground; every gate is biased from VCM, the first stage's output
-    # common mode, which its two sense resistors take and a MIM holds
+    # input couplings, the replica's to REF; every gate is biased from VCM, the first stage's output
+    # common mode, which its two sense resistors take and a MIM holds. REF must see the same impedance as
+    # IN's source, because VCM moves with the later stages' common mode, and a difference between the two
+    # gates' networks turns that into a differential input that the chain regenerates.
     elements += [_mim("XCIS", "G1S", "IN", capacitors["input"], where),
-                 _mim("XCIR", "G1R", "VSS", capacitors["input"], where),
+                 _mim("XCIR", "G1R", "REF", capacitors["input"], where),
                  _xhigh("XRMS", ("O1S", "VCM"), resistors["sense"]),
                  _xhigh("XRMR", ("O1R", "VCM"), resistors["sense"]),
                  _mim("XCM", "VCM", "VSS", capacitors["common"], where)]
@@ -262,7 +270,8 @@ def sibuf_elements(buffers, design):
              "model": mapped["device"], "l": mapped["geometry"]["l"]} for index in range(sibuf["legs"])]
     tiles = [{"kind": "cell", "name": f"XD{index + 1}", "nodes": ("VDDB", "VSS"), "model": "decap"}
              for index in range(sibuf["decap_tiles"])]
-    core = {"kind": "cell", "name": "XQ", "nodes": ("IN", "OUT", "VDDB", "IB", "VDDB", "VSS"), "model": "squarer"}
+    core = {"kind": "cell", "name": "XQ", "nodes": ("IN", "VSS", "OUT", "VDDB", "IB", "VDDB", "VSS"),
+            "model": "squarer"}
     return legs + tiles + [core], mapped
 
 
@@ -275,15 +284,23 @@ def decap_elements(buffers):
 
 
 def detector_elements(buffers):
-    """Two squarers enabled by CAL, DL's tapped down by a capacitive divider on L."""
+    """Two squarers enabled by CAL, each behind a capacitive tap of its node and with a copy of that tap on its
+    replica input; L's tap has a MIM to ground as well, so that both squarers see about one amplitude."""
     detector = buffers["detector"]
+    top, bottom, tap = detector["c_top"], detector["c_bottom"], detector["r_tap"]
     return [
-        _mim("XCT", "LT", "L", detector["c_top"], "detector"),
-        _mim("XCB", "LT", "VSS", detector["c_bottom"], "detector"),
-        # the tap's DC path, without which its level is not defined
-        _xhigh("XRT", ("LT", "VSS"), detector["r_tap"]),
-        {"kind": "cell", "name": "XSA", "nodes": ("A", "DA", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
-        {"kind": "cell", "name": "XSL", "nodes": ("LT", "DL", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
+        _mim("XCA", "AT", "A", top, "detector"),
+        _xhigh("XRA", ("AT", "VSS"), tap),
+        _mim("XCAR", "AR", "VSS", top, "detector"),
+        _xhigh("XRAR", ("AR", "VSS"), tap),
+        _mim("XCT", "LT", "L", top, "detector"),
+        _mim("XCB", "LT", "VSS", bottom, "detector"),
+        _xhigh("XRT", ("LT", "VSS"), tap),
+        _mim("XCTR", "LR", "VSS", top, "detector"),
+        _mim("XCBR", "LR", "VSS", bottom, "detector"),
+        _xhigh("XRTR", ("LR", "VSS"), tap),
+        {"kind": "cell", "name": "XSA", "nodes": ("AT", "AR", "DA", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
+        {"kind": "cell", "name": "XSL", "nodes": ("LT", "LR", "DL", "CAL", "IB", "VDDF", "VSS"), "model": "squarer"},
     ]
 
 
@@ -299,7 +316,7 @@ def render(design):
                     f"{len(buffers['inverters'])} inverters and a duty loop"),
         "decap": "gate and MIM decoupling tile",
         "sibuf": f"squarer behind its own {section['value']:.0f} ohm section from VDDF",
-        "detector": "two squarers of the first NGD branch, DL tapped down by a capacitive divider",
+        "detector": "two squarers of the first NGD branch, each behind a capacitive tap with a copy on its replica input",
     }
     cells = {
         "squarer": (SQUARER_PORTS, squarer_elements(buffers)),
@@ -397,8 +414,11 @@ def render_detector_bench(design, levels, threshold):
     """The detector's deck at the study's threshold."""
     branch_input, inductor = levels.nodes["n1"], levels.nodes["b1"]
     lead, stop = detector_schedule(threshold)
+    skew = design["buffers"]["detector"]["skew_deg"]
     return templates().get_template("detector.sp.j2").render(
-        design_path=display_path(design["path"]), threshold=threshold,
+        design_path=display_path(design["path"]), threshold=threshold, threshold_rad=math.radians(threshold),
+        shift={corner: -math.radians(value) for corner, value in skew.items()},
+        skew_text=", ".join(f"{corner} {value:.2f} degrees" for corner, value in skew.items()),
         gain_a=abs(branch_input) / design["vin_pk"], gain_l=abs(inductor) / design["vin_pk"],
         omega_scale=2 * math.pi, lead=lead, f0=design["f0"], vddf_drop=design["vddf_drop"], ib=IB, r_a=R_SOURCE, r_l=R_SOURCE,
         step=STEP, stop=stop + STEP,

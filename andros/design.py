@@ -26,6 +26,9 @@ RAW_SECTIONS = {"buffers": "squarer"}
 GYRATOR_ROLES = ("ngd", "tee")
 GYRATOR_PORTS = ("ngd_in", "tee", "ngd_out")
 
+# what the Q arm drives at f0, each a conductance and a capacitance to ground at its node of the tee
+LOADS = ("buffer", "detector_input", "detector_inductor")
+
 # fields of the shifter's gyrator model, and whether zero is allowed
 INDUCTOR_FIELDS = {"q_series": False, "q_parallel": False, "c_port": True, "tau": True}
 
@@ -71,8 +74,28 @@ def _conditions(raw, where):
         design["vin_pk"] = _number(conditions, "vin_pk", cwhere, low=0)
     if "vddf_drop" in conditions:
         design["vddf_drop"] = _number(conditions, "vddf_drop", cwhere, low=-1e-12, high=0.5)
-    design["c_load"] = _number(conditions, "c_load", cwhere, low=-1e-30) if "c_load" in conditions else 0.0
+    if "c_load" in conditions:
+        raise DesignError(f"{cwhere}: 'c_load' is no longer read; give the buffer's input as buffer = {{g = ..., c = ...}} "
+                          "in [loads]")
     return design
+
+
+def _loads(raw, where):
+    """Conductance in S and capacitance in F of each load; a load not given is none."""
+    loads = {name: (0.0, 0.0) for name in LOADS}
+    if "loads" not in raw:
+        return loads
+    table = _section(raw, "loads", where)
+    lwhere = f"{where} [loads]"
+    unknown = sorted(set(table) - set(LOADS))
+    if unknown:
+        raise DesignError(f"{lwhere}: unknown load '{unknown[0]}' (known: {', '.join(LOADS)})")
+    for name, entry in table.items():
+        if not isinstance(entry, dict) or set(entry) != {"g", "c"}:
+            raise DesignError(f"{lwhere}: '{name}' must be a table of exactly g (S) and c (F), not {entry!r}")
+        loads[name] = (_number(entry, "g", f"{lwhere} {name}", low=-1e-30),
+                       _number(entry, "c", f"{lwhere} {name}", low=-1e-30))
+    return loads
 
 
 def _devices(devices, where, partial=False):
@@ -202,13 +225,14 @@ def _shifter(raw, where):
 def _refarm(raw, where):
     refarm = _section(raw, "refarm", where)
     rwhere = f"{where} [refarm]"
-    unknown = sorted(set(refarm) - {"s21_db", "width"})
+    unknown = sorted(set(refarm) - {"s21_db", "width", "series_width"})
     if unknown:
-        raise DesignError(f"{rwhere}: unknown field '{unknown[0]}' (known: s21_db, width)")
+        raise DesignError(f"{rwhere}: unknown field '{unknown[0]}' (known: s21_db, width, series_width)")
     # a matched attenuator has loss, and none past 40 dB is a reference for the shifter
     parsed = {"s21_db": _number(refarm, "s21_db", rwhere, low=-40, high=0)}
-    if "width" in refarm:
-        parsed["width"] = _number(refarm, "width", rwhere, low=0)
+    for name in ("width", "series_width"):
+        if name in refarm:
+            parsed[name] = _number(refarm, name, rwhere, low=0)
     return parsed
 
 
@@ -226,6 +250,7 @@ def load(path, needs=None):
 
     design = {"path": path, "kit": kit, "block": raw.get("block", "quadgen")}
     design.update(_conditions(raw, where))
+    design["loads"] = _loads(raw, where)
     for name in needs or ():
         if name not in SECTIONS:
             raise DesignError(f"unknown design section '{name}'")

@@ -65,11 +65,13 @@ def shifter_elements(synthesis):
         raise CellError(f"shifter: {problem}") from None
 
 
-def refarm_elements(r0, s21_db, width=None):
-    """The attenuator's res_high_po legs, of one fixed width (the kit's widest by default)."""
+def refarm_elements(r0, s21_db, width=None, series_width=None):
+    """The attenuator's res_high_po legs, the shunt legs of one width and the series leg of series_width (both
+    the kit's widest by default; the series leg takes the shunt legs' width when only that is given)."""
     shunt, series = attenuator(r0, s21_db)
+    series_width = width if series_width is None else series_width
     try:
-        legs = [_resistor("RP1", shunt, ("IN", "VSS"), width), _resistor("RS", series, ("IN", "OUT"), width),
+        legs = [_resistor("RP1", shunt, ("IN", "VSS"), width), _resistor("RS", series, ("IN", "OUT"), series_width),
                 _resistor("RP2", shunt, ("OUT", "VSS"), width)]
     except passives.PassivesError as problem:
         raise CellError(f"refarm: {problem}") from None
@@ -94,7 +96,7 @@ def render(design, synthesis):
     reference = design.get("refarm", {"s21_db": synthesis.figures["s21_f0_db"]})
     context = {"design_path": display_path(design["path"]), "r0": design["r0"], "f0": design["f0"],
                "s21_db": reference["s21_db"]}
-    refarm = refarm_elements(design["r0"], reference["s21_db"], reference.get("width"))
+    refarm = refarm_elements(design["r0"], reference["s21_db"], reference.get("width"), reference.get("series_width"))
     return {
         "shifter": environment.get_template("shifter.spice.j2").render(
             context, ports=SHIFTER_PORTS, gyrators=gyrators(design), **shifter_elements(synthesis)),

@@ -26,7 +26,7 @@ def add_arguments(parser):
 def shifter_state(design):
     """The synthesised tee and the amplitudes at its gyrator ports at vin_pk."""
     synthesis = engine.synthesize(synth.target(design))
-    levels = amplitudes.port_amplitudes(synthesis, design["vin_pk"], design["c_load"], design["shifter"]["drive"])
+    levels = amplitudes.port_amplitudes(synthesis, design["vin_pk"], design["loads"], design["shifter"]["drive"])
     return synthesis, levels
 
 

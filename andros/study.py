@@ -216,10 +216,13 @@ def least_margin(values):
 
 # shifter with characterised ports
 
-def arm_response(synthesis, ports, frequency, c_load=0.0, values=None):
+# nodes of the study's arms deck that carry each load
+ARMS_LOAD_NODES = {"buffer": ("qa", "ia"), "detector_input": ("n1",), "detector_inductor": ("p_ngd_in",)}
+
+def arm_response(synthesis, ports, frequency, loads=None, values=None):
     """S21 of the Q arm between R0 ports and the first NGD branch's inductor voltage over its input voltage.
 
-    values replaces the synthesis's passives role by role, and R0 under the key r0."""
+    loads are the buffer's and the detector's admittances by name, as amplitudes.LOAD_NODES has them. values replaces the synthesis's passives role by role, and R0 under the key r0."""
     elements = {role: float(value) for role, value in synthesis.values.items() if role in engine.ROLE_SYMBOLS}
     values = dict(values or {})
     r0 = values.pop("r0", synthesis.target.r0)
@@ -228,7 +231,7 @@ def arm_response(synthesis, ports, frequency, c_load=0.0, values=None):
     def inductor(port, inductance, f):
         return ports[port](port, inductance, f)
 
-    y, index = amplitudes._admittance_matrix(elements, r0, c_load, frequency, inductor)
+    y, index = amplitudes._admittance_matrix(elements, r0, loads, frequency, inductor)
     current = np.zeros(len(amplitudes.NODES), dtype=complex)
     current[index["n1"]] = 1.0 / r0
     v = np.linalg.solve(y, current)
@@ -254,7 +257,7 @@ def table_ports(tables, roles, corner, scale):
 
 
 def residuals(synthesis, tables, roles, corner, scale, f_points, drive=None, reference=None, levels=None,
-              values=None):
+              values=None, loads=None):
     """Phase, loss and decision of the Q arm with the characterised ports; with a drive, each port at its own
     amplitude, as that drive's fraction of its role's loudest port. values replaces the passives and R0."""
     ports = {}
@@ -265,7 +268,7 @@ def residuals(synthesis, tables, roles, corner, scale, f_points, drive=None, ref
             ports[key] = TablePort(tables[role["cell"]], corner, scale, role["cell"], own)
     out = {}
     for frequency in f_points:
-        s21, decision = arm_response(synthesis, ports, frequency, values=values)
+        s21, decision = arm_response(synthesis, ports, frequency, loads, values)
         out[frequency] = {"phase_deg": math.degrees(np.angle(s21)), "s21_db": 20 * math.log10(abs(s21)),
                           "decision_deg": math.degrees(np.angle(decision))}
     if reference is not None:
@@ -289,25 +292,39 @@ def sar_code(readings, threshold, bits=4):
     return code
 
 
-def sar_window(decision, needed, skew_deg=0.0):
+def detector_readings(decision, skew_deg=None):
+    """What the detector reads at each code: the branch's decision plus the squarers' skew at the corner, which
+    is the squared lead less the applied one (the detector bench's skew_deg)."""
+    skew_deg = skew_deg or {}
+    unknown = sorted(set(skew_deg) - set(decision))
+    if unknown:
+        raise StudyError(f"a skew is given at {unknown[0]}, which has no decision readings")
+    readings = {}
+    for corner, values in decision.items():
+        skew = skew_deg.get(corner, 0.0)
+        if not all(math.isfinite(value) for value in [*values, skew]):
+            raise StudyError(f"{corner}: decision readings {values} and skew {skew!r} are not all numbers")
+        readings[corner] = [value + skew for value in values]
+    return readings
+
+
+def sar_window(decision, needed, skew_deg=None):
     """The thresholds at which the SAR settles every corner on its needed code: above each corner's reading
-    at that code and below its reading one code higher, the readings less the squarers' skew.
+    at that code and below its reading one code higher, the readings with the squarers' skew at the corner.
 
     Returns the lower and upper bound; the upper is infinite when every corner needs the top code."""
+    readings = detector_readings(decision, skew_deg)
     low, high = -math.inf, math.inf
     for corner, code in needed.items():
-        readings = [value - skew_deg for value in decision[corner]]
-        if not 0 <= code < len(readings):
-            raise StudyError(f"{corner}: needed code {code} is outside the {len(readings)} codes")
-        if not all(math.isfinite(value) for value in readings):
-            raise StudyError(f"{corner}: decision readings {readings} are not all numbers")
-        low = max(low, readings[code])
-        if code + 1 < len(readings):
-            high = min(high, readings[code + 1])
+        if not 0 <= code < len(readings[corner]):
+            raise StudyError(f"{corner}: needed code {code} is outside the {len(readings[corner])} codes")
+        low = max(low, readings[corner][code])
+        if code + 1 < len(readings[corner]):
+            high = min(high, readings[corner][code + 1])
     return low, high
 
 
-def sar_threshold(decision, needed, skew_deg=0.0):
+def sar_threshold(decision, needed, skew_deg=None):
     """The middle of the SAR's window, refused when no threshold settles every corner on its needed code."""
     low, high = sar_window(decision, needed, skew_deg)
     if not low < high:
@@ -357,7 +374,8 @@ def arms_jobs(design, synthesis, sized, codes, extracted, loss, library, kit):
             "name": f"arms_{corner}", "corner": corner, "library": library, "temp": CORNER_CONDITIONS[corner]["temp"],
             "vddf": CORNER_CONDITIONS[corner]["vdd"] - design["vddf_drop"], "cells": cells, "r0": values["r0"],
             "source": design["vin_pk"] * design["shifter"]["drive"], "f0": f0, "f_low": design["f_low"],
-            "f_high": design["f_high"], "c_load": design["c_load"], "rn": values["ngd_r"],
+            "f_high": design["f_high"], "rn": values["ngd_r"],
+            "loads": amplitudes.load_elements(design["loads"], ARMS_LOAD_NODES),
             "cn": values["ngd_c"], "cs": values["pgd_c"], "series": series, "shunt": shunt,
             "start": ARMS_SETTLE, "stop": ARMS_SETTLE + periods / f0 + ARMS_STEP, "periods": periods,
             "step": ARMS_STEP,
@@ -518,11 +536,12 @@ def render(study, design_path):
                                              for corner in corners] for code in range(CODES)]))
     low, high = study["threshold"]["window_deg"]
     skew = study["threshold"]["skew_deg"]
+    readings = detector_readings(study["decision"], skew)
     parts.append(_table(f"Detector threshold by the SAR's rule: window {low:.2f} to {high:.2f} deg, threshold "
-                        f"{study['threshold']['deg']:.2f} deg, readings less the squarers' skew of {skew:.2f} deg",
-                        ["corner", "needed code", "reading at it, deg", "one code higher, deg", "SAR code"],
-                        [[corner, str(values["nearest"]), _f(study["decision"][corner][values["nearest"]] - skew, 2),
-                          _f(study["decision"][corner][values["nearest"] + 1] - skew, 2)
+                        f"{study['threshold']['deg']:.2f} deg, readings with the squarers' skew at each corner",
+                        ["corner", "needed code", "skew, deg", "reading at it, deg", "one code higher, deg", "SAR code"],
+                        [[corner, str(values["nearest"]), _f(skew[corner], 2), _f(readings[corner][values["nearest"]], 2),
+                          _f(readings[corner][values["nearest"] + 1], 2)
                           if values["nearest"] + 1 < CODES else "", str(values["code"])]
                          for corner, values in study["codes"].items()]))
     parts.append(_table("Gyrator cells at each corner's code", ["cell", "corner", "scale", "tail, mA",
@@ -587,7 +606,8 @@ def run(args):
     # passives of the shifter, its terminations and the reference arm on the kit's devices
     mapped = passives.map_elements({"RN": float(synthesis.values["ngd_r"]), "CN": float(synthesis.values["ngd_c"]),
                                     "CS": float(synthesis.values["pgd_c"]), "R0": design["r0"]})
-    reference = shifter.refarm_elements(design["r0"], design["refarm"]["s21_db"], design["refarm"].get("width"))
+    reference = shifter.refarm_elements(design["r0"], design["refarm"]["s21_db"], design["refarm"].get("width"),
+                                        design["refarm"].get("series_width"))
     for name, leg in (("RP", reference["resistors"][0]), ("RS", reference["resistors"][1])):
         mapped[name] = passives.resistor(leg["target"], leg["w"])
     kit = {corner: passives_at(mapped, corner) for corner in CORNERS}
@@ -604,19 +624,20 @@ def run(args):
 
     # calibration: the decision over every code, and the threshold that it has at each corner's needed scale
     study["decision"] = {corner: [residuals(synthesis, rows, roles, corner, scale, [f0],
-                                            values=kit[corner])[f0]["decision_deg"]
+                                            values=kit[corner], loads=design["loads"])[f0]["decision_deg"]
                                   for scale in scales] for corner in CORNERS}
     at_needed = {corner: residuals(synthesis, rows, roles, corner, needed[corner]["ngd"], [f0],
-                                   values=kit[corner])[f0]["decision_deg"] for corner in CORNERS}
+                                   values=kit[corner], loads=design["loads"])[f0]["decision_deg"] for corner in CORNERS}
     study["decision_monotonic"] = {corner: monotonic(values) for corner, values in study["decision"].items()}
     nearest = {corner: nearest_code(scales, needed[corner]["ngd"]) for corner in CORNERS}
     skew = design["buffers"]["detector"]["skew_deg"]
     threshold = sar_threshold(study["decision"], nearest, skew)
     window = sar_window(study["decision"], nearest, skew)
     study["threshold"] = {"deg": threshold, "at_needed_deg": at_needed, "window_deg": window, "skew_deg": skew}
+    readings = detector_readings(study["decision"], skew)
     codes = {}
     for corner in CORNERS:
-        code = sar_code([value - skew for value in study["decision"][corner]], threshold)
+        code = sar_code(readings[corner], threshold)
         errors = {}
         for name, entry in sized.items():
             cell = entry["target"]["cell"]
@@ -634,9 +655,9 @@ def run(args):
     study["residuals"] = {}
     for corner in CORNERS:
         small = residuals(synthesis, rows, roles, corner, codes[corner]["scale"], points.values(), None, nominal,
-                          values=kit[corner])
+                          values=kit[corner], loads=design["loads"])
         large = residuals(synthesis, rows, roles, corner, codes[corner]["scale"], [f0], 1.0, nominal, levels,
-                          values=kit[corner])
+                          values=kit[corner], loads=design["loads"])
         study["residuals"][corner] = {
             "small": {key: small[value] for key, value in points.items()},
             "small_imbalance_db": max((v["imbalance_db"] for v in small.values()), key=abs),
@@ -704,7 +725,7 @@ def run(args):
         drawn = {key: value for key, value in kit[corner].items() if key != "r0"}
         study["prediction"][corner] = {}
         for label, values in (("synthesis", None), ("kit", drawn)):
-            s21, _ = arm_response(synthesis, ports, f0, 0.0, values)
+            s21, _ = arm_response(synthesis, ports, f0, None, values)
             study["prediction"][corner][label] = {"s21_db": 20 * math.log10(abs(s21)),
                                                   "s21_deg": math.degrees(np.angle(s21))}
 

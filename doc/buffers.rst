@@ -3,14 +3,14 @@ Buffers and detector
 
 Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 89d9b96 (2026-12-21), unless another run is named.
 
-The buffer squares half to twice the arm's amplitude at tt, ss and ff after extraction. Its duty is within 0.27 % of 50 at tt and 0.32 % at ff, but its loop settles too slowly at ss, and no row of the buffer is met yet: the duty, the delay change, the ripple and the current all miss. The detector decides at tt and ff but its squarers' skew of about -2 degrees is not folded into the threshold, and at ss DL's squarer skips edges. Every row of both cells that misses stands in ``signoff/pending`` with its figures.
+The buffer squares half to twice the arm's amplitude at tt, ss and ff after extraction. Its duty is within 0.27 % of 50 at tt and 0.32 % at ff, but its loop settles too slowly at ss, and no row of the buffer is met yet: the duty, the delay change, the ripple and the current all miss. The detector squares both of its taps and decides on the right side of the threshold at tt, ss and ff, with the squarers' skew folded into the threshold, and it loads the branch with 7 to 10 fF at each node. Every row of the buffer stands in ``signoff/pending`` with its figures.
 
 Squarer
 -------
 
 The squarer amplifies the difference between its input and a replica input until the signal is some hundred millivolts, turns the difference into one node, and drives its rail through three inverters. A duty-cycle loop holds the output's average at half the squarer's own rail.
 
-The signal half's input MIM ``XCIS`` couples IN onto the first stage, and the replica half's ``XCIR`` couples the same stage's other side to ground, so that both sides see the same coupling and bias network. Each of the eight stages is an nfet pair (``XN``) with a res_xhigh_po load on each drain (``XRL``) and a tail ``XT`` from the bias mirror. A 50 fF MIM couples each side to the next stage's gate, and every gate is biased through its own resistor (``XRG``) from VCM, the first stage's output common mode, which the sense resistors ``XRMS`` and ``XRMR`` take and the MIM ``XCM`` holds. The coupling keeps every offset inside its own stage and every stage's gain at 100 MHz near its gain at f0, and the rail's ripple reaches both sides alike, so it stays common mode while the signal is small. The comparison (``XCS`` and ``XCR`` with the mirror ``XPD``, ``XPC``) turns the last stage's difference into the node C.
+The signal half's input MIM ``XCIS`` couples IN onto the first stage, and the replica half's ``XCIR`` couples the same stage's other side to REF, which must see the same impedance as IN's source: ground in the buffer, whose source is the arm's low impedance, and a copy of the tap in the detector. VCM and the bias line move with the later stages' common mode, so a difference between the two gates' networks turns that movement into a differential input, which the chain regenerates. In the first detector, whose replica input went to ground while DL's squarer sat behind a floating tap, this held DL's squarer in a slow relaxation at ss: after extraction its gates saw about 58 and 106 fF, and the first stage's input difference swung by 2.5 mV at about 70 MHz while DA's squarer, on a low-impedance source, squared. Each of the eight stages is an nfet pair (``XN``) with a res_xhigh_po load on each drain (``XRL``) and a tail ``XT`` from the bias mirror. A 50 fF MIM couples each side to the next stage's gate, and every gate is biased through its own resistor (``XRG``) from VCM, the first stage's output common mode, which the sense resistors ``XRMS`` and ``XRMR`` take and the MIM ``XCM`` holds. The coupling keeps every offset inside its own stage and every stage's gain at 100 MHz near its gain at f0, and the rail's ripple reaches both sides alike, so it stays common mode while the signal is small. The comparison (``XCS`` and ``XCR`` with the mirror ``XPD``, ``XPC``) turns the last stage's difference into the node C.
 
 C is AC-coupled through ``XCT`` to the first inverter, whose input E0 is biased by the loop alone, from its output VCTL through ``XRB``. The loop averages OUT through ``XRA`` and ``XCA``, compares the average with half the rail (``XRH1``, ``XRH2``, ``XCH``) in the OTA ``XOA``, ``XOB``, and integrates the difference on ``XCI`` behind ``XRZ``. No DC current flows through ``XRB``, so the integrator alone sets E0 and leaves no static error of its own. The first inverter sits near its threshold with a crowbar current of about 25 uA.
 
@@ -24,6 +24,8 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
      - Function
    * - IN
      - input, AC-coupled
+   * - REF
+     - the replica input, AC-coupled; tied to what IN's source looks like with the signal removed
    * - OUT
      - squared output on the squarer's rail
    * - EN
@@ -76,17 +78,19 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
      - sky130_fd_pr__cap_mim_m3_1
      - 1 pF
 
-The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. These figures are summed from ``signoff extract`` of the squarer built from the netlist of commit 246f9f4. The comparison, the inverters, the loop and the bias rows keep the earlier drawing. The squarer is 125.7 by 103.6 um (13,021 um2).
+The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. REF leaves on metal3 as the mirror image of IN's lead, next to IN on the left edge, and the extracted IN and REF nets carry 8.13 and 8.16 fF. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. These figures are summed from ``signoff extract`` of the squarer built from the netlist of commit 246f9f4. The comparison, the inverters, the loop and the bias rows keep the earlier drawing. The squarer is 125.7 by 103.6 um (13,021 um2).
 
 Buffer
 ------
 
-``sibuf`` is the squarer behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 100 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each two 10 by 10 um nfet gate capacitors under a 19.85 um MIM. Two large gates in place of eight 5 by 5 um fingers give the same capacitance with 40 devices in the extracted buffer rather than 160, which shortens every bench of the buffer. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 143.7 by 235.0 um (33,770 um2), the tiles 4 by 5 above the squarer.
+``sibuf`` is the squarer, with REF tied to ground, behind its own RC section from VDDF: four parallel res_high_po_5p73 legs of 100 ohm together (``XRS1`` to ``XRS4``) onto the internal rail VDDB, and twenty decoupling tiles ``decap`` on VDDB, each two 10 by 10 um nfet gate capacitors under a 19.85 um MIM. Two large gates in place of eight 5 by 5 um fingers give the same capacitance with 40 devices in the extracted buffer rather than 160, which shortens every bench of the buffer. VDDF enters only at the legs. Its ports are IN, OUT, IB, VDDF and VSS. The cell is 143.7 by 235.0 um (33,770 um2), the tiles 4 by 5 above the squarer.
 
 Detector
 --------
 
-``detector`` holds two squarers, ``XSA`` on the branch's input A and ``XSL`` on its inductor node L, each on VDDF with EN on CAL. L reaches ``XSL`` through the divider ``XCT`` (100 fF, L to the tap LT) and ``XCB`` (20 fF, LT to ground), so that DL's squarer sees about DA's amplitude, and ``XRT`` (about 100 kohm) gives the tap its DC level. The two bias diodes share IB, which takes 40 uA. The cell is 277.0 by 118.3 um (32,776 um2), the squarers mirror images with their inputs facing the divider between them. The extracted tap carries 16.6 fF of wiring, of which 4.95 fF is the plate fringe of the MIM to L and 4.88 fF that of the squarer's input MIM, each in parallel with its own MIM, and 6.3 fF goes to ground.
+``detector`` holds two squarers, ``XSA`` for the branch's input A and ``XSL`` for its inductor node L, each on VDDF with EN on CAL. Each squarer sits behind a capacitive tap of its node: A reaches XSA's input AT through ``XCA`` and L reaches XSL's input LT through ``XCT``, both the kit's least MIM (about 10 fF), and ``XRA`` and ``XRT`` (about 300 kohm each) give the taps their DC level. LT also has ``XCB`` (10 fF) to ground, so that both squarers see about one amplitude. An AC run on the extracted detector at tt with CAL low (a scratch run, not committed) gives 0.499 of A at AT and 0.332 of L at LT, so 5.0 and 4.4 mV at the synthesis's 10.0 and 13.1 mV. Each squarer's REF sees an exact copy of its tap with the branch end grounded: ``XCAR`` and ``XRAR`` at AR, ``XCTR``, ``XCBR`` and ``XRTR`` at LR. The two bias diodes share IB, which takes 40 uA. The taps keep the branch's load small. The first detector had a 100 fF and 20 fF divider on L alone and loaded L with about 29 fF, which the study put at a 20 % change of the first NGD inductance, and with that load no threshold settled every corner on its needed code (``doc/sizing.rst``).
+
+The cell is 276.4 by 138.0 um (38,134 um2), the squarers mirror images. Each squarer's tap resistor stands along its edge just above the IN and REF axis, XCA and XCT sit under the top track so that the A and L strips to the top edge are about 5 um long, and each copy of a tap is its mirror image about the axis. The extracted wiring is 2.37 fF on A and 2.42 fF on L, against about 10 fF on each before, and 13.46, 13.27, 14.12 and 13.93 fF on AT, AR, LT and LR, so that each tap and its copy agree within 0.2 fF. Of each tap's wiring 4.88 fF is the fringe of the squarer's own input MIM, in parallel with it. These figures are summed from ``signoff extract`` of the detector built from the working tree before this commit. With tap resistors of 13.6 um the cell was 118.3 um high (32,696 um2) and each tap agreed with its copy within 0.03 fF.
 
 .. list-table:: Detector ports
    :header-rows: 1
@@ -110,16 +114,16 @@ Detector
 Benches
 -------
 
-``benches/sibuf.sp`` drives one extracted buffer from a 200 ohm source whose amplitude and frequency step through a fixed schedule in one transient: 120 ns at the arm's amplitude at f0, then 40 ns at each of 1 dB less, 1 dB more, half and twice that amplitude, and the same five at f_low and f_high. The source is a behavioural sine whose phase is piecewise linear in time, so every step is phase-continuous. The post script ``python3 -m andros.benches sibuf`` takes the last 16 periods of each segment: the duty at the midpoint of the output's own swing, the delay from the source's rising zero crossing to the output's rising midpoint crossing, and the buffer's current from VDDF without the bias current. ``settle_pct`` is the largest change of duty between the last two windows of 16 periods. An AC run then gives the input's admittance at f0.
+``benches/sibuf.sp`` drives one extracted buffer from a 200 ohm source whose amplitude and frequency step through a fixed schedule in one transient: 120 ns at the arm's amplitude at f0, then 40 ns at each of 1 dB less, 1 dB more, half and twice that amplitude, and the same five at f_low and f_high. The source is a behavioural sine whose phase is piecewise linear in time, so every step is phase-continuous. The post script ``python3 -m andros.benches sibuf`` takes the last 16 periods of each segment: the duty at the midpoint of the output's own swing, the delay from the source's rising zero crossing to the output's rising midpoint crossing, and the buffer's current from VDDF without the bias current. ``settle_pct`` is the largest change of duty between the last two windows of 16 periods. The input's admittance at f0 is the fundamental of the current into IN over that of IN's voltage, over the last 16 periods of the segment at f0 and the arm's amplitude, while the buffer squares. An AC run at the DC operating point would linearise the chain in the middle of its range, where the whole chain's gain feeds back through the first stage; at ff it gave a negative conductance (-84 uS) that no transient shows.
 
 ``benches/sibuf_ripple.sp`` feeds two buffers 90 degrees apart through the plan's rail filter as a bench part (20 ohm and 0.4 nF), with the block's 0.1 V filter drop taken off VDD. After 150 ns the spacings of the four edges of I and Q are taken cycle by cycle for 20 ns, each output at the midpoint of its own swing, and then ripple_pp at ripple_f is added on VDD. The figure is the largest change of any spacing over two ripple periods, starting one ripple period after the ripple, against the mean of the same spacing before it.
 
-``benches/detector.sp`` drives A and L behind 200 ohm at the branch's amplitudes at vin_pk (the synthesis gives 9.97 and 13.13 mV), with L leading A by the study's threshold plus one degree for 150 ns, then by the threshold less one degree for 30 ns. The post script reads the XOR's phase from the squared outputs' duty and the skew of DL's squarer from the edges, and decides each reading against the threshold. AC runs then give each input's admittance at f0 with CAL high and low, and an operating point gives the current with CAL low.
+``benches/detector.sp`` drives A and L behind 200 ohm at the branch's amplitudes at vin_pk, with L leading A by the study's threshold plus one degree for 150 ns, then by the threshold less one degree for 30 ns. Both leads are moved by minus the squarers' skew at the corner, which the design file gives (``skew_deg`` of ``[detector]``) and the deck selects by the corner's supply, so that the detector's reading, not the applied lead, falls a degree either side of the threshold. The post script reads the XOR's phase from the squared outputs' duty and the skew of DL's squarer from the edges, and decides each reading against the threshold, which the deck writes out as the voltage of a source. Each input's admittance with CAL high is the ratio of fundamentals over the last 16 periods before the step, as in the buffer's bench. AC runs give it with CAL low, where every stage after the first is off and the AC operating point is the one in operation, and an operating point gives the current with CAL low.
 
 Figures
 -------
 
-The figures come from the run of ``.ci/run`` on a clean clone of commit 89d9b96.
+The buffer's duty, delay, current and ripple figures come from the run of ``.ci/run`` on a clean clone of commit 89d9b96. ``signoff sim`` runs of the sweep on the working tree with the REF port drawn gave the same duty, delay and current to the fourth digit and the input's admittance below. The detector's figures come from ``signoff sim`` runs of its bench on the working tree before the commit that tapped both inputs, at the study's threshold of 75.59 degrees and the skews of -1.53, -1.16 and -1.61 degrees that the run before it had measured. These runs are not committed.
 
 .. list-table:: Buffer at each corner
    :header-rows: 1
@@ -149,12 +153,12 @@ The figures come from the run of ``.ci/run`` on a clean clone of commit 89d9b96.
      - 3.05
      - 37.97
      - 1.99
-   * - input at f0: conductance, uS, and capacitance, fF
-     - 23.6, 10.2
-     - 16.5, 9.1
-     - -84.0, 8.3
+   * - input at f0 while squaring: conductance, uS, and capacitance, fF
+     - 12.75, 9.04
+     - 13.31, 9.11
+     - 14.66, 8.89
 
-At ss the loop has not settled when the first segments are measured (``settle_pct`` 4.0 %), and the ripple bench's spacings before the ripple are 80.8 to 98.9 degrees, so the ss figures show an unsettled loop rather than the ripple. In the ripple bench the rise-to-fall spacings move and the rise-to-rise ones stay within 0.25 degree, so the ripple moves the buffers' thresholds rather than their delays. The input's conductance at ff is negative at the AC operating point with every stage on; it is positive with EN low (the detector's A input, below), and no oscillation showed in any transient.
+At ss the loop has not settled when the first segments are measured (``settle_pct`` 4.0 %), and the ripple bench's spacings before the ripple are 80.8 to 98.9 degrees, so the ss figures show an unsettled loop rather than the ripple. In the ripple bench the rise-to-fall spacings move and the rise-to-rise ones stay within 0.25 degree, so the ripple moves the buffers' thresholds rather than their delays. The input's admittance is taken from the running buffer. An AC run at the DC operating point had given 23.6, 16.5 and -84.0 uS in parallel with 10.2, 9.1 and 8.3 fF at tt, ss and ff, because there the whole chain sits in its linear range.
 
 .. list-table:: Detector at each corner
    :header-rows: 1
@@ -165,35 +169,41 @@ At ss the loop has not settled when the first segments are measured (``settle_pc
      - ss
      - ff
    * - XOR phase less the applied lead, worst, deg
-     - -1.89
-     - DL's squarer skips edges
-     - -1.27
+     - -1.58
+     - -1.47
+     - -1.69
    * - skew of DL's squarer against DA's, deg
-     - -1.96
-     -
-     - -1.31
+     - -1.65
+     - -1.16
+     - -1.73
+   * - readings a degree above and below the threshold, deg
+     - 76.54, 74.54
+     - 76.34, 74.28
+     - 76.51, 74.51
    * - decisions on either side of the threshold
-     - both below
-     -
-     - both below
+     - right
+     - right
+     - right
    * - current with CAL high, mA
      - 1.67
-     -
+     - 1.56
      - 1.79
    * - current with CAL low, mA
      - 0.149
      - 0.133
      - 0.173
    * - A's admittance at f0, CAL high then low: uS, fF
-     - 36.6, 14.5; 13.5, 10.3
-     - 19.7, 10.0; 12.7, 10.4
-     - -143, 5.4; 14.3, 10.3
+     - 10.3, 7.42; 3.14, 7.55
+     - 11.0, 8.06; 3.53, 8.19
+     - 10.3, 6.76; 2.81, 6.91
    * - L's admittance at f0, CAL high then low: uS, fF
-     - 26.5, 31.8; 13.9, 29.3
-     - 17.0, 32.1; 12.8, 32.3
-     - -75.5, 23.3; 15.2, 26.6
+     - -2.46, 9.01; 1.54, 9.08
+     - -2.23, 10.22; 1.63, 10.30
+     - -2.45, 7.93; 1.46, 8.00
 
-The buffer's input is 23.6, 16.5 and -84.0 uS in parallel with 10.2, 9.1 and 8.3 fF at f0 at tt, ss and ff, against 14 fF and about 37 uS before. The arms still see no load capacitance in the study (``doc/sizing.rst``). With CAL low the detector's squarers keep their first stages on, so the branch sees the CAL-low admittance in operation; with CAL high A's capacitance is 4 fF higher at tt. About 30 fF at L1 moves the first NGD inductor by about 20 %, far past the 1 % that the lin rows allow, and the gyrators are not characterised again with this load. The squarers' skew of about -2 degrees is measured but not folded into the threshold: it differs by 0.65 degree between tt and ff, has no figure at ss, and the design file holds one value for all corners.
+Both squarers square at every corner, and the readings fall a degree either side of the threshold once the skew is folded in, so ``detector_error`` and ``detector_decision`` are met in these runs. The raw error is the skew: the XOR reads 1.5 to 1.7 degrees less lead than is applied. About a degree of it came from the taps' own lead, which the tap resistors set. With 100 kohm (``r_tap`` 13.6 um) the skew was -2.18, -1.85 and -2.39 degrees and the error passed 2 degrees at every corner; with 300 kohm it fell to the figures above, at the cost of 5,400 um2 of cell area for the longer resistors (``signoff sim`` runs on the working tree, not committed). The skew moved by 0.12 degree at tt and ff between the study's earlier threshold and this one, so the design file takes these figures and the study's threshold moves to 75.53 degrees.
+
+With CAL high the taps' capacitance is within 0.14 fF of that with CAL low at every corner, so the branch sees nearly the same load during calibration and in operation. The conductance differs by up to 7.5 uS at A, where the running chain's kickback reaches the tap, and L's is slightly negative with CAL high. The design file's ``[loads]`` takes the tt figures with CAL low, the state in operation, and the buffer's figures at tt (``doc/sizing.rst``).
 
 The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 43.6 ps rms at Q and 39.0 ps at I, against 9.3 and 9.5 ps from a 200 ohm source alone over the chain's own noise bandwidth of 169 GHz, and at ff 19.9 and 18.0 ps against 3.7 ps. The chain's noise bandwidth is set by its gain against frequency, which at this level is not limited near f0, so the chain's own noise over the whole band dominates; at ss the figure (139 ps) comes from a gain that the AC operating point does not share with the running buffer.
 
@@ -241,4 +251,4 @@ The loop was tried in five more forms on the extracted chain, with a transient t
 
 Each buffer draws about 0.85 mA, twice the line that the study left it, and a 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that left VDDB at about 1.35 V, where the extracted buffer did not square half the arm's amplitude (a ``signoff sim`` run of the sweep on the working tree before commit 246f9f4, with the 200 ohm section, not committed). The section is therefore 100 ohm, which drops about the plan's 85 mV. With the same twenty tiles its time constant halves to about 5 ns, about 10 dB at 100 MHz rather than 16. In the ripple bench the two sections gave 3.52 and 3.05 degrees at tt and 1.75 and 1.99 degrees at ff, and only the 100 ohm section gave a figure at ss (``signoff sim`` runs on the working tree before commit 246f9f4, not committed; the run of ``.ci/run`` at 89d9b96 gave the same 3.05 and 1.99), so the smaller drop mattered more than the lost attenuation, whose effect is hidden under the buffer's own sensitivity.
 
-The two buffers and the detector take 100,316 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer is 13,021 um2, the buffer's twenty tiles 10,525 um2.
+The two buffers and the detector take 105,674 um2, against the plan's 0.022 mm2 for them, so the block's area row cannot hold with these cells. The squarer is 13,021 um2, the buffer's twenty tiles 10,525 um2.

@@ -160,17 +160,17 @@ Findings after the sizing study
      - A bang-bang SAR settles on the largest code whose reading is below the threshold, so the study's 79.77 degrees settles ss one code low.
      - high
      - The threshold lies above each corner's reading at its needed code and below the reading one code higher.
-     - ``andros study`` sets 83.99 degrees in the window of 82.41 to 85.57 degrees and computes codes 7, 14 and 1 by the SAR's rule (``doc/sizing_tables.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off.
+     - ``andros study`` adds each corner's squarer skew to the readings, sets 75.53 degrees in the window of 75.19 to 75.87 degrees and computes codes 7, 14 and 1 by the SAR's rule (``doc/sizing_tables.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table and skews at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off. The window is 0.68 degree wide (``doc/sizing.rst``).
    * - D25
      - DA and DL carry 10 and 13 mV, and a squarer's delay depends on its amplitude.
      - high
      - Identical squarers, DL tapped down by a capacitive divider, and the skew that stays folded into the threshold.
-     - The detector's divider (``doc/buffers.rst``). The bench gives a skew of -1.96 degrees at tt and -1.31 at ff and no figure at ss (the run of ``.ci/run`` on a clean clone of commit 89d9b96). The design file's ``skew_deg`` is still 0, because ss has no figure and the skew differs between corners, so ``detector_decision`` misses at tt and ff.
+     - Both squarers sit behind taps of the kit's least MIM, L's with a MIM to ground, so that they see 5.0 and 4.4 mV, and each replica input behind a copy of its tap (``doc/buffers.rst``). The design file gives the skew at each corner, the study adds it to each reading, and the bench steps the lead about the threshold less it. The bench gives skews of -1.65, -1.16 and -1.73 degrees and decisions on the right side at tt, ss and ff (``signoff sim`` runs on the working tree before the commit that tapped both inputs, ``doc/buffers.rst``).
    * - D26
      - Powering the detector down changes the load on the first NGD branch by about 0.9 degree of I/Q phase.
      - high
      - CAL powers down only the stages after each squarer's first.
-     - The detector bench gives each input's admittance with CAL high and low: at tt A moves from 36.6 to 13.5 uS and 14.5 to 10.3 fF, and L from 26.5 to 13.9 uS and 31.8 to 29.3 fF (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 89d9b96). The branch sees the CAL-low state in operation. The 29 fF on L1 itself moves the first NGD inductor by about 20 %, and the gyrators are not characterised again with it yet.
+     - The detector bench gives each input's admittance with CAL high from the transient and with CAL low from an AC run: at tt A's capacitance moves by 0.03 fF and L's by 0.02 fF, and the conductance by a few uS (``doc/buffers.rst``). The taps put 7.6 and 9.1 fF on A and L, against 29 fF on L before; the design file's ``[loads]`` carries them and the buffers' inputs into the sizing, the study and the arms benches, and the gyrators were characterised again with them (``doc/sizing.rst``).
    * - D27
      - 100 ohm and 0.1 nF sections give 16 dB, not 20, and two of them do not fit the buffers' area line.
      - medium

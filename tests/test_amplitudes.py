@@ -25,7 +25,7 @@ def test_ngd_inductor_carries_omega_l_over_r_times_its_node(ideal):
     levels = amplitudes.port_amplitudes(ideal, 0.2)
     values = {role: float(value) for role, value in ideal.values.items() if role in engine.ROLE_SYMBOLS}
     omega = 2 * math.pi * 1.9e9
-    y, index = amplitudes._admittance_matrix(values, 400.0, 0.0, 1.9e9, amplitudes.ModelInductor(IDEAL_TEE))
+    y, index = amplitudes._admittance_matrix(values, 400.0, None, 1.9e9, amplitudes.ModelInductor(IDEAL_TEE))
     current = np.zeros(len(amplitudes.NODES), dtype=complex)
     current[index["n1"]] = 0.2 / 400.0
     node = abs(np.linalg.solve(y, current)[index["n1"]])
@@ -58,7 +58,7 @@ def test_port_impedance_rebuilds_the_port_voltage(lossy, port):
     levels = amplitudes.port_amplitudes(lossy, 0.2)
     values = {role: float(value) for role, value in lossy.values.items() if role in engine.ROLE_SYMBOLS}
     inductor = amplitudes.ModelInductor(lossy.target)
-    y, index = amplitudes._admittance_matrix(values, 400.0, 0.0, 1.9e9, inductor, open_port=port)
+    y, index = amplitudes._admittance_matrix(values, 400.0, None, 1.9e9, inductor, open_port=port)
     current = np.zeros(len(amplitudes.NODES), dtype=complex)
     current[index["n1"]] = 0.2 / 400.0
     open_voltage = np.linalg.solve(y, current)[index[amplitudes.PORT_NODES[port]]]
@@ -69,8 +69,44 @@ def test_port_impedance_rebuilds_the_port_voltage(lossy, port):
 
 def test_load_capacitance_moves_the_output(lossy):
     bare = amplitudes.port_amplitudes(lossy, 0.2)
-    loaded = amplitudes.port_amplitudes(lossy, 0.2, c_load=50e-15)
+    loaded = amplitudes.port_amplitudes(lossy, 0.2, {"buffer": (0.0, 50e-15)})
     assert loaded.buffer_phase_deg < bare.buffer_phase_deg
+
+
+def test_buffer_load_is_a_shunt_at_the_output(lossy):
+    # a conductance g at the output scales it by 1/(1 + g Z), with Z the output's impedance to ground
+    # with the input at AC ground: R0 in parallel with the rest of the arm seen from the output
+    values = {role: float(value) for role, value in lossy.values.items() if role in engine.ROLE_SYMBOLS}
+    inductor = amplitudes.ModelInductor(lossy.target)
+    y, index = amplitudes._admittance_matrix(values, 400.0, None, 1.9e9, inductor)
+    probe = np.zeros(len(amplitudes.NODES), dtype=complex)
+    probe[index["n3"]] = 1.0
+    z_out = np.linalg.solve(y, probe)[index["n3"]]
+    conductance = 1e-3
+    bare = amplitudes.port_amplitudes(lossy, 0.2)
+    loaded = amplitudes.port_amplitudes(lossy, 0.2, {"buffer": (conductance, 0.0)})
+    hand = bare.nodes["n3"] / (1 + conductance * z_out)
+    assert loaded.nodes["n3"] == pytest.approx(hand, rel=1e-9)
+    assert abs(loaded.nodes["n3"]) < abs(bare.nodes["n3"])
+
+
+def test_detector_loads_sit_on_the_first_branch(lossy):
+    # a capacitance at the first inductor's node moves the first branch, and the same at the branch's input
+    # moves it differently; neither may leave the node voltages as they were
+    bare = amplitudes.port_amplitudes(lossy, 0.2)
+    inductor = amplitudes.port_amplitudes(lossy, 0.2, {"detector_inductor": (0.0, 30e-15)})
+    branch = amplitudes.port_amplitudes(lossy, 0.2, {"detector_input": (0.0, 30e-15)})
+    assert abs(inductor.nodes["b1"] - bare.nodes["b1"]) > 1e-3 * abs(bare.nodes["b1"])
+    assert abs(branch.nodes["n1"] - bare.nodes["n1"]) > 1e-3 * abs(bare.nodes["n1"])
+    assert inductor.nodes["b1"] != pytest.approx(branch.nodes["b1"], rel=1e-6)
+
+
+def test_load_elements_name_each_node():
+    elements = amplitudes.load_elements({"buffer": (2e-5, 1e-14), "detector_inductor": (0.0, 3e-14)},
+                                        {"buffer": ("qa", "ia"), "detector_input": ("q0",), "detector_inductor": ("l1",)})
+    assert [(item["name"], item["node"]) for item in elements] == [
+        ("rload_qa", "qa"), ("cload_qa", "qa"), ("rload_ia", "ia"), ("cload_ia", "ia"), ("cload_l1", "l1")]
+    assert elements[0]["value"] == pytest.approx(5e4)
 
 
 def test_pi_form_has_no_gyrator_port():
@@ -79,12 +115,13 @@ def test_pi_form_has_no_gyrator_port():
         amplitudes.port_amplitudes(pi, 0.2)
 
 
-@pytest.mark.parametrize("keyword", [{"vin_pk": 0.0}, {"vin_pk": math.nan}, {"drive": -0.5}, {"c_load": -1e-15},
-                                     {"c_load": math.inf}])
+@pytest.mark.parametrize("keyword", [{"vin_pk": 0.0}, {"vin_pk": math.nan}, {"drive": -0.5},
+                                     {"loads": {"buffer": (0.0, -1e-15)}}, {"loads": {"buffer": (math.inf, 0.0)}},
+                                     {"loads": {"buffer": (1e-5,)}}, {"loads": {"buffers": (0.0, 1e-15)}}])
 def test_bad_levels_are_refused(lossy, keyword):
     arguments = dict({"vin_pk": 0.2}, **keyword)
     vin_pk = arguments.pop("vin_pk")
-    with pytest.raises(EngineError, match="must be"):
+    with pytest.raises(EngineError, match="must be|unknown load"):
         amplitudes.port_amplitudes(lossy, vin_pk, **arguments)
 
 

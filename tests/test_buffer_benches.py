@@ -40,14 +40,18 @@ def write(path, names, columns, garble=None):
 
 # sweep
 
+# the input's conductance and capacitance in the sweep's records
+G_IN, C_IN = 25e-6, 10e-15
+
+
 def write_sweep(folder, duty=None, delay=None, earlier=None, current=-1.02e-3,
-                names=("v(src)", "v(out)", "i(vdd)"), segments=None, garble=None, swing=1.0):
+                names=("v(src)", "v(out)", "i(vdd)", "v(in)", "i(vac)"), segments=None, garble=None, swing=1.0):
     """The buffer's output at the duty and delay of each (frequency, scale) of buffers.SWEEP, 50 % and 30
     degrees where not given, and at the duty in earlier up to the last window, sampled over the last two
-    windows and two periods of each segment."""
+    windows and two periods of each segment. The input is the source less 10 %, into G_IN and C_IN."""
     duty, delay, earlier = duty or {}, delay or {}, earlier or {}
     schedule = buffers.schedule(FREQUENCIES)[:segments]
-    times, source, output = [], [], []
+    times, source, output, node, into = [], [], [], [], []
     phase = 0.0
     for segment, key in zip(schedule, buffers.SWEEP):
         frequency = segment["frequency"]
@@ -55,12 +59,17 @@ def write_sweep(folder, duty=None, delay=None, earlier=None, current=-1.02e-3,
         degrees = phase + 360 * frequency * (t - segment["start"])
         times.append(t)
         source.append(0.05 * segment["scale"] * np.sin(np.radians(degrees)))
+        node.append(0.9 * source[-1])
+        omega = 2 * math.pi * frequency
+        into.append(0.9 * 0.05 * segment["scale"] * (G_IN * np.sin(np.radians(degrees))
+                                                     + omega * C_IN * np.cos(np.radians(degrees))))
         last = duty.get(key, 50.0)
         before = np.where(t <= segment["end"] - buffers.WINDOW_CYCLES / frequency, earlier.get(key, last), last)
         output.append(swing * pulse(degrees - delay.get(key, 30.0), before / 100))
         phase += 360 * frequency * (segment["end"] - segment["start"])
     t = np.concatenate(times)
-    columns = {"v(src)": np.concatenate(source), "v(out)": np.concatenate(output), "i(vdd)": np.full(t.size, current)}
+    columns = {"v(src)": np.concatenate(source), "v(out)": np.concatenate(output), "i(vdd)": np.full(t.size, current),
+               "v(in)": np.concatenate(node), "i(vac)": -np.concatenate(into)}
     write(folder / "sweep.txt", ("time", *names), [t] + [columns[name] for name in names], garble)
 
 
@@ -95,10 +104,14 @@ def test_sweep_figures(tmp_path, case):
     # i(vdd) is negative while the supply delivers current, and each buffer's 20 uA bias is taken off
     assert figures["idd_ma"] == pytest.approx(-case["current"] * 1e3 - buffers.IB * 1e3, abs=1e-9)
     assert figures["idd_two_ma"] == pytest.approx(case["two"], abs=1e-9)
+    # the source's current is the negative of the input's, so a capacitance reads positive
+    assert figures["g_in_us"] == pytest.approx(G_IN * 1e6, rel=1e-3)
+    assert figures["c_in_ff"] == pytest.approx(C_IN * 1e15, rel=1e-3)
 
 
 @pytest.mark.parametrize("damage, message", [
     ({"names": ("v(src)", "v(out)"), "segments": 2}, "no column i\\(vdd\\)"),
+    ({"names": ("v(src)", "v(out)", "i(vdd)", "v(in)"), "segments": 2}, "no column i\\(vac\\)"),
     ({"segments": len(buffers.SWEEP) - 1}, "stops at"),
     ({"garble": 5, "segments": 2}, "not a number"),
 ])
@@ -176,20 +189,34 @@ def test_truncated_ripple_fails(tmp_path):
 
 # detector
 
-def write_decision(folder, threshold, skew=0.0):
-    """A and L as sines with L leading by the threshold and a degree, then by it less a degree, and DA and DL
-    as their squared outputs 40 degrees behind, DL's edges late by skew degrees more."""
+# each input's conductance and capacitance in the decision's records
+G_A, C_A, G_L, C_L = 15e-6, 10e-15, 14e-6, 30e-15
+
+
+def write_decision(folder, threshold, skew=0.0, shift=0.0, columns_out=None):
+    """A and L as sines with L leading by the threshold plus shift and a degree, then by it less a degree, and DA
+    and DL as their squared outputs 40 degrees behind, DL's edges late by skew degrees more. A and L sit behind
+    the sources' resistors into G_A, C_A and G_L, C_L."""
     ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
-    leads = (threshold + buffers.DETECTOR_STEP_DEG, threshold - buffers.DETECTOR_STEP_DEG)
+    leads = (threshold + shift + buffers.DETECTOR_STEP_DEG, threshold + shift - buffers.DETECTOR_STEP_DEG)
+    omega = 2 * math.pi * F0
     columns = []
     for end, lead in zip(ends, leads):
         t = grid(end - (buffers.WINDOW_CYCLES + 2) / F0, end)
-        degrees = 360 * F0 * t
-        columns.append([t, 0.1 * np.sin(np.radians(degrees)), 0.04 * np.sin(np.radians(degrees + lead)),
-                        pulse(degrees - 40), pulse(degrees + lead - 40 - skew), np.full(t.size, math.radians(lead)),
-                        np.full(t.size, -0.54e-3)])
-    write(folder / "decision.txt", ("time", "v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)"),
-          [np.concatenate(parts) for parts in zip(*columns)])
+        radians = np.radians(360 * F0 * t)
+        a = 0.09 * np.sin(radians)
+        l = 0.036 * np.sin(radians + math.radians(lead))
+        into_a = 0.09 * (G_A * np.sin(radians) + omega * C_A * np.cos(radians))
+        into_l = 0.036 * (G_L * np.sin(radians + math.radians(lead)) + omega * C_L * np.cos(radians + math.radians(lead)))
+        degrees = np.degrees(radians)
+        columns.append([t, a / 0.9, l / 0.9, pulse(degrees - 40), pulse(degrees + lead - 40 - skew),
+                        np.full(t.size, math.radians(lead)), np.full(t.size, -0.54e-3),
+                        np.full(t.size, math.radians(threshold)), a, l, -into_a, -into_l])
+    names = ("time", "v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)", "v(threshold)", "v(a)", "v(l)",
+             "i(vac_a)", "i(vac_l)")
+    merged = [np.concatenate(parts) for parts in zip(*columns)]
+    keep = [index for index, name in enumerate(names) if columns_out is None or name not in columns_out]
+    write(folder / "decision.txt", [names[index] for index in keep], [merged[index] for index in keep])
 
 
 @pytest.mark.parametrize("threshold", [79.77, -79.77, 0.5])
@@ -204,6 +231,10 @@ def test_detector_decides_either_side_of_the_threshold(tmp_path, threshold):
     assert figures["decisions_right"] == 1.0
     assert figures["error_deg"] == pytest.approx(0.0, abs=0.01)
     assert figures["skew_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["g_a_high_us"] == pytest.approx(G_A * 1e6, rel=1e-3)
+    assert figures["c_a_high_ff"] == pytest.approx(C_A * 1e15, rel=1e-3)
+    assert figures["g_l_high_us"] == pytest.approx(G_L * 1e6, rel=1e-3)
+    assert figures["c_l_high_ff"] == pytest.approx(C_L * 1e15, rel=1e-3)
 
 
 @pytest.mark.parametrize("threshold", [79.77, -79.77])
@@ -213,6 +244,26 @@ def test_late_dl_reads_as_negative_skew(tmp_path, threshold):
     assert figures["skew_deg"] == pytest.approx(-0.5, abs=0.01)
     assert figures["error_deg"] == pytest.approx(-0.5, abs=0.01)
     assert figures["decisions_right"] == 1.0
+
+
+@pytest.mark.parametrize("skew", [1.5, -1.5])
+def test_leads_shifted_by_the_skew_put_the_reading_either_side(tmp_path, skew):
+    # DL late by skew reads as a skew of minus that, and the deck applies leads about the threshold less the
+    # skew, so the reading still falls a degree either side of the threshold
+    write_decision(tmp_path, 79.77, skew=skew, shift=skew)
+    figures = benches.detector_figures(tmp_path, F0, SWING)
+    assert figures["skew_deg"] == pytest.approx(-skew, abs=0.01)
+    assert figures["centre_deg"] == pytest.approx(79.77 + skew, abs=0.01)
+    assert figures["reading_above_deg"] == pytest.approx(80.77, abs=0.01)
+    assert figures["reading_below_deg"] == pytest.approx(78.77, abs=0.01)
+    assert figures["decisions_right"] == 1.0
+
+
+@pytest.mark.parametrize("missing", ["v(threshold)", "i(vac_l)"])
+def test_decision_without_a_column_fails(tmp_path, missing):
+    write_decision(tmp_path, 79.77, columns_out=(missing,))
+    with pytest.raises(AndrosError, match=re.escape(f"no column {missing}")):
+        benches.detector_figures(tmp_path, F0, SWING)
 
 
 def test_reading_on_the_wrong_side_is_a_wrong_decision(tmp_path):

@@ -26,14 +26,22 @@ def test_committed_design_parses_and_renders(raw):
     stages = parsed["stages"]
     assert len(re.findall(r"^XN\d[SR] ", squarer, re.M)) == 2 * stages
     assert len(re.findall(r"^XCC\d[SR] ", squarer, re.M)) == 2 * (stages - 1)
-    # the replica's input MIM goes to ground, the signal's to IN, each top plate on its gate
-    assert re.search(r"^XCIS G1S IN ", squarer, re.M) and re.search(r"^XCIR G1R VSS ", squarer, re.M)
+    # the replica's input MIM goes to REF, the signal's to IN, each top plate on its gate
+    assert re.search(r"^XCIS G1S IN ", squarer, re.M) and re.search(r"^XCIR G1R REF ", squarer, re.M)
     # every gate biased from VCM, every drain loaded from VDD, and the first inverter biased by the loop alone
     assert len(re.findall(r"^XRG\d[SR] G\d[SR] VCM ", squarer, re.M)) == 2 * stages
     assert len(re.findall(r"^XRL\d[SR] VDD O\d[SR] ", squarer, re.M)) == 2 * stages
     assert re.search(r"^XRB VCTL E0 ", squarer, re.M) and not re.search(r"^XRS ", squarer, re.M)
     assert len(re.findall(r"^XD\d+ VDDB VSS decap$", cells["sibuf"], re.M)) == parsed["sibuf"]["decap_tiles"]
-    assert re.search(r"^XQ IN OUT VDDB IB VDDB VSS squarer$", cells["sibuf"], re.M)
+    # the buffer's source is the arm's low impedance, so its replica input goes to ground
+    assert re.search(r"^XQ IN VSS OUT VDDB IB VDDB VSS squarer$", cells["sibuf"], re.M)
+    # each squarer of the detector sees its tap at IN and the tap's copy, grounded at the branch end, at REF
+    detector = cells["detector"]
+    assert re.search(r"^XSA AT AR DA CAL IB VDDF VSS squarer$", detector, re.M)
+    assert re.search(r"^XSL LT LR DL CAL IB VDDF VSS squarer$", detector, re.M)
+    for signal, replica in (("XCA AT A ", "XCAR AR VSS "), ("XCT LT L ", "XCTR LR VSS "), ("XCB LT VSS ", "XCBR LR VSS ")):
+        sizes = [re.search(rf"^{name}(\S+ W=\S+ L=\S+)", detector, re.M).group(1) for name in (signal, replica)]
+        assert sizes[0] == sizes[1]
 
 
 def test_output_follows_the_input_phase(raw):
@@ -59,7 +67,9 @@ def test_output_follows_the_input_phase(raw):
     (lambda r: r["squarer"]["capacitors"].update(couple="30f"), "positive number"),
     (lambda r: r["sibuf"].update(idd_ma={"tt": 0.4, "ss": 0.3}), "at tt, ss and ff"),
     (lambda r: r["sibuf"].update(idd_ma={"tt": 0.4, "ss": math.nan, "ff": 0.5}), "positive number"),
-    (lambda r: r["detector"].update(skew_deg=95.0), "within \\+/-90"),
+    (lambda r: r["detector"].update(skew_deg={"tt": 0.0, "ss": 95.0, "ff": 0.0}), "at ss must be a number of degrees within \\+/-90"),
+    (lambda r: r["detector"].update(skew_deg=1.0), "'skew_deg' must give the degrees at tt, ss and ff"),
+    (lambda r: r["detector"].update(skew_deg={"tt": 0.0, "ss": 1.0}), "'skew_deg' must give the degrees at tt, ss and ff"),
     (lambda r: r["detector"].pop("r_tap"), "'r_tap' must be a positive number"),
 ])
 def test_refusals(raw, edit, words):

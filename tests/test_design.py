@@ -59,7 +59,11 @@ def _edited(tmp_path, old, new, wiring=True):
     ("[gyrator.roles.tee]", "[gyrator.roles.pgd]", "unknown role"),
     ("drive = 0.16", "drive = 1.5", "'drive' = 1.5 must be below"),
     ("drive = 0.16", "drive = 0", "'drive' = 0.0 must be above 0"),
-    ("vin_pk = 0.2", "vin_pk = 0.2\nc_load = -1e-15", "'c_load'"),
+    ("vin_pk = 0.2", "vin_pk = 0.2\nc_load = 1e-15", "'c_load' is no longer read"),
+    ("[loads]\n", "[loads]\nbuffers = {g = 0.0, c = 1e-15}\n", "unknown load 'buffers'"),
+    ("buffer = {g = 12.75e-6, c = 9.04e-15}", "buffer = {g = 12.75e-6}", "exactly g"),
+    ("buffer = {g = 12.75e-6, c = 9.04e-15}", "buffer = {g = -1e-6, c = 9.04e-15}", "'g' = -1e-06 must be above"),
+    ("buffer = {g = 12.75e-6, c = 9.04e-15}", "buffer = 9.04e-15", "exactly g"),
 ])
 def test_bad_field_fails(tmp_path, old, new, words):
     with pytest.raises(DesignError, match=words):
@@ -102,15 +106,15 @@ def test_needed_section_missing_fails(tmp_path):
     ("s21_db = 0.0", "must be below 0"),
     ("s21_db = -40.0", "must be above -40"),
     ("s21_db = \"-7.63\"", "must be a number"),
-    ("loss_db = -7.63", "unknown field 'loss_db'"),
+    ("loss_db = -6.87", "unknown field 'loss_db'"),
 ])
 def test_reference_arm_loss_is_checked(tmp_path, new, words):
-    path = _edited(tmp_path, "s21_db = -7.63", new)
+    path = _edited(tmp_path, "s21_db = -6.87", new)
     with pytest.raises(DesignError, match=words):
         design.load(path, needs=("refarm",))
 
 
 def test_reference_arm_section_is_needed_by_the_sizing(tmp_path):
-    path = _edited(tmp_path, "[refarm]\ns21_db = -7.63", "")
+    path = _edited(tmp_path, "[refarm]\ns21_db = -6.87", "")
     with pytest.raises(DesignError, match=r"missing section \[refarm\]"):
         design.load(path, needs=("gyrator", "shifter", "refarm"))

@@ -32,7 +32,7 @@ def test_decap_follows_the_finger_count(tmp_path):
 
 def test_sibuf_script_places_the_squarer_tiles_and_legs():
     script = sibuf.sibuf_tcl(CELLS / "sibuf.spice", "build/gds/sibuf.gds")
-    assert "layout::read_cell squarer {build/gds/squarer.gds} {IN OUT EN IB VDD VSS}" in script
+    assert "layout::read_cell squarer {build/gds/squarer.gds} {IN REF OUT EN IB VDD VSS}" in script
     assert "layout::read_cell decap {build/gds/decap.gds} {VDD VSS}" in script
     assert "layout::resistor sibuf_res_w5p730_l5p780 sky130_fd_pr__res_high_po_5p73 5.730 5.780" in script
     assert ("layout::draw_sibuf squarer decap sibuf_res_w5p730_l5p780 4 20 "
@@ -48,18 +48,36 @@ def test_sibuf_follows_the_counts_of_legs_and_tiles(tmp_path):
     assert " 3 12 {IN IN" in sibuf.sibuf_tcl(path, "build/gds/sibuf.gds")
 
 
-def test_detector_script_places_both_squarers_and_the_divider():
+def test_sibuf_ties_the_squarer_reference_to_ground(tmp_path):
+    path = variant(tmp_path, "sibuf", "XQ IN VSS OUT", "XQ IN IN OUT")
+    with pytest.raises(AndrosError, match=r"element XQ has VSS where the drawing needs IN \(VSS\)"):
+        sibuf.sibuf_tcl(path, "build/gds/sibuf.gds")
+
+
+def test_detector_script_places_both_squarers_and_their_taps():
     script = detector.detector_tcl(CELLS / "detector.spice", "build/gds/detector.gds")
-    assert "layout::read_cell squarer {build/gds/squarer.gds} {IN OUT EN IB VDD VSS}" in script
-    assert "layout::mim detector_mim_w6p920_l6p920 sky130_fd_pr__cap_mim_m3_1 6.920 6.920" in script
+    assert "layout::read_cell squarer {build/gds/squarer.gds} {IN REF OUT EN IB VDD VSS}" in script
+    assert script.count("layout::mim detector_mim_w2p090_l2p080 sky130_fd_pr__cap_mim_m3_1 2.090 2.080") == 1
+    assert script.count("layout::resistor detector_res_l40p800 sky130_fd_pr__res_xhigh_po_0p35 0.350 40.800") == 1
+    assert ("layout::draw_detector squarer {XSA RA detector_res_l40p800 {CA detector_mim_w2p090_l2p080}} "
+            "{XSL RT detector_res_l40p800 {CT detector_mim_w2p090_l2p080 CB detector_mim_w2p090_l2p080}} "
+            "{A A L L DA DA DL DL CAL CAL IB IB VDDF VDDF VSS VSS}") in script
+
+
+def test_detector_follows_the_tap_sizes(tmp_path):
+    text = (CELLS / "detector.spice").read_text()
+    for name in ("XCB ", "XCBR "):
+        line = next(line for line in text.splitlines() if line.startswith(name))
+        text = text.replace(line, line.replace("W=2.090 L=2.080", "W=3.010 L=3.010"))
+    path = tmp_path / "detector.spice"
+    path.write_text(text)
+    script = detector.detector_tcl(path, "build/gds/detector.gds")
     assert "layout::mim detector_mim_w3p010_l3p010 sky130_fd_pr__cap_mim_m3_1 3.010 3.010" in script
-    assert "layout::resistor detector_res_l13p600 sky130_fd_pr__res_xhigh_po_0p35 0.350 13.600" in script
-    assert ("layout::draw_detector squarer detector_mim_w6p920_l6p920 detector_mim_w3p010_l3p010 "
-            "detector_res_l13p600 {A A L L DA DA DL DL CAL CAL IB IB VDDF VDDF VSS VSS LT LT}") in script
+    assert "{CT detector_mim_w2p090_l2p080 CB detector_mim_w3p010_l3p010}" in script
 
 
 def test_detector_follows_the_tap_resistor_length(tmp_path):
-    path = variant(tmp_path, "detector", "res_xhigh_po_0p35 L=13.600", "res_xhigh_po_0p35 L=20.000")
+    path = variant(tmp_path, "detector", "res_xhigh_po_0p35 L=40.800", "res_xhigh_po_0p35 L=20.000")
     script = detector.detector_tcl(path, "build/gds/detector.gds")
     assert "layout::resistor detector_res_l20p000 sky130_fd_pr__res_xhigh_po_0p35 0.350 20.000" in script
 
@@ -72,15 +90,30 @@ def test_builders_are_registered():
 
 @pytest.mark.parametrize("cell, old, new, message", [
     ("decap", "XC VDD VSS sky130_fd_pr__cap_mim_m3_1 W=19.850 L=19.850 mult=1\n", "", "element C is missing"),
-    ("sibuf", "XQ IN OUT VDDB IB VDDB VSS squarer\n", "", "element XQ is missing"),
+    ("sibuf", "XQ IN VSS OUT VDDB IB VDDB VSS squarer\n", "", "element XQ is missing"),
     ("sibuf", "XRS1 ", "XRT1 ", "element RT1 is not part of the drawing"),
-    ("detector", "XCB LT VSS sky130_fd_pr__cap_mim_m3_1 W=3.010 L=3.010 mult=1\n", "", "element CB is missing"),
-    ("detector", "XRT LT VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.600 mult=1\n", "", "element RT is missing"),
+    ("detector", "XCB LT VSS sky130_fd_pr__cap_mim_m3_1 W=2.090 L=2.080 mult=1\n", "", "element CB is missing"),
+    ("detector", "XRT LT VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=40.800 mult=1\n", "", "element RT is missing"),
+    ("detector", "XCT ", "XCU ", "element CU is not part of the drawing"),
 ])
 def test_missing_or_extra_element_is_refused(tmp_path, cell, old, new, message):
     function = {"decap": decap.decap_tcl, "sibuf": sibuf.sibuf_tcl, "detector": detector.detector_tcl}[cell]
     with pytest.raises(AndrosError, match=message):
         function(variant(tmp_path, cell, old, new), f"build/gds/{cell}.gds")
+
+
+@pytest.mark.parametrize("name", ["CA", "RA", "CAR", "RAR", "CTR", "CBR", "RTR"])
+def test_detector_without_a_tap_element_is_refused(tmp_path, name):
+    line = next(line for line in (CELLS / "detector.spice").read_text().splitlines() if line.startswith(f"X{name} "))
+    with pytest.raises(AndrosError, match=f"element {name} is missing"):
+        detector.detector_tcl(variant(tmp_path, "detector", line + "\n", ""), "build/gds/detector.gds")
+
+
+def test_detector_copy_of_another_size_is_refused(tmp_path):
+    path = variant(tmp_path, "detector", "XRAR AR VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=40.800",
+                   "XRAR AR VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=14.000")
+    with pytest.raises(AndrosError, match="elements RA and RAR differ in size"):
+        detector.detector_tcl(path, "build/gds/detector.gds")
 
 
 @pytest.mark.parametrize("cell, old, new, message", [
@@ -107,9 +140,11 @@ def test_unknown_device_is_refused(tmp_path, cell, old, new, message):
      "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=5.7q0", r"L = '5.7q0' is not a number"),
     ("sibuf", "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=5.780",
      "XRS3 VDDF VDDB VSS sky130_fd_pr__res_high_po_5p73 L=11.000", "RS3 differs from RS1"),
-    ("detector", "W=6.920 L=6.920", "W=6.920 L=nan", "not a positive size"),
-    ("detector", "res_xhigh_po_0p35 L=13.600", "res_xhigh_po_0p35 L=13.6q0", r"L = '13.6q0' is not a number"),
-    ("detector", "res_xhigh_po_0p35 L=13.600 mult=1", "res_xhigh_po_0p35 L=13.600 mult=2", "mult = 2, but one device"),
+    ("detector", "W=2.090 L=2.080", "W=2.090 L=nan", "not a positive size"),
+    ("detector", "XCAR AR VSS sky130_fd_pr__cap_mim_m3_1 W=2.090", "XCAR AR VSS sky130_fd_pr__cap_mim_m3_1 W=2.0x0",
+     r"W = '2.0x0' is not a number"),
+    ("detector", "res_xhigh_po_0p35 L=40.800", "res_xhigh_po_0p35 L=40.8q0", r"L = '40.8q0' is not a number"),
+    ("detector", "res_xhigh_po_0p35 L=40.800 mult=1", "res_xhigh_po_0p35 L=40.800 mult=2", "mult = 2, but one device"),
 ])
 def test_garbled_size_is_refused(tmp_path, cell, old, new, message):
     function = {"decap": decap.decap_tcl, "sibuf": sibuf.sibuf_tcl, "detector": detector.detector_tcl}[cell]
@@ -118,7 +153,7 @@ def test_garbled_size_is_refused(tmp_path, cell, old, new, message):
 
 
 def test_wrong_nets_are_refused(tmp_path):
-    path = variant(tmp_path, "detector", "XSL LT DL CAL IB VDDF VSS squarer", "XSL L DL CAL IB VDDF VSS squarer")
+    path = variant(tmp_path, "detector", "XSL LT LR DL CAL IB VDDF VSS squarer", "XSL L LR DL CAL IB VDDF VSS squarer")
     with pytest.raises(AndrosError, match="XSL has L where the drawing needs LT"):
         detector.detector_tcl(path, "build/gds/detector.gds")
 

@@ -20,7 +20,7 @@ def test_refarm_script_names_ports_and_legs():
 
 def test_committed_refarm_is_drawn_at_its_own_width():
     script = refarm.refarm_tcl(ROOT / "cells" / "refarm.spice", "build/gds/refarm.gds")
-    assert "layout::resistor refarm_res_w2p850_l7p250 sky130_fd_pr__res_high_po_2p85 2.850 7.250" in script
+    assert "layout::resistor refarm_res_w2p850_l8p080 sky130_fd_pr__res_high_po_2p85 2.850 8.080" in script
 
 
 def test_shifter_script_names_ports_elements_and_gyrators():

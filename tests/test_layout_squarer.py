@@ -64,6 +64,7 @@ def test_script_draws_every_element_once():
     assert "layout::item XCHAIN squarer_chain block {}" in script
     assert "layout::item XCM squarer_mim_" in script
     assert "{EN bottom IB bottom VSS ground}" in script
+    assert "foreach key {in ref} net {IN REF}" in script
     assert "gds write {build/gds/squarer.gds}" in script
 
 
@@ -132,6 +133,7 @@ def test_builder_is_registered():
     ("PD", r"W=[0-9.]+", "W=3.000", "PC and PD differ in size"),
     ("RG5S", r"^XRG5S G5S VCM", "XRG5S G5S VDD", "element RG5S has nodes G5S VDD VSS"),
     ("CS", r"^XCS C O\d+S", "XCS C O1S", "element CS has nodes C O1S TC VSS"),
+    ("CIR", r"G1R REF", "G1R VSS", "element CIR has nodes G1R VSS, but the drawing needs G1R REF"),
 ])
 def test_bad_netlist_is_refused(tmp_path, name, old, new, message):
     original = line(name)
@@ -140,7 +142,7 @@ def test_bad_netlist_is_refused(tmp_path, name, old, new, message):
         squarer.squarer_tcl(path, "build/gds/squarer.gds")
 
 
-@pytest.mark.parametrize("name", ["CT", "RZ", "DG", "CM", "RMS", "CC2R", "RL4S", "RG1R", "T3"])
+@pytest.mark.parametrize("name", ["CT", "RZ", "DG", "CM", "RMS", "CIR", "CC2R", "RL4S", "RG1R", "T3"])
 def test_missing_element_is_refused(tmp_path, name):
     path = edited(tmp_path, line(name) + "\n", "")
     with pytest.raises(AndrosError, match=f"element {name} is missing"):
@@ -148,8 +150,8 @@ def test_missing_element_is_refused(tmp_path, name):
 
 
 def test_changed_ports_are_refused(tmp_path):
-    path = edited(tmp_path, ".subckt squarer IN OUT EN IB VDD VSS", ".subckt squarer IN OUT IB EN VDD VSS")
-    with pytest.raises(AndrosError, match="the ports are IN OUT IB EN VDD VSS"):
+    path = edited(tmp_path, ".subckt squarer IN REF OUT EN IB VDD VSS", ".subckt squarer IN REF OUT IB EN VDD VSS")
+    with pytest.raises(AndrosError, match="the ports are IN REF OUT IB EN VDD VSS"):
         squarer.squarer_tcl(path, "build/gds/squarer.gds")
 
 

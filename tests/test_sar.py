@@ -34,8 +34,9 @@ def study_table():
     for row in _rows("Calibration decision: first NGD branch"):
         for corner, value in zip(CORNERS, row[1:]):
             decision[corner].append(float(value))
-    needed = {row[0]: int(row[1]) for row in _rows("Detector threshold by the SAR's rule")}
-    skew = float(re.search(r"squarers' skew of (-?[\d.]+) deg", TABLES.read_text()).group(1))
+    rows = _rows("Detector threshold by the SAR's rule")
+    needed = {row[0]: int(row[1]) for row in rows}
+    skew = {row[0]: float(row[2]) for row in rows}
     return decision, needed, skew
 
 
@@ -44,15 +45,16 @@ def test_the_sar_settles_every_corner_on_its_needed_code():
     assert len(decision["tt"]) == 16 and set(needed) == set(CORNERS)
     threshold = study.sar_threshold(decision, needed, skew)
     for corner in CORNERS:
-        readings = [value - skew for value in decision[corner]]
+        readings = [value + skew[corner] for value in decision[corner]]
         assert study.sar_code(readings, threshold) == needed[corner]
 
 
 def test_a_threshold_just_outside_the_window_settles_one_code_off():
     decision, needed, skew = study_table()
     low, high = study.sar_window(decision, needed, skew)
-    below = {corner: study.sar_code([value - skew for value in decision[corner]], low - 0.01) for corner in CORNERS}
-    above = {corner: study.sar_code([value - skew for value in decision[corner]], high + 0.01) for corner in CORNERS}
+    readings = study.detector_readings(decision, skew)
+    below = {corner: study.sar_code(readings[corner], low - 0.01) for corner in CORNERS}
+    above = {corner: study.sar_code(readings[corner], high + 0.01) for corner in CORNERS}
     # the corner that sets each bound is the one that moves
     assert sorted(below[corner] - needed[corner] for corner in CORNERS)[0] == -1
     assert sorted(above[corner] - needed[corner] for corner in CORNERS)[-1] == 1
@@ -76,7 +78,13 @@ def test_the_window_takes_its_bounds_from_either_corner_in_both_orders():
     second = study.sar_window({"b": readings_b, "a": readings_a}, {"b": 7, "a": 7})
     assert first == second == (73.0, 80.0)
     assert study.sar_window({"a": readings_a}, {"a": 15}) == (150.0, math.inf)
-    assert study.sar_window({"a": readings_a}, {"a": 7}, skew_deg=2.0) == (68.0, 78.0)
+    # a squarer pair that reads 2 degrees more than is applied moves the window up by as much
+    assert study.sar_window({"a": readings_a}, {"a": 7}, skew_deg={"a": 2.0}) == (72.0, 82.0)
+    # each corner takes its own skew, and the corner that bounds the window changes with it
+    assert study.sar_window({"a": readings_a, "b": readings_b}, {"a": 7, "b": 7},
+                            skew_deg={"a": 4.0, "b": 0.0}) == (74.0, 83.0)
+    assert study.sar_window({"b": readings_b, "a": readings_a}, {"b": 7, "a": 7},
+                            skew_deg={"b": 0.0, "a": -4.0}) == (73.0, 76.0)
 
 
 @pytest.mark.parametrize("decision, needed, words", [
@@ -89,6 +97,12 @@ def test_the_window_takes_its_bounds_from_either_corner_in_both_orders():
 def test_sar_threshold_refuses(decision, needed, words):
     with pytest.raises(StudyError, match=words):
         study.sar_threshold(decision, needed)
+
+
+@pytest.mark.parametrize("skew, words", [({"b": 1.0}, "has no decision readings"), ({"a": math.nan}, "not all numbers")])
+def test_bad_skew_is_refused(skew, words):
+    with pytest.raises(StudyError, match=words):
+        study.sar_window({"a": [10.0 * code for code in range(16)]}, {"a": 7}, skew)
 
 
 @pytest.mark.parametrize("readings, words", [([1.0] * 15, "16 codes"), ([1.0] * 15 + [math.nan], "not all numbers")])

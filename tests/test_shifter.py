@@ -87,3 +87,12 @@ def test_refarm_legs_take_the_asked_width():
     assert {leg["device"] for leg in elements["resistors"]} == {"sky130_fd_pr__res_high_po_2p85"}
     with pytest.raises(CellError, match="not one of the fixed widths"):
         shifter.refarm_elements(400.0, -7.63, 3.0)
+
+
+def test_refarm_series_leg_takes_its_own_width():
+    elements = shifter.refarm_elements(400.0, -7.63, 1.41, 2.85)
+    devices = {leg["name"]: leg["device"] for leg in elements["resistors"]}
+    assert devices == {"RP1": "sky130_fd_pr__res_high_po_1p41", "RS": "sky130_fd_pr__res_high_po_2p85",
+                       "RP2": "sky130_fd_pr__res_high_po_1p41"}
+    with pytest.raises(CellError, match="not one of the fixed widths"):
+        shifter.refarm_elements(400.0, -7.63, 1.41, 2.0)

@@ -7,7 +7,7 @@ from andros.layout import library
 
 LEG = ("VDDF", "VDDB", "VSS")
 TILE = ("VDDB", "VSS")
-CORE = ("IN", "OUT", "VDDB", "IB", "VDDB", "VSS")
+CORE = ("IN", "VSS", "OUT", "VDDB", "IB", "VDDB", "VSS")
 
 # Leads, stacks and channel tracks around placed squarers, shared with the
 # detector. A port of a squarer leaves its cell's edge on its own metal and
@@ -20,6 +20,7 @@ proc layout::setup_routing {} {
     variable rule
     foreach {name value} {
         lead 2.0 neck 0.4 stack 0.32 track_pitch 1.0 rail 2.0 lane 1.0 clear 1.5 bar 2.0 edge_slack 1.5 walk 0.1
+        spine 0.6
     } {
         dict set rule route_$name [um $value]
     }
@@ -399,14 +400,15 @@ proc layout::out_to_edge {terminal outer net class} {
 """
 
 # The squarer stands at the bottom, its IN and OUT carried out to the cell's
-# left and right edges. Its other ports reach metal3 tracks in the channels
-# above and below it. The decoupling tiles stand in rows above, as many
-# columns as give the least area, mirrored row
-# by row so that neighbouring rows share a strap, with every row's VDD strap
-# carried left to a metal2 bar of VDDB and every VSS strap right to a bar of
-# VSS. The top row keeps VDD on its top edge, where the resistor legs' lower
-# heads land, and their upper heads are joined by the VDDF strap on the
-# cell's top edge. Metal4 lanes carry the bars down the sides to the tracks.
+# left and right edges and its REF tied to the ground spine beside it. Its
+# other ports reach metal3 tracks in the channels above and below it. The
+# decoupling tiles stand in rows above, as many columns as give the least
+# area, mirrored row by row so that neighbouring rows share a strap, with
+# every row's VDD strap carried left to a metal2 bar of VDDB and every VSS
+# strap right to a bar of VSS. The top row keeps VDD on its top edge, where
+# the resistor legs' lower heads land, and their upper heads are joined by
+# the VDDF strap on the cell's top edge. Metal4 lanes carry the bars down the
+# sides to the tracks.
 PROCS = ROUTING + r"""
 # columns of the tile array that give the cell the least area, beside a
 # squarer of the given width and below it height
@@ -554,6 +556,19 @@ proc layout::draw_sibuf {squarer tile leg legs count nets} {
     set outer_right [expr {$right_x + $bar / 2 + $clear}]
     out_to_edge $terminal(IN) $outer_left [dict get $nets IN] input
     out_to_edge $terminal(OUT) $outer_right [dict get $nets OUT] output
+
+    # REF down to the squarer's ground spine, where its lead leaves the edge
+    set ref [port_terminal XQ REF]
+    if {[dict get $ref side] ne "left"} {
+        error "the squarer needs REF on its left edge"
+    }
+    lassign [dict get $ref along] y1 y2
+    set x [expr {$sq_x1 + [dict get $rule route_spine] / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    if {![present m1 $x $y [expr {$x + 1}] [expr {$y + 1}]]} {
+        error "no ground spine of the squarer lies under its REF lead"
+    }
+    pile $x $y [dict get $ref level] 1
     draw_tracks $tracks $outer_left $outer_right [dict create \
         $vss {inout ground} [dict get $nets IB] {input signal}]
 }

@@ -3,7 +3,7 @@ from pathlib import Path
 from andros import AndrosError, passives
 from andros.layout import library
 
-PORTS = ("IN", "OUT", "EN", "IB", "VDD", "VSS")
+PORTS = ("IN", "REF", "OUT", "EN", "IB", "VDD", "VSS")
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -48,7 +48,7 @@ def elements_for(count, self_bias=True):
         "DB": (NFET, ("VSS", "IB", "VSS", "VSS")),
         "DG": (NFET, ("VSS", "IBG", "VSS", "VSS")),
         "CIS": (passives.MIM_DEVICE, ("G1S", "IN")),
-        "CIR": (passives.MIM_DEVICE, ("G1R", "VSS")),
+        "CIR": (passives.MIM_DEVICE, ("G1R", "REF")),
         "RMS": (XHIGH, ("O1S", "VCM", "VSS")),
         "RMR": (XHIGH, ("O1R", "VCM", "VSS")),
         "CM": (passives.MIM_DEVICE, ("VCM", "VSS")),
@@ -918,14 +918,16 @@ proc layout::draw_squarer {rows pins} {
         }
     }
 
-    # the chain's input on the left edge and its supply up to the top rail
+    # the chain's inputs on the left edge and its supply up to the top rail
     dict for {name item} $items {
         if {[dict get $item kind] ne "block"} continue
         set cell [dict get $cells [dict get $item cell]]
-        lassign [global $name {*}[dict get $cell in]] gx gy
         set half [expr {[dict get $rule lane] / 2}]
-        rect m3 0 [expr {$gy - $half}] [expr {$gx + $half}] [expr {$gy + $half}]
-        mark IN m3 [list 0 [expr {$gy - $half}] [dict get $rule pin_length] [expr {$gy + $half}]] input signal
+        foreach key {in ref} net {IN REF} {
+            lassign [global $name {*}[dict get $cell $key]] gx gy
+            rect m3 0 [expr {$gy - $half}] [expr {$gx + $half}] [expr {$gy + $half}]
+            mark $net m3 [list 0 [expr {$gy - $half}] [dict get $rule pin_length] [expr {$gy + $half}]] input signal
+        }
         lassign [global $name {*}[dict get $cell out]] gx gy
         rect m3 [expr {$gx - $half}] [expr {$gy - $half}] $width [expr {$gy + $half}]
         mark OUT m3 [list [expr {$width - [dict get $rule pin_length]}] [expr {$gy - $half}] $width [expr {$gy + $half}]] \
@@ -1244,7 +1246,7 @@ proc layout::chain {cell stages front compare load coupling first_inverter secon
     set y_top [expr {max($y_top, $y_vcm + [r vdd] / 2) + [r end]}]
 
     # the left edge: the tap strip's ground, the VCM riser and the input MIMs,
-    # the replica's bottom plate on ground
+    # whose bottom plates leave on mirrored metal3 leads for IN and REF
     set left 0
     set x_vss [expr {$left + [r vss_x]}]
     set x_vcm [expr {$x_vss + [r vcm_x]}]
@@ -1254,10 +1256,8 @@ proc layout::chain {cell stages front compare load coupling first_inverter secon
     set y_input [expr {[r mim_gap] - $by1}]
     put XCIS $input $x_in $y_input h
     put XCIR $input $x_in [expr {-$y_input}] h
-    rect m3 $left [expr {$y_input - $m3 / 2}] [expr {$x_in - $bx2 + $ext}] [expr {$y_input + $m3 / 2}]
+    twin m3 $left [expr {$y_input - $m3 / 2}] [expr {$x_in - $bx2 + $ext}] [expr {$y_input + $m3 / 2}]
     set exits {}
-    rect m3 [expr {$x_in - $m3 / 2}] [expr {-$y_top}] [expr {$x_in + $m3 / 2}] [expr {-$y_input + $by1 + $ext}]
-    lappend exits [list VSS $x_in 2]
 
     # stages
     set plate [list $x_in $y_input $input]
@@ -1366,7 +1366,9 @@ proc layout::chain {cell stages front compare load coupling first_inverter secon
     }
     rect psc [expr {$x_vss + [r strip_end]}] -$cut_half [expr {$strip_right - [r strip_end]}] $cut_half
     rect mcon [expr {$x_vss - $cut_half}] -$cut_half [expr {$x_vss + $cut_half}] $cut_half
-    rect m1 [expr {$x_vss - $strip_half}] [expr {-$y_top}] [expr {$x_vss + $strip_half}] $strip_half
+    # The column runs on above the axis as far as below it, so that IN's lead
+    # crosses ground metal1 as REF's does.
+    rect m1 [expr {$x_vss - $strip_half}] [expr {-$y_top}] [expr {$x_vss + $strip_half}] [expr {$y_top - [r end]}]
     lappend exits [list VSS $x_vss 1]
 
     # VCM lines over the gate resistors, joined by the riser at the left edge
@@ -1606,7 +1608,7 @@ proc layout::chain {cell stages front compare load coupling first_inverter secon
         lappend result [list $net $ex [expr {-$y_top}]]
     }
     dict set cells $cell [dict create bbox [list $left [expr {-$y_top}] $right $y_top] exits $result \
-        in [list $left $y_input] out [list $right $y_out] vdd [list $x_vdd $y_top]]
+        in [list $left $y_input] ref [list $left [expr {-$y_input}]] out [list $right $y_out] vdd [list $x_vdd $y_top]]
 }
 """
 
