@@ -760,6 +760,7 @@ def run(args):
         print(f"{row['corner']}: AC phase {row['ac_phase_deg']:.3f} deg, four-edge phase {row['edge_phase_deg']:.3f} "
               f"deg, difference {row['edge_phase_deg'] - row['ac_phase_deg']:+.3f} deg")
     for row in study["budget"]:
-        print(f"{row['line']}: {row['ma']:.2f} mA ({row['source']}, {row['corner']})")
+        where = f"{row['source']}, {row['corner']}" if row["corner"] else row["source"]
+        print(f"{row['line']}: {row['ma']:.2f} mA ({where})")
     print(f"wrote {args.out}")
     return 0
