@@ -129,8 +129,8 @@ def port_amplitudes(synthesis, vin_pk, loads=None, drive=1.0, inductor=None):
     """Peak voltage and current at each gyrator port of the Q arm, and the network's impedance at each port.
 
     The arm is fed through its own R0 from IN, at vin_pk times the drive of an input divider common to
-    both arms, and loaded by R0, the buffer's input and the detector (loads, by name of LOAD_NODES). The impedance at a port is the rest of
-    the network seen from it with IN at AC ground, at f0 and 2 f0."""
+    both arms, and loaded by R0, the buffer's input and the detector (loads, by name of LOAD_NODES). The
+    impedance at a port is the rest of the network seen from it with IN at AC ground, at f0 and 2 f0."""
     if synthesis.form != "tee":
         raise EngineError(f"the {synthesis.form} form's series inductor is floating, so it has no gyrator port; "
                           "amplitudes are given for the tee form only")

@@ -1,7 +1,7 @@
 Buffers and detector
 ====================
 
-Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 89d9b96 (2026-12-21), unless another run is named.
+Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 481ca3c (2026-12-21), unless another run is named.
 
 The buffer squares half to twice the arm's amplitude at tt, ss and ff after extraction. Its duty is within 0.27 % of 50 at tt and 0.32 % at ff, but its loop settles too slowly at ss, and no row of the buffer is met yet: the duty, the delay change, the ripple and the current all miss. The detector squares both of its taps and decides on the right side of the threshold at tt, ss and ff, with the squarers' skew folded into the threshold, and it loads the branch with 7 to 10 fF at each node. Every row of the buffer stands in ``signoff/pending`` with its figures.
 
@@ -123,7 +123,7 @@ Benches
 Figures
 -------
 
-The buffer's duty, delay, current and ripple figures come from the run of ``.ci/run`` on a clean clone of commit 89d9b96. ``signoff sim`` runs of the sweep on the working tree with the REF port drawn gave the same duty, delay and current to the fourth digit and the input's admittance below. The detector's figures come from ``signoff sim`` runs of its bench on the working tree before the commit that tapped both inputs, at the study's threshold of 75.59 degrees and the skews of -1.53, -1.16 and -1.61 degrees that the run before it had measured. These runs are not committed.
+The figures come from the run of ``.ci/run`` on a clean clone of commit 481ca3c. The buffer's duty, delay, current and ripple are within 0.4 degree and 0.01 % of those of the run at 89d9b96, before the REF port. The detector ran at the study's threshold of 75.53 degrees with the skews of the design file.
 
 .. list-table:: Buffer at each corner
    :header-rows: 1
@@ -139,7 +139,7 @@ The buffer's duty, delay, current and ripple figures come from the run of ``.ci/
      - 49.95 to 50.32
    * - delay change from 1 dB less to 1 dB more, deg
      - 0.83
-     - 6.62
+     - 6.66
      - 0.82
    * - delay at f0, arm's amplitude, deg
      - 186.4
@@ -150,8 +150,8 @@ The buffer's duty, delay, current and ripple figures come from the run of ``.ci/
      - 1.59
      - 1.90
    * - largest spacing change under ripple, deg
-     - 3.05
-     - 37.97
+     - 3.04
+     - 37.67
      - 1.99
    * - input at f0 while squaring: conductance, uS, and capacitance, fF
      - 12.75, 9.04
@@ -177,9 +177,9 @@ At ss the loop has not settled when the first segments are measured (``settle_pc
      - -1.16
      - -1.73
    * - readings a degree above and below the threshold, deg
-     - 76.54, 74.54
-     - 76.34, 74.28
-     - 76.51, 74.51
+     - 76.59, 74.59
+     - 76.28, 74.22
+     - 76.57, 74.57
    * - decisions on either side of the threshold
      - right
      - right
@@ -201,11 +201,11 @@ At ss the loop has not settled when the first segments are measured (``settle_pc
      - -2.23, 10.22; 1.63, 10.30
      - -2.45, 7.93; 1.46, 8.00
 
-Both squarers square at every corner, and the readings fall a degree either side of the threshold once the skew is folded in, so ``detector_error`` and ``detector_decision`` are met in these runs. The raw error is the skew: the XOR reads 1.5 to 1.7 degrees less lead than is applied. About a degree of it came from the taps' own lead, which the tap resistors set. With 100 kohm (``r_tap`` 13.6 um) the skew was -2.18, -1.85 and -2.39 degrees and the error passed 2 degrees at every corner; with 300 kohm it fell to the figures above, at the cost of 5,400 um2 of cell area for the longer resistors (``signoff sim`` runs on the working tree, not committed). The skew moved by 0.12 degree at tt and ff between the study's earlier threshold and this one, so the design file takes these figures and the study's threshold moves to 75.53 degrees.
+Both squarers square at every corner, and the readings fall a degree either side of the threshold once the skew is folded in, so ``detector_error`` and ``detector_decision`` are met. The raw error is the skew: the XOR reads 1.5 to 1.7 degrees less lead than is applied. About a degree of it came from the taps' own lead, which the tap resistors set. With 100 kohm (``r_tap`` 13.6 um) the skew was -2.18, -1.85 and -2.39 degrees and the error passed 2 degrees at every corner; with 300 kohm it fell to -1.53, -1.16 and -1.61 degrees at the study's earlier threshold, at the cost of 5,400 um2 of cell area for the longer resistors (``signoff sim`` runs on the working tree, not committed). At the next threshold, 75.59 degrees, it was -1.65, -1.16 and -1.73 degrees, 0.12 degree more at tt and ff, so the design file takes those figures and the study's threshold moved to 75.53 degrees, where this run gives the same skews.
 
 With CAL high the taps' capacitance is within 0.14 fF of that with CAL low at every corner, so the branch sees nearly the same load during calibration and in operation. The conductance differs by up to 7.5 uS at A, where the running chain's kickback reaches the tap, and L's is slightly negative with CAL high. The design file's ``[loads]`` takes the tt figures with CAL low, the state in operation, and the buffer's figures at tt (``doc/sizing.rst``).
 
-The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 43.6 ps rms at Q and 39.0 ps at I, against 9.3 and 9.5 ps from a 200 ohm source alone over the chain's own noise bandwidth of 169 GHz, and at ff 19.9 and 18.0 ps against 3.7 ps. The chain's noise bandwidth is set by its gain against frequency, which at this level is not limited near f0, so the chain's own noise over the whole band dominates; at ss the figure (139 ps) comes from a gain that the AC operating point does not share with the running buffer.
+The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 41.2 ps rms at Q and 35.8 ps at I, against 11.1 and 11.0 ps from a 200 ohm source alone over the chain's own noise bandwidth of 270 GHz, and at ff 18.5 and 16.5 ps against 3.4 and 3.3 ps. The chain's noise bandwidth is set by its gain against frequency, which at this level is not limited near f0, so the chain's own noise over the whole band dominates; at ss the figure (134 ps) comes from a gain that the AC operating point does not share with the running buffer.
 
 Design choices and attempts
 ---------------------------

@@ -3,7 +3,7 @@ Shifter and reference arm
 
 The shifter is the Q arm's network between its two R0 ports. The first NGD branch (RN1, CN1 and the gyrator XG1) runs from IN to ground, the CLC tee (CS1, the gyrator XGT and CS2) from IN to OUT, and the second NGD branch (RN3, CN3 and XG3) from OUT to ground. In each NGD branch the elements are ordered R, C, L from the signal node, so every inductor is a grounded gyrator. The reference arm ``refarm`` is the I arm, a matched resistive pi attenuator with the shifter's loss at f0. Neither cell holds its arm's source or load resistor. Those are placed in ``quadgen`` (second review S2), so that an S-parameter run between R0 ports sees the network alone.
 
-``andros size`` writes both netlists, ``cells/shifter.spice`` and ``cells/refarm.spice``, from the synthesised tee and the design file. ``andros/passives.py`` maps each resistor to one leg of sky130_fd_pr__res_high_po and each capacitor to one sky130_fd_pr__cap_mim_m3_1, every side on a 10 nm grid, so that Magic's generators draw the size that the netlist gives. The figures below come from the run of ``.ci/run`` on a clean clone of commit 56366cc (2026-12-21), unless another run is named.
+``andros size`` writes both netlists, ``cells/shifter.spice`` and ``cells/refarm.spice``, from the synthesised tee and the design file. ``andros/passives.py`` maps each resistor to one leg of sky130_fd_pr__res_high_po and each capacitor to one sky130_fd_pr__cap_mim_m3_1, every side on a 10 nm grid, so that Magic's generators draw the size that the netlist gives. The figures below come from the run of ``.ci/run`` on a clean clone of commit 481ca3c (2026-12-21), unless another run is named.
 
 Elements
 --------
@@ -45,15 +45,15 @@ Elements
    * - RP1, RP2
      - IN, VSS and OUT, VSS
      - sky130_fd_pr__res_high_po_2p85
-     - 2.85 x 7.25
-     - 969.0 ohm
+     - 2.85 x 8.08
+     - 1063.5 ohm
    * - RS
      - IN, OUT
      - sky130_fd_pr__res_high_po_2p85
-     - 2.85 x 2.24
-     - 398.4 ohm
+     - 2.85 x 1.82
+     - 350.5 ohm
 
-The first node of each MIM is its top plate. The bottom plate (metal3) carries the larger parasitic to the substrate, so it faces IN, OUT or the resistor's node, and every top plate faces a gyrator port. The attenuator is matched to -7.63 dB, the shifter's \|S21\| at f0 that the characterised gyrators predict at tt (``[refarm]`` in the design file). Its legs are 2.85 um wide rather than the kit's widest, for the phase reason given under Two arms below.
+The first node of each MIM is its top plate. The bottom plate (metal3) carries the larger parasitic to the substrate, so it faces IN, OUT or the resistor's node, and every top plate faces a gyrator port. The attenuator is matched to -6.87 dB, the loss that leaves the arms bench within 0.42 dB of equal amplitude at every corner with the buffers' and the detector's loads (``[refarm]`` in the design file, ``doc/sizing.rst``). Its legs are 2.85 um wide rather than the kit's widest, for the phase reason given under Two arms below.
 
 Ports
 -----
@@ -114,7 +114,7 @@ Benches
 
 ``benches/sp.sp`` runs two copies of the extracted shifter between ideal R0 ports, one driven at each port, from f_low to f_high in 21 points. It prints \|S21\| and its phase at f0, and the return loss of both ports, the worst over the band as rl_db.
 
-``benches/arms.sp`` drives IN from an ideal sine at vin_pk. Each arm is fed from a divider whose Thevenin equivalent is the design's drive of 0.16 behind R0 and is loaded by R0, all on res_high_po as in the block, so that the terminations follow the resistor corner with the arms. The planned buffer input is 0 F in the design file, so no load capacitor is placed. The deck runs AC at f_low, f0 and f_high and a transient of 10 ns to settle and 38 periods to measure, with a 2 ps step, and writes both. ``python3 -m andros.benches arms`` then prints the phase and amplitude ratio of qa over ia from the AC run, the phase of their fundamentals in the transient, the four-edge phase with each waveform at its own 50 % duty threshold, and the second and third harmonics at both buffer inputs. ``tests/test_benches.py`` holds these figures to waveforms of known phase, amplitude and harmonics.
+``benches/arms.sp`` drives IN from an ideal sine at vin_pk. Each arm is fed from a divider whose Thevenin equivalent is the design's drive of 0.16 behind R0 and is loaded by R0, all on res_high_po as in the block, so that the terminations follow the resistor corner with the arms. Each buffer input and the detector's taps at the shifter's IN and L1 are bench parts, a resistor and a capacitor each, from the design file's ``[loads]``. The deck runs AC at f_low, f0 and f_high and a transient of 10 ns to settle and 38 periods to measure, with a 2 ps step, and writes both. ``python3 -m andros.benches arms`` then prints the phase and amplitude ratio of qa over ia from the AC run, the phase of their fundamentals in the transient, the four-edge phase with each waveform at its own 50 % duty threshold, and the second and third harmonics at both buffer inputs. ``tests/test_benches.py`` holds these figures to waveforms of known phase, amplitude and harmonics.
 
 Figures
 -------
@@ -130,25 +130,25 @@ Figures
      - Predicted with the synthesis's passives
      - Predicted with the kit's passives
    * - tt
-     - -7.49
-     - 87.85
-     - 8.31
-     - -7.63 dB, 89.68 deg
-     - -7.63 dB, 89.67 deg
+     - -6.96
+     - 86.87
+     - 8.51
+     - -7.07 dB, 89.48 deg
+     - -7.08 dB, 89.47 deg
    * - ss
-     - -6.85
-     - 86.33
-     - 7.03
-     - -7.65 dB, 90.39 deg
-     - -6.89 dB, 88.75 deg
+     - -6.49
+     - 86.13
+     - 7.06
+     - -7.23 dB, 91.12 deg
+     - -6.55 dB, 88.82 deg
    * - ff
-     - -8.26
-     - 88.85
-     - 9.01
-     - -7.23 dB, 88.79 deg
-     - -8.42 dB, 89.90 deg
+     - -7.57
+     - 87.33
+     - 9.44
+     - -6.71 dB, 87.32 deg
+     - -7.72 dB, 89.29 deg
 
-The predictions are the study's, the tee with each gyrator's characterised impedance at the corner's code, solved in the tool's nodal model. Between them, the kit's passives at the locked corner move ss by -1.6 degrees and ff by +1.1 degrees, because the resistors and MIM shift against the ideal ports. At tt, where the kit's passives equal the synthesis's, four runs of the sp deck on 2026-12-21, each with the shifter's netlist changed by hand and not committed, take the extracted result apart:
+The predictions are the study's, the tee with each gyrator's characterised impedance at the corner's code, solved in the tool's nodal model. Between them, the kit's passives at the locked corner move ss by -1.6 degrees and ff by +1.1 degrees, because the resistors and MIM shift against the ideal ports. At tt, where the kit's passives equal the synthesis's, four runs of the sp deck on 2026-12-21 on the gyrators sized before the loads, each with the shifter's netlist changed by hand and not committed, took the extracted result apart:
 
 .. list-table::
    :header-rows: 1
@@ -187,31 +187,31 @@ The locked stretch rows s21 (at least -6 dB) and return_loss (at least 10 dB) ar
      - h2 at qa, %
      - qa, mV
    * - tt
-     - 90.33
-     - 90.19 to 90.34
-     - +0.47
-     - +0.004
-     - -0.005
-     - 1.28
-     - 6.74
+     - 89.96
+     - 88.90 to 90.76
+     - +0.42
+     - -0.053
+     - -0.007
+     - 1.32
+     - 7.26
    * - ss
-     - 89.69
-     - 88.49 to 91.18
-     - +0.29
-     - -0.040
+     - 90.25
+     - 88.64 to 92.07
+     - -0.41
+     - -0.052
      - -0.002
-     - 0.89
-     - 6.69
+     - 0.88
+     - 7.00
    * - ff
-     - 91.08
-     - 90.28 to 91.44
-     - -0.40
-     - +0.124
-     - -0.011
-     - 1.93
-     - 6.55
+     - 90.08
+     - 89.13 to 90.49
+     - -0.38
+     - -0.074
+     - -0.019
+     - 2.06
+     - 7.20
 
-Every row of the two arms is met: the phase at f0 within 90 +/- 0.5 degrees at tt (``arms_phase_f0``), within 90 +/- 3 degrees over the band at each corner (``arms_phase_band_low`` and ``arms_phase_band_high``), the amplitude ratio within 0.5 dB (``arms_ratio``), the transient's fundamental within 0.5 degree of AC (``arms_tran``) and the four-edge phase at 50 % duty within 0.3 degree of the transient's fundamental (``arms_edges``). The ratio's margin is thin at tt, where \|S21\| of the shifter rises by 0.54 dB from f_low to f_high.
+Every row of the two arms is met: the phase at f0 within 90 +/- 0.5 degrees at tt (``arms_phase_f0``), within 90 +/- 3 degrees over the band at each corner (``arms_phase_band_low`` and ``arms_phase_band_high``), the amplitude ratio within 0.5 dB (``arms_ratio``), the transient's fundamental within 0.5 degree of AC (``arms_tran``) and the four-edge phase at 50 % duty within 0.3 degree of the transient's fundamental (``arms_edges``). The ratio's margin is thin at tt and ss, where it reaches +0.42 and -0.41 dB at the band's edges.
 
 Two arms
 --------
@@ -221,7 +221,7 @@ The I arm lags by the capacitance of its own resistors and wiring, and the Q arm
 Not covered
 -----------
 
-* The planned buffer input is 0 F. Each 10 fF on both arms raises the phase at f0 by about 0.5 degree in the nodal model (``doc/sizing.rst``), so the reference arm's width is chosen again once the buffer's input is known.
+* The loads are the tt figures at every corner, as resistors and capacitors that stand in for the buffers' and the detector's inputs.
 * The code at tt is the study's, from the impedance tables without the shifter's wiring, not a choice made by simulating the extracted block.
 * Mismatch is not simulated.
 * The sp and arms decks bias the gyrators from ideal current sources into one-finger masters, not from the trim bias cell.

@@ -32,7 +32,7 @@ The engine's figures in `doc/engine.rst` are those that `make threesource` and `
 
 The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 56366cc (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude, and the trim, which now covers the MIM's corners, sets the three gyrators at 3.19 mA at ss. In the same run the two arms on the extracted shifter and reference arm gave 90.33 degrees at f0 at tt and 88.49 to 91.44 degrees over the band at tt, ss and ff, with the four-edge phase within 0.011 degree of the transient's fundamental. The shifter's |S21| between R0 ports is -6.85 to -8.26 dB and its return loss 7.0 to 9.0 dB, so the stretch rows s21 and return_loss are missed. `doc/gyrator.rst`, `doc/sizing.rst` and `doc/shifter.rst` give every corner.
 
-In the run of `.ci/run` on a clean clone of commit 89d9b96 (2026-12-21) the squarer, now eight resistor-loaded pairs, the buffer and the detector are DRC, LVS and pex clean. The buffer squares half to twice the arm's amplitude at tt, ss and ff, with 49.73 to 50.27 % duty at tt and 49.95 to 50.32 % at ff against 50 +/- 0.14 %, and two buffers draw 1.76 to 1.90 mA, so every row of the buffer is still pending. The detector of that run skipped edges at ss. The detector now taps each node through the least MIM, with a copy of the tap on each squarer's replica input, and the design file carries the buffers' and the taps' loads into the sizing and the study (`[loads]`, `doc/sizing.rst`). In `signoff sim` runs on the working tree before the commit that made these changes, the detector decided on the right side of the threshold at tt, ss and ff, and every arms row held. The study's threshold is 75.53 degrees and settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure. The run took about 3,220 s: build 155 s, characterisation and study 1405 s, tests 227 s, sign-off 1396 s and the noise bench 36 s.
+In the run of `.ci/run` on a clean clone of commit 481ca3c (2026-12-21) the squarer, the buffer and the detector are DRC, LVS and pex clean. The buffer squares half to twice the arm's amplitude at tt, ss and ff, with 49.73 to 50.27 % duty at tt and 49.95 to 50.32 % at ff against 50 +/- 0.14 %, and two buffers draw 1.76 to 1.90 mA, so every row of the buffer is still pending. The detector taps each node of the first NGD branch through the least MIM, with a copy of the tap on each squarer's replica input, squares at tt, ss and ff and decides on the right side of the threshold at each, so its two rows are met. The design file carries the buffers' and the taps' loads into the sizing and the study (`[loads]`, `doc/sizing.rst`), every arms row holds with them (89.96 degrees at tt), and the study's threshold of 75.53 degrees settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure. The run took 2,847 s: build 151 s, characterisation and study 1380 s, tests 255 s, sign-off 1016 s and the noise bench 33 s.
 
 ## Layout of the repository
 
