@@ -197,7 +197,7 @@ At ss the loop has not settled when the first segments are measured (``settle_pc
      - 11.0, 8.06; 3.53, 8.19
      - 10.3, 6.76; 2.81, 6.91
    * - L's admittance at f0, CAL high then low: uS, fF
-     - -2.46, 9.01; 1.54, 9.08
+     - -2.47, 9.01; 1.54, 9.08
      - -2.23, 10.22; 1.63, 10.30
      - -2.45, 7.93; 1.46, 8.00
 

@@ -170,7 +170,7 @@ Findings after the sizing study
      - Powering the detector down changes the load on the first NGD branch by about 0.9 degree of I/Q phase.
      - high
      - CAL powers down only the stages after each squarer's first.
-     - The detector bench gives each input's admittance with CAL high from the transient and with CAL low from an AC run: at tt A's capacitance moves by 0.03 fF and L's by 0.02 fF, and the conductance by a few uS (``doc/buffers.rst``). The taps put 7.6 and 9.1 fF on A and L, against 29 fF on L before; the design file's ``[loads]`` carries them and the buffers' inputs into the sizing, the study and the arms benches, and the gyrators were characterised again with them (``doc/sizing.rst``).
+     - The detector bench gives each input's admittance with CAL high from the transient and with CAL low from an AC run: at tt A's capacitance moves by 0.13 fF and L's by 0.07 fF, and the conductance by 7.2 and 4.0 uS (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 481ca3c). The taps put 7.6 and 9.1 fF on A and L, against 29 fF on L before; the design file's ``[loads]`` carries them and the buffers' inputs into the sizing, the study and the arms benches, and the gyrators were characterised again with them (``doc/sizing.rst``).
    * - D27
      - 100 ohm and 0.1 nF sections give 16 dB, not 20, and two of them do not fit the buffers' area line.
      - medium
