@@ -85,9 +85,9 @@ def load_elements(loads, nodes):
     for name, (conductance, capacitance) in check_loads(loads).items():
         for node in nodes[name]:
             if conductance > 0:
-                elements.append({"name": f"rload_{node}", "node": node, "kind": "r", "value": 1 / conductance})
+                elements.append({"name": f"rload_{node}", "node": node, "value": 1 / conductance})
             if capacitance > 0:
-                elements.append({"name": f"cload_{node}", "node": node, "kind": "c", "value": capacitance})
+                elements.append({"name": f"cload_{node}", "node": node, "value": capacitance})
     return elements
 
 

@@ -1,6 +1,7 @@
 import math
 
 from andros import AndrosError, display_path, passives, templates
+from andros.design import CORNERS
 
 SQUARER_PORTS = ("IN", "REF", "OUT", "EN", "IB", "VDD", "VSS")
 SIBUF_PORTS = ("IN", "OUT", "IB", "VDDF", "VSS")
@@ -56,14 +57,11 @@ def _known(table, known, where):
         raise BufferError(f"{where}: unknown field '{unknown[0]}' (known: {', '.join(known)})")
 
 
-CORNER_NAMES = ("tt", "ss", "ff")
-
-
 def _corner_currents(table, where):
     """A measured current in mA at each of tt, ss and ff."""
-    if not isinstance(table, dict) or set(table) != {"tt", "ss", "ff"}:
+    if not isinstance(table, dict) or set(table) != set(CORNERS):
         raise BufferError(f"{where}: must give the current in mA at tt, ss and ff, as {{tt = ..., ss = ..., ff = ...}}")
-    return {corner: _positive(table, corner, where) for corner in ("tt", "ss", "ff")}
+    return {corner: _positive(table, corner, where) for corner in CORNERS}
 
 
 def _device(entry, role, where):
@@ -146,13 +144,13 @@ def parse(raw, where):
     parsed["detector"] = {name: _positive(detector, name, twhere) for name in ("c_top", "c_bottom", "r_tap")}
     if parsed["detector"]["r_tap"] < passives.LENGTH_MIN:
         raise BufferError(f"{twhere}: r_tap = {parsed['detector']['r_tap']:g} um is shorter than {passives.LENGTH_MIN:g} um")
-    skew = detector.get("skew_deg", {corner: 0.0 for corner in CORNER_NAMES})
-    if not isinstance(skew, dict) or set(skew) != set(CORNER_NAMES):
+    skew = detector.get("skew_deg", {corner: 0.0 for corner in CORNERS})
+    if not isinstance(skew, dict) or set(skew) != set(CORNERS):
         raise BufferError(f"{twhere}: 'skew_deg' must give the degrees at tt, ss and ff, as {{tt = ..., ss = ..., ff = ...}}")
     for corner, value in skew.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) >= 90:
             raise BufferError(f"{twhere}: 'skew_deg' at {corner} must be a number of degrees within +/-90, not {value!r}")
-    parsed["detector"]["skew_deg"] = {corner: float(skew[corner]) for corner in CORNER_NAMES}
+    parsed["detector"]["skew_deg"] = {corner: float(skew[corner]) for corner in CORNERS}
     if "idd_ma" in detector:
         parsed["detector"]["idd_ma"] = _corner_currents(detector["idd_ma"], f"{twhere} idd_ma")
     return parsed

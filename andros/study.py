@@ -219,10 +219,12 @@ def least_margin(values):
 # nodes of the study's arms deck that carry each load
 ARMS_LOAD_NODES = {"buffer": ("qa", "ia"), "detector_input": ("n1",), "detector_inductor": ("p_ngd_in",)}
 
+
 def arm_response(synthesis, ports, frequency, loads=None, values=None):
     """S21 of the Q arm between R0 ports and the first NGD branch's inductor voltage over its input voltage.
 
-    loads are the buffer's and the detector's admittances by name, as amplitudes.LOAD_NODES has them. values replaces the synthesis's passives role by role, and R0 under the key r0."""
+    loads are the buffer's and the detector's admittances by name, as amplitudes.LOAD_NODES has them. values
+    replaces the synthesis's passives role by role, and R0 under the key r0."""
     elements = {role: float(value) for role, value in synthesis.values.items() if role in engine.ROLE_SYMBOLS}
     values = dict(values or {})
     r0 = values.pop("r0", synthesis.target.r0)

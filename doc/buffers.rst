@@ -88,7 +88,7 @@ Buffer
 Detector
 --------
 
-``detector`` holds two squarers, ``XSA`` for the branch's input A and ``XSL`` for its inductor node L, each on VDDF with EN on CAL. Each squarer sits behind a capacitive tap of its node: A reaches XSA's input AT through ``XCA`` and L reaches XSL's input LT through ``XCT``, both the kit's least MIM (about 10 fF), and ``XRA`` and ``XRT`` (about 300 kohm each) give the taps their DC level. LT also has ``XCB`` (10 fF) to ground, so that both squarers see about one amplitude. An AC run on the extracted detector at tt with CAL low (a scratch run, not committed) gives 0.499 of A at AT and 0.332 of L at LT, so 5.0 and 4.4 mV at the synthesis's 10.0 and 13.1 mV. Each squarer's REF sees an exact copy of its tap with the branch end grounded: ``XCAR`` and ``XRAR`` at AR, ``XCTR``, ``XCBR`` and ``XRTR`` at LR. The two bias diodes share IB, which takes 40 uA. The taps keep the branch's load small. The first detector had a 100 fF and 20 fF divider on L alone and loaded L with about 29 fF, which the study put at a 20 % change of the first NGD inductance, and with that load no threshold settled every corner on its needed code (``doc/sizing.rst``).
+``detector`` holds two squarers, ``XSA`` for the branch's input A and ``XSL`` for its inductor node L, each on VDDF with EN on CAL. Each squarer sits behind a capacitive tap of its node: A reaches XSA's input AT through ``XCA`` and L reaches XSL's input LT through ``XCT``, both the kit's least MIM (about 10 fF), and ``XRA`` and ``XRT`` (about 300 kohm each) give the taps their DC level. LT also has ``XCB`` (10 fF) to ground, so that both squarers see about one amplitude. An AC run on the extracted detector of commit 5bdc646 at tt with CAL low (a scratch run, not committed) gives 0.449 of A at AT and 0.311 of L at LT, so 4.5 and 4.2 mV at the 10.1 and 13.6 mV that the sizing puts on A and L with the loads. Each squarer's REF sees an exact copy of its tap with the branch end grounded: ``XCAR`` and ``XRAR`` at AR, ``XCTR``, ``XCBR`` and ``XRTR`` at LR. The two bias diodes share IB, which takes 40 uA. The taps keep the branch's load small. The first detector had a 100 fF and 20 fF divider on L alone and loaded L with about 29 fF, which the study put at a 20 % change of the first NGD inductance, and with that load no threshold settled every corner on its needed code (``doc/sizing.rst``).
 
 The cell is 276.4 by 138.0 um (38,134 um2), the squarers mirror images. Each squarer's tap resistor stands along its edge just above the IN and REF axis, XCA and XCT sit under the top track so that the A and L strips to the top edge are about 5 um long, and each copy of a tap is its mirror image about the axis. The extracted wiring is 2.37 fF on A and 2.42 fF on L, against about 10 fF on each before, and 13.46, 13.27, 14.12 and 13.93 fF on AT, AR, LT and LR, so that each tap and its copy agree within 0.2 fF. Of each tap's wiring 4.88 fF is the fringe of the squarer's own input MIM, in parallel with it. These figures are summed from ``signoff extract`` of the detector built from the working tree before this commit. With tap resistors of 13.6 um the cell was 118.3 um high (32,696 um2) and each tap agreed with its copy within 0.03 fF.
 

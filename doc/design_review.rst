@@ -165,7 +165,7 @@ Findings after the sizing study
      - DA and DL carry 10 and 13 mV, and a squarer's delay depends on its amplitude.
      - high
      - Identical squarers, DL tapped down by a capacitive divider, and the skew that stays folded into the threshold.
-     - Both squarers sit behind taps of the kit's least MIM, L's with a MIM to ground, so that they see 5.0 and 4.4 mV, and each replica input behind a copy of its tap (``doc/buffers.rst``). The design file gives the skew at each corner, the study adds it to each reading, and the bench steps the lead about the threshold less it. The bench gives skews of -1.65, -1.16 and -1.73 degrees and decisions on the right side at tt, ss and ff (the run of ``.ci/run`` on a clean clone of commit 481ca3c, ``doc/buffers.rst``).
+     - Both squarers sit behind taps of the kit's least MIM, L's with a MIM to ground, so that they see 4.5 and 4.2 mV, and each replica input behind a copy of its tap (``doc/buffers.rst``). The design file gives the skew at each corner, the study adds it to each reading, and the bench steps the lead about the threshold less it. The bench gives skews of -1.65, -1.16 and -1.73 degrees and decisions on the right side at tt, ss and ff (the run of ``.ci/run`` on a clean clone of commit 481ca3c, ``doc/buffers.rst``).
    * - D26
      - Powering the detector down changes the load on the first NGD branch by about 0.9 degree of I/Q phase.
      - high

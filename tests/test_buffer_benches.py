@@ -392,3 +392,37 @@ def test_damaged_gain_fails(tmp_path, damage, message):
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     with pytest.raises(AndrosError, match=message):
         benches.noise_figures(tmp_path, F0, 0.2, 27.0)
+
+
+@pytest.mark.parametrize("step_deg, fails", [(1e-10, False), (1e-3, True)])
+def test_threshold_that_moves_fails(tmp_path, step_deg, fails):
+    # the threshold source is a constant; a record in which it steps is not the deck's
+    write_decision(tmp_path, 79.77)
+    path = tmp_path / "decision.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(threshold)")
+    rows = [line.split() for line in lines[1:]]
+    rows[-1][column] = f"{float(rows[-1][column]) + math.radians(step_deg):.15e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    if fails:
+        with pytest.raises(AndrosError, match="v\\(threshold\\) moves"):
+            benches.detector_figures(tmp_path, F0, SWING)
+    else:
+        assert benches.detector_figures(tmp_path, F0, SWING)["threshold_deg"] == pytest.approx(79.77, abs=1e-6)
+
+
+def test_admittance_of_a_known_load_in_either_sense():
+    # a capacitor draws current ahead of its voltage and an inductor behind it, so their capacitances differ in sign
+    t = np.linspace(0, 20 / F0, 20 * 128 + 1)
+    v = 0.01 * np.sin(2 * math.pi * F0 * t)
+    omega = 2 * math.pi * F0
+    into_c = 0.01 * (20e-6 * np.sin(omega * t) + omega * 8e-15 * np.cos(omega * t))
+    into_l = 0.01 * (20e-6 * np.sin(omega * t) - omega * 8e-15 * np.cos(omega * t))
+    assert benches.input_admittance(t, v, into_c, F0, 16, "node") == pytest.approx((20e-6, 8e-15), rel=1e-6)
+    assert benches.input_admittance(t, v, into_l, F0, 16, "node") == pytest.approx((20e-6, -8e-15), rel=1e-6)
+
+
+def test_admittance_of_a_node_without_signal_fails():
+    t = np.linspace(0, 20 / F0, 20 * 128 + 1)
+    with pytest.raises(AndrosError, match="node: the fundamental of node voltage is zero"):
+        benches.input_admittance(t, np.zeros(t.size), np.sin(2 * math.pi * F0 * t), F0, 16, "node")
