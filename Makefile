@@ -6,7 +6,7 @@ GYRATORS := gyrator_ngd gyrator_tee
 CELLS := $(GYRATORS) shifter refarm squarer decap sibuf detector
 TABLES := $(foreach device,nfet_01v8 nfet_01v8_lvt pfet_01v8,$(foreach corner,tt ss ff,andros/tables/$(device)_$(corner).csv))
 NETLISTS := $(CELLS:%=cells/%.spice)
-BENCHES := $(GYRATORS:%=benches/%.sp) benches/sibuf.sp benches/sibuf_ripple.sp
+BENCHES := $(GYRATORS:%=benches/%.sp) benches/sibuf.sp benches/sibuf_ripple.sp benches/sibuf_start.sp
 WIRING := $(GYRATORS:%=cells/%.wiring.toml)
 EXTRACTED := $(GYRATORS:%=build/extracted/%.spice)
 ZTABLES := $(GYRATORS:%=andros/tables/%_z.csv)
@@ -16,7 +16,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SIZING := andros/gyrator.py andros/sizing.py andros/design.py andros/wiring.py andros/engine.py andros/amplitudes.py \
 	andros/synth.py andros/shifter.py andros/passives.py andros/templates/gyrator.spice.j2 andros/templates/gyrator.sp.j2 \
 	andros/templates/shifter.spice.j2 andros/templates/refarm.spice.j2 andros/buffers.py andros/templates/buffer.spice.j2 \
-	andros/templates/sibuf.sp.j2 andros/templates/sibuf_ripple.sp.j2
+	andros/templates/sibuf.sp.j2 andros/templates/sibuf_ripple.sp.j2 andros/templates/sibuf_start.sp.j2
 DRAWING := andros/layout/__init__.py andros/layout/library.py
 
 # the layouts that hold gyrators, for the guard-ring and dummy check

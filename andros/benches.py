@@ -22,6 +22,8 @@ BENCH_LOAD_NODES = {"buffer": ("qa", "ia"), "detector_input": ("q0",), "detector
 # a squared output must swing at least this share of the corner's VDD before its edges are measured,
 # so that a dead stage's coupled input is not read as a clock
 SWING_FLOOR = 0.5
+# a full edge of a squared output rises from below the first share of the corner's VDD to above the second
+FULL_EDGE = (0.25, 0.75)
 # the noise bench's integration band and points a decade
 NOISE_BAND = (1e7, 3e10)
 NOISE_POINTS = 40
@@ -175,6 +177,48 @@ def _swinging(values, vdd, what):
         raise BenchError(f"{what}: swings {swing:.4g} V, less than {SWING_FLOOR:g} of the corner's {vdd:g} V")
 
 
+def squaring(t, x, frequency, end, vdd):
+    """Whether x squares in the SQUARE_CYCLES periods up to end, with one full edge in every period, the full
+    edges there, and the time in the record from which it squares up to end, or None."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    start = end - buffers.SQUARE_CYCLES / frequency
+    if t.size == 0 or t[0] > start or t[-1] < end:
+        raise BenchError(f"the record does not hold the {buffers.SQUARE_CYCLES} periods that end at {end:.4g} s")
+    try:
+        edges = waveform.full_edges(t, x, FULL_EDGE[0] * vdd, FULL_EDGE[1] * vdd)
+        squared = waveform.squared_from(edges, start, end, frequency) == start
+        since = waveform.squared_from(edges, t[0], end, frequency)
+    except waveform.WaveformError as problem:
+        raise BenchError(str(problem)) from None
+    count = int(np.count_nonzero((edges >= start) & (edges <= end)))
+    return squared, count, since
+
+
+def start_figures(folder, f0, vdd):
+    """Whether one buffer squares every period of the last SQUARE_CYCLES at f0, its full edges there, the time
+    from which it squares to the end of the run, and, where it squares, its duty, delay and current."""
+    path = Path(folder) / "start.txt"
+    t, columns = waveform.read_wrdata(path, ["v(src)", "v(out)", "i(vdd)"])
+    if t[-1] < buffers.START - 1e-12:
+        raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before {buffers.START:.4g} s")
+    # the source crosses zero rising at the end of the run, so the window ends a quarter period early
+    end = buffers.START - 0.25 / f0
+    squared, count, since = squaring(t, columns["v(out)"], f0, end, vdd)
+    figures = {"square": 1.0 if squared else 0.0, "edges": count, "periods": buffers.SQUARE_CYCLES}
+    window_t, window = _segment(t, columns, end - buffers.SQUARE_CYCLES / f0, end, path)
+    figures["idd_ma"] = (-float(np.mean(window["i(vdd)"])) - buffers.IB) * 1e3
+    if since is not None:
+        figures["square_from_ns"] = since * 1e9
+    if squared:
+        try:
+            figures["duty_pct"] = 100 * waveform.duty_cycle(window_t, window["v(out)"], f0, buffers.WINDOW_CYCLES)
+            figures["delay_deg"] = waveform.edge_delay(window_t, window["v(src)"], window["v(out)"], f0,
+                                                       buffers.WINDOW_CYCLES)
+        except waveform.WaveformError as problem:
+            raise BenchError(f"{path}: {problem}") from None
+    return figures
+
+
 def sweep_figures(folder, frequencies, vdd):
     """Duty at the midpoint of the output's own swing, delay from the source's rising zero crossing to the
     output's rising midpoint crossing, and the buffer's current, at the end of each segment of the sweep;
@@ -274,7 +318,8 @@ def ripple_figures(folder, f0, ripple_f, vdd):
 
 
 def detector_figures(folder, f0, vdd):
-    """Skew of DL's squarer against DA's, the XOR's phase against the applied lead on either side of the
+    """Whether both squarers square every period before the step, and where they do, the skew of DL's squarer
+    against DA's, the XOR's phase against the applied lead on either side of the
     threshold, whether each reading falls on the side of the threshold that the applied lead does, and each
     input's admittance at f0 while the squarers run. The deck writes the detector's threshold as v(threshold)
     in radians and steps the lead an equal amount above and below it less the corner's skew."""
@@ -285,7 +330,17 @@ def detector_figures(folder, f0, vdd):
     ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
     if t[-1] < ends[-1] - 1e-12:
         raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before the second decision at {ends[-1]:.4g} s")
-    figures, errors, skews = {}, [], []
+    # both squarers must square every period before the step; where one does not, only that is measured
+    figures = {"periods": buffers.SQUARE_CYCLES}
+    squared = True
+    for net in ("da", "dl"):
+        net_squared, figures[f"edges_{net}"], _ = squaring(t, columns[f"v({net})"], f0, ends[0] - 0.25 / f0, vdd)
+        squared = squared and net_squared
+    figures["squares"] = 1.0 if squared else 0.0
+    if not squared:
+        return figures
+
+    errors, skews = [], []
     for end, side in zip(ends, ("above", "below")):
         # at 1.9 GHz A crosses zero rising at each end, so the window ends a quarter period early
         stop = end - 0.25 / f0
@@ -417,7 +472,7 @@ def _environment(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andros.benches",
                                      description="print the figures of a block bench from what its deck wrote")
-    parser.add_argument("bench", choices=["arms", "sibuf", "sibuf_ripple", "detector", "noise"])
+    parser.add_argument("bench", choices=["arms", "sibuf", "sibuf_ripple", "sibuf_start", "detector", "noise"])
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
@@ -433,6 +488,8 @@ def main(argv=None):
         elif args.bench == "sibuf_ripple":
             figures = ripple_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_RIPPLE_F"),
                                      _environment("SIGNOFF_VDD"))
+        elif args.bench == "sibuf_start":
+            figures = start_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_VDD"))
         elif args.bench == "detector":
             figures = detector_figures(folder, _environment("SIGNOFF_F0"), _environment("SIGNOFF_VDD"))
         else:

@@ -16,8 +16,10 @@ DEVICE_MODELS = {
     "comparator": NFETS, "comparator_load": PFETS, "comparator_tail": ("nfet_01v8",),
     "ota": NFETS, "ota_load": PFETS, "ota_tail": ("nfet_01v8",),
     "switch": ("nfet_01v8",), "enable_n": ("nfet_01v8",), "enable_p": ("pfet_01v8",),
-    "decouple": ("nfet_01v8",),
+    "decouple": ("nfet_01v8",), "inverter_n": ("nfet_01v8",), "inverter_p": PFETS,
 }
+# roles given in [squarer.devices]; each inverter gives its own two
+GIVEN_ROLES = tuple(role for role in DEVICE_MODELS if not role.startswith("inverter_"))
 # the 2 kohm per square poly of the squarer's load, bias and averaging resistors, 0.35 um wide
 XHIGH_DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
 RESISTORS = ("load", "gate", "sense", "trim", "average", "half", "zero")
@@ -90,26 +92,25 @@ def parse(raw, where):
         raise BufferError(f"{swhere}: 'stages' must be at least 2, so that the input stage stays on with EN low")
 
     devices = _table(squarer, "devices", swhere)
-    _known(devices, DEVICE_MODELS, f"{swhere} [devices]")
+    _known(devices, GIVEN_ROLES, f"{swhere} [devices]")
     parsed["devices"] = {role: _device(_table(devices, role, f"{swhere} [devices]"), role,
-                                       f"{swhere} [devices.{role}]") for role in DEVICE_MODELS}
+                                       f"{swhere} [devices.{role}]") for role in GIVEN_ROLES}
 
     inverters = squarer.get("inverters")
     if not isinstance(inverters, list) or not inverters:
-        raise BufferError(f"{swhere}: 'inverters' must be a list of [nfet width, pfet width] pairs")
+        raise BufferError(f"{swhere}: 'inverters' must be one or more [[squarer.inverters]] tables, each with an "
+                          f"n and a p device")
     if (parsed["stages"] + 1 + len(inverters)) % 2:
         raise BufferError(f"{swhere}: {parsed['stages']} stages, the comparison and {len(inverters)} inverters "
                           f"invert IN; OUT must follow IN's phase")
     parsed["inverters"] = []
-    for index, pair in enumerate(inverters):
+    for index, inverter in enumerate(inverters):
         iwhere = f"{swhere} inverter {index + 1}"
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise BufferError(f"{iwhere}: must be [nfet width, pfet width]")
-        sides = {"n": pair[0], "p": pair[1]}
-        widths = _positive(sides, "n", iwhere), _positive(sides, "p", iwhere)
-        if min(widths) < W_MIN - 1e-9:
-            raise BufferError(f"{iwhere}: a width below the kit's {W_MIN:g} um")
-        parsed["inverters"].append(widths)
+        if not isinstance(inverter, dict) or set(inverter) != {"n", "p"}:
+            raise BufferError(f"{iwhere}: must be a table of exactly an n and a p device, each "
+                              f"{{model = ..., w = ..., l = ...}}")
+        parsed["inverters"].append({side: _device(inverter[side], f"inverter_{side}", f"{iwhere} {side}")
+                                    for side in ("n", "p")})
 
     resistors = _table(squarer, "resistors", swhere)
     _known(resistors, RESISTORS, f"{swhere} [resistors]")
@@ -232,11 +233,11 @@ def squarer_elements(buffers):
         _xhigh("XRB", ("VCTL", "E0"), resistors["trim"]),
     ]
     nodes = [f"E{index}" for index in range(len(buffers["inverters"]))] + ["OUT"]
-    for index, (wn, wp) in enumerate(buffers["inverters"]):
+    for index, inverter in enumerate(buffers["inverters"]):
         source, drain = nodes[index], nodes[index + 1]
         elements += [
-            _fet(f"XI{index + 1}N", (drain, source, "VSS", "VSS"), {"model": "nfet_01v8", "w": wn, "l": 0.15, "m": 1}),
-            _fet(f"XI{index + 1}P", (drain, source, "VDD", "VDD"), {"model": "pfet_01v8", "w": wp, "l": 0.15, "m": 1}),
+            _fet(f"XI{index + 1}N", (drain, source, "VSS", "VSS"), inverter["n"]),
+            _fet(f"XI{index + 1}P", (drain, source, "VDD", "VDD"), inverter["p"]),
         ]
 
     # duty loop: OUT's average against half the rail, integrated on VCTL
@@ -342,9 +343,13 @@ SWEEP = tuple((frequency, scale) for frequency in ("f0", "f_low", "f_high")
 RIPPLE_SETTLE = 150e-9
 RIPPLE_SPAN = 20e-9
 FILTER = (20.0, 0.4e-9)
-DETECTOR_SETTLE = 150e-9
+DETECTOR_SETTLE = 300e-9
 DETECTOR_SEGMENT = 30e-9
 DETECTOR_STEP_DEG = 1.0
+# the start bench: one buffer at f0 and the arm's amplitude from its operating point, read in the last
+# SQUARE_CYCLES periods, which every squared output must fill with one full edge each
+START = 300e-9
+SQUARE_CYCLES = 95
 
 
 def schedule(frequencies):
@@ -396,7 +401,9 @@ def render_benches(design, levels):
     ripple = environment.get_template("sibuf_ripple.sp.j2").render(
         common, ripple_start=RIPPLE_SETTLE + RIPPLE_SPAN, r_filter=FILTER[0], c_filter=FILTER[1],
         stop=RIPPLE_SETTLE + 3 * RIPPLE_SPAN + STEP)
-    return {"sibuf": sweep, "sibuf_ripple": ripple}
+    start = environment.get_template("sibuf_start.sp.j2").render(
+        common, stop=START + STEP, cycles=SQUARE_CYCLES)
+    return {"sibuf": sweep, "sibuf_ripple": ripple, "sibuf_start": start}
 
 
 def detector_schedule(threshold):

@@ -218,6 +218,42 @@ def crossings(t, x, level, rising):
     return times
 
 
+def full_edges(t, x, low, high):
+    """Times at which x rises through high after it was last below low, interpolated linearly.
+
+    A rise that turns back before it passes high, or a fall that stops above low, is no edge."""
+    t, x = _record(t, x)
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise WaveformError(f"the levels of a full edge must be finite with low below high, not {low!r} and {high!r}")
+    state = np.where(x > high, 1, np.where(x < low, -1, 0))
+    marked = np.flatnonzero(state)
+    rises = marked[1:][(state[marked[:-1]] == -1) & (state[marked[1:]] == 1)]
+    share = (high - x[rises - 1]) / (x[rises] - x[rises - 1])
+    return t[rises - 1] + share * (t[rises] - t[rises - 1])
+
+
+def squared_from(edges, start, end, frequency):
+    """The earliest time from which every period up to end holds exactly one of the rising edges given, or
+    None when even the last period has none.
+
+    Each edge must follow the one before it, and end the last, by half to one and a half periods; edges
+    before start are not looked at, so start is returned when the whole span is squared."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise WaveformError(f"frequency {frequency!r} must be finite and positive")
+    if not (math.isfinite(start) and math.isfinite(end) and start < end):
+        raise WaveformError(f"the span from {start!r} to {end!r} s is empty or not finite")
+    period = 1 / frequency
+    edges = np.asarray(edges, dtype=float)
+    edges = np.sort(edges[(edges >= start) & (edges <= end)])
+    if edges.size == 0 or end - edges[-1] > 1.5 * period:
+        return None
+    gaps = np.diff(edges)
+    wrong = np.flatnonzero((gaps < 0.5 * period) | (gaps > 1.5 * period))
+    if wrong.size:
+        return float(edges[wrong[-1] + 1])
+    return float(start) if edges[0] - start <= 1.5 * period else float(edges[0])
+
+
 def _time_above(t, x, level):
     first, second = x[:-1] - level, x[1:] - level
     high, low = np.maximum(first, second), np.minimum(first, second)

@@ -12,7 +12,9 @@ The squarer amplifies the difference between its input and a replica input until
 
 The signal half's input MIM ``XCIS`` couples IN onto the first stage, and the replica half's ``XCIR`` couples the same stage's other side to REF, which must see the same impedance as IN's source: ground in the buffer, whose source is the arm's low impedance, and a copy of the tap in the detector. VCM and the bias line move with the later stages' common mode, so a difference between the two gates' networks turns that movement into a differential input, which the chain regenerates. In the first detector, whose replica input went to ground while DL's squarer sat behind a floating tap, this held DL's squarer in a slow relaxation at ss: after extraction its gates saw about 58 and 106 fF, and the first stage's input difference swung by 2.5 mV at about 70 MHz while DA's squarer, on a low-impedance source, squared. Each of the eight stages is an nfet pair (``XN``) with a res_xhigh_po load on each drain (``XRL``) and a tail ``XT`` from the bias mirror. A 50 fF MIM couples each side to the next stage's gate, and every gate is biased through its own resistor (``XRG``) from VCM, the first stage's output common mode, which the sense resistors ``XRMS`` and ``XRMR`` take and the MIM ``XCM`` holds. The coupling keeps every offset inside its own stage and every stage's gain at 100 MHz near its gain at f0, and the rail's ripple reaches both sides alike, so it stays common mode while the signal is small. The comparison (``XCS`` and ``XCR`` with the mirror ``XPD``, ``XPC``) turns the last stage's difference into the node C.
 
-C is AC-coupled through ``XCT`` to the first inverter, whose input E0 is biased by the loop alone, from its output VCTL through ``XRB``. The loop averages OUT through ``XRA`` and ``XCA``, compares the average with half the rail (``XRH1``, ``XRH2``, ``XCH``) in the OTA ``XOA``, ``XOB``, and integrates the difference on ``XCI`` behind ``XRZ``. No DC current flows through ``XRB``, so the integrator alone sets E0 and leaves no static error of its own. The first inverter sits near its threshold with a crowbar current of about 25 uA.
+C is AC-coupled through ``XCT`` to the first inverter, whose input E0 is biased by the loop alone, from its output VCTL through ``XRB``. The loop averages OUT through ``XRA`` and ``XCA``, compares the average with half the rail (``XRH1``, ``XRH2``, ``XCH``) in the OTA ``XOA``, ``XOB``, and integrates the difference on ``XCI`` behind ``XRZ``. No DC current flows through ``XRB``, so the integrator alone sets E0 and leaves no static error of its own. The first inverter sits near its threshold and draws a crowbar current.
+
+The first two inverters have low-threshold pfets, pfet_01v8_lvt at the kit's least length of 0.35 um. At ss and -40 C the nfet_01v8 of the first inverter conducts 1 uA at a gate drive of 0.69 V and a pfet_01v8 of 6 um at 0.86 V, together more than VDDB of about 1.45 V at 1.62 V, so an inverter of the two, biased near its threshold, has almost no drive on either side and cannot follow C at f0. The pfet_01v8_lvt conducts 1 uA at 0.50 V there. These figures come from DC sweeps of the kit's models at 0.73 V across the device (scratch runs, not committed). The third inverter is driven nearly from rail to rail and keeps the pfet_01v8.
 
 EN low powers down every stage after the first. The switch ``XSW`` opens the bias line IBG of stages two to eight, the comparison and the OTA, ``XSG`` grounds it, and ``XSC`` pulls VCTL low, so the inverters rest with OUT high. The first stage and the bias diode ``XMB`` stay on, so the input's admittance changes little with EN. The gate capacitors ``XDB`` and ``XDG`` hold IB and IBG, because every tail couples its stage's common mode into the bias line.
 
@@ -68,9 +70,15 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
    * - XTC
      - sky130_fd_pr__nfet_01v8
      - 6 x (W 8, L 0.5), 120 uA
-   * - XI1 to XI3
-     - nfet and pfet_01v8
-     - n/p widths 2/6, 3/8, 4/10
+   * - XI1N, XI2N, XI3N
+     - sky130_fd_pr__nfet_01v8
+     - W 2, 3 and 4, L 0.15
+   * - XI1P, XI2P
+     - sky130_fd_pr__pfet_01v8_lvt
+     - W 6, L 0.35
+   * - XI3P
+     - sky130_fd_pr__pfet_01v8
+     - W 10, L 0.15
    * - XOA, XOB; XTO
      - sky130_fd_pr__nfet_01v8
      - W 1, L 2; W 1, L 1
@@ -118,7 +126,9 @@ Benches
 
 ``benches/sibuf_ripple.sp`` feeds two buffers 90 degrees apart through the plan's rail filter as a bench part (20 ohm and 0.4 nF), with the block's 0.1 V filter drop taken off VDD. After 150 ns the spacings of the four edges of I and Q are taken cycle by cycle for 20 ns, each output at the midpoint of its own swing, and then ripple_pp at ripple_f is added on VDD. The figure is the largest change of any spacing over two ripple periods, starting one ripple period after the ripple, against the mean of the same spacing before it.
 
-``benches/detector.sp`` drives A and L behind 200 ohm at the branch's amplitudes at vin_pk, with L leading A by the study's threshold plus one degree for 150 ns, then by the threshold less one degree for 30 ns. Both leads are moved by minus the squarers' skew at the corner, which the design file gives (``skew_deg`` of ``[detector]``) and the deck selects by the corner's supply, so that the detector's reading, not the applied lead, falls a degree either side of the threshold. The post script reads the XOR's phase from the squared outputs' duty and the skew of DL's squarer from the edges, and decides each reading against the threshold, which the deck writes out as the voltage of a source. Each input's admittance with CAL high is the ratio of fundamentals over the last 16 periods before the step, as in the buffer's bench. AC runs give it with CAL low, where every stage after the first is off and the AC operating point is the one in operation, and an operating point gives the current with CAL low.
+``benches/sibuf_start.sp`` drives one buffer as the sweep does, from its operating point with a plain sine at f0 and the arm's amplitude for 300 ns. Its post script counts the output's full edges, each a rise from below a quarter of VDD to above three quarters of it, and ``square`` is 1 when each of the last 95 periods holds exactly one: every full rising edge follows the one before by half to one and a half periods, and the first and the last lie within one and a half periods of the window's ends. It also gives the time from which the output squares to the end of the run, and the duty, the delay and the current over the last 16 periods. Sign-off runs this bench for the row ``sibuf_squares_cold`` at ss, -40 C and 1.62 V.
+
+``benches/detector.sp`` drives A and L behind 200 ohm at the branch's amplitudes at vin_pk, with L leading A by the study's threshold plus one degree for 300 ns, then by the threshold less one degree for 30 ns. The first 300 ns let each squarer's loop settle from the operating point at ss and -40 C, and the post script first requires DA and DL each to square every one of the last 95 periods before the step, as the start bench does (``squares``, the row ``detector_squares_cold`` at that crossing); where either does not, nothing else is measured. Both leads are moved by minus the squarers' skew at the corner, which the design file gives (``skew_deg`` of ``[detector]``) and the deck selects by the corner's supply, so that the detector's reading, not the applied lead, falls a degree either side of the threshold. The post script reads the XOR's phase from the squared outputs' duty and the skew of DL's squarer from the edges, and decides each reading against the threshold, which the deck writes out as the voltage of a source. Each input's admittance with CAL high is the ratio of fundamentals over the last 16 periods before the step, as in the buffer's bench. AC runs give it with CAL low, where every stage after the first is off and the AC operating point is the one in operation, and an operating point gives the current with CAL low.
 
 Figures
 -------

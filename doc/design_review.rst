@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, D13 to D17 from a review of the changed plan, D18 from the study of the shifter's passives at the locked corners, and D19 to D27 from the review after the sizing study. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
+Findings D1 to D11 come from the design review of the plan of the quadrature generator, cases S1 to S3 from a second reading of the plan and the specification, D12 from a measurement on the first extracted gyrator, D13 to D17 from a review of the changed plan, D18 from the study of the shifter's passives at the locked corners, D19 to D27 from the review after the sizing study, and D28 from a run of the buffer at a crossing of the stated ranges. The table gives, for each finding, the case that fails, its severity, the fix in the design and the test or run that now covers it. A finding whose test is not built yet says so, and its part is on the pending list ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -176,6 +176,11 @@ Findings after the sizing study
      - medium
      - 200 ohm and 50 pF, 16 dB stated, the 80 mV drop in the headroom at ss.
      - ``sibuf`` holds 100 ohm of res_high_po and 20 tiles of gate and MIM capacitance on VDDB, about 10 dB at 100 MHz: each buffer draws about 0.85 mA, and 200 ohm dropped 0.17 V and left ss without a clock at half the arm's amplitude. The cell is 33,770 um2 with its squarer, over the buffers' area line (``doc/buffers.rst``).
+   * - D28
+     - At ss, -40 C and 1.62 V both squarers drop most edges.
+     - high
+     - Low-threshold pfets in the first two inverters.
+     - Rows ``sibuf_squares_cold`` and ``detector_squares_cold`` (``doc/buffers.rst``).
 
 Cases of the second review
 --------------------------

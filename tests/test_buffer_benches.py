@@ -132,6 +132,75 @@ def test_sweep_output_must_swing_half_the_rail(tmp_path, swing, fails):
         assert benches.sweep_figures(tmp_path, FREQUENCIES, SWING)["duty_pct"] == pytest.approx(50.0, abs=1e-3)
 
 
+# start
+
+def write_start(folder, duty=50.0, scale=1.0, quiet=None, stop=buffers.START + buffers.STEP, names=None,
+                garble=None):
+    """The buffer's output 30 degrees behind a sine at F0 from 0 to stop, at the duty given, scaled by scale, and
+    held low over each (start, end) in quiet. The supply delivers 1.02 mA."""
+    t = grid(0.0, stop, points=100)
+    degrees = 360 * F0 * t
+    output = scale * pulse(degrees - 30.0, duty / 100)
+    for start, end in quiet or ():
+        output = np.where((t >= start) & (t <= end), 0.0, output)
+    columns = {"v(src)": 0.01 * np.sin(np.radians(degrees)), "v(out)": output, "i(vdd)": np.full(t.size, -1.02e-3)}
+    names = names or ("v(src)", "v(out)", "i(vdd)")
+    write(folder / "start.txt", ("time", *names), [t] + [columns[name] for name in names], garble)
+
+
+WINDOW_START = buffers.START - (buffers.SQUARE_CYCLES + 0.25) / F0
+
+
+@pytest.mark.parametrize("duty", [50.0, 45.0])
+def test_start_that_squares_throughout(tmp_path, duty):
+    write_start(tmp_path, duty=duty)
+    figures = benches.start_figures(tmp_path, F0, SWING)
+    assert figures["square"] == 1.0
+    assert figures["edges"] == figures["periods"] == buffers.SQUARE_CYCLES
+    assert figures["duty_pct"] == pytest.approx(duty, abs=1e-3)
+    assert figures["delay_deg"] == pytest.approx(30.0, abs=0.01)
+    # the first full edge comes within a period of the record's first sample
+    assert figures["square_from_ns"] == pytest.approx(0.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(1.02 - buffers.IB * 1e3, abs=1e-9)
+
+
+# an output that starts late squares from its first edge; one that stops for two periods in the window does not
+# square, and one that stops for two periods just before the window does; each span ends with the output low
+@pytest.mark.parametrize("quiet, square", [((0.0, 200e-9), 1.0), ((WINDOW_START + 20e-9, WINDOW_START + 21e-9), 0.0),
+                                           ((WINDOW_START - 3 / F0, WINDOW_START - 1 / F0), 1.0)])
+def test_start_with_a_quiet_span(tmp_path, quiet, square):
+    write_start(tmp_path, quiet=[quiet])
+    figures = benches.start_figures(tmp_path, F0, SWING)
+    assert figures["square"] == square
+    assert figures["square_from_ns"] == pytest.approx(quiet[1] * 1e9, abs=1.1 / F0 * 1e9)
+    assert ("duty_pct" in figures) == bool(square)
+
+
+@pytest.mark.parametrize("scale, square", [(0.76, 1.0), (0.74, 0.0)])
+def test_start_output_must_pass_three_quarters_of_the_rail(tmp_path, scale, square):
+    write_start(tmp_path, scale=scale)
+    figures = benches.start_figures(tmp_path, F0, SWING)
+    assert figures["square"] == square
+    assert figures["edges"] == (buffers.SQUARE_CYCLES if square else 0)
+    assert ("square_from_ns" in figures) == bool(square)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ({"names": ("v(src)", "v(out)")}, "no column i\\(vdd\\)"),
+    ({"stop": buffers.START - 1e-9}, "stops at"),
+    ({"garble": 7}, "not a number"),
+])
+def test_damaged_start_fails(tmp_path, damage, message):
+    write_start(tmp_path, **damage)
+    with pytest.raises(AndrosError, match=message):
+        benches.start_figures(tmp_path, F0, SWING)
+
+
+def test_missing_start_fails(tmp_path):
+    with pytest.raises(AndrosError, match="start.txt does not exist"):
+        benches.start_figures(tmp_path, F0, SWING)
+
+
 # ripple
 
 def write_ripple(folder, offset, stop=buffers.RIPPLE_SETTLE + 3 * buffers.RIPPLE_SPAN + 2e-9):
@@ -193,23 +262,29 @@ def test_truncated_ripple_fails(tmp_path):
 G_A, C_A, G_L, C_L = 15e-6, 10e-15, 14e-6, 30e-15
 
 
-def write_decision(folder, threshold, skew=0.0, shift=0.0, columns_out=None):
+def write_decision(folder, threshold, skew=0.0, shift=0.0, columns_out=None, held=None):
     """A and L as sines with L leading by the threshold plus shift and a degree, then by it less a degree, and DA
     and DL as their squared outputs 40 degrees behind, DL's edges late by skew degrees more. A and L sit behind
-    the sources' resistors into G_A, C_A and G_L, C_L."""
+    the sources' resistors into G_A, C_A and G_L, C_L. The first segment is written over the periods in which
+    both must square, and held = (net, start, end, level) holds da or dl at level from start to end."""
     ends = (buffers.DETECTOR_SETTLE, buffers.DETECTOR_SETTLE + buffers.DETECTOR_SEGMENT)
     leads = (threshold + shift + buffers.DETECTOR_STEP_DEG, threshold + shift - buffers.DETECTOR_STEP_DEG)
     omega = 2 * math.pi * F0
     columns = []
-    for end, lead in zip(ends, leads):
-        t = grid(end - (buffers.WINDOW_CYCLES + 2) / F0, end)
+    for index, (end, lead) in enumerate(zip(ends, leads)):
+        cycles = buffers.SQUARE_CYCLES + 2 if index == 0 else buffers.WINDOW_CYCLES
+        t = grid(end - (cycles + 2) / F0, end, points=100)
         radians = np.radians(360 * F0 * t)
         a = 0.09 * np.sin(radians)
         l = 0.036 * np.sin(radians + math.radians(lead))
         into_a = 0.09 * (G_A * np.sin(radians) + omega * C_A * np.cos(radians))
         into_l = 0.036 * (G_L * np.sin(radians + math.radians(lead)) + omega * C_L * np.cos(radians + math.radians(lead)))
         degrees = np.degrees(radians)
-        columns.append([t, a / 0.9, l / 0.9, pulse(degrees - 40), pulse(degrees + lead - 40 - skew),
+        squared = {"da": pulse(degrees - 40), "dl": pulse(degrees + lead - 40 - skew)}
+        if held is not None:
+            net, start, stop, level = held
+            squared[net] = np.where((t >= start) & (t <= stop), level, squared[net])
+        columns.append([t, a / 0.9, l / 0.9, squared["da"], squared["dl"],
                         np.full(t.size, math.radians(lead)), np.full(t.size, -0.54e-3),
                         np.full(t.size, math.radians(threshold)), a, l, -into_a, -into_l])
     names = ("time", "v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)", "v(threshold)", "v(a)", "v(l)",
@@ -275,18 +350,38 @@ def test_reading_on_the_wrong_side_is_a_wrong_decision(tmp_path):
     assert figures["decisions_right"] == 0.0
 
 
-@pytest.mark.parametrize("net", ["v(da)", "v(dl)"])
-def test_dead_squarer_fails(tmp_path, net):
-    write_decision(tmp_path, 79.77)
-    path = tmp_path / "decision.txt"
+def scale_column(path, net, scale):
     lines = path.read_text().splitlines()
     column = lines[0].split().index(net)
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        row[column] = f"{float(row[column]) * 0.49:.12e}"
+        row[column] = f"{float(row[column]) * scale:.12e}"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    with pytest.raises(AndrosError, match=re.escape(f"{net}: swings")):
-        benches.detector_figures(tmp_path, F0, SWING)
+
+
+# a full edge must pass 0.75 of VDD; a squarer that stops short squares no period, and the rest is not measured
+@pytest.mark.parametrize("net", ["da", "dl"])
+@pytest.mark.parametrize("scale, squares", [(0.76, 1.0), (0.74, 0.0)])
+def test_squarer_that_stops_short_of_a_full_edge(tmp_path, net, scale, squares):
+    write_decision(tmp_path, 79.77)
+    scale_column(tmp_path / "decision.txt", f"v({net})", scale)
+    figures = benches.detector_figures(tmp_path, F0, SWING)
+    assert figures["squares"] == squares
+    assert figures[f"edges_{net}"] == (buffers.SQUARE_CYCLES if squares else 0)
+    assert ("decisions_right" in figures) == bool(squares)
+
+
+# DA or DL held for two periods within the window, or for two that end a period and a half before it
+@pytest.mark.parametrize("net", ["da", "dl"])
+@pytest.mark.parametrize("level", [0.0, SWING])
+@pytest.mark.parametrize("periods_before, squares", [(40, 0.0), (buffers.SQUARE_CYCLES + 3.5, 1.0)])
+def test_squarer_that_misses_periods(tmp_path, net, level, periods_before, squares):
+    end = buffers.DETECTOR_SETTLE - 0.25 / F0
+    start = end - periods_before / F0
+    write_decision(tmp_path, 79.77, held=(net, start, start + 2 / F0, level))
+    figures = benches.detector_figures(tmp_path, F0, SWING)
+    assert figures["squares"] == squares
+    assert figures["edges_da" if net == "dl" else "edges_dl"] == buffers.SQUARE_CYCLES
 
 
 def test_lead_that_differs_from_the_applied_fails(tmp_path):

@@ -48,9 +48,21 @@ def test_output_follows_the_input_phase(raw):
     parsed = buffers.parse(raw, "design")
     inversions = parsed["stages"] + 1 + len(parsed["inverters"])
     assert inversions % 2 == 0
-    raw["squarer"]["inverters"] = raw["squarer"]["inverters"][:-1] + [[1.0, 2.0], [1.0, 2.0]]
+    raw["squarer"]["inverters"] = raw["squarer"]["inverters"] + raw["squarer"]["inverters"][-1:]
     with pytest.raises(BufferError, match="must follow IN's phase"):
         buffers.parse(raw, "design")
+
+
+def test_each_inverter_takes_its_own_models(raw):
+    parsed = buffers.parse(raw, "design")
+    lines = {line.split()[0]: line for line in buffers.render({"path": DESIGN, "buffers": parsed})["squarer"].splitlines()
+             if line.startswith("XI")}
+    for index, inverter in enumerate(raw["squarer"]["inverters"], 1):
+        for side in ("n", "p"):
+            device = inverter[side]
+            assert f" sky130_fd_pr__{device['model']} W={device['w']:.3f} L={device['l']:.3f} " in lines[f"XI{index}{side.upper()}"]
+    # the first inverter's pfet is the low-threshold one, at its least length
+    assert "pfet_01v8_lvt W=6.000 L=0.350" in lines["XI1P"]
 
 
 @pytest.mark.parametrize("edit, words", [
@@ -62,6 +74,17 @@ def test_output_follows_the_input_phase(raw):
      "below the least 0.35"),
     (lambda r: r["squarer"]["devices"]["tail"].update(m=1.5), "whole number"),
     (lambda r: r["squarer"].update(stages=1), "at least 2"),
+    (lambda r: r["squarer"].update(inverters=[[2.0, 6.0], [3.0, 8.0], [4.0, 10.0]]),
+     "inverter 1: must be a table of exactly an n and a p device"),
+    (lambda r: r["squarer"]["inverters"][1].pop("p"), "inverter 2: must be a table of exactly an n and a p device"),
+    (lambda r: r["squarer"]["inverters"][0]["p"].update(l=0.34), "inverter 1 p: l = 0.34 um is below the least 0.35"),
+    (lambda r: r["squarer"]["inverters"][0]["p"].update(l=0.35, model="nfet_01v8"), "inverter 1 p: model 'nfet_01v8' is not one of"),
+    (lambda r: r["squarer"]["inverters"][2]["n"].update(model="pfet_01v8"), "inverter 3 n: model 'pfet_01v8' is not one of"),
+    (lambda r: r["squarer"]["inverters"][0]["n"].update(model="nfet_01v8_lvt"), "inverter 1 n: model 'nfet_01v8_lvt' is not one of"),
+    (lambda r: r["squarer"]["inverters"][2]["n"].update(w=0.41), "inverter 3 n: w = 0.41 um is below"),
+    (lambda r: r["squarer"].update(inverters=[]), "one or more \\[\\[squarer.inverters\\]\\] tables"),
+    (lambda r: r["squarer"]["devices"].update(inverter_p={"model": "pfet_01v8", "w": 1.0, "l": 0.15}),
+     "unknown field 'inverter_p'"),
     (lambda r: r["squarer"]["resistors"].update(load=0.49), "shorter than 0.5"),
     (lambda r: r["squarer"]["resistors"].update(self_bias=10.9), "unknown field 'self_bias'"),
     (lambda r: r["squarer"]["capacitors"].update(couple="30f"), "positive number"),

@@ -134,12 +134,57 @@ def test_builder_is_registered():
     ("RG5S", r"^XRG5S G5S VCM", "XRG5S G5S VDD", "element RG5S has nodes G5S VDD VSS"),
     ("CS", r"^XCS C O\d+S", "XCS C O1S", "element CS has nodes C O1S TC VSS"),
     ("CIR", r"G1R REF", "G1R VSS", "element CIR has nodes G1R VSS, but the drawing needs G1R REF"),
+    ("I1P", r"pfet_01v8(_lvt)? ", "nfet_01v8_lvt ",
+     "I1P is a sky130_fd_pr__nfet_01v8_lvt, an unknown device here, where the drawing needs "
+     "sky130_fd_pr__pfet_01v8 or sky130_fd_pr__pfet_01v8_lvt"),
+    ("PC", r"pfet_01v8 ", "pfet_01v8_lvt ", "PC is a sky130_fd_pr__pfet_01v8_lvt, an unknown device here, where the "
+     "drawing needs sky130_fd_pr__pfet_01v8$"),
+    ("I2P", r"pfet_01v8(_lvt)? W=([0-9.]+) L=[0-9.]+", r"pfet_01v8_lvt W=\g<2> L=0.340",
+     "L = 0.34 um must be at least 0.42 and 0.35 um for sky130_fd_pr__pfet_01v8_lvt"),
+    ("I3N", r"L=[0-9.]+", "L=0.410", "I3N: L = 0.41 um is above the 0.4 um that the inverters' drawing holds"),
 ])
 def test_bad_netlist_is_refused(tmp_path, name, old, new, message):
     original = line(name)
     path = edited(tmp_path, original, re.sub(old, new, original, count=1))
     with pytest.raises(AndrosError, match=message):
         squarer.squarer_tcl(path, "build/gds/squarer.gds")
+
+
+def inverter_pfets(tmp_path, names, model, length):
+    """The committed netlist with the named inverter pfets given as model at length, and their widths."""
+    text = NETLIST.read_text()
+    widths = []
+    for name in names:
+        original = line(name)
+        text = text.replace(original, re.sub(r"pfet_01v8(_lvt)? W=([0-9.]+) L=[0-9.]+",
+                                             rf"{model} W=\g<2> L={length}", original))
+        widths.append(re.search(r"W=([0-9.]+)", original).group(1))
+    path = tmp_path / "squarer.spice"
+    path.write_text(text)
+    return path, widths
+
+
+def chain_pfets(script):
+    chain = next(text for text in script.splitlines() if text.startswith("layout::chain "))
+    return re.findall(r"\{n \S+ p (\S+?)[ }]", chain)
+
+
+@pytest.mark.parametrize("name", ["I1P", "I2P", "I3P"])
+@pytest.mark.parametrize("model, length", [("pfet_01v8_lvt", "0.350"), ("pfet_01v8_lvt", "0.400"),
+                                           ("pfet_01v8", "0.150")])
+def test_inverter_pfet_takes_either_threshold(tmp_path, name, model, length):
+    path, (width,) = inverter_pfets(tmp_path, [name], model, length)
+    script = squarer.squarer_tcl(path, "build/gds/squarer.gds")
+    cell = f"squarer_{model}_w{width.replace('.', 'p')}_l{length.replace('.', 'p')}_nf1"
+    assert f"layout::transistor {cell} sky130_fd_pr__{model} p {width} {length} 1" in script
+    assert chain_pfets(script)[int(name[1]) - 1] == cell
+
+
+def test_every_inverter_pfet_may_be_low_threshold(tmp_path):
+    path, _ = inverter_pfets(tmp_path, ["I1P", "I2P", "I3P"], "pfet_01v8_lvt", "0.350")
+    pfets = chain_pfets(squarer.squarer_tcl(path, "build/gds/squarer.gds"))
+    assert len(pfets) == 3
+    assert all(cell.startswith("squarer_pfet_01v8_lvt_") and cell.endswith("_l0p350_nf1") for cell in pfets)
 
 
 @pytest.mark.parametrize("name", ["CT", "RZ", "DG", "CM", "RMS", "CIR", "CC2R", "RL4S", "RG1R", "T3"])

@@ -335,3 +335,98 @@ def test_xor_phase_of_a_garbled_record_fails():
     for t, x in garbled(time, pulses(time)):
         with pytest.raises(WaveformError):
             waveform.xor_phase(t, x, x, FREQUENCY, 2)
+
+
+# full edges and squaring
+
+def test_full_edges_of_a_known_pulse():
+    # linear rises over 0.1 period through 0.5 at delay 0.3 pass 0.8 a quarter of a rise later
+    time = record(4, offset=0.05)
+    x = pulses(time, duty=0.5, delay=0.3, rise=0.1)
+    edges = waveform.full_edges(time, x, 0.2, 0.8)
+    assert edges / PERIOD == pytest.approx(np.arange(4) + 0.3 + 0.03, abs=1e-6)
+
+
+def test_a_rise_that_turns_back_is_no_full_edge():
+    time = record(3)
+    x = pulses(time, delay=0.3)
+    # in the second period the output rises only to 0.7 and falls back
+    second = (time >= 1.2 * PERIOD) & (time < 2.2 * PERIOD)
+    x = np.where(second, np.minimum(x, 0.7), x)
+    edges = waveform.full_edges(time, x, 0.2, 0.8)
+    assert edges.size == 2
+    assert edges[1] / PERIOD == pytest.approx(2.3 + 0.03, abs=1e-6)
+
+
+def test_a_fall_that_stops_above_low_joins_two_rises_into_one_edge():
+    time = record(3)
+    x = pulses(time, delay=0.3)
+    second = (time >= 1.5 * PERIOD) & (time < 2.5 * PERIOD)
+    x = np.where(second, np.maximum(x, 0.3), x)
+    assert waveform.full_edges(time, x, 0.2, 0.8).size == 2
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 0.2), (0.5, 0.5), (float("nan"), 0.8)])
+def test_full_edge_levels_out_of_order_fail(low, high):
+    time = record(2)
+    with pytest.raises(WaveformError, match="levels of a full edge"):
+        waveform.full_edges(time, pulses(time), low, high)
+
+
+@pytest.mark.parametrize("case", range(3))
+def test_full_edges_of_a_garbled_record_fail(case):
+    time = record(2)
+    t, x = garbled(time, pulses(time))[case]
+    with pytest.raises(WaveformError):
+        waveform.full_edges(t, x, 0.2, 0.8)
+
+
+def edge_times(periods, phase=0.3):
+    return (np.arange(periods) + phase) * PERIOD
+
+
+def test_every_period_squared_from_the_start():
+    assert waveform.squared_from(edge_times(20), 0.0, 20 * PERIOD, FREQUENCY) == 0.0
+
+
+# a gap between two edges of half to one and a half periods is a squared period, and just past either is not
+@pytest.mark.parametrize("gap, squared", [(1.49, True), (1.51, False), (0.51, True), (0.49, False)])
+def test_gap_just_inside_and_past_the_bounds(gap, squared):
+    edges = np.concatenate((edge_times(10), edge_times(10, phase=9.3 + gap)))
+    since = waveform.squared_from(edges, 0.0, edges[-1] + 0.5 * PERIOD, FREQUENCY)
+    assert (since == 0.0) == squared
+    if not squared:
+        assert since == pytest.approx(edges[10])
+
+
+def test_squared_from_the_last_of_two_misses():
+    edges = np.delete(edge_times(30), [5, 17])
+    assert waveform.squared_from(edges, 0.0, 30 * PERIOD, FREQUENCY) == pytest.approx(edges[16])
+    assert waveform.squared_from(edges[::-1], 0.0, 30 * PERIOD, FREQUENCY) == pytest.approx(edges[16])
+
+
+@pytest.mark.parametrize("phase, squared", [(1.4, True), (1.6, False)])
+def test_first_edge_late_after_the_start(phase, squared):
+    edges = edge_times(10, phase=phase)
+    since = waveform.squared_from(edges, 0.0, edges[-1] + 0.5 * PERIOD, FREQUENCY)
+    assert since == (0.0 if squared else pytest.approx(edges[0]))
+
+
+@pytest.mark.parametrize("tail, squared", [(1.4, True), (1.6, False)])
+def test_last_edge_early_before_the_end(tail, squared):
+    edges = edge_times(10)
+    since = waveform.squared_from(edges, 0.0, edges[-1] + tail * PERIOD, FREQUENCY)
+    assert since == (0.0 if squared else None)
+
+
+def test_no_edge_squares_nothing():
+    assert waveform.squared_from(np.array([]), 0.0, 10 * PERIOD, FREQUENCY) is None
+    # edges before the span are not looked at
+    assert waveform.squared_from(edge_times(5), 6 * PERIOD, 10 * PERIOD, FREQUENCY) is None
+
+
+@pytest.mark.parametrize("start, end, frequency", [(1e-9, 1e-9, FREQUENCY), (0.0, float("nan"), FREQUENCY),
+                                                   (0.0, 1e-9, 0.0), (0.0, 1e-9, -FREQUENCY)])
+def test_squared_from_refuses_an_empty_span_or_a_bad_frequency(start, end, frequency):
+    with pytest.raises(WaveformError):
+        waveform.squared_from(edge_times(3), start, end, frequency)

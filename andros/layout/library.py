@@ -87,7 +87,7 @@ proc layout::device {cell model kind w l nf} {
         set active ndiff,ndc,nfet,nfetlvt
         set contact ndc
     } else {
-        set active pdiff,pdc,pfet
+        set active pdiff,pdc,pfet,pfetlvt
         set contact pdc
     }
     set diffusion [measure $active -$far -$far $far $far]

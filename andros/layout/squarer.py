@@ -7,16 +7,26 @@ PORTS = ("IN", "REF", "OUT", "EN", "IB", "VDD", "VSS")
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 XHIGH_WIDTH = 0.35
-KINDS = {NFET: "n", NFET_LVT: "n", PFET: "p", XHIGH: "res", passives.MIM_DEVICE: "mim"}
+KINDS = {NFET: "n", NFET_LVT: "n", PFET: "p", PFET_LVT: "p", XHIGH: "res", passives.MIM_DEVICE: "mim"}
 CHAIN = "chain"
-TRANSISTOR_LENGTH_MIN = {NFET: 0.15, NFET_LVT: 0.15, PFET: 0.15}
+TRANSISTOR_LENGTH_MIN = {NFET: 0.15, NFET_LVT: 0.15, PFET: 0.15, PFET_LVT: 0.35}
 TRANSISTOR_WIDTH_MIN = 0.42
 # several fingers share metal2 pieces over their diffusion, one above the other
 FINGERS_WIDTH_MIN = 1.0
 
 STAGE_COUNTS = (4, 5, 6, 7, 8)
+
+# Either model may be given for the inverter pfets. Magic grows the LVTN implant round an lvt gate
+# itself when it writes the GDS, and the standard-threshold gates near the inverters stand clear of it.
+INVERTER_PFETS = (PFET, PFET_LVT)
+INVERTERS = ("I1N", "I1P", "I2N", "I2P", "I3N", "I3P")
+# The inverters' drain column and well tap stand at fixed offsets from the gate. A longer device of a
+# pair leaves a metal1 notch between the column and the other's drain, and further on the tap meets the
+# pfet's diffusion.
+INVERTER_LENGTH_MAX = 0.4
 
 
 def _stage_elements(count):
@@ -37,7 +47,8 @@ def _stage_elements(count):
 def elements_for(count, self_bias=True):
     """Each element's model and its nodes in netlist order, for a chain of count stages.
 
-    A MIM's top plate comes first. The first inverter's self-bias resistor RS may be left out."""
+    A MIM's top plate comes first. The first inverter's self-bias resistor RS may be left out.
+    An element that may be drawn as one of several models has them all in a tuple."""
     return {
         "MB": (NFET, ("IB", "IB", "VSS", "VSS")),
         "EN": (NFET, ("ENB", "EN", "VSS", "VSS")),
@@ -62,11 +73,11 @@ def elements_for(count, self_bias=True):
         "RB": (XHIGH, ("VCTL", "E0", "VSS")),
         **({"RS": (XHIGH, ("E1", "E0", "VSS"))} if self_bias else {}),
         "I1N": (NFET, ("E1", "E0", "VSS", "VSS")),
-        "I1P": (PFET, ("E1", "E0", "VDD", "VDD")),
+        "I1P": (INVERTER_PFETS, ("E1", "E0", "VDD", "VDD")),
         "I2N": (NFET, ("E2", "E1", "VSS", "VSS")),
-        "I2P": (PFET, ("E2", "E1", "VDD", "VDD")),
+        "I2P": (INVERTER_PFETS, ("E2", "E1", "VDD", "VDD")),
         "I3N": (NFET, ("OUT", "E2", "VSS", "VSS")),
-        "I3P": (PFET, ("OUT", "E2", "VDD", "VDD")),
+        "I3P": (INVERTER_PFETS, ("OUT", "E2", "VDD", "VDD")),
         "RA": (XHIGH, ("OUT", "VAVG", "VSS")),
         "CA": (passives.MIM_DEVICE, ("VAVG", "VSS")),
         "RH1": (XHIGH, ("VDD", "VHALF", "VSS")),
@@ -1665,9 +1676,10 @@ def _check(path, ports, elements, expected):
         if name not in elements:
             raise AndrosError(f"{path}: element {name} is missing, and the drawing needs it")
         element = elements[name]
-        if element["model"] != model:
+        models = model if isinstance(model, tuple) else (model,)
+        if element["model"] not in models:
             raise AndrosError(f"{path}: element {name} is a {element['model']}, an unknown device here, where the "
-                              f"drawing needs {model}")
+                              f"drawing needs {' or '.join(models)}")
         if tuple(element["nodes"]) != nodes:
             raise AndrosError(f"{path}: element {name} has nodes {' '.join(element['nodes'])}, but the drawing "
                               f"needs {' '.join(nodes)}")
@@ -1697,11 +1709,15 @@ def squarer_tcl(spice_path, gds_path, top="squarer"):
     cells = {}
     in_chain = set(chain_names(count)) & set(expected)
     bare = bare_names(count)
-    for name, (model, nodes) in expected.items():
+    for name, (_, nodes) in expected.items():
         element = elements[name]
+        model = element["model"]
         kind = KINDS[model]
         if kind in ("n", "p"):
             width, length, fingers = _transistor_size(spice_path, name, element)
+            if name in INVERTERS and length > INVERTER_LENGTH_MAX:
+                raise AndrosError(f"{spice_path}: element {name}: L = {length} um is above the "
+                                  f"{INVERTER_LENGTH_MAX} um that the inverters' drawing holds")
             short = model[len("sky130_fd_pr__"):]
             size = f"w{library.size_name(width)}_l{library.size_name(length)}"
             if name in bare:
