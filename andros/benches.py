@@ -281,6 +281,11 @@ def sweep_figures(folder, frequencies, vdd):
     return figures
 
 
+def _at_phase(time, phase, frequency):
+    """The first time at or after time that lies at phase, a fraction of the period of frequency."""
+    return time + np.mod(phase - time * frequency, 1.0) / frequency
+
+
 def ripple_figures(folder, f0, ripple_f, vdd):
     """The largest change of each of the four edge spacings of I and Q, cycle by cycle over two ripple
     periods once the ripple has passed the filter for one, against the same run before the ripple starts;
@@ -298,10 +303,14 @@ def ripple_figures(folder, f0, ripple_f, vdd):
         for net in ("v(i)", "v(q)"):
             _swinging(before[net], vdd, f"{path} {net}")
         levels = tuple(0.5 * (np.min(before[net]) + np.max(before[net])) for net in ("v(i)", "v(q)"))
+        # both spans start where no edge of I or Q lies, because an edge at a span's end moves across it
+        # with the ripple and leaves the span a crossing short
+        quiet = waveform.quiet_phase(t, [(columns["v(i)"], levels[0]), (columns["v(q)"], levels[1])], f0,
+                                     buffers.RIPPLE_SETTLE, start)
         reference = waveform.spacings_by_cycle(t, columns["v(i)"], columns["v(q)"], f0,
-                                               buffers.RIPPLE_SETTLE + 0.5 / f0, cycles_before, levels)
+                                               _at_phase(buffers.RIPPLE_SETTLE, quiet, f0), cycles_before, levels)
         disturbed = waveform.spacings_by_cycle(t, columns["v(i)"], columns["v(q)"], f0,
-                                               start + 1 / ripple_f, cycles_after, levels)
+                                               _at_phase(start + 1 / ripple_f, quiet, f0), cycles_after, levels)
         changes, greatest = waveform.spacing_change(reference, disturbed)
     except waveform.WaveformError as problem:
         raise BenchError(f"{path}: {problem}") from None
@@ -319,10 +328,10 @@ def ripple_figures(folder, f0, ripple_f, vdd):
 
 def detector_figures(folder, f0, vdd):
     """Whether both squarers square every period before the step, and where they do, the skew of DL's squarer
-    against DA's, the XOR's phase against the applied lead on either side of the
-    threshold, whether each reading falls on the side of the threshold that the applied lead does, and each
-    input's admittance at f0 while the squarers run. The deck writes the detector's threshold as v(threshold)
-    in radians and steps the lead an equal amount above and below it less the corner's skew."""
+    against DA's, the XOR's phase against the applied lead on either side of the threshold, whether each
+    reading falls on the side of the threshold that the applied lead does, and each input's admittance at f0
+    while the squarers run. The deck writes the detector's threshold as v(threshold) in radians and steps the
+    lead an equal amount above and below it less the corner's skew."""
     path = Path(folder) / "decision.txt"
     t, columns = waveform.read_wrdata(path, ["v(src_a)", "v(src_l)", "v(da)", "v(dl)", "v(lead)", "i(vdd)",
                                              "v(threshold)", "v(a)", "v(l)", "i(vac_a)", "i(vac_l)"])

@@ -458,6 +458,31 @@ def spacings_by_cycle(t, a, b, frequency, start, cycles, levels=None):
     return np.column_stack(columns)
 
 
+def quiet_phase(t, records, frequency, start, end):
+    """The point in the period, as a fraction from 0 to under 1 of time times frequency, furthest from every
+    crossing of each record between start and end; records are (x, level) pairs.
+
+    A span of whole periods that starts there has no edge near either end, so that jitter cannot move an
+    edge from one end of it to the other."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise WaveformError(f"frequency {frequency!r} must be finite and positive")
+    phases = []
+    for x, level in records:
+        t_x, x = _record(t, x)
+        inside = (t_x >= start) & (t_x <= end)
+        for rising in (True, False):
+            times = _crossings(t_x[inside], x[inside], level, rising)
+            if times.size == 0:
+                raise WaveformError(f"a record never crosses {level:g} {'rising' if rising else 'falling'} "
+                                    f"from {start:.6g} to {end:.6g} s")
+            angles = 2 * math.pi * np.mod(times * frequency, 1.0)
+            phases.append(float(np.mod(np.angle(np.mean(np.exp(1j * angles))) / (2 * math.pi), 1.0)))
+    phases = np.sort(phases)
+    gaps = np.diff(np.append(phases, phases[0] + 1.0))
+    widest = int(np.argmax(gaps))
+    return float(np.mod(phases[widest] + gaps[widest] / 2, 1.0))
+
+
 def spacing_change(reference, disturbed):
     """Largest change in degrees of each spacing of disturbed against the mean of that spacing in reference.
 

@@ -250,6 +250,23 @@ def test_ripple_with_a_dead_output_fails(tmp_path):
         benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
 
 
+# a rising edge on a whole period of F0, where the measured spans used to start, drifting by 0.1 degree either
+# way across the ripple's span, so that the edges at both ends of a span starting there fall outside it
+@pytest.mark.parametrize("drifting", ["v(i)", "v(q)"])
+def test_edge_on_a_whole_period_is_measured(tmp_path, drifting):
+    start = buffers.RIPPLE_SETTLE + buffers.RIPPLE_SPAN + 1 / RIPPLE_F
+    t = grid(buffers.RIPPLE_SETTLE - 1e-9, buffers.RIPPLE_SETTLE + 3 * buffers.RIPPLE_SPAN + 2e-9)
+    degrees = 360 * F0 * t
+    drift = np.clip((t - start) / (2 / RIPPLE_F), 0, 1) * 0.2 - np.where(t >= start, 0.1, 0.0)
+    edges = {"v(i)": pulse(degrees - 90), "v(q)": pulse(degrees)}
+    edges[drifting] = pulse(degrees - (90 if drifting == "v(i)" else 0) - drift)
+    write(tmp_path / "ripple.txt", ("time", "v(i)", "v(q)", "v(vddf)", "i(vdd)"),
+          [t, edges["v(i)"], edges["v(q)"], np.full(t.size, 1.7), np.full(t.size, -2.5e-3)])
+    figures = benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
+    assert figures["spacing1_deg"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["spacing_change_deg"] == pytest.approx(0.1, abs=0.01)
+
+
 def test_truncated_ripple_fails(tmp_path):
     write_ripple(tmp_path, 0.0, stop=buffers.RIPPLE_SETTLE + 2.25 * buffers.RIPPLE_SPAN)
     with pytest.raises(AndrosError, match="before two ripple periods"):

@@ -430,3 +430,27 @@ def test_no_edge_squares_nothing():
 def test_squared_from_refuses_an_empty_span_or_a_bad_frequency(start, end, frequency):
     with pytest.raises(WaveformError):
         waveform.squared_from(edge_times(3), start, end, frequency)
+
+
+# quiet phase
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quiet_phase_at_the_middle_of_the_widest_gap(order):
+    # edges at 0.1, 0.6 and 0.3, 0.5 of the period leave gaps of 0.2, 0.2, 0.1 and 0.5, the widest from 0.6
+    time = record(6, offset=0.05)
+    records = [(pulses(time, delay=0.1, rise=0.02), 0.5), (pulses(time, duty=0.2, delay=0.3, rise=0.02), 0.5)]
+    quiet = waveform.quiet_phase(time, records[::order], FREQUENCY, 0.0, time[-1])
+    assert quiet == pytest.approx(0.85, abs=1e-6)
+
+
+def test_quiet_phase_wraps_round_the_period():
+    # edges at 0.3, 0.8 and 0.4, 0.6: the widest gap runs from 0.8 to 1.3, so its middle is at 0.05
+    time = record(6, offset=0.05)
+    records = [(pulses(time, delay=0.3, rise=0.02), 0.5), (pulses(time, duty=0.2, delay=0.4, rise=0.02), 0.5)]
+    assert waveform.quiet_phase(time, records, FREQUENCY, 0.0, time[-1]) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_quiet_phase_of_a_record_without_edges_fails():
+    time = record(3)
+    with pytest.raises(WaveformError, match="never crosses"):
+        waveform.quiet_phase(time, [(pulses(time), 0.5), (np.zeros(time.size), 0.5)], FREQUENCY, 0.0, time[-1])
