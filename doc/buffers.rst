@@ -1,9 +1,9 @@
 Buffers and detector
 ====================
 
-Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 481ca3c (2026-12-21), unless another run is named.
+Each arm's sine reaches its buffer at ia or qa with about 6.6 mV peak. The buffer ``sibuf`` squares it into a clock on its own rail, and the detector squares the first NGD branch's two voltages for the calibration. Both are built from one cell, the squarer, so that the detector's stages are the buffer's own. ``andros size`` writes the four netlists ``cells/squarer.spice``, ``cells/decap.spice``, ``cells/sibuf.spice`` and ``cells/detector.spice`` from the sections ``[squarer]``, ``[sibuf]`` and ``[detector]`` of the design file, and ``andros/layout/`` draws each in Magic Tcl. The figures below come from the sign-off benches on the extracted cells in the run of ``.ci/run`` on a clean clone of commit 42672fb (2026-12-22), unless another run is named.
 
-The buffer squares half to twice the arm's amplitude at tt, ss and ff after extraction. Its duty is within 0.27 % of 50 at tt and 0.32 % at ff, but its loop settles too slowly at ss, and no row of the buffer is met yet: the duty, the delay change, the ripple and the current all miss. The detector squares both of its taps and decides on the right side of the threshold at tt, ss and ff, with the squarers' skew folded into the threshold, and it loads the branch with 7 to 10 fF at each node. Every row of the buffer stands in ``signoff/pending`` with its figures.
+The buffer squares half to twice the arm's amplitude at tt, ss and ff after extraction, and ``sibuf_squares_cold`` is met. Its duty is within 0.43 % of 50 at tt and 0.41 % at ff, but its loop settles too slowly at ss, and no row of the buffer from the plan is met yet: the duty, the delay change, the ripple and the current all miss. The detector squares both of its taps and decides on the right side of the threshold at tt, ss and ff, with the squarers' skew folded into the threshold, and it loads the branch with 7 to 10 fF at each node. Its row at ss, -40 C and 1.62 V, ``detector_squares_cold``, is met too. Every missed row of the buffer stands in ``signoff/pending`` with its figures.
 
 Squarer
 -------
@@ -86,7 +86,7 @@ EN low powers down every stage after the first. The switch ``XSW`` opens the bia
      - sky130_fd_pr__cap_mim_m3_1
      - 1 pF
 
-The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. REF leaves on metal3 as the mirror image of IN's lead, next to IN on the left edge, and the extracted IN and REF nets carry 8.13 and 8.16 fF. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. These figures are summed from ``signoff extract`` of the squarer built from the netlist of commit 246f9f4. The comparison, the inverters, the loop and the bias rows keep the earlier drawing. The squarer is 125.7 by 103.6 um (13,021 um2).
+The layout gives each stage one column: the gate resistor's head under the previous MIM's top plate, the pair with its gate contacted at the top only, the load resistor directly over the drain, and the next coupling MIM reached from the drain by a short bar. The replica half is the mirror image of the signal half about the axis where the two sides' sources meet. REF leaves on metal3 as the mirror image of IN's lead, next to IN on the left edge, and the extracted IN and REF nets carry 8.13 and 8.16 fF. VDD and VCM run on lines above the stages, away from the signal metal. The extracted wiring is 4.36 to 4.38 fF on the gate nets of stages two to eight and 5.61 to 5.81 fF on the output nets of stages one to seven, of which 2.61 fF on each is the coupling MIM's own plate fringe, in parallel with the MIM, so that the gain sees about 1.8 and 3.0 fF. The signal and replica nets agree within 0.11 fF. These figures are summed from ``signoff extract`` of the squarer built from the netlist of commit 246f9f4. The comparison, the inverters, the loop and the bias rows keep the earlier drawing, with the low-threshold pfets of the first two inverters in the places of the earlier ones, inside the same outline. The drawing takes inverter devices up to 0.4 um long, beyond which their drain column leaves a metal1 notch. The squarer is 125.7 by 103.6 um (13,021 um2).
 
 Buffer
 ------
@@ -133,7 +133,7 @@ Benches
 Figures
 -------
 
-The figures come from the run of ``.ci/run`` on a clean clone of commit 481ca3c. The buffer's duty, delay, current and ripple are within 0.4 degree and 0.01 % of those of the run at 89d9b96, before the REF port. The detector ran at the study's threshold of 75.53 degrees with the skews of the design file.
+The figures come from the run of ``.ci/run`` on a clean clone of commit 42672fb, except the ripple figures, which come from ``signoff sim`` of ``sibuf_ripple`` on commit 3fb617a, whose post script starts its spans clear of every edge. The detector ran at the study's threshold of 75.33 degrees with the skews of the design file.
 
 .. list-table:: Buffer at each corner
    :header-rows: 1
@@ -144,31 +144,31 @@ The figures come from the run of ``.ci/run`` on a clean clone of commit 481ca3c.
      - ss
      - ff
    * - duty, least to greatest over f_low to f_high and half to twice the amplitude, %
-     - 49.73 to 50.27
-     - 47.14 to 53.74
-     - 49.95 to 50.32
+     - 50.08 to 50.43
+     - 49.28 to 52.92
+     - 50.24 to 50.41
    * - delay change from 1 dB less to 1 dB more, deg
+     - 0.84
+     - 3.55
      - 0.83
-     - 6.66
-     - 0.82
    * - delay at f0, arm's amplitude, deg
-     - 186.4
-     - 285.7
-     - 77.4
+     - 193.1
+     - 296.4
+     - 88.1
    * - two buffers' current, mA
-     - 1.76
-     - 1.59
-     - 1.90
+     - 1.81
+     - 1.61
+     - 2.03
    * - largest spacing change under ripple, deg
-     - 3.04
-     - 37.67
-     - 1.99
+     - 3.25
+     - 21.89
+     - 2.58
    * - input at f0 while squaring: conductance, uS, and capacitance, fF
-     - 12.75, 9.04
-     - 13.31, 9.11
-     - 14.66, 8.89
+     - 12.71, 9.04
+     - 13.26, 9.11
+     - 14.53, 8.88
 
-At ss the loop has not settled when the first segments are measured (``settle_pct`` 4.0 %), and the ripple bench's spacings before the ripple are 80.8 to 98.9 degrees, so the ss figures show an unsettled loop rather than the ripple. In the ripple bench the rise-to-fall spacings move and the rise-to-rise ones stay within 0.25 degree, so the ripple moves the buffers' thresholds rather than their delays. The input's admittance is taken from the running buffer. An AC run at the DC operating point had given 23.6, 16.5 and -84.0 uS in parallel with 10.2, 9.1 and 8.3 fF at tt, ss and ff, because there the whole chain sits in its linear range.
+At ss the loop has not settled when the first segments are measured (``settle_pct`` 3.2 %), and the ripple bench's spacings before the ripple are 86.9 to 93.5 degrees, so the ss figures show an unsettled loop rather than the ripple. In the ripple bench at tt and ff the rise-to-fall spacings move and the rise-to-rise ones stay within 0.25 degree, so the ripple moves the buffers' thresholds rather than their delays. The input's admittance is taken from the running buffer. An AC run at the DC operating point had given 23.6, 16.5 and -84.0 uS in parallel with 10.2, 9.1 and 8.3 fF at tt, ss and ff, because there the whole chain sits in its linear range.
 
 .. list-table:: Detector at each corner
    :header-rows: 1
@@ -179,25 +179,25 @@ At ss the loop has not settled when the first segments are measured (``settle_pc
      - ss
      - ff
    * - XOR phase less the applied lead, worst, deg
-     - -1.58
-     - -1.47
+     - -1.59
+     - -1.56
      - -1.69
    * - skew of DL's squarer against DA's, deg
-     - -1.65
-     - -1.16
+     - -1.63
+     - -1.55
      - -1.73
    * - readings a degree above and below the threshold, deg
-     - 76.59, 74.59
-     - 76.28, 74.22
-     - 76.57, 74.57
+     - 76.38, 74.37
+     - 76.33, 74.33
+     - 76.38, 74.37
    * - decisions on either side of the threshold
      - right
      - right
      - right
    * - current with CAL high, mA
-     - 1.67
-     - 1.56
-     - 1.79
+     - 1.74
+     - 1.57
+     - 1.97
    * - current with CAL low, mA
      - 0.149
      - 0.133
@@ -207,15 +207,38 @@ At ss the loop has not settled when the first segments are measured (``settle_pc
      - 11.0, 8.06; 3.53, 8.19
      - 10.3, 6.76; 2.81, 6.91
    * - L's admittance at f0, CAL high then low: uS, fF
-     - -2.47, 9.01; 1.54, 9.08
-     - -2.23, 10.22; 1.63, 10.30
-     - -2.45, 7.93; 1.46, 8.00
+     - -2.46, 9.01; 1.54, 9.08
+     - -2.25, 10.22; 1.63, 10.30
+     - -2.45, 7.92; 1.46, 8.00
 
-Both squarers square at every corner, and the readings fall a degree either side of the threshold once the skew is folded in, so ``detector_error`` and ``detector_decision`` are met. The raw error is the skew: the XOR reads 1.5 to 1.7 degrees less lead than is applied. About a degree of it came from the taps' own lead, which the tap resistors set. With 100 kohm (``r_tap`` 13.6 um) the skew was -2.18, -1.85 and -2.39 degrees and the error passed 2 degrees at every corner; with 300 kohm it fell to -1.53, -1.16 and -1.61 degrees at the study's earlier threshold, at the cost of 5,400 um2 of cell area for the longer resistors (``signoff sim`` runs on the working tree, not committed). At the next threshold, 75.59 degrees, it was -1.65, -1.16 and -1.73 degrees, 0.12 degree more at tt and ff, so the design file takes those figures and the study's threshold moved to 75.53 degrees, where this run gives the same skews.
+Both squarers square at every corner, and the readings fall a degree either side of the threshold once the skew is folded in, so ``detector_error`` and ``detector_decision`` are met. The raw error is the skew: the XOR reads 1.6 to 1.7 degrees less lead than is applied. About a degree of it came from the taps' own lead, which the tap resistors set. With 100 kohm (``r_tap`` 13.6 um) the skew was -2.18, -1.85 and -2.39 degrees and the error passed 2 degrees at every corner; with 300 kohm it fell to -1.53, -1.16 and -1.61 degrees at the study's earlier threshold, at the cost of 5,400 um2 of cell area for the longer resistors (``signoff sim`` runs on the working tree, not committed). The low-threshold inverters moved the skew at ss to -1.55 degrees, which the design file now gives, and the study's threshold to 75.33 degrees, where this run gives the design file's skews at every corner.
+
+.. list-table:: At ss, -40 C and 1.62 V, res and cap high
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - buffer: full edges in the last 95 periods of the start bench
+     - 95
+   * - buffer: squares every period from, ns after the operating point
+     - 193
+   * - buffer: duty and delay at f0 over the last 16 periods, %, deg
+     - 50.72, 296.2
+   * - buffer: current, one buffer, mA
+     - 0.73
+   * - detector: full edges of DA and DL in the 95 periods before the step
+     - 95, 95
+   * - detector: XOR phase less the applied lead, worst, and skew, deg
+     - -1.58, -1.26
+   * - detector: decisions on either side of the threshold
+     - right
+
+The buffer squares at f0 and the arm's amplitude at tt, ss and ff and at every crossing of the stated ranges that was run: slow transistors at -40 C with 1.62 V and with 1.8 V and at 100 C with 1.62 V, fast transistors at 100 C with 1.62 V and at -40 C with 1.98 V, each with the resistors and capacitors both high and both low, and typical transistors at -40 C and 1.62 V. From the operating point it squares after at most 193 ns, at ss, -40 C and 1.62 V with the passives high, 120 ns there with them low, 76 ns at tt, -40 C and 1.62 V, and 60 ns or less at the others. In that time the loop moves VCTL from the first inverter's trip point at the DC operating point to the level that gives 50 % duty on the running signal, about 70 mV lower at ss and -40 C in scratch transients that recorded VCTL. The detector squares, and decides on the right side of the threshold, at ss, -40 C and 1.62 V with the passives high and low, ss, -40 C and 1.8 V, ss, 100 C and 1.62 V with them low, ff, 100 C and 1.62 V with both, and tt, -40 C and 1.62 V. Apart from the row's own, these crossings come from ``signoff sim`` of the start and detector benches on the cells of commit 42672fb, with a scratch configuration that adds each crossing as a corner (not committed). The detector's worst error among them is -1.95 degrees, at ss, 100 C and 1.62 V with the passives low, because the deck folds in the ss skew wherever the supply is 1.62 V.
 
 With CAL high the taps' capacitance is within 0.14 fF of that with CAL low at every corner, so the branch sees nearly the same load during calibration and in operation. The conductance differs by up to 7.5 uS at A, where the running chain's kickback reaches the tap, and L's is slightly negative with CAL high. The design file's ``[loads]`` takes the tt figures with CAL low, the state in operation, and the buffer's figures at tt (``doc/sizing.rst``).
 
-The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 41.2 ps rms at Q and 35.8 ps at I, against 11.1 and 11.0 ps from a 200 ohm source alone over the chain's own noise bandwidth of 270 GHz, and at ff 18.5 and 16.5 ps against 3.4 and 3.3 ps. The chain's noise bandwidth is set by its gain against frequency, which at this level is not limited near f0, so the chain's own noise over the whole band dominates; at ss the figure (134 ps) comes from a gain that the AC operating point does not share with the running buffer.
+The noise bench (``benches/noise.sp``, generated by ``andros study``) integrates the noise at each buffer's last differential stage from 10 MHz to 30 GHz and refers it back through the chain's gain at f0. At tt it gives 38.9 ps rms at Q and 33.6 ps at I, against 9.9 and 9.8 ps from a 200 ohm source alone over the chain's own noise bandwidth of 215 GHz, and at ff 17.9 and 15.6 ps against 3.4 and 3.2 ps. The chain's noise bandwidth is set by its gain against frequency, which at this level is not limited near f0, so the chain's own noise over the whole band dominates; at ss the figure (120 ps) comes from a gain that the AC operating point does not share with the running buffer.
 
 Design choices and attempts
 ---------------------------
@@ -257,7 +280,7 @@ The loop was tried in five more forms on the extracted chain, with a transient t
 * a trim pair on the last stage's loads, with the first inverter self-biased through a resistor, was stable and settled in 30 ns but had only about 2 % of duty range: 51.4, 56 and 49.6 % at tt, ss and ff;
 * a trim pair on the seventh stage had no effect, because the coupling to the eighth blocks its offset;
 * the self-biased first inverter shifted through a resistor from the loop, the earlier cell's form, settled 40 mV from half the rail at ss, because the resistor's current makes the loop proportional;
-* the first inverter biased by the loop alone, the form of this cell, leaves no static error, and its OTA's tail of W 1, L 1 settles tt and ff in about 60 ns. At ss the duty moves about 0.35 % a millivolt of VCTL, four to eight times more than at tt and ff, because the first inverter's output does not reach the rails there, and the loop rings.
+* the first inverter biased by the loop alone, the form of this cell, leaves no static error, and its OTA's tail of W 1, L 1 settled tt and ff in about 60 ns. With standard-threshold inverters the duty at ss moved about 0.35 % a millivolt of VCTL, four to eight times more than at tt and ff, because the first inverter's output did not reach the rails there, and the loop rang.
 
 Each buffer draws about 0.85 mA, twice the line that the study left it, and a 200 ohm section then drops 0.17 V rather than the plan's 80 mV. At ss that left VDDB at about 1.35 V, where the extracted buffer did not square half the arm's amplitude (a ``signoff sim`` run of the sweep on the working tree before commit 246f9f4, with the 200 ohm section, not committed). The section is therefore 100 ohm, which drops about the plan's 85 mV. With the same twenty tiles its time constant halves to about 5 ns, about 10 dB at 100 MHz rather than 16. In the ripple bench the two sections gave 3.52 and 3.05 degrees at tt and 1.75 and 1.99 degrees at ff, and only the 100 ohm section gave a figure at ss (``signoff sim`` runs on the working tree before commit 246f9f4, not committed; the run of ``.ci/run`` at 89d9b96 gave the same 3.05 and 1.99), so the smaller drop mattered more than the lost attenuation, whose effect is hidden under the buffer's own sensitivity.
 

@@ -92,7 +92,7 @@ Later findings
      - A self-biased inverter buffer fed two exact quadrature sines gave 87.7/92.3 degrees at tt and 84.7/95.3 at ff, so phase_f0 fails with a perfect shifter.
      - high
      - A duty-cycle correction loop in each buffer and the phase at the midpoint of each output's own swing.
-     - The buffer bench measures the duty at the midpoint of the output's own swing over half to twice the arm's amplitude at f_low, f0 and f_high. It gives 49.73 to 50.27 % at tt, 47.14 to 53.74 % at ss and 49.95 to 50.32 % at ff (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 481ca3c). The row ``sibuf_duty`` is missed and pending.
+     - The buffer bench measures the duty at the midpoint of the output's own swing over half to twice the arm's amplitude at f_low, f0 and f_high. It gives 50.08 to 50.43 % at tt, 49.28 to 52.92 % at ss and 50.24 to 50.41 % at ff (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 42672fb). The row ``sibuf_duty`` is missed and pending.
    * - D14
      - The single output device makes second harmonic at 1.5 times its peak current, and strong inversion alone would not fit the current line.
      - high
@@ -112,7 +112,7 @@ Later findings
      - Ripple moves the four-edge phase through the buffers' self-bias, and the filter alone would fill the area.
      - medium
      - The buffers' correction loop tracks the rail, and the filter is sized from the buffers' measured ripple sensitivity.
-     - The ripple bench of two buffers behind the plan's filter gives 3.04 degrees at tt, 37.67 at ss with the loop unsettled and 1.99 at ff in the run of ``.ci/run`` on a clean clone of commit 481ca3c (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
+     - The ripple bench of two buffers behind the plan's filter gives 3.25 degrees at tt, 21.89 at ss with the loop unsettled and 2.58 at ff in ``signoff sim`` of ``sibuf_ripple`` on commit 3fb617a (``doc/buffers.rst``). The rail filter is not built (``andros:cell:railfilt``, ``quadgen:spec:ripple``).
    * - D18
      - A trim span set from the inductance alone (scales 0.80 to 1.43) leaves out the MIM's corner. At the locked ss corner the MIM is 13.8 % high, the detector's decision stays below its threshold at code 15, and the Q arm reads 86.75 degrees at f_high against the 87-degree band row of the arms.
      - high
@@ -135,7 +135,7 @@ Findings after the sizing study
      - At 6.5 mV a threshold change of 1 mV moves an edge by 9.1 degrees, and 100 mV of ripple on VDD swung a plain self-biased chain's rise-to-fall spacings by 122 to 366 degrees.
      - high
      - Buffers differential against a replica until the signal is large, no stage with more gain at 100 MHz than at f0, and an RC section of their own.
-     - The squarer's eight resistor-loaded pairs are differential against a replica input behind matched coupling and AC-coupled stage to stage, and the buffer has its own 100 ohm section with 20 decoupling tiles (``doc/buffers.rst``). The ripple bench gives 3.04 degrees at tt, 37.67 at ss with the loop unsettled and 1.99 at ff, the rise-to-fall spacings moving (the run of ``.ci/run`` on a clean clone of commit 481ca3c). The row ``sibuf_ripple`` is missed and pending.
+     - The squarer's eight resistor-loaded pairs are differential against a replica input behind matched coupling and AC-coupled stage to stage, and the buffer has its own 100 ohm section with 20 decoupling tiles (``doc/buffers.rst``). The ripple bench gives 3.25 degrees at tt, 21.89 at ss with the loop unsettled and 2.58 at ff, the rise-to-fall spacings moving (``signoff sim`` of ``sibuf_ripple`` on commit 3fb617a). The row ``sibuf_ripple`` is missed and pending.
    * - D20
      - The branch's inductor voltage leads its input by 77 to 82 degrees at resonance, not 90.
      - high
@@ -150,7 +150,7 @@ Findings after the sizing study
      - The 200 ohm source alone gives about 1.3 ps rms of jitter at each output, and no bench measures it.
      - medium
      - A noise bench on the extracted arms and buffers.
-     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 41.2 and 35.8 ps against 11.1 and 11.0 ps from the source alone (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 481ca3c); the chain's own noise over its wide band dominates.
+     - ``benches/noise.sp`` prints each output's jitter and beside it the 200 ohm source alone over the chain's own noise bandwidth. At tt it gives 38.9 and 33.6 ps against 9.9 and 9.8 ps from the source alone (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 42672fb); the chain's own noise over its wide band dominates.
    * - D23
      - Characterisation fills the CI time before the block's benches exist.
      - medium
@@ -160,17 +160,17 @@ Findings after the sizing study
      - A bang-bang SAR settles on the largest code whose reading is below the threshold, so the study's 79.77 degrees settles ss one code low.
      - high
      - The threshold lies above each corner's reading at its needed code and below the reading one code higher.
-     - ``andros study`` adds each corner's squarer skew to the readings, sets 75.53 degrees in the window of 75.19 to 75.87 degrees and computes codes 7, 14 and 1 by the SAR's rule (``doc/sizing_tables.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table and skews at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off. The window is 0.68 degree wide (``doc/sizing.rst``).
+     - ``andros study`` adds each corner's squarer skew to the readings, sets 75.33 degrees in the window of 74.80 to 75.87 degrees and computes codes 7, 14 and 1 by the SAR's rule (``doc/sizing_tables.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table and skews at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off. The window is 1.07 degrees wide (``doc/sizing.rst``).
    * - D25
      - DA and DL carry 10 and 13 mV, and a squarer's delay depends on its amplitude.
      - high
      - Identical squarers, DL tapped down by a capacitive divider, and the skew that stays folded into the threshold.
-     - Both squarers sit behind taps of the kit's least MIM, L's with a MIM to ground, so that they see 4.5 and 4.2 mV, and each replica input behind a copy of its tap (``doc/buffers.rst``). The design file gives the skew at each corner, the study adds it to each reading, and the bench steps the lead about the threshold less it. The bench gives skews of -1.65, -1.16 and -1.73 degrees and decisions on the right side at tt, ss and ff (the run of ``.ci/run`` on a clean clone of commit 481ca3c, ``doc/buffers.rst``).
+     - Both squarers sit behind taps of the kit's least MIM, L's with a MIM to ground, so that they see 4.5 and 4.2 mV, and each replica input behind a copy of its tap (``doc/buffers.rst``). The design file gives the skew at each corner, the study adds it to each reading, and the bench steps the lead about the threshold less it. The bench gives skews of -1.63, -1.55 and -1.73 degrees and decisions on the right side at tt, ss and ff (the run of ``.ci/run`` on a clean clone of commit 42672fb, ``doc/buffers.rst``).
    * - D26
      - Powering the detector down changes the load on the first NGD branch by about 0.9 degree of I/Q phase.
      - high
      - CAL powers down only the stages after each squarer's first.
-     - The detector bench gives each input's admittance with CAL high from the transient and with CAL low from an AC run: at tt A's capacitance moves by 0.13 fF and L's by 0.07 fF, and the conductance by 7.2 and 4.0 uS (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 481ca3c). The taps put 7.6 and 9.1 fF on A and L, against 29 fF on L before; the design file's ``[loads]`` carries them and the buffers' inputs into the sizing, the study and the arms benches, and the gyrators were characterised again with them (``doc/sizing.rst``).
+     - The detector bench gives each input's admittance with CAL high from the transient and with CAL low from an AC run: at tt A's capacitance moves by 0.13 fF and L's by 0.07 fF, and the conductance by 7.2 and 4.0 uS (``doc/buffers.rst``, the run of ``.ci/run`` on a clean clone of commit 42672fb). The taps put 7.6 and 9.1 fF on A and L, against 29 fF on L before; the design file's ``[loads]`` carries them and the buffers' inputs into the sizing, the study and the arms benches, and the gyrators were characterised again with them (``doc/sizing.rst``).
    * - D27
      - 100 ohm and 0.1 nF sections give 16 dB, not 20, and two of them do not fit the buffers' area line.
      - medium

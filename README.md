@@ -25,14 +25,14 @@ The machine needs ngspice 45, Magic, Netgen, KLayout with its Python module in `
 | gyrator_ngd, gyrator_tee | sized for their ports' amplitudes, laid out, DRC, LVS and pex clean, characterised, benches with inductance change and start-up rows met at tt, ss and ff |
 | sizing study | impedance level, drive, trim steps with the passives' corners, detector threshold, current budget and the two arms at vin_pk with the extracted gyrators |
 | shifter, refarm | laid out, DRC, LVS and pex clean, guard rings and dummies checked, sp bench printed (its stretch rows missed), arms rows met at tt, ss and ff |
-| squarer, sibuf, detector | laid out, DRC, LVS and pex clean, sweep, ripple and detector benches at tt, ss and ff; the buffer squares at every corner and amplitude but misses all its rows; the detector taps both nodes of the first NGD branch and decides on the right side of the threshold at every corner (`doc/buffers.rst`) |
+| squarer, sibuf, detector | laid out, DRC, LVS and pex clean, sweep, ripple and detector benches at tt, ss and ff and a start bench at ss, -40 C and 1.62 V; the buffer squares at every corner, amplitude and crossing run but misses its four rows from the plan; the detector taps both nodes of the first NGD branch and decides on the right side of the threshold at every corner (`doc/buffers.rst`) |
 | trimdac, railfilt, quadgen | not built, listed in `signoff/pending` |
 
 The engine's figures in `doc/engine.rst` are those that `make threesource` and `andros synth design/quadgen.toml` printed in the run of `.ci/run` on a clean clone of commit 028e84e (2026-12-21). At the NGD phase shifter paper's targets the three sources agree within 1.5e-11 degrees and 0.001 ps, and the gd_sign and role_swap faults are both caught.
 
 The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit 56366cc (2026-12-21), the cells' benches gave an inductance change of at most 0.54 % at that amplitude, and the trim, which now covers the MIM's corners, sets the three gyrators at 3.19 mA at ss. In the same run the two arms on the extracted shifter and reference arm gave 90.33 degrees at f0 at tt and 88.49 to 91.44 degrees over the band at tt, ss and ff, with the four-edge phase within 0.011 degree of the transient's fundamental. The shifter's |S21| between R0 ports is -6.85 to -8.26 dB and its return loss 7.0 to 9.0 dB, so the stretch rows s21 and return_loss are missed. `doc/gyrator.rst`, `doc/sizing.rst` and `doc/shifter.rst` give every corner.
 
-In the run of `.ci/run` on a clean clone of commit 481ca3c (2026-12-21) the squarer, the buffer and the detector are DRC, LVS and pex clean. The buffer squares half to twice the arm's amplitude at tt, ss and ff, with 49.73 to 50.27 % duty at tt and 49.95 to 50.32 % at ff against 50 +/- 0.14 %, and two buffers draw 1.76 to 1.90 mA, so every row of the buffer is still pending. The detector taps each node of the first NGD branch through the least MIM, with a copy of the tap on each squarer's replica input, squares at tt, ss and ff and decides on the right side of the threshold at each, so its two rows are met. The design file carries the buffers' and the taps' loads into the sizing and the study (`[loads]`, `doc/sizing.rst`), every arms row holds with them (89.96 degrees at tt), and the study's threshold of 75.53 degrees settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure. The run took 2,847 s: build 151 s, characterisation and study 1380 s, tests 255 s, sign-off 1016 s and the noise bench 33 s.
+In the run of `.ci/run` on a clean clone of commit 42672fb (2026-12-22) the squarer, the buffer and the detector are DRC, LVS and pex clean. The squarer's first two inverters have low-threshold pfets, without which both squarers dropped most edges at ss, -40 C and 1.62 V. The buffer squares half to twice the arm's amplitude at tt, ss and ff and the arm's amplitude at ss, -40 C and 1.62 V, with 50.08 to 50.43 % duty at tt and 50.24 to 50.41 % at ff against 50 +/- 0.14 %, and two buffers draw 1.61 to 2.03 mA, so the four rows of the buffer from the plan are still pending. The detector taps each node of the first NGD branch through the least MIM, with a copy of the tap on each squarer's replica input, squares at tt, ss and ff and at ss, -40 C and 1.62 V, and decides on the right side of the threshold at each, so its three rows are met. The design file carries the buffers' and the taps' loads into the sizing and the study (`[loads]`, `doc/sizing.rst`), every arms row holds with them (89.96 degrees at tt), and the study's threshold of 75.33 degrees settles tt, ss and ff on codes 7, 14 and 1. `doc/buffers.rst` gives every figure. The run took 1,659 s: build 66 s, characterisation and study 633 s, tests 106 s, sign-off 827 s and the noise bench 18 s.
 
 ## Layout of the repository
 
