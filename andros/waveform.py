@@ -244,6 +244,8 @@ def squared_from(edges, start, end, frequency):
         raise WaveformError(f"the span from {start!r} to {end!r} s is empty or not finite")
     period = 1 / frequency
     edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise WaveformError("the edge times must be a vector of finite times")
     edges = np.sort(edges[(edges >= start) & (edges <= end)])
     if edges.size == 0 or end - edges[-1] > 1.5 * period:
         return None
@@ -475,8 +477,7 @@ def quiet_phase(t, records, frequency, start, end):
             if times.size == 0:
                 raise WaveformError(f"a record never crosses {level:g} {'rising' if rising else 'falling'} "
                                     f"from {start:.6g} to {end:.6g} s")
-            angles = 2 * math.pi * np.mod(times * frequency, 1.0)
-            phases.append(float(np.mod(np.angle(np.mean(np.exp(1j * angles))) / (2 * math.pi), 1.0)))
+            phases.append(float(_mean_position(times, frequency)) / 360)
     phases = np.sort(phases)
     gaps = np.diff(np.append(phases, phases[0] + 1.0))
     widest = int(np.argmax(gaps))

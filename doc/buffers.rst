@@ -234,7 +234,7 @@ Both squarers square at every corner, and the readings fall a degree either side
    * - detector: decisions on either side of the threshold
      - right
 
-The buffer squares at f0 and the arm's amplitude at tt, ss and ff and at every crossing of the stated ranges that was run: slow transistors at -40 C with 1.62 V and with 1.8 V and at 100 C with 1.62 V, fast transistors at 100 C with 1.62 V and at -40 C with 1.98 V, each with the resistors and capacitors both high and both low, and typical transistors at -40 C and 1.62 V. From the operating point it squares after at most 193 ns, at ss, -40 C and 1.62 V with the passives high, 120 ns there with them low, 76 ns at tt, -40 C and 1.62 V, and 60 ns or less at the others. In that time the loop moves VCTL from the first inverter's trip point at the DC operating point to the level that gives 50 % duty on the running signal, about 70 mV lower at ss and -40 C in scratch transients that recorded VCTL. The detector squares, and decides on the right side of the threshold, at ss, -40 C and 1.62 V with the passives high and low, ss, -40 C and 1.8 V, ss, 100 C and 1.62 V with them low, ff, 100 C and 1.62 V with both, and tt, -40 C and 1.62 V. Apart from the row's own, these crossings come from ``signoff sim`` of the start and detector benches on the cells of commit 42672fb, with a scratch configuration that adds each crossing as a corner (not committed). The detector's worst error among them is -1.95 degrees, at ss, 100 C and 1.62 V with the passives low, because the deck folds in the ss skew wherever the supply is 1.62 V.
+The buffer squares at f0 and the arm's amplitude at tt, ss and ff and at every crossing of the stated ranges that was run: slow transistors at -40 C with 1.62 V and with 1.8 V and at 100 C with 1.62 V, fast transistors at 100 C with 1.62 V and at -40 C with 1.98 V, each with the resistors and capacitors both high and both low, and typical transistors at -40 C and 1.62 V. From the operating point it squares after at most 193 ns, at ss, -40 C and 1.62 V with the passives high, 120 ns there with them low, 76 ns at tt, -40 C and 1.62 V, and 60 ns or less at the others. In that time the loop moves VCTL from the first inverter's trip point at the DC operating point to the level that gives 50 % duty on the running signal, from 0.81 to 0.75 V at ss, -40 C and 1.62 V in a scratch transient that recorded VCTL, on the extraction of an earlier uncommitted drawing with the inverters edited to these sizes (not committed). The detector squares, and decides on the right side of the threshold, at ss, -40 C and 1.62 V with the passives high and low, ss, -40 C and 1.8 V, ss, 100 C and 1.62 V with them low, ff, 100 C and 1.62 V with both, and tt, -40 C and 1.62 V. Apart from the row's own, these crossings come from ``signoff sim`` of the start and detector benches on the cells of commit 42672fb, with a scratch configuration that adds each crossing as a corner (not committed). The detector's worst error among them is -1.95 degrees, at ss, 100 C and 1.62 V with the passives low, because the deck folds in the ss skew wherever the supply is 1.62 V.
 
 With CAL high the taps' capacitance is within 0.14 fF of that with CAL low at every corner, so the branch sees nearly the same load during calibration and in operation. The conductance differs by up to 7.5 uS at A, where the running chain's kickback reaches the tap, and L's is slightly negative with CAL high. The design file's ``[loads]`` takes the tt figures with CAL low, the state in operation, and the buffer's figures at tt (``doc/sizing.rst``).
 

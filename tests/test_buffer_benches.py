@@ -185,6 +185,21 @@ def test_start_output_must_pass_three_quarters_of_the_rail(tmp_path, scale, squa
     assert ("square_from_ns" in figures) == bool(square)
 
 
+# a full edge must start below a quarter of VDD; an output whose low level stops just above it makes none
+@pytest.mark.parametrize("low, square", [(0.24, 1.0), (0.26, 0.0)])
+def test_start_output_must_fall_below_a_quarter_of_the_rail(tmp_path, low, square):
+    write_start(tmp_path)
+    path = tmp_path / "start.txt"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[2] = f"{max(float(row[2]), low * SWING):.12e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures = benches.start_figures(tmp_path, F0, SWING)
+    assert figures["square"] == square
+    assert figures["edges"] == (buffers.SQUARE_CYCLES if square else 0)
+
+
 @pytest.mark.parametrize("damage, message", [
     ({"names": ("v(src)", "v(out)")}, "no column i\\(vdd\\)"),
     ({"stop": buffers.START - 1e-9}, "stops at"),

@@ -454,3 +454,17 @@ def test_quiet_phase_of_a_record_without_edges_fails():
     time = record(3)
     with pytest.raises(WaveformError, match="never crosses"):
         waveform.quiet_phase(time, [(pulses(time), 0.5), (np.zeros(time.size), 0.5)], FREQUENCY, 0.0, time[-1])
+
+
+@pytest.mark.parametrize("edges", [np.array([1e-10, np.nan, 2e-9]), np.array([[1e-10, 6e-10]])])
+def test_squared_from_refuses_garbled_edges(edges):
+    with pytest.raises(WaveformError, match="vector of finite times"):
+        waveform.squared_from(edges, 0.0, 1e-9, FREQUENCY)
+
+
+def test_quiet_phase_of_a_garbled_record_fails():
+    time = record(3)
+    x = pulses(time)
+    x[len(x) // 2] = np.nan
+    with pytest.raises(WaveformError, match="not finite"):
+        waveform.quiet_phase(time, [(pulses(time), 0.5), (x, 0.5)], FREQUENCY, 0.0, time[-1])
