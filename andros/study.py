@@ -547,10 +547,11 @@ def render(study, design_path):
                           if values["nearest"] + 1 < CODES else "", str(values["code"])]
                          for corner, values in study["codes"].items()]))
     parts.append(_table("Gyrator cells at each corner's code", ["cell", "corner", "scale", "tail, mA",
-                        "output device, mA", "VR, V", "supply, mA", "instances", "L at f0, nH", "port C, fF",
-                        "self-resonance, GHz"],
+                        "output device, mA", "NB master, uA", "PB master, uA", "VR, V", "supply, mA", "instances",
+                        "L at f0, nH", "port C, fF", "self-resonance, GHz"],
                         [[row["cell"], row["corner"], _f(row["scale"], 4), _f(row["i_tail_ma"], 3),
-                          _f(row["i_out_ma"], 3), _f(row["vr"], 3), _f(row["idd_ma"], 3), str(row["instances"]),
+                          _f(row["i_out_ma"], 3), _f(row["ib_n_ua"], 2), _f(row["ib_p_ua"], 2), _f(row["vr"], 3),
+                          _f(row["idd_ma"], 3), str(row["instances"]),
                           _f(row["l_nh"], 2), _f(row["c_port_ff"], 1), _f(row["f_sr_ghz"], 2)]
                          for row in study["cells"]]))
     parts.append(_table("Current budget, each line at its own worst corner", ["line", "tt, mA", "ss, mA", "ff, mA",
@@ -681,7 +682,8 @@ def run(args):
             bias = gyrator.bias_at(entry["result"]["devices"], tables, corner, codes[corner]["scale"],
                                    entry["result"]["nominal"], entry["design"])
             study["cells"].append({"cell": cell, "corner": corner, "scale": codes[corner]["scale"],
-                                   "i_tail_ma": bias.i_tail * 1e3, "i_out_ma": bias.i_out * 1e3, "vr": bias.vr,
+                                   "i_tail_ma": bias.i_tail * 1e3, "i_out_ma": bias.i_out * 1e3,
+                                   "ib_n_ua": bias.ib_n * 1e6, "ib_p_ua": bias.ib_p * 1e6, "vr": bias.vr,
                                    "idd_ma": current, "instances": INSTANCES[name],
                                    "l_nh": port("", 0.0, f0).imag / (2 * math.pi * f0) * 1e9,
                                    "c_port_ff": c_port * 1e15, "f_sr_ghz": f_sr / 1e9})

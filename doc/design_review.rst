@@ -19,7 +19,7 @@ Findings of the first review
      - The I/Q phase at f0 is stationary in the common inductance scale, so an XOR of I and Q reads "above 90 degrees" at both ss and ff and drives one corner to the wrong end of the trim.
      - high
      - The detector compares the first NGD branch's inductor voltage with its input voltage, 90 degrees at resonance and monotonic in the scale.
-     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With gyrator Q of 5 to 8 and the kit's passives at each corner the decision is 77.1 to 82.4 degrees at the needed scale, not 90, so the study sets the threshold by the SAR's own rule to 83.99 degrees (D24), which settles every corner on the code nearest its needed scale. ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell is built and its bench decides a lead one degree either side of the threshold (``doc/buffers.rst``); the cal bench is pending (``andros:calibration``).
+     - The sizing study runs the detector's decision over all 16 codes at tt, ss and ff with the characterised ports, and it is monotonic at each (``doc/sizing.rst``, the run of ``.ci/run`` named in ``doc/sizing.rst``). With the gyrators' loss, the taps' load and the kit's passives at each corner the decision is 67.9 to 76.4 degrees at the needed code, not 90, so the study sets the threshold by the SAR's own rule (D24). ``tests/test_study.py::test_decision_is_ninety_degrees_at_resonance_and_odd_in_the_error`` holds the sign with ideal ports. The detector cell is built and its bench decides a lead one degree either side of the threshold (``doc/buffers.rst``); the cal bench is pending (``andros:calibration``).
    * - D2
      - Loop delay gives the gyrator a series resistance of about -omega^2 L tau, so Re Z can fall below zero and phase_f0 fails.
      - high
@@ -160,7 +160,7 @@ Findings after the sizing study
      - A bang-bang SAR settles on the largest code whose reading is below the threshold, so the study's 79.77 degrees settles ss one code low.
      - high
      - The threshold lies above each corner's reading at its needed code and below the reading one code higher.
-     - ``andros study`` adds each corner's squarer skew to the readings, sets 75.33 degrees in the window of 74.80 to 75.87 degrees and computes codes 7, 14 and 1 by the SAR's rule (``doc/sizing_tables.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table and skews at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off. The window is 1.07 degrees wide (``doc/sizing.rst``).
+     - ``andros study`` adds each corner's squarer skew to the readings, sets 75.33 degrees in the window of 74.80 to 75.87 degrees and computes codes 7, 14 and 1 by the SAR's rule over its decision table (``doc/sizing_tables.rst``). On the extracted shifter the same rule settles tt and ff one code higher (``doc/sizing.rst``). ``tests/test_sar.py`` runs the SAR over the study's committed decision table and skews at tt, ss and ff and settles each on its needed code, and a threshold just outside the window on either side settles one corner one code off. The window is 1.07 degrees wide (``doc/sizing.rst``).
    * - D25
      - DA and DL carry 10 and 13 mV, and a squarer's delay depends on its amplitude.
      - high

@@ -58,7 +58,7 @@ Ports
      - supply
      - The filtered rail VDDF and ground.
 
-The port's impedance depends on what drives NB and PB, because the pfet sources couple the port into PB through their gate-drain capacitance and the wiring, and the tail couples S into NB. The bench and the tool's model drive them from one-finger diode masters, so the bias cell of the block must drive them from an impedance no higher than these masters at f0, or the cell must be characterised again with it.
+The port's impedance depends on what drives NB and PB, because the pfet sources couple the port into PB through their gate-drain capacitance and the wiring, and the tail couples S into NB. The tool's model, the benches and every figure of the cells are taken with NB and PB driven from one-finger diode masters at the currents ib_n and ib_p that Figures below gives. NB and PB must see the masters' impedance at f0. A bias with any other impedance at f0, a lower one and decoupled nodes included, must be characterised again with the cells before use. A lower impedance is not safer: with NB and PB decoupled by 1 nF and the masters' currents unchanged, the tee cell's least Re Z in the band is -10.5, -11.8 and -3.9 ohm at tt, ss and ff, and the NGD cell reads 37.75 nH at tt instead of 42.98 (scratch ``signoff sim`` runs of the cells' benches at commit e7711d7, not committed).
 
 Sizing
 ------
@@ -103,7 +103,7 @@ Two metal2 tracks run over each row, one for the sources and one for the drains,
 Figures
 -------
 
-The tool's prediction comes from ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells, in the run of ``.ci/run`` on a clean clone of commit f4aabb5 on 2026-12-21. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
+Both tables come from the run of ``.ci/run`` on a clean clone of commit e7711d7 on 2026-12-22. The prediction is that of ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters at the currents ib_n and ib_p and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. The NB master does not carry the tail current divided by the tail's fingers: its drain sits at its gate, while the tail's drain (S) sits at about 0.22 V, so at tt the NGD cell's master carries 18 % more than a tail finger. ``doc/sizing_tables.rst`` gives them at each corner's calibrated code. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
 
 .. list-table:: ``gyrator_ngd``
    :header-rows: 1
@@ -114,69 +114,77 @@ The tool's prediction comes from ``andros size`` on the committed design file, w
      - ss
      - ff
    * - bias scale against nominal
-     - 1.026
-     - 1.335
-     - 0.803
+     - 1.016
+     - 1.321
+     - 0.792
    * - tail current, mA
-     - 0.143
-     - 0.186
-     - 0.112
+     - 0.149
+     - 0.193
+     - 0.116
    * - output device current, mA
-     - 0.484
-     - 0.630
-     - 0.379
+     - 0.505
+     - 0.657
+     - 0.394
+   * - NB master current (ib_n), uA
+     - 21.93
+     - 27.89
+     - 17.71
+   * - PB master current (ib_p), uA
+     - 22.69
+     - 30.17
+     - 17.46
    * - VR, V
-     - 0.886
-     - 0.952
-     - 0.841
+     - 0.885
+     - 0.950
+     - 0.840
    * - predicted L at f0, nH
      - 39.52
      - 39.52
      - 39.52
    * - predicted Q at f0
-     - 5.4
-     - 5.5
-     - 4.7
+     - 4.0
+     - 4.0
+     - 3.5
    * - predicted least Re Z in the band, ohm
-     - 77.1
-     - 76.0
-     - 89.7
+     - 104.8
+     - 103.1
+     - 119.4
    * - predicted least Re Z without wiring, ohm
-     - 25.1
-     - 24.2
-     - 32.0
+     - 23.9
+     - 22.8
+     - 31.0
    * - extracted L at f0, nH
-     - 42.29
-     - 41.37
-     - 42.16
+     - 42.98
+     - 41.89
+     - 43.23
    * - extracted Q at f0
-     - 6.0
-     - 6.7
-     - 4.8
-   * - extracted least Re Z in the band, ohm
-     - 73.6
-     - 64.0
-     - 93.2
-   * - extracted L against the prediction, %
-     - 7.0
+     - 4.2
      - 4.7
-     - 6.7
+     - 3.5
+   * - extracted least Re Z in the band, ohm
+     - 105.9
+     - 93.4
+     - 130.7
+   * - extracted L against the prediction, %
+     - 8.8
+     - 6.0
+     - 9.4
    * - port amplitude in its branch at vin_pk times the drive, mV
-     - 13.7
-     - 13.6
-     - 13.3
+     - 13.2
+     - 13.1
+     - 12.9
    * - inductance change at that amplitude, %
-     - 0.39
-     - 0.25
-     - 0.54
+     - 0.35
+     - 0.22
+     - 0.48
    * - start-up, port against its operating point, %
-     - 4.6e-05
-     - 3.2e-05
+     - 3.4e-05
+     - 4.3e-05
      - 2.4e-05
    * - supply current of the cell, mA
-     - 0.63
-     - 0.82
-     - 0.49
+     - 0.66
+     - 0.85
+     - 0.51
 
 .. list-table:: ``gyrator_tee``
    :header-rows: 1
@@ -191,67 +199,74 @@ The tool's prediction comes from ``andros size`` on the committed design file, w
      - 1.344
      - 0.810
    * - tail current, mA
-     - 0.263
-     - 0.341
-     - 0.206
+     - 0.248
+     - 0.323
+     - 0.195
    * - output device current, mA
-     - 0.700
-     - 0.910
-     - 0.548
+     - 0.712
+     - 0.926
+     - 0.558
+   * - NB master current (ib_n), uA
+     - 22.51
+     - 28.63
+     - 18.27
+   * - PB master current (ib_p), uA
+     - 23.01
+     - 30.60
+     - 17.79
    * - VR, V
      - 0.887
-     - 0.953
-     - 0.842
+     - 0.952
+     - 0.841
    * - predicted L at f0, nH
      - 22.40
      - 22.40
      - 22.40
    * - predicted Q at f0
-     - 7.8
-     - 7.7
-     - 6.6
-   * - predicted least Re Z in the band, ohm
-     - 30.7
-     - 31.1
-     - 36.2
-   * - predicted least Re Z without wiring, ohm
-     - 6.6
-     - 6.9
-     - 9.6
-   * - extracted L at f0, nH
-     - 23.74
-     - 23.16
-     - 23.83
-   * - extracted Q at f0
-     - 9.0
-     - 9.7
+     - 8.4
+     - 8.4
      - 7.1
-   * - extracted least Re Z in the band, ohm
-     - 28.1
-     - 25.4
-     - 36.0
-   * - extracted L against the prediction, %
-     - 6.0
-     - 3.4
-     - 6.4
-   * - port amplitude in its branch at vin_pk times the drive, mV
-     - 10.9
+   * - predicted least Re Z in the band, ohm
+     - 28.5
+     - 28.8
+     - 34.0
+   * - predicted least Re Z without wiring, ohm
+     - 9.7
+     - 9.9
+     - 13.0
+   * - extracted L at f0, nH
+     - 23.50
+     - 22.77
+     - 23.74
+   * - extracted Q at f0
+     - 9.9
      - 11.0
-     - 10.6
+     - 7.5
+   * - extracted least Re Z in the band, ohm
+     - 25.3
+     - 22.2
+     - 33.9
+   * - extracted L against the prediction, %
+     - 4.9
+     - 1.6
+     - 6.0
+   * - port amplitude in its branch at vin_pk times the drive, mV
+     - 11.0
+     - 11.2
+     - 10.7
    * - inductance change at that amplitude, %
-     - 0.27
+     - 0.26
      - 0.17
-     - 0.39
+     - 0.38
    * - start-up, port against its operating point, %
-     - 3.4e-05
+     - 4.6e-05
      - 5.3e-05
-     - 4.8e-05
+     - 4.9e-05
    * - supply current of the cell, mA
      - 0.96
      - 1.26
      - 0.75
 
+The rows ``gyrator_ngd_l_error`` and ``gyrator_tee_l_error`` hold the extracted inductance at tt within 10 % of the prediction, and the NGD cell is 8.8 % high. The prediction leaves out the outer diffusion strips of each row, the 0.5 fF rounding of the wiring and the wiring's resistance, which this extraction does not give. A bound of 10 % covers these and still fails a table or model error of a factor of two. ``tests/test_sizing.py`` holds the nodal model to ngspice on the schematic of the tee cell, within 5 % of the impedance at f0. The rows ``gyrator_*_rez`` need the least Re Z in the band above zero, ``gyrator_*_lin`` the inductance change within 1 % and ``gyrator_*_startup`` the settled port within 5 % of its operating point, at every corner.
 
-The rows ``gyrator_ngd_l_error`` and ``gyrator_tee_l_error`` hold the extracted inductance at tt within 10 % of the prediction, and the NGD cell is 7.0 % high. The prediction leaves out the outer diffusion strips of each row, the 0.5 fF rounding of the wiring and the wiring's resistance, which this extraction does not give. A bound of 10 % covers these and still fails a table or model error of a factor of two. ``tests/test_sizing.py`` holds the nodal model to ngspice on the schematic of the tee cell, within 5 % of the impedance at f0. The rows ``gyrator_*_rez`` need the least Re Z in the band above zero, ``gyrator_*_lin`` the inductance change within 1 % and ``gyrator_*_startup`` the settled port within 5 % of its operating point, at every corner.
-
-Most of each cell's current is in the output device, which carries the current that the inductance needs in gm2 rather than a multiple of the signal. The sizing study (``doc/sizing.rst``) gives the three cells 3.19 mA at ss at the trim's code, in the run of ``.ci/run`` on a clean clone of commit 56366cc.
+Most of each cell's current is in the output device, which carries the current that the inductance needs in gm2 rather than a multiple of the signal. The sizing study (``doc/sizing.rst``) gives the three cells 3.26 mA at ss at the trim's code.

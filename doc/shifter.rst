@@ -87,7 +87,7 @@ Ports
      - both
      - ground, and the resistors' body
 
-Each gyrator has its own three bias pins. With the two NGD gyrators on one set of bias masters the arms read 82.8 degrees instead of 89.57 in the sizing study (``doc/sizing.rst``), so the trim bias must drive each set from its own low-impedance node.
+Each gyrator has its own three bias pins. With the two NGD gyrators on one set of bias masters the arms read 82.8 degrees at tt in an earlier run of the sizing study (``doc/sizing.rst``), so the trim bias must drive each set separately, at the impedance that ``doc/gyrator.rst`` (Ports) requires.
 
 Layout
 ------
