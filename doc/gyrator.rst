@@ -58,7 +58,7 @@ Ports
      - supply
      - The filtered rail VDDF and ground.
 
-The port's impedance depends on what drives NB and PB, because the pfet sources couple the port into PB through their gate-drain capacitance and the wiring, and the tail couples S into NB. The tool's model, the benches and every figure of the cells are taken with NB and PB driven from one-finger diode masters at the currents ib_n and ib_p that Figures below gives. NB and PB must see the masters' impedance at f0. A bias with any other impedance at f0, a lower one and decoupled nodes included, must be characterised again with the cells before use. A lower impedance is not safer: with NB and PB decoupled by 1 nF and the masters' currents unchanged, the tee cell's least Re Z in the band is -10.5, -11.8 and -3.9 ohm at tt, ss and ff, and the NGD cell reads 37.75 nH at tt instead of 42.98 (scratch ``signoff sim`` runs of the cells' benches at commit e7711d7, not committed).
+The port's impedance depends on what drives NB and PB, because the pfet sources couple the port into PB through their gate-drain capacitance and the wiring, and the tail couples S into NB. The tool's model, the benches and every figure of the cells are taken with NB and PB driven from one-finger diode masters at the currents ib_n and ib_p that Figures below gives. NB and PB must see the masters' impedance at f0. A bias with any other impedance at f0, a lower one and decoupled nodes included, must be characterised again with the cells before use. A lower impedance is not safer: with NB decoupled to ground and PB to the rail by 1 nF each and the masters' currents unchanged, the tee cell's least Re Z in the band is -10.5, -11.8 and -3.9 ohm at tt, ss and ff, and the NGD cell reads 37.75 nH at tt instead of 42.98 (scratch ``signoff sim`` runs of the cells' benches at commit e7711d7, not committed).
 
 Sizing
 ------
@@ -103,7 +103,7 @@ Two metal2 tracks run over each row, one for the sources and one for the drains,
 Figures
 -------
 
-Both tables come from the run of ``.ci/run`` on a clean clone of commit e7711d7 on 2026-12-22. The prediction is that of ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters at the currents ib_n and ib_p and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. The NB master does not carry the tail current divided by the tail's fingers: its drain sits at its gate, while the tail's drain (S) sits at about 0.22 V, so at tt the NGD cell's master carries 18 % more than a tail finger. ``doc/sizing_tables.rst`` gives them at each corner's calibrated code. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
+Both tables come from the run of ``.ci/run`` on a clean clone of commit e7711d7 on 2026-12-22. The prediction is that of ``andros size`` on the committed design file, with the committed wiring. The extracted figures come from each cell's bench (``benches/gyrator_ngd.sp``, ``benches/gyrator_tee.sp``) that ``signoff run signoff/quadgen.toml`` ran on the extracted cells. The bench feeds the cell from vdd less the 0.1 V drop of the rail filter, drives NB and PB from one-finger diode masters at the currents ib_n and ib_p and VR from a voltage source, all at the corner's bias from the sizing (not the study's trim code), and injects an AC current into P. The NB master does not carry the tail current divided by the tail's fingers: its drain sits at its gate, while the tail's drain (S) sits at about 0.22 V, so at tt the NGD cell's master carries 18 % more than a tail finger. ``doc/sizing_tables.rst`` gives ib_n and ib_p at each corner's calibrated code. A second copy of the cell sits at its own port of the ideal tee, fed through R0 from a sine at vin_pk times the drive, and its describing-function inductance is compared with that at a tenth of the drive. A third copy starts with its supply and bias ramped from zero in 20 ns.
 
 .. list-table:: ``gyrator_ngd``
    :header-rows: 1
