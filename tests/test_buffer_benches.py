@@ -38,6 +38,15 @@ def write(path, names, columns, garble=None):
     path.write_text("\n".join(lines) + "\n")
 
 
+def scale_column(path, net, scale):
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(net)
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{float(row[column]) * scale:.12e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
 # sweep
 
 # the input's conductance and capacitance in the sweep's records
@@ -135,14 +144,15 @@ def test_sweep_output_must_swing_half_the_rail(tmp_path, swing, fails):
 # start
 
 def write_start(folder, duty=50.0, scale=1.0, quiet=None, stop=buffers.START + buffers.STEP, names=None,
-                garble=None):
-    """The buffer's output 30 degrees behind a sine at F0 from 0 to stop, at the duty given, scaled by scale, and
-    held low over each (start, end) in quiet. The supply delivers 1.02 mA."""
+                garble=None, low=0.0):
+    """The buffer's output 30 degrees behind a sine at F0 from 0 to stop, at the duty given, scaled by scale,
+    held low over each (start, end) in quiet and never below low. The supply delivers 1.02 mA."""
     t = grid(0.0, stop, points=100)
     degrees = 360 * F0 * t
     output = scale * pulse(degrees - 30.0, duty / 100)
     for start, end in quiet or ():
         output = np.where((t >= start) & (t <= end), 0.0, output)
+    output = np.maximum(output, low)
     columns = {"v(src)": 0.01 * np.sin(np.radians(degrees)), "v(out)": output, "i(vdd)": np.full(t.size, -1.02e-3)}
     names = names or ("v(src)", "v(out)", "i(vdd)")
     write(folder / "start.txt", ("time", *names), [t] + [columns[name] for name in names], garble)
@@ -188,13 +198,7 @@ def test_start_output_must_pass_three_quarters_of_the_rail(tmp_path, scale, squa
 # a full edge must start below a quarter of VDD; an output whose low level stops just above it makes none
 @pytest.mark.parametrize("low, square", [(0.24, 1.0), (0.26, 0.0)])
 def test_start_output_must_fall_below_a_quarter_of_the_rail(tmp_path, low, square):
-    write_start(tmp_path)
-    path = tmp_path / "start.txt"
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[2] = f"{max(float(row[2]), low * SWING):.12e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    write_start(tmp_path, low=low * SWING)
     figures = benches.start_figures(tmp_path, F0, SWING)
     assert figures["square"] == square
     assert figures["edges"] == (buffers.SQUARE_CYCLES if square else 0)
@@ -255,12 +259,7 @@ def test_ripple_without_offset_changes_nothing(tmp_path):
 def test_ripple_with_a_dead_output_fails(tmp_path):
     # Q swings just under half the rail while I squares
     write_ripple(tmp_path, 0.0)
-    path = tmp_path / "ripple.txt"
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[2] = f"{0.49 * float(row[2]):.12e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    scale_column(tmp_path / "ripple.txt", "v(q)", 0.49)
     with pytest.raises(AndrosError, match=re.escape("v(q): swings")):
         benches.ripple_figures(tmp_path, F0, RIPPLE_F, SWING)
 
@@ -380,15 +379,6 @@ def test_reading_on_the_wrong_side_is_a_wrong_decision(tmp_path):
     assert figures["decision_above"] == 0.0
     assert figures["decision_below"] == 0.0
     assert figures["decisions_right"] == 0.0
-
-
-def scale_column(path, net, scale):
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index(net)
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[column] = f"{float(row[column]) * scale:.12e}"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
 
 
 # a full edge must pass 0.75 of VDD; a squarer that stops short squares no period, and the rest is not measured

@@ -11,8 +11,8 @@ TABLES = Path(__file__).parent.parent / "doc" / "sizing_tables.rst"
 CORNERS = ("tt", "ss", "ff")
 
 
-def _rows(title):
-    """The rows of one list-table of the study's generated tables, each a list of cell strings."""
+def _table(title):
+    """One list-table of the study's generated tables, its header first, each row a list of cell strings."""
     text = TABLES.read_text()
     start = text.index(title)
     end = text.find(".. list-table::", start)
@@ -25,7 +25,11 @@ def _rows(title):
         if found.group(1):
             rows.append([])
         rows[-1].append(found.group(2).strip())
-    return rows[1:]
+    return rows
+
+
+def _rows(title):
+    return _table(title)[1:]
 
 
 def study_table():
@@ -109,3 +113,20 @@ def test_bad_skew_is_refused(skew, words):
 def test_sar_code_refuses(readings, words):
     with pytest.raises(StudyError, match=words):
         study.sar_code(readings, 0.5)
+
+
+def test_masters_in_the_table_are_those_that_the_arms_deck_feeds():
+    header, *rows = _table("Gyrator cells at each corner's code")
+    deck = (TABLES.parent.parent / "benches" / "arms.sp").read_text()
+    # each parameter reads {vdd < .. ? ss : (vdd > .. ? ff : tt)}
+    pick = {"ss": 0, "ff": 1, "tt": 2}
+    checked = 0
+    for row in rows:
+        values = dict(zip(header, row))
+        role = "ngd" if values["cell"] == "gyrator_ngd" else "tee"
+        for column, name in (("NB master, uA", "ib_n"), ("PB master, uA", "ib_p")):
+            line = re.search(rf"^\.param {name}_{role} = \{{(.*)\}}$", deck, re.M).group(1)
+            fed = [float(value) for value in re.findall(r"\d\.\d+e[+-]\d+", line)]
+            assert float(values[column]) == pytest.approx(fed[pick[values["corner"]]] * 1e6, abs=0.006)
+            checked += 1
+    assert checked == 12

@@ -1,7 +1,5 @@
 import dataclasses
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -330,32 +328,3 @@ def test_size_level_returns_the_refusal(monkeypatch):
     monkeypatch.setattr(study.sizing, "size_roles", refuse)
     assert study.size_level({"r0": 400.0}, {}, 600.0) == {"problem": "R0 600 cannot be sized"}
 
-
-def _table_rows(text, title):
-    block = text.split(f".. list-table:: {title}\n", 1)[1].split("\n\n.. ", 1)[0]
-    rows = []
-    for line in block.splitlines():
-        if line.startswith("   * - "):
-            rows.append([line[7:]])
-        elif line.startswith("     - "):
-            rows[-1].append(line[7:])
-    return rows
-
-
-def test_masters_in_the_table_are_those_that_the_arms_deck_feeds():
-    root = Path(__file__).resolve().parents[1]
-    rows = _table_rows((root / "doc" / "sizing_tables.rst").read_text(), "Gyrator cells at each corner's code")
-    header = rows[0]
-    deck = (root / "benches" / "arms.sp").read_text()
-    # each parameter reads {vdd < .. ? ss : (vdd > .. ? ff : tt)}
-    pick = {"ss": 0, "ff": 1, "tt": 2}
-    checked = 0
-    for row in rows[1:]:
-        values = dict(zip(header, row))
-        role = "ngd" if values["cell"] == "gyrator_ngd" else "tee"
-        for column, name in (("NB master, uA", "ib_n"), ("PB master, uA", "ib_p")):
-            line = re.search(rf"^\.param {name}_{role} = \{{(.*)\}}$", deck, re.M).group(1)
-            fed = [float(value) for value in re.findall(r"\d\.\d+e[+-]\d+", line)]
-            assert float(values[column]) == pytest.approx(fed[pick[values["corner"]]] * 1e6, abs=0.006)
-            checked += 1
-    assert checked == 12

@@ -32,7 +32,7 @@ The engine's figures in `doc/engine.rst` are those that `make threesource` and `
 
 The two gyrator cells are sized for 39.52 nH (the NGD branches) and 22.40 nH (the tee) with IN divided by 0.16 ahead of both arms, so that each inductance stays within 1 % at its predicted amplitude. In the run of `.ci/run` on a clean clone of commit e7711d7 (2026-12-22), the cells' benches gave an inductance change of at most 0.48 % at that amplitude, and the trim, which covers the MIM's corners, sets the three gyrators at 3.26 mA at ss. In the same run the two arms on the extracted shifter and reference arm, biased at the study's codes, gave 89.96 degrees at f0 at tt and 88.64 to 92.07 degrees over the band at tt, ss and ff, with the four-edge phase within 0.019 degree of the transient's fundamental. The shifter's |S21| between R0 ports is -6.49 to -7.57 dB and its return loss 7.06 to 9.44 dB, so the stretch rows s21 and return_loss are missed. `doc/gyrator.rst`, `doc/sizing.rst` and `doc/shifter.rst` give every corner.
 
-In the run of `.ci/run` on a clean clone of commit 42672fb (2026-12-22) the squarer, the buffer and the detector are DRC, LVS and pex clean. The squarer's first two inverters have low-threshold pfets, without which both squarers dropped most edges at ss, -40 C and 1.62 V. The buffer squares half to twice the arm's amplitude at tt, ss and ff and the arm's amplitude at ss, -40 C and 1.62 V, with 50.08 to 50.43 % duty at tt and 50.24 to 50.41 % at ff against 50 +/- 0.14 %, and two buffers draw 1.61 to 2.03 mA, so the four rows of the buffer from the plan are still pending. The detector taps each node of the first NGD branch through the least MIM, with a copy of the tap on each squarer's replica input, squares at tt, ss and ff and at ss, -40 C and 1.62 V, and decides on the right side of the threshold at each, so its three rows are met. The design file carries the buffers' and the taps' loads into the sizing and the study (`[loads]`, `doc/sizing.rst`), every arms row holds with them at the study's codes (89.96 degrees at tt), and the study's threshold of 75.33 degrees settles tt, ss and ff on codes 7, 14 and 1 in the study's decision table. On the extracted shifter the same rule settles tt and ff one code higher, where the arms read 90.86 degrees at f0 at tt, past the arms_phase_f0 row (`doc/sizing.rst`). `doc/buffers.rst` gives every figure. The run took 1,659 s: build 66 s, characterisation and study 633 s, tests 106 s, sign-off 827 s and the noise bench 18 s.
+In the run of `.ci/run` on a clean clone of commit 42672fb (2026-12-22) the squarer, the buffer and the detector are DRC, LVS and pex clean. The squarer's first two inverters have low-threshold pfets, without which both squarers dropped most edges at ss, -40 C and 1.62 V. The buffer squares half to twice the arm's amplitude at tt, ss and ff and the arm's amplitude at ss, -40 C and 1.62 V, with 50.08 to 50.43 % duty at tt and 50.24 to 50.41 % at ff against 50 +/- 0.14 %, and two buffers draw 1.61 to 2.03 mA, so the four rows of the buffer from the plan are still pending. The detector taps each node of the first NGD branch through the least MIM, with a copy of the tap on each squarer's replica input, squares at tt, ss and ff and at ss, -40 C and 1.62 V, and decides on the right side of the threshold at each, so its three rows are met. The design file carries the buffers' and the taps' loads into the sizing and the study (`[loads]`, `doc/sizing.rst`), every arms row holds with them at the study's codes (89.96 degrees at tt), and the study's threshold of 75.33 degrees settles tt, ss and ff on codes 7, 14 and 1 in the study's decision table. On the extracted shifter the same rule settles tt and ff one code higher, where the arms read 90.86 degrees at f0 at tt in scratch runs of the arms deck at e7711d7, past the arms_phase_f0 row (`doc/sizing.rst`). `doc/buffers.rst` gives every figure. The run took 1,659 s: build 66 s, characterisation and study 633 s, tests 106 s, sign-off 827 s and the noise bench 18 s.
 
 ## Layout of the repository
 
